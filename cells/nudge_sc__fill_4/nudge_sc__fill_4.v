@@ -1,0 +1,16 @@
+// nudge_sc__fill_4: filler with decoupling capacitance (no logic)
+`timescale 1ns / 1ps
+`celldefine
+module nudge_sc__fill_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+endmodule
+`endcelldefine

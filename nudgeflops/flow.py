@@ -1,0 +1,157 @@
+"""The per-cell pipeline: generate .mag -> GDS, LEF -> extraction (LVS, and with C) -> xschem
+netlist -> netgen LVS; and the placements every cell is checked in (between two taps, and the
+abutment array). Each stage is cached by the hash of its inputs, so an unchanged cell is not
+rebuilt, and timed into build/timing/.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import re
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import layout as lay_mod
+from . import magic, spec, tech, xschem
+
+ROOT = spec.ROOT
+BUILD = ROOT / "build"
+MAG = BUILD / "mag"          # every generated .mag, the search path of Magic
+TAP = "nudge_sc__tap_1"
+TAP_EVERY = tech.um(20.0)   # run of cells between taps in the abutment array (LU.2/LU.3: 15 um to a tap)
+STAGE_VERSION = "3"          # bump when a stage's script changes meaning
+
+
+def cell_dir(name: str) -> Path:
+    return BUILD / "cells" / name
+
+
+def _hash(*parts) -> str:
+    h = hashlib.sha256(STAGE_VERSION.encode())
+    for p in parts:
+        if isinstance(p, Path):
+            h.update(p.read_bytes())
+        else:
+            h.update(str(p).encode())
+        h.update(b"\0")
+    return h.hexdigest()[:20]
+
+
+def cached(stage: str, name: str, key: str, outputs: list[Path], fn) -> float:
+    """Run fn() unless the stage ran on the same inputs and left its outputs; seconds spent."""
+    stamp = BUILD / "cache" / stage / f"{name}.key"
+    if stamp.is_file() and stamp.read_text() == key and all(o.exists() for o in outputs):
+        return 0.0
+    t0 = time.perf_counter()
+    fn()
+    stamp.parent.mkdir(parents=True, exist_ok=True)
+    stamp.write_text(key)
+    return time.perf_counter() - t0
+
+
+def record_time(name: str, stage: str, seconds: float) -> None:
+    if seconds <= 0:
+        return
+    path = BUILD / "timing" / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = json.loads(path.read_text()) if path.is_file() else {}
+    data[stage] = round(seconds, 2)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True))
+
+
+def generate(cell: spec.Cell, folder: Path = MAG) -> Path:
+    layout = cell.layout()
+    if cell.spec.get("lef_class"):
+        layout.properties["LEFclass"] = cell.spec["lef_class"]
+    return layout.write(folder)
+
+
+def build_cell(name: str) -> dict[str, Path]:
+    """Every view of one cell; returns the paths."""
+    cell = spec.load(name)
+    d = cell_dir(name)
+    d.mkdir(parents=True, exist_ok=True)
+    t0 = time.perf_counter()
+    mag = generate(cell)
+    record_time(name, "generate", time.perf_counter() - t0)
+    out = {"mag": mag, "gds": d / f"{name}.gds", "lef": d / f"{name}.lef",
+           "lvs_spice": d / f"{name}.lvs.spice", "pex_spice": d / f"{name}.pex.spice",
+           "sch_spice": d / "xschem" / f"{name}.spice"}
+    key = _hash(mag)
+    record_time(name, "gds", cached("gds", name, key, [out["gds"]],
+                lambda: magic.write_gds(name, d / "magic", [MAG], out["gds"])))
+    record_time(name, "lef", cached("lef", name, key, [out["lef"]],
+                lambda: magic.write_lef(name, d / "magic", [MAG], out["lef"])))
+    record_time(name, "extract", cached("extract", name, key, [out["lvs_spice"], out["pex_spice"]],
+                lambda: (magic.extract(name, d / "magic", [MAG], out["lvs_spice"], parasitics=False),
+                         magic.extract(name, d / "magic", [MAG], out["pex_spice"], parasitics=True))))
+    record_time(name, "xschem", cached("xschem", name, _hash(cell.schematic), [out["sch_spice"]],
+                lambda: xschem.netlist(cell.schematic, d / "xschem")))
+    return out
+
+
+def build_all(names: list[str] | None = None, jobs: int | None = None) -> dict[str, dict[str, Path]]:
+    names = names or [c.name for c in spec.all_cells()]
+    MAG.mkdir(parents=True, exist_ok=True)
+    results = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for name, paths in zip(names, pool.map(build_cell, names)):
+            results[name] = paths
+            print(f"  built {name}", flush=True)
+    return results
+
+
+# --- placements ---------------------------------------------------------------------------
+# Kit cells placed in every abutment array too: ours must abut sky130_fd_sc_hd in a row.
+KIT_NEIGHBOURS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
+
+
+def kit_mag() -> Path:
+    return tech.kit("libs.ref", "sky130_fd_sc_hd", "mag")
+
+
+def search_path() -> list[Path]:
+    return [MAG, BUILD / "placements", kit_mag()]
+
+
+def widths() -> dict[str, int]:
+    w = {c.name: c.layout().width for c in spec.all_cells()}
+    for kit_cell in KIT_NEIGHBOURS:
+        text = (kit_mag() / f"{kit_cell}.mag").read_text()
+        w[kit_cell] = int(re.search(r"FIXED_BBOX 0 0 (\d+) \d+", text).group(1))
+    return w
+
+
+def placement_tapped(name: str) -> Path:
+    """tap | cell | tap on one row."""
+    w = widths()
+    tw = w[TAP]
+    return lay_mod.parent_mag(f"tapped__{name}", [(TAP, 0, 0, False, tw), (name, tw, 0, False, w[name]),
+                                                  (TAP, tw + w[name], 0, False, tw)], BUILD / "placements")
+
+
+def placement_array(name: str) -> Path:
+    """Two rows, the upper one flipped onto the shared VPWR rail: tap, the cell, a copy of itself,
+    then the cell between every other library cell in turn, tap. The upper row is the same row
+    shifted by one site, so each cell also sits over different neighbours."""
+    w = widths()
+    others = [n for n in sorted(w) if n != name]
+    order = [TAP, name, name]
+    run_w = w[TAP]
+    for other in others:
+        if run_w > TAP_EVERY:   # latch-up rules want a tap within 15 um: start a new run
+            order += [TAP, name]
+            run_w = w[TAP] + w[name]
+        order += [other, name]
+        run_w += w[other] + w[name]
+    order.append(TAP)
+    h = tech.row().height
+    placements = []
+    for row_i, flip in enumerate([False, True]):
+        x = 0
+        row_order = order if row_i == 0 else [TAP] + order   # one more site of tap shifts the row
+        for child in row_order:
+            placements.append((child, x, row_i * h, flip, w[child]))
+            x += w[child]
+    return lay_mod.parent_mag(f"array__{name}", placements, BUILD / "placements")

@@ -1,0 +1,125 @@
+"""Magic 8.3 in batch: DRC, GDS, LEF and extraction (LVS netlist, and with parasitics).
+
+Each call writes its Tcl script beside the results so a designer can rerun it by hand:
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc run.tcl
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+from . import tech
+
+DRC_MARK = "NUDGE_DRC"
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def run(script: str, workdir: Path, name: str, timeout_s: int = 600) -> str:
+    """Run a Tcl script in Magic with the kit's rc file; return what Magic printed."""
+    magic = tech.require_tool("magic")
+    workdir.mkdir(parents=True, exist_ok=True)
+    tcl = workdir / f"{name}.tcl"
+    tcl.write_text(script.rstrip() + "\nquit -noprompt\n")
+    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), tcl.name],
+                          cwd=workdir, capture_output=True, text=True, timeout=timeout_s,
+                          stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise MagicError(f"magic failed on {tcl} (exit {proc.returncode}); see {workdir / (name + '.log')}")
+    return log
+
+
+def _paths(search: list[Path]) -> str:
+    return "\n".join(f"addpath {p.resolve()}" for p in search)
+
+
+def drc(cell: str, workdir: Path, search: list[Path]) -> dict[str, int]:
+    """Full DRC (style drc(full), euclidean) of the whole cell, hierarchy included:
+    {rule message: number of error boxes}."""
+    script = f"""{_paths(search)}
+load {cell}
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+foreach {{why boxes}} [drc listall why] {{
+    puts "{DRC_MARK}|[llength $boxes]|$why"
+}}
+puts "{DRC_MARK}|done"
+"""
+    log = run(script, workdir, f"drc_{cell}")
+    if f"{DRC_MARK}|done" not in log:
+        raise MagicError(f"DRC of {cell} did not finish; see {workdir}/drc_{cell}.log")
+    errors: dict[str, int] = {}
+    for line in log.splitlines():
+        if line.startswith(DRC_MARK + "|") and line != f"{DRC_MARK}|done":
+            _, count, why = line.split("|", 2)
+            errors[why] = errors.get(why, 0) + int(count)
+    return errors
+
+
+def write_gds(cell: str, workdir: Path, search: list[Path], gds: Path) -> Path:
+    script = f"""{_paths(search)}
+load {cell}
+gds library {cell}
+gds write {gds.resolve()}
+"""
+    run(script, workdir, f"gds_{cell}")
+    if not gds.is_file():
+        raise MagicError(f"Magic wrote no GDS for {cell}")
+    return gds
+
+
+def write_lef(cell: str, workdir: Path, search: list[Path], lef: Path) -> Path:
+    script = f"""{_paths(search)}
+load {cell}
+lef write {lef.resolve()}
+"""
+    run(script, workdir, f"lef_{cell}")
+    if not lef.is_file():
+        raise MagicError(f"Magic wrote no LEF for {cell}")
+    return lef
+
+
+def extract(cell: str, workdir: Path, search: list[Path], out: Path, parasitics: bool,
+            flatten: bool = False) -> Path:
+    """LVS netlist (parasitics False) or the netlist with every extracted capacitance
+    (cthresh 0, set after ``ext2spice lvs``, which resets the thresholds). R is not extracted.
+    Extraction files go to workdir; the netlist to ``out``."""
+    ext_dir = workdir / ("pex" if parasitics else "lvs")
+    ext_dir.mkdir(parents=True, exist_ok=True)
+    opts = "ext2spice cthresh 0\next2spice rthresh 0" if parasitics else ""
+    top = cell
+    flat = ""
+    if flatten:   # extresist and flat R+C want one level; the flat copy is never saved
+        top = f"{cell}_flat"
+        flat = f"flatten {top}\nload {top}\n"
+    script = f"""{_paths(search)}
+load {cell}
+{flat}extract path {ext_dir.resolve()}
+extract all
+ext2spice lvs
+{opts}
+ext2spice -p {ext_dir.resolve()} -o {out.resolve()}
+"""
+    run(script, workdir, f"ext_{'pex' if parasitics else 'lvs'}_{cell}")
+    if not out.is_file():
+        raise MagicError(f"Magic extracted no netlist for {cell}")
+    return out
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.M | re.I)
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Port order of a .subckt, read from its line (it depends on how the cell was read)."""
+    for name, ports in _SUBCKT.findall(netlist.read_text()):
+        if name == cell:
+            return ports.split()
+    raise MagicError(f"{netlist} has no .subckt {cell}")

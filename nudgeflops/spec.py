@@ -1,0 +1,144 @@
+"""Reading and checking a cell's folder: spec.yaml (pins, function, circuit, tests and limits)
+and layout.yaml (the layout recipe: a generator and its parameters).
+
+A wrong or missing key is one clear error naming the file and the key."""
+from __future__ import annotations
+
+import inspect
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import cellgen
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+
+SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class"}
+SPEC_REQUIRED = {"cell", "kind", "pins", "test"}
+KINDS = {"logic", "tie", "tap", "fill", "flop"}
+PIN_DIRS = {"input", "output", "power", "ground"}
+TEST_KEYS = {
+    "vectors": {"kind", "vectors", "period_ps", "strobe_ps", "slew_ps", "load_ff", "seed"},
+    "tie_dc": {"kind", "load_ua", "hi_min_v", "lo_max_v"},
+    "tap_dc": {"kind", "probe_r_ohm", "max_drop_mv"},
+    "fill_dc": {"kind", "cap_min_ff", "leak_max_na"},
+}
+POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    folder: Path
+    spec: dict
+    recipe: dict
+
+    @property
+    def kind(self) -> str:
+        return self.spec["kind"]
+
+    @property
+    def pins(self) -> dict[str, str]:
+        return self.spec["pins"]
+
+    @property
+    def signal_pins(self) -> list[tuple[str, str]]:
+        return [(p, d) for p, d in self.pins.items() if d in ("input", "output")]
+
+    @property
+    def schematic(self) -> Path:
+        return self.folder / "schematic" / f"{self.name}.sch"
+
+    @property
+    def symbol(self) -> Path:
+        return self.folder / "schematic" / f"{self.name}.sym"
+
+    @property
+    def verilog(self) -> Path:
+        return self.folder / f"{self.name}.v"
+
+    @property
+    def has_devices(self) -> bool:
+        return bool(self.spec.get("circuit"))
+
+    def layout(self):
+        gen = cellgen.GENERATORS[self.recipe["generator"]]
+        return gen(self.name, **self.recipe.get("params", {}))
+
+
+def _load_yaml(path: Path) -> dict:
+    if not path.is_file():
+        raise SpecError(f"{path}: missing")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as exc:
+        raise SpecError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
+    if not isinstance(data, dict):
+        raise SpecError(f"{path}: expected a mapping at the top")
+    return data
+
+
+def check_spec(path: Path, spec: dict) -> None:
+    unknown = set(spec) - SPEC_KEYS
+    if unknown:
+        raise SpecError(f"{path}: unknown key {sorted(unknown)[0]!r} (allowed: {', '.join(sorted(SPEC_KEYS))})")
+    missing = SPEC_REQUIRED - set(spec)
+    if missing:
+        raise SpecError(f"{path}: missing key {sorted(missing)[0]!r}")
+    if spec["cell"] != path.parent.name:
+        raise SpecError(f"{path}: cell {spec['cell']!r} does not match its folder {path.parent.name!r}")
+    if spec["kind"] not in KINDS:
+        raise SpecError(f"{path}: kind {spec['kind']!r} is not one of {sorted(KINDS)}")
+    pins = spec["pins"]
+    if not isinstance(pins, dict):
+        raise SpecError(f"{path}: pins must map pin name to direction")
+    for pin, direction in pins.items():
+        if direction not in PIN_DIRS:
+            raise SpecError(f"{path}: pin {pin}: direction {direction!r} is not one of {sorted(PIN_DIRS)}")
+    for p in POWER_PINS:
+        if p not in pins:
+            raise SpecError(f"{path}: pin {p} missing (every cell has VPWR VGND VPB VNB as in the kit)")
+    test = spec["test"]
+    if not isinstance(test, dict) or test.get("kind") not in TEST_KEYS:
+        raise SpecError(f"{path}: test.kind must be one of {sorted(TEST_KEYS)}")
+    unknown = set(test) - TEST_KEYS[test["kind"]]
+    if unknown:
+        raise SpecError(f"{path}: test: unknown key {sorted(unknown)[0]!r} for a {test['kind']} test")
+    missing = TEST_KEYS[test["kind"]] - set(test) - {"seed"}
+    if missing:
+        raise SpecError(f"{path}: test: missing key {sorted(missing)[0]!r}")
+
+
+def check_recipe(path: Path, recipe: dict) -> None:
+    unknown = set(recipe) - {"generator", "params"}
+    if unknown:
+        raise SpecError(f"{path}: unknown key {sorted(unknown)[0]!r} (allowed: generator, params)")
+    gen = cellgen.GENERATORS.get(recipe.get("generator"))
+    if gen is None:
+        raise SpecError(f"{path}: generator must be one of {sorted(cellgen.GENERATORS)}")
+    allowed = set(inspect.signature(gen).parameters) - {"name"}
+    for key in recipe.get("params", {}) or {}:
+        if key not in allowed:
+            raise SpecError(f"{path}: params: unknown key {key!r} for generator {recipe['generator']} "
+                            f"(allowed: {', '.join(sorted(allowed))})")
+
+
+def load(name: str, cells_dir: Path = CELLS) -> Cell:
+    folder = cells_dir / name
+    if not folder.is_dir():
+        raise SpecError(f"no cell {name!r} in {cells_dir}")
+    spec_path, recipe_path = folder / "spec.yaml", folder / "layout.yaml"
+    spec, recipe = _load_yaml(spec_path), _load_yaml(recipe_path)
+    check_spec(spec_path, spec)
+    check_recipe(recipe_path, recipe)
+    return Cell(name, folder, spec, recipe)
+
+
+def all_cells(cells_dir: Path = CELLS) -> list[Cell]:
+    return [load(p.name, cells_dir) for p in sorted(cells_dir.iterdir()) if (p / "spec.yaml").is_file()]
