@@ -68,7 +68,10 @@ def inverter(name: str, wn_um: float, wp_um: float, fingers: int = 1) -> Layout:
     pitch = c + 2 * gs + L
     enc = rl.licon_diff_enc
     diff_w = 2 * enc + c + fingers * pitch
-    sites = _sites_for(diff_w + rl.diff_space)
+    # wide enough for the diffusion and for the input contact over column 0 to keep its NPC
+    # off the cell edge
+    edge = max(rl.diff_space // 2 + 1, tech.polycont_edge_margin() - enc)
+    sites = _sites_for(diff_w + 2 * edge)
     lay = Layout(name, sites)
     lay.row_template()
     lay.implant_bands()
@@ -97,9 +100,10 @@ def inverter(name: str, wn_um: float, wp_um: float, fingers: int = 1) -> Layout:
     pc_y = pc_lo
     pe = rl.licon_poly_enc
     pe1 = rl.licon_poly_enc_1d
-    lay.rect("poly", col_x[0] - pe1, pc_y - pe, gate_x[-1] + L, pc_y + c + pe)
-    lay.rect("polycont", col_x[0], pc_y, col_x[0] + c, pc_y + c)
-    a_li = lay.rect("locali", col_x[0], pc_y - rl.li_licon_enc_1d, col_x[0] + c, pc_y + c + rl.li_licon_enc_1d)
+    pc_x = col_x[0]
+    lay.rect("poly", pc_x - pe1, pc_y - pe, gate_x[-1] + L, pc_y + c + pe)
+    lay.rect("polycont", pc_x, pc_y, pc_x + c, pc_y + c)
+    a_li = lay.rect("locali", pc_x, pc_y - rl.li_licon_enc_1d, pc_x + c, pc_y + c + rl.li_licon_enc_1d)
     lay.port("A", "locali", a_li, "input")
     h = lay.height
     y_drains = []
@@ -170,12 +174,16 @@ def cross_pair(name: str, wn_um: float, wp_um: float, l_um: float, sites: int | 
         raise RecipeError(f"{name}: no room for the gate contacts between n and p diffusion")
     # n gate poly: up from the channel's right end, then right to the contact over column 1
     lay.rect("poly", gx + L - sw, yn1, gx + L, lo_pc - pe)
-    lay.rect("poly", gx + L - sw, lo_pc - pe, x1 + c + pe1, lo_pc + c + pe)
-    lay.rect("polycont", x1, lo_pc, x1 + c, lo_pc + c)
+    m = tech.polycont_edge_margin()
+    pcx0, pcx1 = max(x0, m), min(x1, lay.width - m - c)   # the contacts keep NPC off the edges
+    lay.rect("poly", min(gx + L - sw, pcx1 - pe1), lo_pc - pe, max(gx + L, pcx1 + c + pe1), lo_pc + c + pe)
+    lay.rect("polycont", pcx1, lo_pc, pcx1 + c, lo_pc + c)
+    lay.rect("locali", pcx1, lo_pc - li5, x1 + c, lo_pc + c + li5)   # jog to column 1
     # p gate poly: down from the channel's left end, then left to the contact over column 0
     lay.rect("poly", gx, hi_pc + c + pe, gx + sw, yp0)
-    lay.rect("poly", x0 - pe1, hi_pc - pe, gx + sw, hi_pc + c + pe)
-    lay.rect("polycont", x0, hi_pc, x0 + c, hi_pc + c)
+    lay.rect("poly", min(gx, pcx0 - pe1), hi_pc - pe, max(gx + sw, pcx0 + c + pe1), hi_pc + c + pe)
+    lay.rect("polycont", pcx0, hi_pc, pcx0 + c, hi_pc + c)
+    lay.rect("locali", x0, hi_pc - li5, pcx0 + c, hi_pc + c + li5)   # jog to column 0
     half_space = (rl.poly_space + 1) // 2   # the neighbour's poly may come as close
     if x0 - pe1 < half_space or x1 + c + pe1 > lay.width - half_space:
         raise RecipeError(f"{name}: the gate contacts come within {tech.to_um(half_space)} um of the "

@@ -200,9 +200,18 @@ class Rules:
     tap_licon_enc_1d: int  # licon.7
     nwell_pdiff_enc: int   # diff/tap.8
     ndiff_nwell_space: int  # diff/tap.9
+    npc_space: int         # npc.2
+    npc_enc: int           # NPC around a poly contact (Magic's cifoutput grows pc by 0.1 um)
     gate_l: int            # L of every logic device
     nfet_w_min: int        # under areaid.standardc
     pfet_w_min: int
+
+
+def polycont_edge_margin() -> int:
+    """Closest a poly contact comes to a cell edge: its NPC keeps the whole NPC spacing from the
+    edge, since kit cells (dfxtp_1 among them) bring their NPC right up to their boundary."""
+    r = rules()
+    return r.npc_space + r.npc_enc
 
 
 @functools.lru_cache(maxsize=None)
@@ -231,6 +240,7 @@ def rules() -> Rules:
         mcon=d("ct.1_a"), mcon_space=d("ct.2"),
         tap_licon_enc_1d=magic_rule("licon.7", "N-tap"),
         nwell_pdiff_enc=magic_rule("diff/tap.8"), ndiff_nwell_space=magic_rule("diff/tap.9"),
+        npc_space=d("npc.2"), npc_enc=um(0.1),
         gate_l=um(0.15), nfet_w_min=um(0.36), pfet_w_min=um(0.42),
     )
 
