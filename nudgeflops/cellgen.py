@@ -123,14 +123,11 @@ def inverter(name: str, wn_um: float, wp_um: float, fingers: int = 1) -> Layout:
     return lay
 
 
-def cross_pair(name: str, wn_um: float, wp_um: float, l_um: float, sites: int | None = None,
-               tie: bool = True) -> Layout:
-    """One nfet and one pfet whose gates are driven from each other's drain side.
-
-    As a tie (conb): pfet S=VPWR D=HI G=LO, nfet S=VGND D=LO G=HI, the pair holding itself at
-    HI=1, LO=0. As a decap fill: pfet S=D=VPWR G=VGND, nfet S=D=VGND G=VPWR.
-    Column 0 is LO / VPWR, column 1 is VGND / HI; the nfet's gate contact sits low in the middle
-    over column 1, the pfet's high over column 0, so their li1 never cross."""
+def decap(name: str, wn_um: float, wp_um: float, l_um: float, sites: int | None = None) -> Layout:
+    """Decoupling capacitance between the rails, as the kit's decaps do it: a long-L nfet
+    (S=D=VGND, G=VPWR) and pfet (S=D=VPWR, G=VGND). The nfet's gate contact sits in the middle
+    over column 1 and goes up to VPWR, the pfet's over column 0 and goes down to VGND, so their
+    li1 never cross."""
     rl = tech.rules()
     wn, wp, L = _snap(wn_um), _snap(wp_um), _snap(l_um)
     c, gs, enc = rl.licon, rl.licon_gate_space, rl.licon_diff_enc
@@ -191,17 +188,66 @@ def cross_pair(name: str, wn_um: float, wp_um: float, l_um: float, sites: int | 
     for x in (x0, x1):
         lay.contact_column("ndiff", x, yn0 + e1, yn1 - e1)
         lay.contact_column("pdiff", x, yp0 + e1, yp1 - e1)
-    # column 0: n side LO (tie) or VGND, p side VPWR
-    if tie:
-        lo = lay.rect("locali", x0, yn0 + e1 - li5, x0 + c, hi_pc + c + li5)
-        hi = lay.rect("locali", x1, lo_pc - li5, x1 + c, yp1 - e1 + li5)
-        lay.port("HI", "locali", Rect(hi.x1, yp0 - (yp0 - lo_pc) // 2 - c // 2, hi.x2, yp0 - (yp0 - lo_pc) // 2 + c // 2), "output")
-        lay.port("LO", "locali", Rect(lo.x1, yn1 + (hi_pc - yn1) // 2 - c // 2, lo.x2, yn1 + (hi_pc - yn1) // 2 + c // 2), "output")
-    else:
-        lay.rect("locali", x0, -hl, x0 + c, hi_pc + c + li5)        # p gate to VGND
-        lay.rect("locali", x1, lo_pc - li5, x1 + c, h + hl)         # n gate to VPWR
+    lay.rect("locali", x0, -hl, x0 + c, hi_pc + c + li5)        # p gate to VGND
+    lay.rect("locali", x1, lo_pc - li5, x1 + c, h + hl)         # n gate to VPWR
     lay.rect("locali", x0, p_li_bot, x0 + c, h + hl)                # p column 0 to VPWR
     lay.rect("locali", x1, -hl, x1 + c, n_li_top)                   # n column 1 to VGND
+    return lay
+
+
+def tie(name: str, wn_um: float, wp_um: float) -> Layout:
+    """Tie cell without a gate on a rail and with one stable state: HI from a pfet whose gate X
+    is held low by a diode-connected nfet, LO from an nfet whose gate Y is held high by a
+    diode-connected pfet. Two single-gate groups side by side:
+      group 0: nfet X(col 0)-VGND(col 1), pfet VPWR(col 0)-HI(col 1), gate X, contact to n col 0
+      group 1: nfet VGND(col 0)-LO(col 1), pfet Y(col 0)-VPWR(col 1), gate Y, contact to p col 0"""
+    rl = tech.rules()
+    wn, wp = _snap(wn_um), _snap(wp_um)
+    c, gs, L, enc = rl.licon, rl.licon_gate_space, rl.gate_l, rl.licon_diff_enc
+    group_w = 2 * enc + 2 * c + 2 * gs + L
+    edge = max(rl.diff_space // 2 + 1, tech.polycont_edge_margin() - enc)
+    sites = _sites_for(2 * group_w + rl.diff_space + 2 * edge)
+    lay = Layout(name, sites)
+    lay.row_template()
+    lay.implant_bands()
+    yn0, yn1, yp0, yp1 = _device_rows(lay, wn, wp)
+    hl, e1, li5 = tech.row().li_rail_w // 2, rl.licon_diff_enc_1d, rl.li_licon_enc_1d
+    pe, pe1, h = rl.licon_poly_enc, rl.licon_poly_enc_1d, lay.height
+    n_li_top = yn1 - e1 + li5
+    p_li_bot = yp0 + e1 - li5
+    pc_y = max(yn1 + rl.polycont_diff_space, n_li_top + rl.li_space + li5)
+    if pc_y + c + li5 + rl.li_space > p_li_bot or pc_y + c + rl.polycont_diff_space > yp0:
+        raise RecipeError(f"{name}: no room for the gate contacts between n and p diffusion")
+    x_start = (lay.width - (2 * group_w + rl.diff_space)) // 2
+    for g in (0, 1):
+        xd = x_start + g * (group_w + rl.diff_space)
+        x0, gx = xd + enc, xd + enc + c + gs
+        x1 = gx + L + gs
+        lay.rect("ndiff", xd, yn0, xd + group_w, yn1)
+        lay.rect("pdiff", xd, yp0, xd + group_w, yp1)
+        lay.rect("scnmos", gx, yn0, gx + L, yn1)
+        lay.rect("scpmoshvt", gx, yp0, gx + L, yp1)
+        lay.rect("poly", gx, yn0 - rl.poly_endcap, gx + L, yn0)
+        lay.rect("poly", gx, yn1, gx + L, yp0)
+        lay.rect("poly", gx, yp1, gx + L, yp1 + rl.poly_endcap)
+        lay.rect("poly", x0 - pe1, pc_y - pe, gx + L, pc_y + c + pe)
+        lay.rect("polycont", x0, pc_y, x0 + c, pc_y + c)
+        for x in (x0, x1):
+            lay.contact_column("ndiff", x, yn0 + e1, yn1 - e1)
+            lay.contact_column("pdiff", x, yp0 + e1, yp1 - e1)
+        pin_lo, pin_hi = pc_y, pc_y + c   # the output pin's li reaches the contact's height
+        if g == 0:   # X: gate contact down to the nfet's drain; HI up from the pfet's drain
+            lay.rect("locali", x0, yn0 + e1 - li5, x0 + c, pc_y + c + li5)
+            lay.rect("locali", x0, p_li_bot, x0 + c, h + hl)
+            lay.rect("locali", x1, -hl, x1 + c, n_li_top)
+            out = lay.rect("locali", x1, pin_lo, x1 + c, yp1 - e1 + li5)
+            lay.port("HI", "locali", Rect(out.x1, pin_lo, out.x2, pin_hi), "output")
+        else:        # Y: gate contact up to the pfet's drain; LO down from the nfet's drain
+            lay.rect("locali", x0, pc_y - li5, x0 + c, yp1 - e1 + li5)
+            lay.rect("locali", x0, -hl, x0 + c, n_li_top)
+            lay.rect("locali", x1, p_li_bot, x1 + c, h + hl)
+            out = lay.rect("locali", x1, yn0 + e1 - li5, x1 + c, pin_hi)
+            lay.port("LO", "locali", Rect(out.x1, pin_lo, out.x2, pin_hi), "output")
     return lay
 
 
@@ -242,4 +288,4 @@ def tap(name: str, sites: int = 1, ntap_h_um: float = 0.8, ptap_h_um: float = 0.
     return lay
 
 
-GENERATORS = {"inverter": inverter, "cross_pair": cross_pair, "tap": tap}
+GENERATORS = {"inverter": inverter, "decap": decap, "tie": tie, "tap": tap}

@@ -19,7 +19,7 @@ ROOT = spec.ROOT
 BUILD = ROOT / "build"
 MAG = BUILD / "mag"          # every generated .mag, the search path of Magic
 TAP = "nudge_sc__tap_1"
-TAP_EVERY = tech.um(20.0)   # run of cells between taps in the abutment array (LU.2/LU.3: 15 um to a tap)
+TAP_EVERY = tech.um(12.0)   # longest run before a tap in the abutment array (LU.2/LU.3: 15 um to a tap)
 STAGE_VERSION = "3"          # bump when a stage's script changes meaning
 
 

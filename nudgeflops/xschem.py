@@ -2,7 +2,7 @@
 (devices and pins, never the layout), and netlisting it in batch for LVS.
 
 The circuit of each cell is stated in its spec.yaml (``circuit:``: one line per device,
-``name: type drain gate source bulk W``), in the way a designer would enter it in xschem. The
+``name: type drain gate source bulk W [L]``, L 0.15 um unless given), in the way a designer would enter it in xschem. The
 .sch/.sym pair is drawn from that with the kit's device symbols and net labels, committed, and
 checked against a fresh drawing by the tests.
 """
@@ -26,10 +26,11 @@ def parse_circuit(lines: dict[str, str]) -> list[dict]:
     devices = []
     for name, text in lines.items():
         parts = text.split()
-        if len(parts) != 6 or parts[0] not in SYMBOL:
-            raise ValueError(f"device {name}: expected 'nfet|pfet drain gate source bulk W_um', got {text!r}")
-        kind, d, g, s, b, w = parts
-        devices.append({"name": name, "kind": kind, "D": d, "G": g, "S": s, "B": b, "W": float(w)})
+        if len(parts) not in (6, 7) or parts[0] not in SYMBOL:
+            raise ValueError(f"device {name}: expected 'nfet|pfet drain gate source bulk W_um [L_um]', got {text!r}")
+        kind, d, g, s, b, w = parts[:6]
+        length = float(parts[6]) if len(parts) == 7 else 0.15
+        devices.append({"name": name, "kind": kind, "D": d, "G": g, "S": s, "B": b, "W": float(w), "L": length})
     return devices
 
 
@@ -41,7 +42,7 @@ def schematic_text(cell: str, devices: list[dict], pins: list[tuple[str, str]]) 
     for i, dev in enumerate(devices):
         x, y = 200 + (i % 6) * 200, 60 + (i // 6) * 200
         sym, model = SYMBOL[dev["kind"]]
-        out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={dev['name']}\nL=0.15\nW={dev['W']:g}\nnf=1 mult=1\n"
+        out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={dev['name']}\nL={dev['L']:g}\nW={dev['W']:g}\nnf=1 mult=1\n"
                    f"model={model}\nspiceprefix=X\n}}")
         for term, (dx, dy) in PIN_AT[dev["kind"]].items():
             flip = "2 0" if dx < 0 else "0 1"

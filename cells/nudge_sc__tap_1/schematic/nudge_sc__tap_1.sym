@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -10 -60 90 {}
+L 4 60 -10 60 90 {}
+T {@symname} -50 -30 0 0 0.2 0.2 {}
+T {@name} -50 95 0 0 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=VPWR dir=inout}
+L 4 60 10 80 10 {}
+T {VPWR} 55 6 0 1 0.15 0.15 {}
+B 5 77.5 27.5 82.5 32.5 {name=VGND dir=inout}
+L 4 60 30 80 30 {}
+T {VGND} 55 26 0 1 0.15 0.15 {}
+B 5 77.5 47.5 82.5 52.5 {name=VPB dir=inout}
+L 4 60 50 80 50 {}
+T {VPB} 55 46 0 1 0.15 0.15 {}
+B 5 77.5 67.5 82.5 72.5 {name=VNB dir=inout}
+L 4 60 70 80 70 {}
+T {VNB} 55 66 0 1 0.15 0.15 {}

@@ -1,0 +1,212 @@
+"""ngspice 45 benches on extracted netlists, and their measurements.
+
+Every deck is written beside its results so it can be rerun by hand with ``ngspice -b deck.sp``.
+Models: the kit's combined/sky130.lib.spice (it sets ``.option scale=1.0u`` itself).
+"""
+from __future__ import annotations
+
+import math
+import random
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import magic, tech
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str
+    vdd: float
+    temp_c: float
+
+
+CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 100.0)}
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def header(corner: Corner, netlist: Path, title: str) -> str:
+    return (f"* {title} at {corner.name} ({corner.vdd:.2f} V, {corner.temp_c:g} C)\n"
+            f".lib {tech.spice_models()} {corner.lib}\n"
+            f".include {netlist.resolve()}\n"
+            f".temp {corner.temp_c:g}\n"
+            f".param vdd={corner.vdd}\n")
+
+
+def instance(netlist: Path, cell: str, nets: dict[str, str]) -> str:
+    """X line with the nets in the .subckt's own port order (read from the netlist)."""
+    ports = magic.subckt_ports(netlist, cell)
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise SimError(f"{cell}: no net given for port(s) {missing}")
+    return f"Xdut {' '.join(nets[p] for p in ports)} {cell}\n"
+
+
+def run(deck: str, workdir: Path, name: str, timeout_s: int = 900) -> str:
+    ngspice = tech.require_tool("ngspice")
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    proc = subprocess.run([ngspice, "-b", path.name], cwd=workdir, capture_output=True, text=True,
+                          timeout=timeout_s, stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if proc.returncode != 0 or re.search(r"(?m)^\s*Error|singular matrix|timestep too small", log):
+        raise SimError(f"ngspice failed on {path} (exit {proc.returncode}); see {workdir / (name + '.log')}")
+    return log
+
+
+def measures(log: str) -> dict[str, float]:
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            pass
+    return found
+
+
+def read_wrdata(path: Path) -> list[list[float]]:
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if parts:
+            rows.append([float(v) for v in parts])
+    return rows
+
+
+# --- the benches of the foundation cells ---------------------------------------------------
+def random_bits(count: int, seed: int) -> list[int]:
+    rng = random.Random(seed)
+    return [rng.randint(0, 1) for _ in range(count)]
+
+
+def pwl(bits: list[int], period_ps: float, slew_ps: float, vdd: str = "vdd") -> str:
+    """A PWL source text that sets bit k at k*period with a 0-100% ramp of slew_ps / 0.8."""
+    ramp = slew_ps / 0.8   # the stated slew is 10-90%
+    points = [(0.0, bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = k * period_ps
+            points += [(t, bits[k - 1]), (t + ramp, bits[k])]
+    return " ".join(f"{t:g}p '{vdd}*{b}'" for t, b in points)
+
+
+def inverter_vectors(netlist: Path, cell: str, corner: Corner, test: dict, workdir: Path,
+                     in_pin: str = "A", out_pin: str = "Y") -> tuple[list[int], list[int]]:
+    """Random input bits, one per period; the output sampled at strobe_ps after each change,
+    as logic values (above / below VDD/2)."""
+    bits = random_bits(test["vectors"], test.get("seed", 1))
+    period, strobe = test["period_ps"], test["strobe_ps"]
+    nets = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0", in_pin: "a", out_pin: "y"}
+    stop = len(bits) * period
+    deck = header(corner, netlist, f"{cell} vector test") + instance(netlist, cell, nets) + f"""
+Vdd vpwr 0 {{vdd}}
+Va a 0 PWL({pwl(bits, period, test['slew_ps'])})
+Cload y 0 {test['load_ff']}f
+.tran 5p {stop}p
+.control
+run
+wrdata {workdir.resolve() / f'vec_{corner.name}.txt'} v(y)
+.endc
+.end
+"""
+    run(deck, workdir, f"vec_{corner.name}")
+    rows = read_wrdata(workdir / f"vec_{corner.name}.txt")
+    samples = []
+    for k in range(len(bits)):
+        t = (k * period + strobe) * 1e-12
+        v = _interp(rows, t)
+        samples.append(1 if v > corner.vdd / 2 else 0)
+    return bits, samples
+
+
+def _interp(rows: list[list[float]], t: float) -> float:
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    raise SimError(f"time {t} outside the simulated range")
+
+
+def tie_dc(netlist: Path, cell: str, corner: Corner, test: dict, workdir: Path) -> dict[str, float]:
+    """Power-up ramp with the stated load current drawn from HI and pushed into LO (as resistors
+    sized for load_ua at the full supply), then the levels as fractions of VPWR."""
+    r_load = corner.vdd / (test["load_ua"] * 1e-6)
+    nets = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0", "HI": "hi", "LO": "lo"}
+    deck = header(corner, netlist, f"{cell} tie levels") + instance(netlist, cell, nets) + f"""
+Vdd vpwr 0 PWL(0 0 1u {{vdd}})
+Rhi hi 0 {r_load:.6g}
+Rlo lo vpwr {r_load:.6g}
+.tran 10n 3u
+.meas tran vhi FIND v(hi) AT=2.9u
+.meas tran vlo FIND v(lo) AT=2.9u
+.meas tran ihi FIND i(Vdd) AT=2.9u
+.end
+"""
+    m = measures(run(deck, workdir, f"tie_{corner.name}"))
+    return {"hi_v": m["vhi"], "lo_v": m["vlo"], "hi_frac": m["vhi"] / corner.vdd,
+            "lo_frac": m["vlo"] / corner.vdd, "load_ua": test["load_ua"], "r_load_ohm": r_load}
+
+
+def ext_equivalents(ext: Path) -> dict[str, str]:
+    """Label -> the name Magic gave its net (``equiv`` lines of a .ext file)."""
+    found = {}
+    for a, b in re.findall(r'(?m)^equiv "([^"]+)" "([^"]+)"', ext.read_text()):
+        found[b] = a
+    return found
+
+
+def tap_dc(netlist: Path, ext: Path, cell: str, corner: Corner, test: dict, workdir: Path) -> dict[str, float]:
+    """VPWR and VGND driven through probe_r_ohm; each body pin reads the net Magic found it on
+    (its own floating port, held at mid-supply by 1 Gohm, if the tap did not join it)."""
+    equiv = ext_equivalents(ext)
+    pin_net = {"VPWR": "vpwr_pin", "VGND": "vgnd_pin", "VPB": "vpb_pin", "VNB": "vnb_pin"}
+    nets = {pin: pin_net[equiv.get(pin, pin)] for pin in pin_net}
+    r = test["probe_r_ohm"]
+    deck = header(corner, netlist, f"{cell} tap connections") + instance(netlist, cell, nets) + f"""
+Vdd vpwr 0 {{vdd}}
+Rpwr vpwr vpwr_pin {r}
+Rgnd vgnd_pin 0 {r}
+Rvpb vpb_pin vmid 1G
+Rvnb vnb_pin vmid 1G
+Vmid vmid 0 {{vdd/2}}
+.op
+.control
+run
+print v(vpwr_pin) v(vgnd_pin) v(vpb_pin) v(vnb_pin)
+.endc
+.end
+"""
+    log = run(deck, workdir, f"tap_{corner.name}")
+    v = {k: float(x) for k, x in re.findall(r"(?m)^v\((\w+)\)\s*=\s*([-+0-9.eE]+)", log)}
+    vpb, vnb = v[nets["VPB"]], v[nets["VNB"]]   # the nets the body pins were extracted on
+    return {"vpb_drop_mv": abs(v["vpwr_pin"] - vpb) * 1e3, "vnb_rise_mv": abs(vnb - v["vgnd_pin"]) * 1e3,
+            "vpb_v": vpb, "vnb_v": vnb}
+
+
+def fill_dc(netlist: Path, cell: str, corner: Corner, workdir: Path) -> dict[str, float]:
+    """Capacitance between the rails from a 1 MHz AC current (C = Im(I) / (2 pi f V)), bodies
+    tied as a row's taps tie them; leakage from VPWR at .op with a small gmin."""
+    nets = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    f_hz = 1e6
+    deck = header(corner, netlist, f"{cell} rail capacitance and leakage") + instance(netlist, cell, nets) + f"""
+Vdd vpwr 0 DC {{vdd}} AC 1
+.option gmin=1e-15
+.control
+op
+let ileak = -i(Vdd)
+print ileak
+ac lin 1 {f_hz:g} {f_hz:g}
+let cap = imag(-i(Vdd)) / (2 * 3.141592653589793 * {f_hz:g})
+print cap
+.endc
+.end
+"""
+    log = run(deck, workdir, f"fill_{corner.name}")
+    m = measures(log)
+    return {"cap_ff": m["cap"] * 1e15, "leak_na": m["ileak"] * 1e9}
