@@ -20,7 +20,11 @@ BUILD = ROOT / "build"
 MAG = BUILD / "mag"          # every generated .mag, the search path of Magic
 TAP = "nudge_sc__tap_1"
 TAP_EVERY = tech.um(12.0)   # longest run before a tap in the abutment array (LU.2/LU.3: 15 um to a tap)
-STAGE_VERSION = "3"          # bump when a stage's script changes meaning
+# The code that writes the scripts is part of every key: a changed driver reruns its stages.
+_CODE = Path(__file__).parent
+STAGE_VERSION = hashlib.sha256(b"".join((_CODE / f).read_bytes() for f in
+                                        ("flow.py", "magic.py", "layout.py", "xschem.py", "lvs.py",
+                                         "klayout_drc.py", "spice.py", "verilog.py"))).hexdigest()
 
 
 def cell_dir(name: str) -> Path:

@@ -131,14 +131,16 @@ class Layout:
         self.properties.setdefault("LEFclass", "CORE")
         # areaid.standardc (81/4) over the whole cell, written by Magic's STDCELL mask hint.
         self.properties["MASKHINTS_STDCELL"] = f"0 0 {w} {h}"
+        # rails first: where a tap joins a body to its rail, Magic names the net (and the LEF
+        # pin) after the lower-numbered port, and a tap must show VPWR and VGND pins
+        self.port("VGND", "metal1", vgnd)
+        self.port("VPWR", "metal1", vpwr)
         if wells:
             nwell = self.rect("nwell", -row.nwell_ext, row.nwell_y0, w + row.nwell_ext, h + row.nwell_ext)
             pwell = self.rect("pwell", 0, 0, w, row.nwell_y0)
             # body labels on the wells; VPB is labelled where no rail li/met1 sits over it
             self.port("VPB", "nwell", Rect(nwell.x1 + row.nwell_ext, h - half - 10, nwell.x1 + row.nwell_ext + 10, h - half))
             self.port("VNB", "pwell", Rect(pwell.x1, half, pwell.x1 + 10, half + 10))
-        self.port("VGND", "metal1", vgnd)
-        self.port("VPWR", "metal1", vpwr)
 
     def implant_bands(self, tap: bool = False) -> None:
         """Implant and threshold layers as the row's full-width bands (Magic mask hints, see

@@ -5,6 +5,7 @@ A wrong or missing key is one clear error naming the file and the key."""
 from __future__ import annotations
 
 import inspect
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +14,8 @@ import yaml
 from . import cellgen
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
+# NUDGEFLOPS_CELLS points the tools at another cells folder (the tests' bad inputs use it)
+CELLS = Path(os.environ.get("NUDGEFLOPS_CELLS", ROOT / "cells"))
 
 SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class"}
 SPEC_REQUIRED = {"cell", "kind", "pins", "test"}

@@ -162,30 +162,31 @@ def ext_equivalents(ext: Path) -> dict[str, str]:
 
 
 def tap_dc(netlist: Path, ext: Path, cell: str, corner: Corner, test: dict, workdir: Path) -> dict[str, float]:
-    """VPWR and VGND driven through probe_r_ohm; each body pin reads the net Magic found it on
-    (its own floating port, held at mid-supply by 1 Gohm, if the tap did not join it)."""
+    """VPWR and VGND driven through probe_r_ohm; each body pin is read on the net Magic
+    extracted it on. A body the tap did not join is a port of its own, held at mid-supply by
+    1 Gohm, and reads far from its rail."""
     equiv = ext_equivalents(ext)
-    pin_net = {"VPWR": "vpwr_pin", "VGND": "vgnd_pin", "VPB": "vpb_pin", "VNB": "vnb_pin"}
-    nets = {pin: pin_net[equiv.get(pin, pin)] for pin in pin_net}
+    node = {pin: f"n_{equiv.get(pin, pin)}" for pin in ("VPWR", "VGND", "VPB", "VNB")}
+    ports = magic.subckt_ports(netlist, cell)
     r = test["probe_r_ohm"]
-    deck = header(corner, netlist, f"{cell} tap connections") + instance(netlist, cell, nets) + f"""
+    holds = "".join(f"Rhold_{p} n_{p} vmid 1G\n" for p in ports)
+    deck = header(corner, netlist, f"{cell} tap connections") + \
+        instance(netlist, cell, {p: f"n_{p}" for p in ports}) + f"""
 Vdd vpwr 0 {{vdd}}
-Rpwr vpwr vpwr_pin {r}
-Rgnd vgnd_pin 0 {r}
-Rvpb vpb_pin vmid 1G
-Rvnb vnb_pin vmid 1G
 Vmid vmid 0 {{vdd/2}}
-.op
+Rpwr vpwr {node['VPWR']} {r}
+Rgnd {node['VGND']} 0 {r}
+{holds}.op
 .control
 run
-print v(vpwr_pin) v(vgnd_pin) v(vpb_pin) v(vnb_pin)
+print v({node['VPWR']}) v({node['VGND']}) v({node['VPB']}) v({node['VNB']})
 .endc
 .end
 """
     log = run(deck, workdir, f"tap_{corner.name}")
     v = {k: float(x) for k, x in re.findall(r"(?m)^v\((\w+)\)\s*=\s*([-+0-9.eE]+)", log)}
-    vpb, vnb = v[nets["VPB"]], v[nets["VNB"]]   # the nets the body pins were extracted on
-    return {"vpb_drop_mv": abs(v["vpwr_pin"] - vpb) * 1e3, "vnb_rise_mv": abs(vnb - v["vgnd_pin"]) * 1e3,
+    vpwr, vgnd, vpb, vnb = (v[node[p].lower()] for p in ("VPWR", "VGND", "VPB", "VNB"))
+    return {"vpb_drop_mv": abs(vpwr - vpb) * 1e3, "vnb_rise_mv": abs(vnb - vgnd) * 1e3,
             "vpb_v": vpb, "vnb_v": vnb}
 
 

@@ -15,5 +15,8 @@ module nudge_sc__conb_1 (HI, LO
 `endif
     assign HI = 1'b1;
     assign LO = 1'b0;
+    specify
+        // no timing arcs: the outputs are constant / the cell has no logic
+    endspecify
 endmodule
 `endcelldefine

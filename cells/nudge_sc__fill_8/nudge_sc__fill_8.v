@@ -12,5 +12,8 @@ module nudge_sc__fill_8 (
     supply1 VPWR, VPB;
     supply0 VGND, VNB;
 `endif
+    specify
+        // no timing arcs: the outputs are constant / the cell has no logic
+    endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,44 @@
+# nudge-flops: `make` builds the library (and its venv), `make test` runs every check.
+PYTHON    ?= python3
+VENV      := .venv
+PY        := $(VENV)/bin/python
+JOBS      ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: all lib check report test clean schematics xor timing
+
+all: lib report
+
+$(VENV)/stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# every view of every cell, lib/nudge_sc.lef and lib/nudge_sc.v
+lib: $(VENV)/stamp
+	$(PY) -m nudgeflops -j $(JOBS) build
+
+# DRC (Magic and KLayout, between taps and in the abutment array), LVS, simulation at tt and ss
+check: lib
+	$(PY) -m nudgeflops -j $(JOBS) check
+
+# results tables in cells/<cell>/README.md
+report: check
+	$(PY) -m nudgeflops report
+
+schematics: $(VENV)/stamp
+	$(PY) -m nudgeflops schematics
+
+xor: lib
+	$(PY) -m nudgeflops xor
+
+timing: $(VENV)/stamp
+	$(PY) -m nudgeflops timing
+
+# every check, the damaged copies included; results cached by content in build/
+test: $(VENV)/stamp
+	$(PY) -m pytest tests
+
+clean:
+	rm -rf build

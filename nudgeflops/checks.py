@@ -1,0 +1,134 @@
+"""The sign-off checks every cell goes through, and their verdicts against the cell's spec:
+
+1. Magic full DRC and 2. the kit's KLayout deck, on the cell between two taps and in the
+   abutment array;
+3. netgen LVS of the Magic extraction against the xschem netlist;
+4. ngspice on the extraction with parasitics at tt and ss: the stated test of the cell (vector
+   test against the Verilog model, or the DC test with its limits).
+
+Results go to build/results/<cell>.json; each check is cached by the hash of its inputs.
+"""
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import flow, klayout_drc, lvs, magic, spec, spice, verilog
+
+RESULTS = flow.BUILD / "results"
+
+
+def _cached_json(stage: str, name: str, key: str, fn) -> tuple[dict, float]:
+    path = flow.BUILD / "cache" / stage / f"{name}.json"
+    if path.is_file():
+        data = json.loads(path.read_text())
+        if data.get("key") == key:
+            return data["value"], 0.0
+    t0 = time.perf_counter()
+    value = fn()
+    seconds = time.perf_counter() - t0
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"key": key, "value": value}, indent=1))
+    return value, seconds
+
+
+def placement_drc(name: str, placement: Path) -> dict:
+    """Magic full DRC and the KLayout deck on one placement (tapped or array)."""
+    top = placement.stem
+    work = flow.BUILD / "drc"
+    magic_errors = magic.drc(top, work, flow.search_path())
+    gds = magic.write_gds(top, work, flow.search_path(), work / f"{top}.gds")
+    kl = klayout_drc.run(gds, top, work / f"{top}.lyrdb")
+    return {"magic": sum(magic_errors.values()), "magic_rules": magic_errors,
+            "klayout": sum(kl.values()), "klayout_rules": dict(kl)}
+
+
+def _drc_key(placement: Path) -> str:
+    # the placement and every cell it uses (all of ours; the kit's are fixed)
+    mags = sorted(flow.MAG.glob("*.mag"))
+    return flow._hash(placement, *mags)
+
+
+def simulate(cell: spec.Cell, paths: dict[str, Path]) -> dict:
+    test = cell.spec["test"]
+    kind = test["kind"]
+    work = flow.cell_dir(cell.name) / "sim"
+    out: dict = {"kind": kind, "corners": {}}
+    for cname, corner in spice.CORNERS.items():
+        if kind == "vectors":
+            ins = [p for p, d in cell.pins.items() if d == "input"]
+            outs = [p for p, d in cell.pins.items() if d == "output"]
+            bits, spice_y = spice.inverter_vectors(paths["pex_spice"], cell.name, corner, test, work,
+                                                   ins[0], outs[0])
+            model_y = verilog.run_vectors(cell.verilog, cell.name, ins[0], outs[0], bits,
+                                          test["period_ps"], test["strobe_ps"], work / f"iverilog_{cname}")
+            mismatches = [k for k, (a, b) in enumerate(zip(spice_y, model_y)) if a != b]
+            out["corners"][cname] = {"vectors": len(bits), "mismatches": len(mismatches),
+                                     "first_mismatch": mismatches[0] if mismatches else None,
+                                     "pass": not mismatches}
+        elif kind == "tie_dc":
+            r = spice.tie_dc(paths["pex_spice"], cell.name, corner, test, work)
+            r["pass"] = r["hi_frac"] >= test["hi_min_v"] and r["lo_frac"] <= test["lo_max_v"]
+            out["corners"][cname] = r
+        elif kind == "tap_dc":
+            ext = flow.cell_dir(cell.name) / "magic" / "pex" / f"{cell.name}.ext"
+            r = spice.tap_dc(paths["pex_spice"], ext, cell.name, corner, test, work)
+            r["pass"] = r["vpb_drop_mv"] <= test["max_drop_mv"] and r["vnb_rise_mv"] <= test["max_drop_mv"]
+            out["corners"][cname] = r
+        elif kind == "fill_dc":
+            r = spice.fill_dc(paths["pex_spice"], cell.name, corner, work)
+            # the capacitance is stated at tt; the leakage limit holds at every corner
+            r["pass"] = r["leak_na"] <= test["leak_max_na"] and (cname != "tt" or r["cap_ff"] >= test["cap_min_ff"])
+            out["corners"][cname] = r
+    out["pass"] = all(c["pass"] for c in out["corners"].values())
+    return out
+
+
+def check_cell(name: str) -> dict:
+    cell = spec.load(name)
+    paths = flow.build_cell(name)
+    result: dict = {"cell": name, "sites": cell.layout().sites,
+                    "width_um": round(cell.layout().width * 0.005, 3)}
+    times: dict[str, float] = {}
+    for kind, maker in (("tapped", flow.placement_tapped), ("array", flow.placement_array)):
+        placement = maker(name)
+        result[f"drc_{kind}"], times[f"drc_{kind}"] = _cached_json(
+            f"drc_{kind}", name, _drc_key(placement), lambda: placement_drc(name, placement))
+    if cell.has_devices:
+        def run_lvs() -> dict:
+            r = lvs.run(paths["lvs_spice"], name, paths["sch_spice"], name, flow.cell_dir(name) / "lvs.out")
+            return {"match": r.match, "summary": r.summary}
+        result["lvs"], times["lvs"] = _cached_json("lvs", name, flow._hash(paths["lvs_spice"], paths["sch_spice"]), run_lvs)
+    else:
+        result["lvs"] = {"match": None, "summary": "no devices: ignored by netgen (ignore class), "
+                                                   "joins proven by the DC test"}
+    sim_key = flow._hash(paths["pex_spice"], cell.folder / "spec.yaml", cell.verilog,
+                         (Path(spice.__file__)).read_text())
+    result["sim"], times["sim"] = _cached_json("sim", name, sim_key, lambda: simulate(cell, paths))
+    for stage, seconds in times.items():
+        flow.record_time(name, stage, seconds)
+    result["pass"] = verdict(result)
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / f"{name}.json").write_text(json.dumps(result, indent=1, sort_keys=True))
+    return result
+
+
+def verdict(result: dict) -> bool:
+    drc_ok = all(result[k]["magic"] == 0 and result[k]["klayout"] == 0 for k in ("drc_tapped", "drc_array"))
+    lvs_ok = result["lvs"]["match"] is not False
+    return drc_ok and lvs_ok and result["sim"]["pass"]
+
+
+def check_all(names: list[str] | None = None, jobs: int | None = None) -> dict[str, dict]:
+    names = names or [c.name for c in spec.all_cells()]
+    for cell in spec.all_cells():        # every .mag first: the arrays use all of them
+        flow.generate(cell)
+    flow.build_all(names, jobs)
+    out = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for name, result in zip(names, pool.map(check_cell, names)):
+            out[name] = result
+            print(f"  {'PASS' if result['pass'] else 'FAIL'} {name}", flush=True)
+    return out

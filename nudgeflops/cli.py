@@ -1,0 +1,135 @@
+"""Command line: python -m nudgeflops <command>.
+
+  build [CELL...]       generate layouts and every view; write lib/nudge_sc.lef and lib/nudge_sc.v
+  check [CELL...]       DRC (Magic, KLayout) between taps and in the abutment array, LVS, and the
+                        stated simulation test at tt and ss; non-zero exit if any cell fails
+  xor                   no cell equals a kit cell (KLayout XOR of diff/tap, poly, met1)
+  report                write the results table into each cell's README.md
+  schematics [CELL...]  redraw cells/<cell>/schematic/<cell>.sch/.sym from spec.yaml's circuit
+  lib-check             the committed lib/ files equal what build writes
+  timing                seconds per stage per cell, as a Markdown table
+
+A missing kit or tool, or a wrong spec, is one line on stderr and exit code 2.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+
+from . import tech
+
+
+def _cells(names: list[str]) -> list[str]:
+    from . import spec
+    known = [c.name for c in spec.all_cells()]
+    for n in names:
+        if n not in known:
+            raise spec.SpecError(f"no cell {n!r}; known: {', '.join(known)}")
+    return names or known
+
+
+def cmd_build(args) -> int:
+    from . import flow, spec, views
+    names = _cells(args.cells)
+    t0 = time.perf_counter()
+    print(f"building {len(names)} cells", flush=True)
+    paths = flow.build_all(names, args.jobs)
+    if not args.cells:   # the library views hold every cell
+        cells = spec.all_cells()
+        lef = views.lef_text({n: p["lef"] for n, p in paths.items()})
+        for path, text in ((views.LIB / f"{views.LIB_NAME}.lef", lef),
+                           (views.LIB / f"{views.LIB_NAME}.v", views.verilog_text(cells))):
+            print(f"  {'wrote' if views.write_if_changed(path, text) else 'unchanged'} {path.relative_to(spec.ROOT)}")
+    print(f"built in {time.perf_counter() - t0:.1f} s")
+    return 0
+
+
+def cmd_check(args) -> int:
+    from . import checks
+    names = _cells(args.cells)
+    t0 = time.perf_counter()
+    print(f"checking {len(names)} cells (DRC x2 tools x2 placements, LVS, tt+ss simulation)", flush=True)
+    results = checks.check_all(names, args.jobs)
+    failed = [n for n, r in results.items() if not r["pass"]]
+    for n in failed:
+        print(f"FAILED {n}: see build/results/{n}.json", file=sys.stderr)
+    print(f"checked in {time.perf_counter() - t0:.1f} s: {len(names) - len(failed)} passed, {len(failed)} failed")
+    return 1 if failed else 0
+
+
+def cmd_xor(args) -> int:
+    from . import flow, kitxor
+    names = _cells(args.cells)
+    flow.build_all(names, args.jobs)
+    equal = {}
+    for n in names:
+        equal.update(kitxor.compare(flow.cell_dir(n) / f"{n}.gds", [n]))
+    for n, kits in equal.items():
+        print(f"  {n}: {'EQUALS ' + ','.join(kits) if kits else 'distinct'}")
+    (flow.BUILD / "results").mkdir(parents=True, exist_ok=True)
+    (flow.BUILD / "results" / "xor.json").write_text(json.dumps(equal, indent=1))
+    return 1 if any(equal.values()) else 0
+
+
+def cmd_report(args) -> int:
+    from . import report
+    for path in report.write_all():
+        print(f"  wrote {path}")
+    return 0
+
+
+def cmd_timing(args) -> int:
+    from . import report
+    print(report.timing_table())
+    return 0
+
+
+def cmd_schematics(args) -> int:
+    from . import spec, views
+    for n in _cells(args.cells):
+        for path in views.write_schematics(spec.load(n)):
+            print(f"  wrote {path.relative_to(spec.ROOT)}")
+    return 0
+
+
+def cmd_lib_check(args) -> int:
+    from . import flow, spec, views
+    cells = spec.all_cells()
+    paths = flow.build_all([c.name for c in cells], args.jobs)
+    expected = {f"{views.LIB_NAME}.lef": views.lef_text({n: p["lef"] for n, p in paths.items()}),
+                f"{views.LIB_NAME}.v": views.verilog_text(cells)}
+    stale = [f for f, text in expected.items()
+             if not (views.LIB / f).is_file() or (views.LIB / f).read_text() != text]
+    for f in stale:
+        print(f"lib/{f} differs from what `make` writes: run make and commit it", file=sys.stderr)
+    return 1 if stale else 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m nudgeflops", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel jobs (default: cores)")
+    sub = parser.add_subparsers(dest="command", required=True)
+    for name, fn in (("build", cmd_build), ("check", cmd_check), ("xor", cmd_xor),
+                     ("report", cmd_report), ("schematics", cmd_schematics), ("lib-check", cmd_lib_check),
+                     ("timing", cmd_timing)):
+        p = sub.add_parser(name)
+        if name not in ("report", "lib-check", "timing"):
+            p.add_argument("cells", nargs="*")
+        p.set_defaults(func=fn)
+    args = parser.parse_args(argv)
+    try:
+        # every command needs the kit and Magic; say so before any work starts
+        tech.pdk_root()
+        for tool in ("magic", "netgen", "ngspice", "klayout", "xschem", "iverilog"):
+            tech.require_tool(tool)
+        return args.func(args)
+    except Exception as exc:   # one clear line for the errors a user can fix
+        from . import spec
+        known = (tech.SetupError, spec.SpecError)
+        if isinstance(exc, known) or exc.__class__.__name__ in ("RecipeError",):
+            print(f"nudgeflops: {exc}", file=sys.stderr)
+            return 2
+        raise

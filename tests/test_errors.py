@@ -1,0 +1,71 @@
+"""Bad input: one clear line on stderr and exit code 2."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from nudgeflops import spec
+
+ROOT = spec.ROOT
+CASES = Path(__file__).parent / "cases"
+
+
+def run_cli(args, **env_changes):
+    env = dict(os.environ)
+    for k, v in env_changes.items():
+        if v is None:
+            env.pop(k, None)
+        else:
+            env[k] = v
+    return subprocess.run([sys.executable, "-m", "nudgeflops", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def one_line_error(proc, *words):
+    assert proc.returncode == 2, (proc.returncode, proc.stdout, proc.stderr)
+    lines = [l for l in proc.stderr.splitlines() if l.strip()]
+    assert len(lines) == 1, proc.stderr
+    for w in words:
+        assert w in lines[0], lines[0]
+
+
+def test_pdk_root_unset():
+    one_line_error(run_cli(["build"], PDK_ROOT=None), "PDK_ROOT is not set")
+
+
+def test_pdk_root_wrong(tmp_path):
+    one_line_error(run_cli(["build"], PDK_ROOT=str(tmp_path)), "holds no sky130A")
+
+
+def _path_without(tool, tmp_path):
+    """PATH with every other tool, as links in one folder, and not ``tool``."""
+    folder = tmp_path / f"no_{tool}"
+    folder.mkdir()
+    for name in ("magic", "netgen", "ngspice", "klayout", "xschem", "iverilog", "vvp"):
+        found = shutil.which(name)
+        if name != tool and found:
+            (folder / name).symlink_to(found)
+    return str(folder)
+
+
+def test_magic_missing(tmp_path):
+    one_line_error(run_cli(["build"], PATH=_path_without("magic", tmp_path)), "magic is not on PATH")
+
+
+def test_ngspice_missing(tmp_path):
+    one_line_error(run_cli(["check"], PATH=_path_without("ngspice", tmp_path)), "ngspice is not on PATH")
+
+
+def test_spec_with_a_wrong_key():
+    proc = run_cli(["build"], NUDGEFLOPS_CELLS=str(CASES / "bad_spec_key"))
+    one_line_error(proc, "spec.yaml", "unknown key 'colour'")
+
+
+def test_recipe_with_a_wrong_key():
+    proc = run_cli(["build"], NUDGEFLOPS_CELLS=str(CASES / "bad_recipe_key"))
+    one_line_error(proc, "layout.yaml", "unknown key 'wn'")
+
+
+def test_unknown_cell():
+    one_line_error(run_cli(["check", "nudge_sc__nonesuch_1"]), "no cell 'nudge_sc__nonesuch_1'")

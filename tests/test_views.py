@@ -1,0 +1,74 @@
+"""Committed views equal what `make` writes, and the LEF keeps the row template."""
+import re
+import subprocess
+import sys
+
+import pytest
+
+from nudgeflops import spec, tech, views, xschem
+
+ROOT = spec.ROOT
+
+
+def test_lib_files_equal_regenerated():
+    proc = subprocess.run([sys.executable, "-m", "nudgeflops", "lib-check"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+
+
+@pytest.mark.parametrize("cell", spec.all_cells(), ids=lambda c: c.name)
+def test_schematics_equal_redrawn(cell):
+    sch, sym = views.schematic_texts(cell)
+    assert cell.schematic.read_text() == sch, f"{cell.schematic} is stale: run `make schematics`"
+    assert cell.symbol.read_text() == sym
+
+
+def _macros():
+    text = (views.LIB / "nudge_sc.lef").read_text()
+    return dict(re.findall(r"(?ms)^MACRO (\S+)\n(.*?)^END \1", text))
+
+
+def test_lef_row_template():
+    row = tech.row()
+    macros = _macros()
+    assert set(macros) == {c.name for c in spec.all_cells()}
+    for name, body in macros.items():
+        w, h = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", body).groups())
+        assert h == pytest.approx(tech.to_um(row.height)), name
+        assert (w / tech.to_um(row.site_w)) == pytest.approx(round(w / tech.to_um(row.site_w))), name
+        assert "SITE unithd ;" in body, name
+        for pin, use in (("VPWR", "POWER"), ("VGND", "GROUND")):
+            pin_body = re.search(rf"(?ms)PIN {pin}\n(.*?)END {pin}", body).group(1)
+            assert f"USE {use} ;" in pin_body
+            rail = re.search(r"LAYER met1 ;\s*RECT ([-\d. ]+);", pin_body).group(1).split()
+            y0, y1 = float(rail[1]), float(rail[3])
+            assert y1 - y0 == pytest.approx(0.48)
+            assert (y0 + y1) / 2 == pytest.approx(0.0 if pin == "VGND" else 2.72)
+
+
+def test_lef_classes_and_signal_pins_on_li1():
+    macros = _macros()
+    for cell in spec.all_cells():
+        body = macros[cell.name]
+        expected = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(cell.kind, "CORE")
+        assert re.search(rf"CLASS {expected} ;", body), cell.name
+        for pin, _ in cell.signal_pins:
+            pin_body = re.search(rf"(?ms)PIN {pin}\n(.*?)END {pin}", body).group(1)
+            layers = set(re.findall(r"LAYER (\S+) ;", pin_body))
+            assert layers == {"li1"}, (cell.name, pin, layers)
+
+
+def test_devices_are_the_kits_and_nfet_width_rule():
+    for cell in spec.all_cells():
+        for dev in xschem.parse_circuit(cell.spec.get("circuit") or {}):
+            assert dev["W"] >= (0.36 if dev["kind"] == "nfet" else 0.42), (cell.name, dev)
+    for path in (ROOT / "build" / "cells").glob("*/*.lvs.spice"):
+        models = set(re.findall(r"(sky130_fd_pr__\w+)", path.read_text()))
+        assert models <= {tech.NFET, tech.PFET}, (path, models)
+
+
+def test_verilog_models_compile_with_specify(tmp_path):
+    from nudgeflops import verilog
+    for cell in spec.all_cells():
+        assert "specify" in cell.verilog.read_text(), cell.name
+    verilog.compile_check([views.LIB / "nudge_sc.v"], tmp_path)
