@@ -291,6 +291,120 @@ MACRO nudge_sc__conb_1
   END
 END nudge_sc__conb_1
 
+MACRO nudge_sc__dff_1
+  CLASS CORE ;
+  FOREIGN nudge_sc__dff_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.040 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 1.015 0.085 1.185 0.715 ;
+        RECT 5.095 0.085 5.265 0.715 ;
+        RECT 8.495 0.085 8.665 0.715 ;
+        RECT 9.855 0.085 10.025 0.715 ;
+        RECT 0.000 -0.085 11.040 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.635 11.040 2.805 ;
+        RECT 1.015 1.825 1.185 2.635 ;
+        RECT 5.095 1.825 5.265 2.635 ;
+        RECT 8.495 1.825 8.665 2.635 ;
+        RECT 9.855 1.825 10.025 2.635 ;
+      LAYER met1 ;
+        RECT 0.000 2.480 11.040 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 11.230 2.910 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 11.040 1.305 ;
+    END
+  END VNB
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.601800 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.375 0.255 2.545 2.465 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.153000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.355 1.080 1.525 1.410 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.397800 ;
+    PORT
+      LAYER li1 ;
+        RECT 10.535 0.255 10.705 2.465 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 0.335 0.255 0.505 2.465 ;
+        RECT 0.675 0.780 0.845 1.410 ;
+        RECT 1.695 0.255 1.865 2.465 ;
+        RECT 2.715 0.780 2.885 1.135 ;
+        RECT 3.055 0.410 3.225 1.690 ;
+        RECT 3.395 0.255 3.565 2.465 ;
+        RECT 3.735 0.410 3.905 1.135 ;
+        RECT 4.075 0.780 4.245 1.690 ;
+        RECT 4.415 0.255 4.585 2.465 ;
+        RECT 4.755 1.080 4.925 1.690 ;
+        RECT 5.435 1.080 5.605 1.410 ;
+        RECT 5.775 0.255 5.945 2.465 ;
+        RECT 6.115 0.410 6.285 1.135 ;
+        RECT 6.455 0.780 6.625 1.690 ;
+        RECT 6.795 0.255 6.965 2.465 ;
+        RECT 7.135 0.780 7.305 1.135 ;
+        RECT 7.475 0.410 7.645 1.690 ;
+        RECT 7.815 0.255 7.985 2.465 ;
+        RECT 8.155 0.410 8.325 1.410 ;
+        RECT 8.835 1.080 9.005 1.410 ;
+        RECT 9.175 0.255 9.345 2.465 ;
+        RECT 10.195 1.080 10.365 1.410 ;
+      LAYER met1 ;
+        RECT 4.695 1.490 6.005 1.720 ;
+        RECT 3.335 1.120 5.665 1.350 ;
+        RECT 6.735 1.120 10.425 1.350 ;
+        RECT 0.615 0.750 7.365 0.980 ;
+        RECT 0.275 0.380 7.705 0.610 ;
+        RECT 8.095 0.380 9.405 0.610 ;
+  END
+END nudge_sc__dff_1
+
 MACRO nudge_sc__fill_4
   CLASS CORE SPACER ;
   FOREIGN nudge_sc__fill_4 ;

@@ -51,21 +51,39 @@ def _drc_key(placement: Path) -> str:
     return flow._hash(placement, *mags)
 
 
+def stimulus(cell: spec.Cell, test: dict) -> tuple[dict[str, list[tuple[int, int]]], list[int]]:
+    """Input changes (time_ps, bit) per pin and the strobe times of a vector test."""
+    bits = spice.random_bits(test["vectors"], test.get("seed", 1))
+    period = test["period_ps"]
+    if test["kind"] == "vectors":     # one input, one new value per period
+        pin = next(p for p, d in cell.pins.items() if d == "input")
+        changes = [(k * period, b) for k, b in enumerate(bits)]
+        return {pin: changes}, [k * period + test["strobe_ps"] for k in range(len(bits))]
+    # a flop: rising CLK edges one period apart after one idle period, D set d_lead_ps before
+    edges = [(k + 1) * period for k in range(len(bits))]
+    clk = [(0, 0)] + [c for t in edges for c in ((t, 1), (t + test["high_ps"], 0))]
+    d = [(0, bits[0])] + [(t - test["d_lead_ps"], b) for t, b in zip(edges[1:], bits[1:])]
+    return {"D": d, "CLK": clk}, [t + test["strobe_ps"] for t in edges]
+
+
 def simulate(cell: spec.Cell, paths: dict[str, Path]) -> dict:
     test = cell.spec["test"]
     kind = test["kind"]
     work = flow.cell_dir(cell.name) / "sim"
     out: dict = {"kind": kind, "corners": {}}
     for cname, corner in spice.CORNERS.items():
-        if kind == "vectors":
+        if kind in ("vectors", "flop_vectors"):
             ins = [p for p, d in cell.pins.items() if d == "input"]
             outs = [p for p, d in cell.pins.items() if d == "output"]
-            bits, spice_y = spice.inverter_vectors(paths["pex_spice"], cell.name, corner, test, work,
-                                                   ins[0], outs[0])
-            model_y = verilog.run_vectors(cell.verilog, cell.name, ins[0], outs[0], bits,
-                                          test["period_ps"], test["strobe_ps"], work / f"iverilog_{cname}")
-            mismatches = [k for k, (a, b) in enumerate(zip(spice_y, model_y)) if a != b]
-            out["corners"][cname] = {"vectors": len(bits), "mismatches": len(mismatches),
+            drives, strobes = stimulus(cell, test)
+            spice_q = spice.sampled_transient(paths["pex_spice"], cell.name, corner, work, f"vec_{cname}",
+                                              drives, outs, strobes, test["slew_ps"], test["load_ff"])
+            events = [(int(t), "set", p, b) for p, ch in drives.items() for t, b in ch] + \
+                     [(int(t), "sample", "", 0) for t in strobes]
+            model_q = verilog.run_events(cell.verilog, cell.name, ins, outs, events, work / f"iverilog_{cname}")
+            # the flop's power-up state is unknown: its first strobe follows a known capture
+            mismatches = [k for k, (a, b) in enumerate(zip(spice_q, model_q)) if a != b]
+            out["corners"][cname] = {"vectors": len(strobes), "mismatches": len(mismatches),
                                      "first_mismatch": mismatches[0] if mismatches else None,
                                      "pass": not mismatches}
         elif kind == "tie_dc":

@@ -19,7 +19,7 @@ ROOT = spec.ROOT
 BUILD = ROOT / "build"
 MAG = BUILD / "mag"          # every generated .mag, the search path of Magic
 TAP = "nudge_sc__tap_1"
-TAP_EVERY = tech.um(12.0)   # longest run before a tap in the abutment array (LU.2/LU.3: 15 um to a tap)
+TAP_RUN = tech.um(26.0)   # longest run of cells between two taps in the abutment array
 # The code that writes the scripts is part of every key: a changed driver reruns its stages.
 _CODE = Path(__file__).parent
 STAGE_VERSION = hashlib.sha256(b"".join((_CODE / f).read_bytes() for f in
@@ -141,14 +141,20 @@ def placement_array(name: str) -> Path:
     shifted by one site, so each cell also sits over different neighbours."""
     w = widths()
     others = [n for n in sorted(w) if n != name]
-    order = [TAP, name, name]
-    run_w = w[TAP]
+    order, run_w = [TAP], 0
+
+    def add(group: list[str]) -> None:
+        nonlocal run_w
+        width = sum(w[g] for g in group)
+        if run_w and run_w + width > TAP_RUN:   # LU.2/LU.3: every diffusion within 15 um of a tap
+            order.append(TAP)
+            run_w = 0
+        order.extend(group)
+        run_w += width
+
+    add([name, name])
     for other in others:
-        if run_w > TAP_EVERY:   # latch-up rules want a tap within 15 um: start a new run
-            order += [TAP, name]
-            run_w = w[TAP] + w[name]
-        order += [other, name]
-        run_w += w[other] + w[name]
+        add([other, name])
     order.append(TAP)
     h = tech.row().height
     placements = []

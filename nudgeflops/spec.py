@@ -11,7 +11,7 @@ from pathlib import Path
 
 import yaml
 
-from . import cellgen
+from . import cellgen, lanes  # noqa: F401  (lanes registers its generator)
 
 ROOT = Path(__file__).resolve().parent.parent
 # NUDGEFLOPS_CELLS points the tools at another cells folder (the tests' bad inputs use it)
@@ -26,6 +26,8 @@ TEST_KEYS = {
     "tie_dc": {"kind", "load_ua", "hi_min_v", "lo_max_v"},
     "tap_dc": {"kind", "probe_r_ohm", "max_drop_mv"},
     "fill_dc": {"kind", "cap_min_ff", "leak_max_na"},
+    "flop_vectors": {"kind", "vectors", "period_ps", "high_ps", "d_lead_ps", "strobe_ps", "slew_ps",
+                     "load_ff", "seed"},
 }
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 

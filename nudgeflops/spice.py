@@ -86,44 +86,48 @@ def random_bits(count: int, seed: int) -> list[int]:
     return [rng.randint(0, 1) for _ in range(count)]
 
 
-def pwl(bits: list[int], period_ps: float, slew_ps: float, vdd: str = "vdd") -> str:
-    """A PWL source text that sets bit k at k*period with a 0-100% ramp of slew_ps / 0.8."""
-    ramp = slew_ps / 0.8   # the stated slew is 10-90%
-    points = [(0.0, bits[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            t = k * period_ps
-            points += [(t, bits[k - 1]), (t + ramp, bits[k])]
+def pwl_events(changes: list[tuple[float, int]], slew_ps: float, vdd: str = "vdd") -> str:
+    """PWL text for (time_ps, bit) changes: each starts its 0-100% ramp (slew_ps / 0.8, the slew
+    being 10-90%) half a ramp before the stated time, so the 50% point falls on it."""
+    ramp = slew_ps / 0.8
+    points = [(0.0, changes[0][1])]
+    for (t, b), (_, prev) in zip(changes[1:], changes):
+        if b != prev:
+            points += [(t - ramp / 2, prev), (t + ramp / 2, b)]
     return " ".join(f"{t:g}p '{vdd}*{b}'" for t, b in points)
 
 
-def inverter_vectors(netlist: Path, cell: str, corner: Corner, test: dict, workdir: Path,
-                     in_pin: str = "A", out_pin: str = "Y") -> tuple[list[int], list[int]]:
-    """Random input bits, one per period; the output sampled at strobe_ps after each change,
-    as logic values (above / below VDD/2)."""
-    bits = random_bits(test["vectors"], test.get("seed", 1))
-    period, strobe = test["period_ps"], test["strobe_ps"]
-    nets = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0", in_pin: "a", out_pin: "y"}
-    stop = len(bits) * period
-    deck = header(corner, netlist, f"{cell} vector test") + instance(netlist, cell, nets) + f"""
+def sampled_transient(netlist: Path, cell: str, corner: Corner, workdir: Path, name: str,
+                      drives: dict[str, list[tuple[float, int]]], outputs: list[str],
+                      strobes_ps: list[float], slew_ps: float, load_ff: float) -> list[dict[str, int]]:
+    """Inputs driven by PWL sources from (time_ps, bit) changes, outputs loaded with load_ff and
+    read at each strobe as logic values (above / below VDD/2)."""
+    nets = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    nets.update({p: p.lower() for p in list(drives) + outputs})
+    stop = max(strobes_ps) + 100
+    sources = "".join(f"V{p} {p.lower()} 0 PWL({pwl_events(ch, slew_ps)})\n" for p, ch in drives.items())
+    loads = "".join(f"C{o} {o.lower()} 0 {load_ff}f\n" for o in outputs)
+    data = workdir.resolve() / f"{name}.txt"
+    deck = header(corner, netlist, f"{cell} {name}") + instance(netlist, cell, nets) + f"""
 Vdd vpwr 0 {{vdd}}
-Va a 0 PWL({pwl(bits, period, test['slew_ps'])})
-Cload y 0 {test['load_ff']}f
-.tran 5p {stop}p
+{sources}{loads}.tran 20p {stop:g}p
 .control
 run
-wrdata {workdir.resolve() / f'vec_{corner.name}.txt'} v(y)
+wrdata {data} {' '.join(f'v({o.lower()})' for o in outputs)}
 .endc
 .end
 """
-    run(deck, workdir, f"vec_{corner.name}")
-    rows = read_wrdata(workdir / f"vec_{corner.name}.txt")
+    run(deck, workdir, name)
+    rows = read_wrdata(data)
     samples = []
-    for k in range(len(bits)):
-        t = (k * period + strobe) * 1e-12
-        v = _interp(rows, t)
-        samples.append(1 if v > corner.vdd / 2 else 0)
-    return bits, samples
+    for t in strobes_ps:
+        sample = {}
+        for k, o in enumerate(outputs):
+            col = [[r[2 * k], r[2 * k + 1]] for r in rows]
+            v = _interp(col, t * 1e-12)
+            sample[o] = 1 if v > corner.vdd / 2 else 0
+        samples.append(sample)
+    return samples
 
 
 def _interp(rows: list[list[float]], t: float) -> float:

@@ -133,7 +133,7 @@ def row() -> Row:
 # read from the DRC section of Magic's sky130A.tech, whose statements end in the rule's name,
 # e.g. ``overhang *poly allfetsstd,allfetsspecial 130 "poly overhang of transistor < %d (poly.8)"``.
 _RULE_MSG = re.compile(r'output\("([\w.]+)",\s*"[^"]*?:\s*([\d.]+)\s*um"\)')
-_MAGIC_STMT = re.compile(r'^(\w+)\s+(.*?)\s(\d+)\s[^"]*"([^"]*?)\(([\w./]+)\)"')
+_MAGIC_STMT = re.compile(r'^(\w+)\s+(.*?)\s(\d+)\s[^"]*"([^"]*?)\(([^()"]+)\)"')
 
 
 @functools.lru_cache(maxsize=None)
@@ -192,6 +192,7 @@ class Rules:
     licon_poly_enc: int    # licon.8
     licon_poly_enc_1d: int  # licon.8a, in one direction
     polycont_diff_space: int  # licon.14
+    polycont_pdiff_space: int  # licon.9 + psdm.5a
     li_w: int              # li.1
     li_space: int          # li.3
     li_licon_enc_1d: int   # li.5, in one direction
@@ -235,6 +236,7 @@ def rules() -> Rules:
         licon_gate_space=magic_rule("licon.11", "standard cell"),
         licon_poly_enc=magic_rule("licon.8"), licon_poly_enc_1d=magic_rule("licon.8a"),
         polycont_diff_space=magic_rule("licon.14"),
+        polycont_pdiff_space=magic_rule("licon.9 + psdm.5a"),
         li_w=d("li.1"), li_space=d("li.3"),
         li_licon_enc_1d=magic_rule("li.5", "poly contact"),
         mcon=d("ct.1_a"), mcon_space=d("ct.2"),

@@ -11,28 +11,32 @@ class VerilogError(RuntimeError):
     pass
 
 
-def run_vectors(model: Path, cell: str, in_pin: str, out_pin: str, bits: list[int],
-                period_ps: int, strobe_ps: int, workdir: Path) -> list[int]:
-    """Drive ``in_pin`` with one bit per period and sample ``out_pin`` strobe_ps later."""
+def run_events(model: Path, cell: str, inputs: list[str], outputs: list[str],
+               events: list[tuple[int, str, str, int]], workdir: Path) -> list[dict[str, int]]:
+    """Simulate the model on a list of (time_ps, "set", pin, value) and (time_ps, "sample", "", 0)
+    events; each sample is {output: 0, 1 or -1 for x/z}."""
     iverilog, vvp = tech.require_tool("iverilog"), tech.require_tool("vvp")
     workdir.mkdir(parents=True, exist_ok=True)
-    vec = workdir / "vectors.txt"
-    vec.write_text("".join(f"{b}\n" for b in bits))
+    lines, now = [], 0
+    for t, kind, pin, value in sorted(events, key=lambda e: (e[0], e[1] != "set")):
+        if t > now:
+            lines.append(f"        #{t - now};")
+            now = t
+        if kind == "set":
+            lines.append(f"        {pin.lower()}_r = 1'b{value};")
+        else:
+            fmt = " ".join("%b" for _ in outputs)
+            args = ", ".join(o.lower() + "_w" for o in outputs)
+            lines.append(f'        $display("SAMPLE {fmt}", {args});')
+    conns = ", ".join([f".{p}({p.lower()}_r)" for p in inputs] + [f".{o}({o.lower()}_w)" for o in outputs])
     tb = workdir / "tb.v"
     tb.write_text(f"""`timescale 1ps / 1ps
 module tb;
-    reg a;
-    wire y;
-    reg vec [0:{len(bits) - 1}];
-    integer k;
-    {cell} dut (.{out_pin}(y), .{in_pin}(a));
+    reg {", ".join(p.lower() + "_r" for p in inputs)};
+    wire {", ".join(o.lower() + "_w" for o in outputs)};
+    {cell} dut ({conns});
     initial begin
-        $readmemb("{vec.resolve()}", vec);
-        for (k = 0; k < {len(bits)}; k = k + 1) begin
-            a = vec[k];
-            #{strobe_ps} $display("SAMPLE %0d %b", k, y);
-            #{period_ps - strobe_ps};
-        end
+{chr(10).join(lines)}
         $finish;
     end
 endmodule
@@ -43,10 +47,15 @@ endmodule
     if comp.returncode != 0:
         raise VerilogError(f"iverilog failed on {model}: {comp.stderr.strip()[:300]}")
     run = subprocess.run([vvp, "-n", str(sim)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    samples = [line.split()[2] for line in run.stdout.splitlines() if line.startswith("SAMPLE")]
-    if len(samples) != len(bits):
-        raise VerilogError(f"{cell}: the model gave {len(samples)} samples for {len(bits)} vectors")
-    return [int(s) if s in "01" else -1 for s in samples]
+    samples = []
+    for line in run.stdout.splitlines():
+        if line.startswith("SAMPLE"):
+            vals = line.split()[1:]
+            samples.append({o: int(v) if v in "01" else -1 for o, v in zip(outputs, vals)})
+    expected = sum(1 for e in events if e[1] == "sample")
+    if len(samples) != expected:
+        raise VerilogError(f"{cell}: the model gave {len(samples)} samples for {expected} strobes")
+    return samples
 
 
 def compile_check(models: list[Path], workdir: Path) -> None:
