@@ -66,17 +66,22 @@ def stimulus(cell: spec.Cell, test: dict) -> tuple[dict[str, list[tuple[int, int
     return {"D": d, "CLK": clk}, [t + test["strobe_ps"] for t in edges]
 
 
-def simulate(cell: spec.Cell, paths: dict[str, Path]) -> dict:
+def simulate(cell: spec.Cell, paths: dict[str, Path], subckt: str | None = None,
+             corners: tuple[str, ...] = ("tt", "ss"), work: Path | None = None) -> dict:
+    """The cell's stated test on an extracted netlist (paths: pex_spice, and for the tap its
+    .ext in ``ext``); ``subckt`` names a damaged copy's .subckt when it is not the cell's."""
     test = cell.spec["test"]
     kind = test["kind"]
-    work = flow.cell_dir(cell.name) / "sim"
+    subckt = subckt or cell.name
+    work = work or flow.cell_dir(cell.name) / "sim"
     out: dict = {"kind": kind, "corners": {}}
-    for cname, corner in spice.CORNERS.items():
+    for cname in corners:
+        corner = spice.CORNERS[cname]
         if kind in ("vectors", "flop_vectors"):
             ins = [p for p, d in cell.pins.items() if d == "input"]
             outs = [p for p, d in cell.pins.items() if d == "output"]
             drives, strobes = stimulus(cell, test)
-            spice_q = spice.sampled_transient(paths["pex_spice"], cell.name, corner, work, f"vec_{cname}",
+            spice_q = spice.sampled_transient(paths["pex_spice"], subckt, corner, work, f"vec_{cname}",
                                               drives, outs, strobes, test["slew_ps"], test["load_ff"])
             events = [(int(t), "set", p, b) for p, ch in drives.items() for t, b in ch] + \
                      [(int(t), "sample", "", 0) for t in strobes]
@@ -87,16 +92,16 @@ def simulate(cell: spec.Cell, paths: dict[str, Path]) -> dict:
                                      "first_mismatch": mismatches[0] if mismatches else None,
                                      "pass": not mismatches}
         elif kind == "tie_dc":
-            r = spice.tie_dc(paths["pex_spice"], cell.name, corner, test, work)
+            r = spice.tie_dc(paths["pex_spice"], subckt, corner, test, work)
             r["pass"] = r["hi_frac"] >= test["hi_min_v"] and r["lo_frac"] <= test["lo_max_v"]
             out["corners"][cname] = r
         elif kind == "tap_dc":
-            ext = flow.cell_dir(cell.name) / "magic" / "pex" / f"{cell.name}.ext"
-            r = spice.tap_dc(paths["pex_spice"], ext, cell.name, corner, test, work)
+            ext = paths.get("ext", flow.cell_dir(cell.name) / "magic" / "pex" / f"{cell.name}.ext")
+            r = spice.tap_dc(paths["pex_spice"], ext, subckt, corner, test, work)
             r["pass"] = r["vpb_drop_mv"] <= test["max_drop_mv"] and r["vnb_rise_mv"] <= test["max_drop_mv"]
             out["corners"][cname] = r
         elif kind == "fill_dc":
-            r = spice.fill_dc(paths["pex_spice"], cell.name, corner, work)
+            r = spice.fill_dc(paths["pex_spice"], subckt, corner, work)
             # the capacitance is stated at tt; the leakage limit holds at every corner
             r["pass"] = r["leak_na"] <= test["leak_max_na"] and (cname != "tt" or r["cap_ff"] >= test["cap_min_ff"])
             out["corners"][cname] = r

@@ -67,6 +67,31 @@ def extract_pex(layout: lay_mod.Layout) -> tuple[Path, Path]:
     return net, work / "pex" / f"{layout.name}.ext"
 
 
+def labels_swapped(layout: lay_mod.Layout, a: str, b: str) -> lay_mod.Layout:
+    """Two pins' labels exchanged: the cell's inputs (or outputs) wired the wrong way round."""
+    names = {p.name for p in layout.ports}
+    if a not in names or b not in names:
+        raise NotApplicable(f"{layout.name}: no pins {a} and {b}")
+    out = _renamed(layout, f"swap_{a}_{b}")
+    swap = {a: b, b: a}
+    out.ports = [lay_mod.Port(swap.get(p.name, p.name), p.layer, p.rect, p.use,
+                              next(q.direction for q in layout.ports if q.name == swap.get(p.name, p.name)))
+                 for p in layout.ports]
+    return out
+
+
+def inner_node_cut(layout: lay_mod.Layout, net: str) -> lay_mod.Layout:
+    """An inner node cut in two: the mcon joining its last lane to its met1 track removed."""
+    vias = layout.meta.get("vias", {}).get(net, [])
+    if len(vias) < 2:
+        raise NotApplicable(f"{layout.name}: no routed inner node {net}")
+    out = _renamed(layout, f"cut_{net}")
+    cut = max(vias, key=lambda r: r.x1)
+    out.rects["viali"] = [r for r in layout.rects["viali"] if r != cut]
+    out.meta = {}
+    return out
+
+
 def write(layout: lay_mod.Layout) -> Path:
     return layout.write(DAMAGE / "mag")
 
@@ -92,3 +117,125 @@ def lvs_against_source(layout: lay_mod.Layout, source: spec.Cell) -> lvs.LvsResu
     net = magic.extract(layout.name, work, [DAMAGE / "mag", flow.MAG], work / f"{layout.name}.spice", parasitics=False)
     sch = flow.build_cell(source.name)["sch_spice"]
     return lvs.run(net, layout.name, sch, source.name, work / "lvs.out")
+
+
+# --- the suite: every damage kind on every cell where it applies ----------------------------
+SPACING_LAYERS = {"locali": "li.3", "metal1": "m1.2", "poly": "poly.2", "ndiff": "difftap.3", "pdiff": "difftap.3"}
+REPORT = spec.ROOT / "reports" / "damage.md"
+
+
+def _sim_fails(cell: spec.Cell, bad: lay_mod.Layout) -> tuple[bool, str]:
+    """The cell's own simulation test (tt) on the damaged extraction: caught when it fails or
+    cannot run."""
+    from . import checks, spice
+    net, ext = extract_pex(bad)
+    try:
+        r = checks.simulate(cell, {"pex_spice": net, "ext": ext}, subckt=bad.name, corners=("tt",),
+                            work=DAMAGE / "sim" / bad.name)
+    except (spice.SimError, RuntimeError) as exc:
+        return True, f"simulation fails to run ({str(exc)[:60]})"
+    return (not r["pass"]), ("test fails" if not r["pass"] else "test passes")
+
+
+def case(cell_name: str, kind: str, arg: str) -> dict:
+    """Build one damaged copy and run the checks meant to catch it."""
+    cell = spec.load(cell_name)
+    layout = cell.layout()
+    row = {"cell": cell_name, "damage": kind, "detail": arg}
+    try:
+        if kind == "spacing":
+            bad = spacing_cut(layout, arg)
+            r = tapped_drc(bad)
+            rule = SPACING_LAYERS[arg]
+            magic_hit = sum(n for why, n in r["magic"].items() if f"({rule})" in why or "spacing" in why.lower())
+            kl_hit = sum(n for k, n in r["klayout"].items() if k.startswith(rule.split(".")[0]))
+            row["checks"] = {"Magic DRC": magic_hit > 0, "KLayout deck": kl_hit > 0}
+        elif kind == "contact":
+            bad = contact_removed(layout, arg, every=cell.kind == "tap")
+            if cell.has_devices:
+                row["checks"] = {"LVS": not lvs_against_source(bad, cell).match}
+            else:
+                row["checks"] = {"DC test": _sim_fails(cell, bad)[0]}
+        elif kind == "swap":
+            a, b = arg.split("/")
+            bad = labels_swapped(layout, a, b)
+            row["checks"] = {"LVS": not lvs_against_source(bad, cell).match,
+                             "model/DC test": _sim_fails(cell, bad)[0]}
+        elif kind == "inner_cut":
+            bad = inner_node_cut(layout, arg)
+            row["checks"] = {"LVS": not lvs_against_source(bad, cell).match,
+                             "model test": _sim_fails(cell, bad)[0]}
+        elif kind == "lef_pin":
+            from . import lefcheck
+            paths = flow.build_cell(cell_name)
+            text = paths["lef"].read_text()
+            moved = _lef_pin_moved(text, cell_name, arg)
+            work = DAMAGE / "lef"
+            work.mkdir(parents=True, exist_ok=True)
+            (work / f"{cell_name}.lef").write_text(moved)
+            row["checks"] = {"LEF vs layout": bool(lefcheck.check(paths["gds"], work / f"{cell_name}.lef", cell_name))}
+        else:
+            raise ValueError(kind)
+    except NotApplicable as exc:
+        row["checks"] = {}
+        row["note"] = str(exc)
+    return row
+
+
+def _lef_pin_moved(text: str, cell: str, pin: str) -> str:
+    """The pin's first li1 or met1 RECT shifted 1 um right, off its shape."""
+    import re
+    macro = re.search(rf"(?ms)^MACRO {cell}\n.*?^END {cell}", text)
+    body = macro.group(0)
+    m = re.search(rf"(?ms)(PIN {pin}\n.*?LAYER (?:li1|met1) ;\s*RECT )([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", body)
+    x1, y1, x2, y2 = map(float, m.groups()[1:])
+    new_body = body[:m.start(2)] + f"{x1 + 1:.3f} {y1:.3f} {x2 + 1:.3f} {y2:.3f}" + body[m.end(5):]
+    return text.replace(body, new_body)
+
+
+def cases() -> list[tuple[str, str, str]]:
+    out = []
+    for cell in spec.all_cells():
+        for layer in SPACING_LAYERS:
+            out.append((cell.name, "spacing", layer))
+        out.append((cell.name, "contact", "nsubdiffcont" if cell.kind == "tap" else "polycont"))
+        ins = [p for p, d in cell.pins.items() if d == "input"]
+        outs = [p for p, d in cell.pins.items() if d == "output"]
+        if len(ins) >= 2:
+            out.append((cell.name, "swap", f"{ins[0]}/{ins[1]}"))
+        elif len(ins) == 1 and outs:
+            out.append((cell.name, "swap", f"{ins[0]}/{outs[0]}"))
+        elif len(outs) >= 2:
+            out.append((cell.name, "swap", f"{outs[0]}/{outs[1]}"))
+        if cell.kind == "flop":
+            out.append((cell.name, "inner_cut", "m1"))
+        sig = [p for p in cell.pins if cell.pins[p] in ("input", "output")]
+        out.append((cell.name, "lef_pin", sig[0] if sig else "VPWR"))
+    return out
+
+
+def run_suite(jobs: int | None = None) -> list[dict]:
+    from concurrent.futures import ProcessPoolExecutor
+    for cell in spec.all_cells():
+        flow.generate(cell)
+    todo = cases()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        rows = list(pool.map(case, *zip(*todo)))
+    write_report(rows)
+    return rows
+
+
+def write_report(rows: list[dict]) -> None:
+    lines = ["# Damage suite", "",
+             "Damaged copies built from the sources in build/damage/ by `nudgeflops/damage.py` "
+             "(run by tests/test_damage_suite.py); each row names the checks that must catch the "
+             "damage and whether they did. n/a: the damage has nothing to act on in that cell.", "",
+             "| cell | damage | detail | caught by |", "|---|---|---|---|"]
+    for r in rows:
+        if r["checks"]:
+            caught = ", ".join(f"{k} {'yes' if v else 'NO'}" for k, v in r["checks"].items())
+        else:
+            caught = f"n/a ({r.get('note', '')})"
+        lines.append(f"| {r['cell']} | {r['damage']} | {r['detail']} | {caught} |")
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("\n".join(lines) + "\n")

@@ -263,7 +263,8 @@ def lanes(name: str, wn_um: float, wp_um: float, lanes: list[str], inputs: list[
             lay.rect("locali", xs[i] - half, lo, xs[i] + half, hi)
             if net in track_of:
                 ty = track_y[track_of[net]]
-                lay.rect("viali", xs[i] - half, ty - half, xs[i] + half, ty + half)
+                via = lay.rect("viali", xs[i] - half, ty - half, xs[i] + half, ty + half)
+                lay.meta.setdefault("vias", {}).setdefault(net, []).append(via)
         segments[i] = [tuple(m) for m in merged]
     for net, t in track_of.items():
         ty = track_y[t]

@@ -75,6 +75,7 @@ class Layout:
     rects: dict[str, list[Rect]] = field(default_factory=dict)
     ports: list[Port] = field(default_factory=list)
     properties: dict[str, str] = field(default_factory=dict)
+    meta: dict = field(default_factory=dict)   # generator notes (e.g. each net's vias), not drawn
 
     @property
     def width(self) -> int:

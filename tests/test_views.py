@@ -72,3 +72,10 @@ def test_verilog_models_compile_with_specify(tmp_path):
     for cell in spec.all_cells():
         assert "specify" in cell.verilog.read_text(), cell.name
     verilog.compile_check([views.LIB / "nudge_sc.v"], tmp_path)
+
+
+@pytest.mark.parametrize("cell", spec.all_cells(), ids=lambda c: c.name)
+def test_lef_pins_lie_on_their_layout_shapes(cell):
+    from nudgeflops import flow, lefcheck
+    paths = flow.build_cell(cell.name)
+    assert lefcheck.check(paths["gds"], paths["lef"], cell.name) == []
