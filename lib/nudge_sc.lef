@@ -295,7 +295,7 @@ MACRO nudge_sc__dff_1
   CLASS CORE ;
   FOREIGN nudge_sc__dff_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.040 BY 2.720 ;
+  SIZE 10.120 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN VGND
@@ -304,13 +304,13 @@ MACRO nudge_sc__dff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 1.015 0.085 1.185 0.715 ;
-        RECT 5.095 0.085 5.265 0.715 ;
-        RECT 8.495 0.085 8.665 0.715 ;
-        RECT 9.855 0.085 10.025 0.715 ;
-        RECT 0.000 -0.085 11.040 0.085 ;
+        RECT 0.895 0.085 1.065 0.715 ;
+        RECT 4.635 0.085 4.805 0.715 ;
+        RECT 7.695 0.085 7.865 0.715 ;
+        RECT 9.055 0.085 9.225 0.715 ;
+        RECT 0.000 -0.085 10.120 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 11.040 0.240 ;
+        RECT 0.000 -0.240 10.120 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -319,13 +319,13 @@ MACRO nudge_sc__dff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.635 11.040 2.805 ;
-        RECT 1.015 1.825 1.185 2.635 ;
-        RECT 5.095 1.825 5.265 2.635 ;
-        RECT 8.495 1.825 8.665 2.635 ;
-        RECT 9.855 1.825 10.025 2.635 ;
+        RECT 0.000 2.635 10.120 2.805 ;
+        RECT 0.895 1.825 1.065 2.635 ;
+        RECT 4.635 1.825 4.805 2.635 ;
+        RECT 7.695 1.825 7.865 2.635 ;
+        RECT 9.055 1.825 9.225 2.635 ;
       LAYER met1 ;
-        RECT 0.000 2.480 11.040 2.960 ;
+        RECT 0.000 2.480 10.120 2.960 ;
     END
   END VPWR
   PIN VPB
@@ -333,7 +333,7 @@ MACRO nudge_sc__dff_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 11.230 2.910 ;
+        RECT -0.190 1.305 10.310 2.910 ;
     END
   END VPB
   PIN VNB
@@ -341,16 +341,16 @@ MACRO nudge_sc__dff_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 11.040 1.305 ;
+        RECT 0.000 0.000 10.120 1.305 ;
     END
   END VNB
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.601800 ;
+    ANTENNADIFFAREA 0.397800 ;
     PORT
       LAYER li1 ;
-        RECT 2.375 0.255 2.545 2.465 ;
+        RECT 2.255 0.255 2.425 2.465 ;
     END
   END D
   PIN CLK
@@ -359,7 +359,7 @@ MACRO nudge_sc__dff_1
     ANTENNAGATEAREA 0.153000 ;
     PORT
       LAYER li1 ;
-        RECT 1.355 1.080 1.525 1.410 ;
+        RECT 1.235 1.080 1.405 1.410 ;
     END
   END CLK
   PIN Q
@@ -368,40 +368,40 @@ MACRO nudge_sc__dff_1
     ANTENNADIFFAREA 0.397800 ;
     PORT
       LAYER li1 ;
-        RECT 10.535 0.255 10.705 2.465 ;
+        RECT 9.735 0.255 9.905 2.465 ;
     END
   END Q
   OBS
       LAYER li1 ;
-        RECT 0.335 0.255 0.505 2.465 ;
-        RECT 0.675 0.780 0.845 1.410 ;
-        RECT 1.695 0.255 1.865 2.465 ;
-        RECT 2.715 0.780 2.885 1.135 ;
-        RECT 3.055 0.410 3.225 1.690 ;
-        RECT 3.395 0.255 3.565 2.465 ;
-        RECT 3.735 0.410 3.905 1.135 ;
-        RECT 4.075 0.780 4.245 1.690 ;
-        RECT 4.415 0.255 4.585 2.465 ;
-        RECT 4.755 1.080 4.925 1.690 ;
-        RECT 5.435 1.080 5.605 1.410 ;
-        RECT 5.775 0.255 5.945 2.465 ;
-        RECT 6.115 0.410 6.285 1.135 ;
-        RECT 6.455 0.780 6.625 1.690 ;
-        RECT 6.795 0.255 6.965 2.465 ;
-        RECT 7.135 0.780 7.305 1.135 ;
-        RECT 7.475 0.410 7.645 1.690 ;
-        RECT 7.815 0.255 7.985 2.465 ;
-        RECT 8.155 0.410 8.325 1.410 ;
-        RECT 8.835 1.080 9.005 1.410 ;
-        RECT 9.175 0.255 9.345 2.465 ;
-        RECT 10.195 1.080 10.365 1.410 ;
+        RECT 0.215 0.255 0.385 2.465 ;
+        RECT 0.555 0.410 0.725 1.410 ;
+        RECT 1.575 0.255 1.745 2.465 ;
+        RECT 2.595 1.360 2.765 1.690 ;
+        RECT 2.595 0.410 2.765 1.135 ;
+        RECT 2.935 0.255 3.105 2.465 ;
+        RECT 3.275 0.805 3.445 1.690 ;
+        RECT 3.615 0.410 3.785 1.690 ;
+        RECT 3.955 0.255 4.125 2.465 ;
+        RECT 4.295 1.080 4.465 1.410 ;
+        RECT 4.975 0.780 5.145 1.410 ;
+        RECT 5.315 0.255 5.485 2.465 ;
+        RECT 5.655 0.805 5.825 1.690 ;
+        RECT 5.995 0.410 6.165 1.690 ;
+        RECT 6.335 0.255 6.505 2.465 ;
+        RECT 6.675 1.360 6.845 1.690 ;
+        RECT 6.675 0.410 6.845 1.135 ;
+        RECT 7.015 0.255 7.185 2.465 ;
+        RECT 7.355 0.410 7.525 1.410 ;
+        RECT 8.035 0.780 8.205 1.410 ;
+        RECT 8.375 0.255 8.545 2.465 ;
+        RECT 9.395 0.780 9.565 1.410 ;
       LAYER met1 ;
-        RECT 4.695 1.490 6.005 1.720 ;
-        RECT 3.335 1.120 5.665 1.350 ;
-        RECT 6.735 1.120 10.425 1.350 ;
-        RECT 0.615 0.750 7.365 0.980 ;
-        RECT 0.275 0.380 7.705 0.610 ;
-        RECT 8.095 0.380 9.405 0.610 ;
+        RECT 0.155 1.490 6.905 1.720 ;
+        RECT 4.235 1.120 5.545 1.350 ;
+        RECT 2.875 0.750 5.205 0.980 ;
+        RECT 6.275 0.750 9.625 0.980 ;
+        RECT 0.495 0.380 6.905 0.610 ;
+        RECT 7.295 0.380 8.605 0.610 ;
   END
 END nudge_sc__dff_1
 

@@ -5,13 +5,15 @@ The cell is a row of vertical *lanes* at one li1 pitch (li width + li spacing). 
   ``c N P``  a contact lane: diffusion contacts of n-net N and p-net P ("c N" when both are N,
              "-" for no diffusion on that side),
   ``g G``    a gate over both diffusions (one poly line, net G),
+  ``g A B``  a split gate: net A over the n diffusion, net B over the p diffusion (two poly
+             lines, A's contact low in the channel and B's high, so A's track lies below B's),
   ``gn G``   a gate over the n diffusion only; ``gp G`` over the p diffusion only,
   ``x``      nothing (a break in both diffusions).
 n diffusion runs from a contact lane through gate lanes to the next contact lane; a one-sided
 gate lets the other side's diffusion pass under the lane. Because every lane has its own li1
 column, each net reaches a horizontal met1 track (one per net, chosen here) with a vertical li1
-segment on its own lanes and an mcon: no two nets cross on li1 unless one lane holds an n net
-and a different p net, which then orders their tracks (n below p).
+segment on its own lanes and an mcon; where a lane holds an n net and a different p net (a
+contact lane or a split gate), the search keeps their li1 apart, the n net's below.
 
 Poly contacts of gates sit in the channel between the diffusions: n-only gates low, p-only gates
 high (so that adjacent one-sided gates keep the poly spacing), two-sided gates in the middle.
@@ -46,14 +48,16 @@ def parse_lanes(lines: list[str]) -> list[Lane]:
         elif kind == "c" and len(f) in (2, 3):
             n, p = (f[1], f[1]) if len(f) == 2 else (f[1], f[2])
             out.append(Lane("c", None if n == "-" else n, None if p == "-" else p))
-        elif kind == "g" and len(f) == 2:
+        elif kind == "g" and len(f) == 2 or kind == "g" and len(f) == 3 and f[1] == f[2]:
             out.append(Lane("g", f[1], f[1]))
+        elif kind == "g" and len(f) == 3:
+            out.append(Lane("gs", f[1], f[2]))
         elif kind == "gn" and len(f) == 2:
             out.append(Lane("gn", f[1], None))
         elif kind == "gp" and len(f) == 2:
             out.append(Lane("gp", None, f[1]))
         else:
-            raise RecipeError(f"lane {i}: {text!r} is not 'c N [P]', 'g G', 'gn G', 'gp G' or 'x'")
+            raise RecipeError(f"lane {i}: {text!r} is not 'c N [P]', 'g G [P]', 'gn G', 'gp G' or 'x'")
     return out
 
 
@@ -61,7 +65,7 @@ def devices(lanes: list[Lane]) -> list[tuple[str, str, str, str]]:
     """(type, left net, gate, right net) of every transistor the lanes make: a gate between the
     nearest contact lanes of its side (for checking a recipe against its schematic by eye)."""
     found = []
-    for side, kinds in (("n", ("g", "gn")), ("p", ("g", "gp"))):
+    for side, kinds in (("n", ("g", "gs", "gn")), ("p", ("g", "gs", "gp"))):
         for i, lane in enumerate(lanes):
             if lane.kind in kinds:
                 gate = lane.n if side == "n" else lane.p
@@ -82,13 +86,13 @@ def _validate(lanes: list[Lane], name: str) -> None:
             raise RecipeError(f"{name}: lanes {i} and {i + 1}: adjacent gates must be one n-only "
                               f"and one p-only (poly spacing)")
         for side in ("n", "p"):
-            gate_kinds = ("g", "gn") if side == "n" else ("g", "gp")
+            gate_kinds = ("g", "gs", "gn") if side == "n" else ("g", "gs", "gp")
             for g, c in ((a, b), (b, a)):
                 if g.kind in gate_kinds and c.kind == "x":
                     raise RecipeError(f"{name}: lane {i}: a gate next to an empty lane")
     # every gate must sit between contacts of its side, inside one diffusion run
     for i, lane in enumerate(lanes):
-        for side, kinds in (("n", ("g", "gn")), ("p", ("g", "gp"))):
+        for side, kinds in (("n", ("g", "gs", "gn")), ("p", ("g", "gs", "gp"))):
             if lane.kind in kinds:
                 for step in (-1, 1):
                     j = i + step
@@ -102,11 +106,11 @@ def _validate(lanes: list[Lane], name: str) -> None:
 
 def _runs(lanes: list[Lane], side: str) -> list[tuple[int, int]]:
     """Maximal diffusion runs of one side as (first lane, last lane)."""
-    gate_kinds = ("g", "gn") if side == "n" else ("g", "gp")
+    gate_kinds = ("g", "gs", "gn") if side == "n" else ("g", "gs", "gp")
     runs, start = [], None
     for i, lane in enumerate(lanes + [Lane("x", None, None)]):
         present = (lane.kind == "c" and getattr(lane, side) is not None) or lane.kind in gate_kinds \
-            or (lane.kind in ("g", "gn", "gp") and start is not None)
+            or (lane.kind in ("g", "gs", "gn", "gp") and start is not None)
         if present and start is None:
             start = i
         if not present and start is not None:
@@ -118,10 +122,10 @@ def _runs(lanes: list[Lane], side: str) -> list[tuple[int, int]]:
     return runs
 
 
-def assign_tracks(pins: dict[str, set[int]], order: set[tuple[str, str]], tracks: int,
-                  name: str) -> dict[str, int]:
+def assign_tracks(pins: dict[str, set[int]], tracks: int, fits, name: str) -> dict[str, int]:
     """One met1 track per multi-lane net: nets whose lane spans overlap get different tracks,
-    and (a, b) in ``order`` puts a's track below b's. Small backtracking search."""
+    and ``fits(net, track, chosen)`` says whether the net's li1 columns, run to that track,
+    keep clear of everything already on its lanes. Small backtracking search."""
     nets = sorted(pins, key=lambda n: (min(pins[n]), -max(pins[n])))
     span = {n: (min(pins[n]), max(pins[n])) for n in nets}
     chosen: dict[str, int] = {}
@@ -132,11 +136,7 @@ def assign_tracks(pins: dict[str, set[int]], order: set[tuple[str, str]], tracks
             olo, ohi = span[other]
             if u == t and not (hi + 1 < olo or ohi + 1 < lo):
                 return False
-            if (net, other) in order and not t < u:
-                return False
-            if (other, net) in order and not u < t:
-                return False
-        return True
+        return fits(net, t, chosen)
 
     def search(k: int) -> bool:
         if k == len(nets):
@@ -208,45 +208,60 @@ def lanes(name: str, wn_um: float, wp_um: float, lanes: list[str], inputs: list[
             continue
         if not lane.kind.startswith("g"):
             continue
-        pc = {"g": mid_pc, "gn": lo_pc, "gp": hi_pc}[lane.kind]
-        net = lane.n or lane.p
-        y_lo = yn0 - rl.poly_endcap if lane.n else pc - pe
-        y_hi = yp1 + rl.poly_endcap if lane.p else pc + c + pe
-        for y_a, y_b in ((y_lo, yn0), (yn1, yp0), (yp1, y_hi)):   # poly outside the channels
-            a, b = max(y_a, y_lo), min(y_b, y_hi)
-            if b > a:
-                lay.rect("poly", x - L // 2, a, x + L - L // 2, b)
-        lay.rect("poly", x - half - pe1, pc - pe, x + half + pe1, pc + c + pe)
-        lay.rect("polycont", x - half, pc, x + half, pc + c)
-        pin_y[(i, net)] = (pc - li5, pc + c + li5)
+        # one poly line per (net, contact height): a split lane draws its n and p halves
+        parts = [(lane.n, lo_pc, True, False), (lane.p, hi_pc, False, True)] if lane.kind == "gs" else \
+            [(lane.n or lane.p, {"g": mid_pc, "gn": lo_pc, "gp": hi_pc}[lane.kind], bool(lane.n), bool(lane.p))]
+        for net, pc, over_n, over_p in parts:
+            y_lo = yn0 - rl.poly_endcap if over_n else pc - pe
+            y_hi = yp1 + rl.poly_endcap if over_p else pc + c + pe
+            for y_a, y_b in ((y_lo, yn0), (yn1, yp0), (yp1, y_hi)):   # poly outside the channels
+                a, b = max(y_a, y_lo), min(y_b, y_hi)
+                if b > a:
+                    lay.rect("poly", x - L // 2, a, x + L - L // 2, b)
+            lay.rect("poly", x - half - pe1, pc - pe, x + half + pe1, pc + c + pe)
+            lay.rect("polycont", x - half, pc, x + half, pc + c)
+            pin_y[(i, net)] = (pc - li5, pc + c + li5)
 
     # --- nets: rails, single-lane nets, met1 tracks ----------------------------------------
     lanes_of: dict[str, set[int]] = {}
     for (i, net) in pin_y:
         lanes_of.setdefault(net, set()).add(i)
     routed = {n: s for n, s in lanes_of.items() if n not in RAILS and len(s) > 1}
-    order = set()
-    for i, lane in enumerate(spec_lanes):
-        if lane.kind == "c" and lane.n and lane.p and lane.n != lane.p \
-                and lane.n in routed and lane.p in routed:
-            order.add((lane.n, lane.p))
     m1_w = rl.mcon + 2 * tech.um(0.03)          # met1 over an mcon (ct.4 / m1.4: 0.03 um)
     m1_pitch = m1_w + tech.um(0.14)             # m1.2 spacing 0.14 um
     m1_end = tech.um(0.06)                      # m1.5: 0.06 um past the mcon in one direction
     first = row.rail_w // 2 + tech.um(0.14) + m1_w // 2
     n_tracks = (h - row.rail_w // 2 - tech.um(0.14) - m1_w // 2 - first) // m1_pitch + 1
     track_y = [first + k * m1_pitch for k in range(n_tracks)]
-    track_of = assign_tracks(routed, order, n_tracks, name)
+
+    def extent(i: int, net: str, track: int | None) -> tuple[int, int]:
+        """The li1 a pin needs on its lane: down or up to its rail, or to its net's track."""
+        lo, hi = pin_y[(i, net)]
+        if net == "VGND":
+            return -hl, hi
+        if net == "VPWR":
+            return lo, h + hl
+        if track is not None:
+            ty = track_y[track]
+            return min(lo, ty - half), max(hi, ty + half)
+        return lo, hi
+
+    def fits(net: str, track: int, chosen: dict[str, int]) -> bool:
+        for i in routed[net]:
+            lo, hi = extent(i, net, track)
+            for (j, other) in pin_y:
+                if j != i or other == net or (other in routed and other not in chosen):
+                    continue
+                olo, ohi = extent(j, other, chosen.get(other))
+                if not (hi + rl.li_space <= olo or ohi + rl.li_space <= lo):
+                    return False
+        return True
+
+    track_of = assign_tracks(routed, n_tracks, fits, name)
 
     segments: dict[int, list[tuple[int, int, str]]] = {}   # lane -> li segments (y0, y1, net)
-    for (i, net), (lo, hi) in pin_y.items():
-        if net == "VGND":
-            lo = -hl
-        elif net == "VPWR":
-            hi = h + hl
-        elif net in track_of:
-            ty = track_y[track_of[net]]
-            lo, hi = min(lo, ty - half), max(hi, ty + half)
+    for (i, net) in pin_y:
+        lo, hi = extent(i, net, track_of.get(net))
         segments.setdefault(i, []).append((lo, hi, net))
     for i, segs in segments.items():
         segs.sort()

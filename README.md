@@ -57,6 +57,10 @@ Command line: `python -m nudgeflops {build,check,xor,report,schematics,lib-check
 | `nudge_sc__conb_1` | tie, HI and LO; no gate on a rail, one stable state (diode-held gates) | 5 |
 | `nudge_sc__tap_1` | well tap (n-tap to VPWR, p-tap to VGND), CLASS CORE WELLTAP | 1 |
 | `nudge_sc__fill_4`, `_8` | filler with decap between the rails, CLASS CORE SPACER | 4 / 8 |
+| `nudge_sc__dff_1` | baseline master-slave D flip-flop (22 T, CLK drives one inverter) | 22 |
+
+`cells_wip/` holds recipes that pass their own checks but are not in the library yet, with the
+reason (cells_wip/README.md): `nudge_sc__dffsl_1` (shadow latch and flag) is 41 sites wide.
 
 Each cell's README has its table: area, devices, DRC and LVS status, test figures at tt and ss.
 
@@ -66,6 +70,20 @@ fill_1/fill_2. The one-site filler is the tap: with `nudge_sc__tap_1` every widt
 more can be filled. The P&R flow is told so by listing it among the fillers:
 `FILL_CELLS = nudge_sc__fill_8 nudge_sc__fill_4 nudge_sc__tap_1` (and `TAP_CELL_NAME =
 nudge_sc__tap_1`).
+
+## Cells with internal nets: the lane generator
+
+`nudgeflops/lanes.py` draws a cell from a stick diagram in its layout.yaml: a row of vertical
+lanes at one li1 pitch (0.34 um), each a diffusion contact lane (`c N P`), a gate over both
+diffusions (`g G`), a split gate (`g A B`: A over the n diffusion, B over the p), a gate over
+one diffusion (`gn G`, `gp G`), or a break (`x`). Every lane has its own li1
+column, so each net with pins on several lanes reaches one horizontal met1 track (5 fit between
+the rails) through li1 and an mcon; the track of each net is chosen by a small search (nets whose
+lane spans overlap get different tracks; a lane with an n net under a different p net orders
+their tracks). This is correct by construction and DRC clean, but not dense: `dff_1` is 22 sites
+where the kit's `dfxtp_1` is 19, and the flagging flops do not fit the tap pitch yet. A denser
+plan needs split gates and li1/poly jumpers in the channel, which the next step of the
+generator must add.
 
 ## How each check is done
 
@@ -87,6 +105,8 @@ nudge_sc__tap_1`).
    ext2spice rthresh 0`, thresholds set after `ext2spice lvs`, which resets them). **R is not
    extracted** in this release. ngspice 45 with `combined/sky130.lib.spice` at tt (1.80 V, 25 C)
    and ss (1.60 V, 100 C):
+   - flip-flops: 64 seeded random D values, one per 2.5 ns clock, D set 0.8 ns before each rising
+     edge, Q (and ERR) sampled 1 ns after it, compared with the Verilog model in iverilog;
    - clock inverters: 64 seeded random vectors (100 ps slew, 5 fF load, one per 2 ns), the output
      sampled 1.5 ns after each change, compared bit by bit with the Verilog model run in iverilog
      on the same vectors;
@@ -99,10 +119,15 @@ nudge_sc__tap_1`).
 5. **No kit look-alikes** (`nudgeflops/kitxor.py`): diffusion (65/20 + 65/44), poly and met1 of each
    cell XORed against every `sky130_fd_sc_hd` cell in the kit GDS, as drawn and mirrored, aligned
    on the boundary; a kit `inv_1` planted under our name (in build/ only) is caught.
-6. **The checks can fail** (`tests/test_damage.py`): a li1 spacing cut to 0.12 um fails Magic
-   (li.3) and KLayout (li.3); a removed poly contact fails LVS; a tap without its n-tap contacts
-   fails its DC test.
-7. **Bad input** (`tests/test_errors.py`): PDK_ROOT unset or wrong, magic or ngspice missing, a
+6. **The checks can fail** (`tests/test_damage.py`, `tests/test_damage_suite.py`, table in
+   `reports/damage.md`): damaged copies built from the sources in build/damage/ — a li1, met1,
+   poly or diffusion shape moved 0.05 um under its spacing rule (Magic and KLayout both report it),
+   the only contact of a node removed (LVS fails; for the tap, its DC test), two pins swapped
+   (D/CLK, A/Y, HI/LO: LVS and the model or DC test fail), an inner node of the flop cut (LVS and
+   the model test fail), a LEF pin moved off its shape (the LEF-against-layout check fails).
+7. **LEF against layout** (`nudgeflops/lefcheck.py`): every li1/met1 rectangle of every LEF pin lies
+   on the layout shapes of that pin's net (grown from its label through mcon) in the cell's GDS.
+8. **Bad input** (`tests/test_errors.py`): PDK_ROOT unset or wrong, magic or ngspice missing, a
    spec.yaml or layout.yaml with a wrong key: one line on stderr, exit code 2.
 
 Every stage is cached under build/cache by the hash of its inputs and of the code that writes its

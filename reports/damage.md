@@ -65,4 +65,4 @@ Damaged copies built from the sources in build/damage/ by `nudgeflops/damage.py`
 | nudge_sc__tap_1 | spacing | ndiff | n/a (nudge_sc__tap_1: no two ndiff shapes side by side) |
 | nudge_sc__tap_1 | spacing | pdiff | n/a (nudge_sc__tap_1: no two pdiff shapes side by side) |
 | nudge_sc__tap_1 | contact | nsubdiffcont | DC test yes |
-| nudge_sc__tap_1 | lef_pin | VPWR | LEF vs layout NO |
+| nudge_sc__tap_1 | lef_pin | VPWR | LEF vs layout yes |

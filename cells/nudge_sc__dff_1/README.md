@@ -8,7 +8,7 @@ Baseline master-slave D flip-flop, rising edge: CLK buffered locally (ckb = !CLK
 
 | figure | value |
 |---|---|
-| size | 24 sites, 11.04 x 2.72 um = 30.029 um2 |
+| size | 22 sites, 10.12 x 2.72 um = 27.526 um2 |
 | devices | MN1 nfet W 0.42 / L 0.15, MP1 pfet W 0.6 / L 0.15, MN2 nfet W 0.42 / L 0.15, MP2 pfet W 0.6 / L 0.15, MN3 nfet W 0.42 / L 0.15, MP3 pfet W 0.6 / L 0.15, MN4 nfet W 0.42 / L 0.15, MP4 pfet W 0.6 / L 0.15, MN5 nfet W 0.42 / L 0.15, MP5 pfet W 0.6 / L 0.15, MN6 nfet W 0.42 / L 0.15, MP6 pfet W 0.6 / L 0.15, MN7 nfet W 0.42 / L 0.15, MP7 pfet W 0.6 / L 0.15, MN8 nfet W 0.42 / L 0.15, MP8 pfet W 0.6 / L 0.15, MN9 nfet W 0.42 / L 0.15, MP9 pfet W 0.6 / L 0.15, MN10 nfet W 0.42 / L 0.15, MP10 pfet W 0.6 / L 0.15, MN11 nfet W 0.42 / L 0.15, MP11 pfet W 0.6 / L 0.15 |
 | Magic DRC full, between taps / abutment array | 0 / 0 |
 | KLayout sky130A_mr.drc (feol, beol, offgrid), between taps / array | 0 / 0 |
