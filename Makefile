@@ -6,9 +6,9 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all lib check report test clean schematics xor timing
+.PHONY: all lib check report compare test clean schematics xor timing
 
-all: lib report
+all: lib report compare
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -26,6 +26,10 @@ check: lib
 # results tables in cells/<cell>/README.md
 report: check
 	$(PY) -m nudgeflops report
+
+# reports/compare_dfxtp_1.md: every flop beside the kit's dfxtp_1, same extraction, same benches
+compare: check
+	$(PY) -m nudgeflops compare
 
 schematics: $(VENV)/stamp
 	$(PY) -m nudgeflops schematics

@@ -8,6 +8,7 @@
   schematics [CELL...]  redraw cells/<cell>/schematic/<cell>.sch/.sym from spec.yaml's circuit
   lib-check             the committed lib/ files equal what build writes
   timing                seconds per stage per cell, as a Markdown table
+  compare               reports/compare_dfxtp_1.md: every flop beside the kit's dfxtp_1
 
 A missing kit or tool, or a wrong spec, is one line on stderr and exit code 2.
 """
@@ -80,6 +81,12 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_compare(args) -> int:
+    from . import compare
+    print(f"  wrote {compare.write_report()}")
+    return 0
+
+
 def cmd_timing(args) -> int:
     from . import report
     print(report.timing_table())
@@ -114,9 +121,9 @@ def main(argv: list[str] | None = None) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     for name, fn in (("build", cmd_build), ("check", cmd_check), ("xor", cmd_xor),
                      ("report", cmd_report), ("schematics", cmd_schematics), ("lib-check", cmd_lib_check),
-                     ("timing", cmd_timing)):
+                     ("timing", cmd_timing), ("compare", cmd_compare)):
         p = sub.add_parser(name)
-        if name not in ("report", "lib-check", "timing"):
+        if name not in ("report", "lib-check", "timing", "compare"):
             p.add_argument("cells", nargs="*")
         p.set_defaults(func=fn)
     args = parser.parse_args(argv)

@@ -1,0 +1,90 @@
+"""Every flop of the library beside sky130_fd_sc_hd__dfxtp_1, measured by the same benches
+(nudgeflops/flopbench.py) on netlists extracted by the same Magic flow (with C), at tt and ss.
+Writes reports/compare_dfxtp_1.md; figures are cached by the hash of netlist and bench code."""
+from __future__ import annotations
+
+import hashlib
+import json
+import re
+from pathlib import Path
+
+from . import flopbench, flow, spec
+from .spice import CORNERS
+
+KIT = flopbench.KIT_CELL
+REPORT = spec.ROOT / "reports" / "compare_dfxtp_1.md"
+CACHE = flow.BUILD / "cache" / "compare"
+
+
+def _key(netlist: Path, corner: str) -> str:
+    h = hashlib.sha256(netlist.read_bytes())
+    h.update(Path(flopbench.__file__).read_bytes())
+    h.update(corner.encode())
+    return h.hexdigest()[:20]
+
+
+def figures(name: str, netlist: Path, corner: str) -> dict:
+    key = _key(netlist, corner)
+    path = CACHE / f"{name}_{corner}.json"
+    if path.is_file() and json.loads(path.read_text()).get("key") == key:
+        return json.loads(path.read_text())["value"]
+    print(f"  measuring {name} at {corner}", flush=True)
+    value = flopbench.all_figures(netlist, name, CORNERS[corner], flow.BUILD / "compare" / name / corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"key": key, "value": value}, indent=1))
+    return value
+
+
+def transistors(netlist: Path) -> int:
+    return len(re.findall(r"(?m)^X\S+ .* sky130_fd_pr__", netlist.read_text()))
+
+
+def cells() -> list[tuple[str, Path, float, int]]:
+    """(name, netlist with C, width um, sites) of each flop and the kit's dfxtp_1."""
+    out = []
+    for cell in spec.all_cells():
+        if cell.kind == "flop":
+            paths = flow.build_cell(cell.name)
+            lay = cell.layout()
+            out.append((cell.name, paths["pex_spice"], lay.width * 0.005, lay.sites))
+    kit_net = flopbench.kit_cell_netlist(KIT)
+    w = int(re.search(r"FIXED_BBOX 0 0 (\d+)", (flopbench.kit_mag_dir() / f"{KIT}.mag").read_text()).group(1))
+    out.append((KIT, kit_net, w * 0.005, w // 92))
+    return out
+
+
+def table(corner: str, rows: list[tuple[str, Path, float, int]]) -> list[str]:
+    c = CORNERS[corner]
+    lines = [f"### {corner} ({c.vdd:.2f} V, {c.temp_c:g} C)", "",
+             "| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps "
+             "| hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, net, width, sites in rows:
+        f = figures(name, net, corner)
+        cq, sh, cap, en, lk = f["clk_to_q"], f["setup_hold"], f["clk_cap"], f["energy"], f["leakage"]
+        lines.append(f"| {name} | {width * 2.72:.2f} ({sites}) | {transistors(net)} "
+                     f"| {cq['rise_ps']:.0f} / {cq['fall_ps']:.0f} "
+                     f"| {sh['setup_rise_ps']:.0f} / {sh['setup_fall_ps']:.0f} "
+                     f"| {sh['hold_rise_ps']:.0f} / {sh['hold_fall_ps']:.0f} "
+                     f"| {cap['rise_ff']:.2f} / {cap['fall_ff']:.2f} "
+                     f"| {en['d_idle_fj']:.1f} / {en['d_toggle_fj']:.1f} "
+                     f"| {lk['q0_nw']:.3g} / {lk['q1_nw']:.3g} |")
+    return lines + [""]
+
+
+def write_report() -> Path:
+    rows = cells()
+    lines = ["# The library's flops beside sky130_fd_sc_hd__dfxtp_1", "",
+             "Written by `make` (`python -m nudgeflops compare`). Every cell, dfxtp_1 included, is "
+             "extracted by the same Magic flow with C (ext2spice cthresh 0, no R) and measured by the "
+             "same benches (nudgeflops/flopbench.py) with ngspice 45 and combined/sky130.lib.spice: "
+             "CLK slew 100 ps (10-90%), Q load 5 fF. Clock-to-Q: 50% CLK to 50% Q. Setup and hold: the "
+             "D-to-CLK time at which clock-to-Q grows by 10%. CLK cap: charge drawn from the CLK source "
+             "over its ramp / VDD, D held. Energy: from VPWR per cycle at a 2 ns period, averaged over "
+             "8 cycles, D held or toggling every cycle (the 5 fF load's charge included). Leakage: "
+             "VPWR current x VDD at .op with gmin 1e-15, CLK low.", ""]
+    for corner in ("tt", "ss"):
+        lines += table(corner, rows)
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("\n".join(lines))
+    return REPORT

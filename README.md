@@ -148,11 +148,15 @@ Seconds per stage per cell, measured from a clean `build/` with `make` on this 4
 | nudge_sc__fill_8 | 5.99 | 5.39 | 0.84 | 0.50 | 0.48 | 0.02 | 10.20 | 0.07 |
 | nudge_sc__tap_1 | 5.91 | 5.00 | 0.87 | 0.46 | 0.47 | 0.00 | 9.93 | 0.07 |
 
-| whole run | 4 cores | 2 cores (`taskset -c 0,1`) |
-|---|---|---|
-| `make` from a clean build/ (venv present) | 55 s | see below |
-| `make test` after `make` (cached checks; damage, XOR, errors run anew) | 61 s | see below |
-| `.ci/run` on a fresh clone (venv, build and every check) | see below | see below |
+| whole run | measured |
+|---|---|
+| `make` from a clean build/ (venv present), 4 cores | 55 s for the 7 foundation cells; 120 s with dff_1 |
+| `make test` after `make` (checks cached; damage suite, XOR, errors, views run anew), 4 cores | 94 s |
+| `.ci/run` on a fresh clone with `taskset -c 0,1` (venv, every cell built and checked, damage suite) | 478 s (other jobs ran on the other two cores) |
+
+The flop benches of `make compare` (nudgeflops/flopbench.py) take about 3 min per cell and corner
+on a loaded machine (setup/hold 100 s of it); they run in `make`, not in `make test`, apart from
+tests/test_flopbench_kit.py, which measures dfxtp_1 at tt (about 2 min).
 
 ## Versions
 
