@@ -87,4 +87,25 @@ def write_report() -> Path:
         lines += table(corner, rows)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines))
+    kit_row = [r for r in rows if r[0] == KIT]
+    for row in rows:
+        if row[0] != KIT:
+            _write_cell_section(row[0], table("tt", [row] + kit_row) + table("ss", [row] + kit_row))
     return REPORT
+
+
+BEGIN, END = "<!-- compare:begin (written by `make`) -->", "<!-- compare:end -->"
+
+
+def _write_cell_section(name: str, lines: list[str]) -> None:
+    """The cell's rows beside dfxtp_1 in its README (benches and conditions: reports/compare_dfxtp_1.md)."""
+    readme = spec.load(name).folder / "README.md"
+    body = readme.read_text()
+    block = "\n".join([BEGIN, "", "Beside the kit's dfxtp_1, same extraction and benches "
+                        "(conditions in reports/compare_dfxtp_1.md):", ""] + lines + [END])
+    if BEGIN in body:
+        head, rest = body.split(BEGIN, 1)
+        body = head + block + rest.split(END, 1)[1]
+    else:
+        body = body.rstrip() + "\n\n## Beside sky130_fd_sc_hd__dfxtp_1\n\n" + block + "\n"
+    readme.write_text(body)

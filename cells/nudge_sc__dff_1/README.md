@@ -21,3 +21,25 @@ Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.sp
 |---|---|---|---|
 
 <!-- results:end -->
+
+## Beside sky130_fd_sc_hd__dfxtp_1
+
+<!-- compare:begin (written by `make`) -->
+
+Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/compare_dfxtp_1.md):
+
+### tt (1.80 V, 25 C)
+
+| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
+|---|---|---|---|---|---|---|---|---|
+| nudge_sc__dff_1 | 27.53 (22) | 22 | 376 / 340 | -25 / 50 | 80 / -8 | 1.57 / 1.46 | 45.5 / 85.3 | 0.0156 / 0.0131 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 69 / 119 | -31 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+
+### ss (1.60 V, 100 C)
+
+| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
+|---|---|---|---|---|---|---|---|---|
+| nudge_sc__dff_1 | 27.53 (22) | 22 | 608 / 555 | -33 / 82 | 124 / -8 | 1.47 / 1.40 | 36.3 / 68.6 | 0.0311 / 0.0244 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 137 / 211 | -32 / -55 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+
+<!-- compare:end -->
