@@ -6,9 +6,9 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all lib check report compare test clean schematics xor timing
+.PHONY: all lib liberty check report compare test clean schematics xor timing
 
-all: lib report compare
+all: lib liberty report compare
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +18,10 @@ $(VENV)/stamp: requirements.txt
 # every view of every cell, lib/nudge_sc.lef and lib/nudge_sc.v
 lib: $(VENV)/stamp
 	$(PY) -m nudgeflops -j $(JOBS) build
+
+# lib/nudge_sc__tt_025C_1v80.lib and lib/nudge_sc__ss_100C_1v60.lib from our own ngspice runs
+liberty: lib
+	$(PY) -m nudgeflops.liberty
 
 # DRC (Magic and KLayout, between taps and in the abutment array), LVS, simulation at tt and ss
 check: lib

@@ -133,6 +133,24 @@ generator must add.
 Every stage is cached under build/cache by the hash of its inputs and of the code that writes its
 scripts; an unchanged cell is not re-run. Cells are built and checked in parallel over the cores.
 
+## Liberty (characterization, first part)
+
+`python -m nudgeflops.liberty` (run by `make`) writes `lib/nudge_sc__tt_025C_1v80.lib` and
+`lib/nudge_sc__ss_100C_1v60.lib` from our own ngspice runs on the C-extracted netlists, in the
+kit's units and conventions; both corners use `combined/sky130.lib.spice` (tt and ss sections) for
+now. Delays 50%-50%, transitions 20%-80% unscaled, input a linear ramp of slew/0.6; 7x7 tables
+(the kit's slew indices, loads 0.5 fF to 0.19 pF times the drive); internal power = energy from
+VPWR over the edge minus C*V^2/2; pin capacitance from the input charge during its ramp; leakage
+per state from `.op` with gmin 1e-15 (values under 1e-6 nW are the .op's noise and written 0).
+One deck per (cell, arc, corner) holds all 49 points; decks run on half the cores (more ran
+slower here) and are cached by the hash of netlist and deck. Covered so far: the clock
+inverters and the tie (arcs), the tap and fills (area, pins); the flops are not characterized
+yet. `tests/test_liberty.py` re-simulates one off-grid arc per inverter and corner (within 10%
+of the interpolated table), shows the check failing on a copy with cell_rise halved, has OpenSTA
+read both files beside the kit's with no warning and list every arc, and compares the committed
+files with a regeneration byte for byte. No Liberty package is used: a small reader is in
+liberty.py.
+
 ## Timing
 
 Seconds per stage per cell, measured from a clean `build/` with `make` on this 4-core machine
