@@ -170,7 +170,8 @@ Seconds per stage per cell, measured from a clean `build/` with `make` on this 4
 |---|---|
 | `make` from a clean build/ (venv present), 4 cores | 55 s for the 7 foundation cells; 120 s with dff_1 |
 | `make test` after `make` (checks cached; damage suite, XOR, errors, views run anew), 4 cores | 94 s |
-| `.ci/run` on a fresh clone with `taskset -c 0,1` (venv, every cell built and checked, damage suite) | 478 s (other jobs ran on the other two cores) |
+| `.ci/run` on a fresh clone with `taskset -c 0,1` (venv, every cell built and checked, damage suite), before Liberty | 478 s (other jobs ran on the other two cores) |
+| `.ci/run` on a fresh clone with `taskset -c 0,1`, Liberty characterization and the dfxtp_1 bench included | 1889 s (31.5 min; 112 tests) |
 
 The flop benches of `make compare` (nudgeflops/flopbench.py) take about 3 min per cell and corner
 on a loaded machine (setup/hold 100 s of it); they run in `make`, not in `make test`, apart from
