@@ -11,6 +11,7 @@ Results go to build/results/<cell>.json; each check is cached by the hash of its
 from __future__ import annotations
 
 import json
+import random
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -66,6 +67,45 @@ def stimulus(cell: spec.Cell, test: dict) -> tuple[dict[str, list[tuple[int, int
     return {"D": d, "CLK": clk}, [t + test["strobe_ps"] for t in edges]
 
 
+def flag_stimulus(cell: spec.Cell, corner: str) -> tuple[dict[str, list[tuple[int, int]]], list[int], list[str]]:
+    """The flag vector test's input changes: after a first known capture, one random D value per
+    cycle arriving either early (``early_ps`` before the edge, outside every window) or inside
+    the corner's detection window less its guard band; the strobes and each cycle's kind."""
+    flag, test = cell.spec["flag"], cell.spec["test"]
+    c = flag["corners"][corner]
+    rng = random.Random(test.get("seed", 1))
+    period, high = flag["period_ps"], flag["high_ps"]
+    start, end = c["window_ps"]
+    lo_in, hi_in = start + c["guard_ps"], end - c["guard_ps"]
+    early_lo, early_hi = test["early_ps"]
+    edges = [(k + 1) * period for k in range(test["cycles"] + 1)]
+    bit = rng.randint(0, 1)
+    d, kinds = [(0, bit)], ["first"]
+    for t in edges[1:]:
+        bit = rng.randint(0, 1)
+        if rng.random() < 0.5:
+            a, kind = rng.uniform(lo_in, hi_in), "inside"
+        else:
+            a, kind = rng.uniform(early_lo, early_hi), "early"
+        d.append((int(round(t + a)), bit))
+        kinds.append(kind)
+    clk = [(0, 0)] + [ch for t in edges for ch in ((t, 1), (t + high, 0))]
+    return {"D": d, "CLK": clk}, [t + flag["strobe_ps"] for t in edges], kinds
+
+
+def flag_sweep(cell: spec.Cell, netlist: Path, subckt: str, corner: str, work: Path) -> dict:
+    """The flag test at one corner: the sweep of arrivals and its verdict (flagbench.judge)."""
+    from . import flagbench
+    flag = cell.spec["flag"]
+    c = flag["corners"][corner]
+    results = flagbench.sweep(netlist, subckt, spice.CORNERS[corner], work, flagbench.arrivals(flag, corner),
+                              flag["period_ps"], flag["high_ps"], flag["strobe_ps"], flag["slew_ps"],
+                              flag["load_ff"])
+    verdict = flagbench.judge(results, tuple(c["window_ps"]), c["guard_ps"], c["capture_ps"])
+    verdict["results"] = results
+    return verdict
+
+
 def simulate(cell: spec.Cell, paths: dict[str, Path], subckt: str | None = None,
              corners: tuple[str, ...] = ("tt", "ss"), work: Path | None = None) -> dict:
     """The cell's stated test on an extracted netlist (paths: pex_spice, and for the tap its
@@ -77,7 +117,26 @@ def simulate(cell: spec.Cell, paths: dict[str, Path], subckt: str | None = None,
     out: dict = {"kind": kind, "corners": {}}
     for cname in corners:
         corner = spice.CORNERS[cname]
-        if kind in ("vectors", "flop_vectors"):
+        if kind == "flag_vectors":
+            flag = cell.spec["flag"]
+            drives, strobes, kinds = flag_stimulus(cell, cname)
+            outs = [p for p, d in cell.pins.items() if d == "output"]
+            spice_q = spice.sampled_transient(paths["pex_spice"], subckt, corner, work, f"flagvec_{cname}",
+                                              drives, outs, strobes, flag["slew_ps"], flag["load_ff"])
+            events = [(int(t), "set", p, b) for p, ch in drives.items() for t, b in ch] + \
+                     [(int(t), "sample", "", 0) for t in strobes]
+            model_q = verilog.run_events(cell.verilog, cell.name, ["D", "CLK"], outs, events,
+                                         work / f"iverilog_flag_{cname}", flag["corners"][cname].get("model"))
+            mismatches = [k for k, (a, b) in enumerate(zip(spice_q, model_q)) if a != b]
+            out["corners"][cname] = {"cycles": len(strobes), "inside": kinds.count("inside"),
+                                     "flagged": sum(1 for s in spice_q if s.get("ERR") == 1),
+                                     "mismatches": len(mismatches),
+                                     "first_mismatch": mismatches[0] if mismatches else None,
+                                     "first_detail": ({"cycle": mismatches[0], "kind": kinds[mismatches[0]],
+                                                       "spice": spice_q[mismatches[0]], "model": model_q[mismatches[0]]}
+                                                      if mismatches else None),
+                                     "pass": not mismatches}
+        elif kind in ("vectors", "flop_vectors"):
             ins = [p for p, d in cell.pins.items() if d == "input"]
             outs = [p for p, d in cell.pins.items() if d == "output"]
             drives, strobes = stimulus(cell, test)
@@ -130,6 +189,14 @@ def check_cell(name: str) -> dict:
     sim_key = flow._hash(paths["pex_spice"], cell.folder / "spec.yaml", cell.verilog,
                          (Path(spice.__file__)).read_text())
     result["sim"], times["sim"] = _cached_json("sim", name, sim_key, lambda: simulate(cell, paths))
+    if "flag" in cell.spec:
+        flag_key = flow._hash(paths["pex_spice"], cell.folder / "spec.yaml",
+                              (Path(__file__).parent / "flagbench.py").read_text())
+
+        def sweeps() -> dict:
+            return {c: flag_sweep(cell, paths["pex_spice"], name, c, flow.cell_dir(name) / "flag" / c)
+                    for c in ("tt", "ss")}
+        result["flag"], times["flag"] = _cached_json("flag", name, flag_key, sweeps)
     for stage, seconds in times.items():
         flow.record_time(name, stage, seconds)
     result["pass"] = verdict(result)
@@ -141,7 +208,8 @@ def check_cell(name: str) -> dict:
 def verdict(result: dict) -> bool:
     drc_ok = all(result[k]["magic"] == 0 and result[k]["klayout"] == 0 for k in ("drc_tapped", "drc_array"))
     lvs_ok = result["lvs"]["match"] is not False
-    return drc_ok and lvs_ok and result["sim"]["pass"]
+    flag_ok = all(c["pass"] for c in result.get("flag", {}).values())
+    return drc_ok and lvs_ok and result["sim"]["pass"] and flag_ok
 
 
 def check_all(names: list[str] | None = None, jobs: int | None = None) -> dict[str, dict]:

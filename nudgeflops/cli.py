@@ -9,6 +9,8 @@
   lib-check             the committed lib/ files equal what build writes
   timing                seconds per stage per cell, as a Markdown table
   compare               reports/compare_dfxtp_1.md: every flop beside the kit's dfxtp_1
+  compact CELL          (design time) the least room before each lane of a stick recipe that
+                        still routes, written into the cell's layout.yaml as +um tokens
 
 A missing kit or tool, or a wrong spec, is one line on stderr and exit code 2.
 """
@@ -101,6 +103,30 @@ def cmd_schematics(args) -> int:
     return 0
 
 
+def cmd_compact(args) -> int:
+    import re
+
+    from . import spec, stick
+    for n in _cells(args.cells):
+        cell = spec.load(n)
+        if cell.recipe["generator"] != "stick":
+            raise spec.SpecError(f"{n}: compact works on stick recipes only")
+        params = dict(cell.recipe["params"])
+        t0 = time.perf_counter()
+        lanes = stick.compact(n, params.pop("lanes"), params.pop("inputs"), params.pop("outputs"),
+                              cell.devices(), **params)
+        path = cell.folder / "layout.yaml"
+        lines, k = path.read_text().splitlines(), 0
+        for i, line in enumerate(lines):   # rewrite each lane line, keeping its comment
+            m = re.match(r"^(\s*- )([^#]*?)(\s*)(#.*)?$", line)
+            if m and k < len(lanes) and re.match(r"^\s*- [cgx]", line):
+                lines[i] = f"{m.group(1)}{lanes[k]}" + (f"{' ' * max(1, 18 - len(lanes[k]))}{m.group(4)}" if m.group(4) else "")
+                k += 1
+        path.write_text("\n".join(lines) + "\n")
+        print(f"  {n}: {spec.load(n).layout().sites} sites after {time.perf_counter() - t0:.0f} s; wrote {path}")
+    return 0
+
+
 def cmd_lib_check(args) -> int:
     from . import flow, spec, views
     cells = spec.all_cells()
@@ -121,7 +147,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     for name, fn in (("build", cmd_build), ("check", cmd_check), ("xor", cmd_xor),
                      ("report", cmd_report), ("schematics", cmd_schematics), ("lib-check", cmd_lib_check),
-                     ("timing", cmd_timing), ("compare", cmd_compare)):
+                     ("timing", cmd_timing), ("compare", cmd_compare), ("compact", cmd_compact)):
         p = sub.add_parser(name)
         if name not in ("report", "lib-check", "timing", "compare"):
             p.add_argument("cells", nargs="*")

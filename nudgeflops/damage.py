@@ -81,13 +81,14 @@ def labels_swapped(layout: lay_mod.Layout, a: str, b: str) -> lay_mod.Layout:
 
 
 def inner_node_cut(layout: lay_mod.Layout, net: str) -> lay_mod.Layout:
-    """An inner node cut in two: the mcon joining its last lane to its met1 track removed."""
-    vias = layout.meta.get("vias", {}).get(net, [])
-    if len(vias) < 2:
+    """An inner node cut: everything the router drew for it removed, so that its contact
+    columns and gates are left apart (the stick generator's layouts)."""
+    routed = layout.meta.get("routed", {}).get(net, [])
+    if not routed:
         raise NotApplicable(f"{layout.name}: no routed inner node {net}")
     out = _renamed(layout, f"cut_{net}")
-    cut = max(vias, key=lambda r: r.x1)
-    out.rects["viali"] = [r for r in layout.rects["viali"] if r != cut]
+    for layer, r in routed:
+        out.rects[layer] = [q for q in out.rects[layer] if q != r]
     out.meta = {}
     return out
 

@@ -15,10 +15,27 @@ from .spice import Corner, SimError, header, measures
 T0_PS = 1000.0   # first rising edge (captures the old value); the edge under test follows a period later
 
 
+CHUNK = 24   # flop copies per deck: the decks of one sweep run side by side, one per core
+
+
 def sweep(netlist: Path, cell: str, corner: Corner, workdir: Path, arrivals_ps: list[float],
           period_ps: float, high_ps: float, strobe_ps: float, slew_ps: float = 100,
           load_ff: float = 5) -> list[dict]:
-    """[{arrival_ps, direction, q, err}] with q and err as logic values at the strobe."""
+    """[{arrival_ps, direction, new, q, err}] with q and err as logic values at the strobe; the
+    copies are split into decks of CHUNK run in parallel."""
+    jobs = [(direction, arrivals_ps[i:i + CHUNK]) for direction in ("rise", "fall")
+            for i in range(0, len(arrivals_ps), CHUNK)]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=min(flopbench.WORKERS, len(jobs))) as pool:
+        parts = list(pool.map(lambda j: _sweep_deck(netlist, cell, corner, workdir, j[1], period_ps, high_ps,
+                                                    strobe_ps, slew_ps, load_ff, j[0], f"{j[0]}{j[1][0]:g}"),
+                              jobs))
+    return [r for part in parts for r in part]
+
+
+def _sweep_deck(netlist: Path, cell: str, corner: Corner, workdir: Path, arrivals_ps: list[float],
+                period_ps: float, high_ps: float, strobe_ps: float, slew_ps: float, load_ff: float,
+                only: str, tag: str) -> list[dict]:
     ports = magic.subckt_ports(netlist, cell)
     ramp = slew_ps / 0.8
     t_edge = T0_PS + period_ps
@@ -27,6 +44,8 @@ def sweep(netlist: Path, cell: str, corner: Corner, workdir: Path, arrivals_ps: 
              f"{high_ps - ramp:g}p {period_ps:g}p)\n"]
     meas, copies = [], []
     for direction, (v0, v1) in (("rise", (0, 1)), ("fall", (1, 0))):
+        if direction != only:
+            continue
         for k, a in enumerate(arrivals_ps):
             name = f"{direction[0]}{k}"
             t = t_edge + a
@@ -43,7 +62,7 @@ def sweep(netlist: Path, cell: str, corner: Corner, workdir: Path, arrivals_ps: 
             meas.append(f".meas tran e_{name} FIND v(e{name}) AT={t_edge + strobe_ps:g}p\n")
             copies.append((name, direction, a, v1))
     deck = "".join(lines + [f".tran 5p {t_edge + strobe_ps + 100:g}p\n"] + meas + [".end\n"])
-    m = measures(flopbench.run(deck, workdir, f"flag_sweep_{corner.name}"))
+    m = measures(flopbench.run(deck, workdir, f"flag_sweep_{corner.name}_{tag}"))
     out = []
     for name, direction, a, v1 in copies:
         out.append({"arrival_ps": a, "direction": direction, "new": v1,
@@ -55,3 +74,35 @@ def window(results: list[dict]) -> tuple[float, float] | None:
     """The arrivals (both directions) at which ERR rose: (first, last), or None."""
     flagged = [r["arrival_ps"] for r in results if r["err"]]
     return (min(flagged), max(flagged)) if flagged else None
+
+
+def judge(results: list[dict], window_ps: tuple[float, float], guard_ps: float, capture_ps: float) -> dict:
+    """The flag test's verdict on a sweep: ERR high for every arrival inside the window less the
+    guard band, low for every arrival outside it beyond the guard band; Q the new value for
+    arrivals before the capture point less the guard band, the old value after it."""
+    start, end = window_ps
+    inside = sorted({r["arrival_ps"] for r in results if start + guard_ps <= r["arrival_ps"] <= end - guard_ps})
+    outside = sorted({r["arrival_ps"] for r in results if r["arrival_ps"] < start - guard_ps or r["arrival_ps"] > end + guard_ps})
+    wrong = []
+    for r in results:
+        a, tag = r["arrival_ps"], f"{r['direction']} {r['arrival_ps']:g} ps"
+        if a in inside and not r["err"]:
+            wrong.append(f"{tag}: ERR low inside the window")
+        if a in outside and r["err"]:
+            wrong.append(f"{tag}: ERR high outside the window")
+        if a < capture_ps - guard_ps and r["q"] != r["new"]:
+            wrong.append(f"{tag}: Q missed a value that arrived in time")
+        if a > capture_ps + guard_ps and r["q"] != 1 - r["new"]:
+            wrong.append(f"{tag}: Q took a value that arrived late")
+    flagged = {d: [r["arrival_ps"] for r in results if r["err"] and r["direction"] == d] for d in ("rise", "fall")}
+    return {"inside": len(inside), "outside": len(outside), "wrong": wrong[:12], "n_wrong": len(wrong),
+            "flagged_ps": {d: ([min(v), max(v)] if v else None) for d, v in flagged.items()},
+            "pass": not wrong and len(inside) >= 8 and len(outside) >= 8}
+
+
+def arrivals(flag: dict, corner: str) -> list[float]:
+    """The swept arrival times of a corner: the spec's range at the corner's step."""
+    lo, hi = flag["sweep_ps"]
+    step = flag["corners"][corner]["step_ps"]
+    n = int(round((hi - lo) / step))
+    return [round(lo + k * step, 3) for k in range(n + 1)]

@@ -136,9 +136,14 @@ def placement_tapped(name: str) -> Path:
 
 
 def placement_array(name: str) -> Path:
-    """Two rows, the upper one flipped onto the shared VPWR rail: tap, the cell, a copy of itself,
-    then the cell between every other library cell in turn, tap. The upper row is the same row
-    shifted by one site, so each cell also sits over different neighbours."""
+    """Four rows. The middle two hold the abutments: tap, the cell, a copy of itself, then the
+    cell between every other library cell in turn, a tap whenever a run would pass TAP_RUN; the
+    upper of them is flipped onto the shared VPWR rail and shifted by the cell's width, so that
+    each cell also sits over different neighbours and the two rows' taps alternate. The outer rows are what the rows beyond hold in a block:
+    fill with a tap every NEIGHBOUR_TAP_PITCH (flipped below, onto the shared VGND rail; upright
+    above), so that, as in a placed block, a well shared with a neighbouring row is tapped from
+    that row too (LU.2/LU.3 count any tap of the well, and a wide cell beside a copy of itself has
+    no tap of its own row within 15 um of the joint)."""
     w = widths()
     others = [n for n in sorted(w) if n != name]
     order, run_w = [TAP], 0
@@ -158,10 +163,30 @@ def placement_array(name: str) -> Path:
     order.append(TAP)
     h = tech.row().height
     placements = []
+    # The upper row is the same row shifted by the cell's width, filled on the left: its taps then
+    # fall halfway between those of the lower row (the two share the nwell), as the rows of a block
+    # alternate theirs, and each cell sits over other neighbours than beside it.
+    site = tech.row().site_w
+    shift = [FILL] * (w[name] // w[FILL]) + [TAP] * ((w[name] % w[FILL]) // site)
     for row_i, flip in enumerate([False, True]):
         x = 0
-        row_order = order if row_i == 0 else [TAP] + order   # one more site of tap shifts the row
+        row_order = order if row_i == 0 else shift + order
         for child in row_order:
             placements.append((child, x, row_i * h, flip, w[child]))
             x += w[child]
+    total = max(p[1] + p[4] for p in placements)
+    for y, flip in ((-h, True), (2 * h, False)):
+        x = 0
+        while x < total:
+            for child in [TAP] + [FILL] * NEIGHBOUR_FILLS:
+                placements.append((child, x, y, flip, w[child]))
+                x += w[child]
+        placements.append((TAP, x, y, flip, w[TAP]))
     return lay_mod.parent_mag(f"array__{name}", placements, BUILD / "placements")
+
+
+FILL = "nudge_sc__fill_8"
+# The neighbouring rows' taps: ORFS places sky130hd taps with `tapcell -distance 14`; the outer rows
+# here hold one every 11.5 um (a tap and three fill_8), no further apart than that.
+NEIGHBOUR_FILLS = 3
+NEIGHBOUR_TAP_PITCH_UM = 11.5

@@ -11,13 +11,13 @@ from pathlib import Path
 
 import yaml
 
-from . import cellgen, lanes  # noqa: F401  (lanes registers its generator)
+from . import cellgen, stick  # noqa: F401  (stick registers its generator)
 
 ROOT = Path(__file__).resolve().parent.parent
 # NUDGEFLOPS_CELLS points the tools at another cells folder (the tests' bad inputs use it)
 CELLS = Path(os.environ.get("NUDGEFLOPS_CELLS", ROOT / "cells"))
 
-SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class"}
+SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class", "flag"}
 SPEC_REQUIRED = {"cell", "kind", "pins", "test"}
 KINDS = {"logic", "tie", "tap", "fill", "flop"}
 PIN_DIRS = {"input", "output", "power", "ground"}
@@ -28,7 +28,12 @@ TEST_KEYS = {
     "fill_dc": {"kind", "cap_min_ff", "leak_max_na"},
     "flop_vectors": {"kind", "vectors", "period_ps", "high_ps", "d_lead_ps", "strobe_ps", "slew_ps",
                      "load_ff", "seed"},
+    # a flagging flop against its model: random D, each arrival early (well before the edge) or
+    # inside the detection window less its guard band; period, high time, strobe from ``flag``
+    "flag_vectors": {"kind", "cycles", "seed", "early_ps"},
 }
+FLAG_KEYS = {"valid", "clears", "period_ps", "high_ps", "strobe_ps", "slew_ps", "load_ff", "sweep_ps", "corners"}
+FLAG_CORNER_KEYS = {"window_ps", "guard_ps", "capture_ps", "step_ps", "model"}
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 
 
@@ -71,9 +76,42 @@ class Cell:
     def has_devices(self) -> bool:
         return bool(self.spec.get("circuit"))
 
-    def layout(self):
+    @property
+    def sizing_file(self) -> Path:
+        return self.folder / "sizing.yaml"
+
+    def sizing(self) -> dict[str, float]:
+        """Device widths (um) chosen by the sizing loop (cells/<cell>/sizing.yaml), if any."""
+        if not self.sizing_file.is_file():
+            return {}
+        data = _load_yaml(self.sizing_file)
+        widths = data.get("widths_um")
+        if not isinstance(widths, dict):
+            raise SpecError(f"{self.sizing_file}: expected a mapping widths_um: {{device: W}}")
+        names = set((self.spec.get("circuit") or {}))
+        for dev, w in widths.items():
+            if dev not in names:
+                raise SpecError(f"{self.sizing_file}: device {dev!r} is not in the circuit")
+            if not isinstance(w, (int, float)):
+                raise SpecError(f"{self.sizing_file}: {dev}: W must be a number (um)")
+        return {d: float(w) for d, w in widths.items()}
+
+    def devices(self, widths: dict[str, float] | None = None) -> list[dict]:
+        """The circuit's devices with the sizing applied (``widths`` overrides sizing.yaml)."""
+        from . import xschem
+        devs = xschem.parse_circuit(self.spec.get("circuit") or {})
+        sized = self.sizing() if widths is None else widths
+        for d in devs:
+            if d["name"] in sized:
+                d["W"] = sized[d["name"]]
+        return devs
+
+    def layout(self, widths: dict[str, float] | None = None):
         gen = cellgen.GENERATORS[self.recipe["generator"]]
-        return gen(self.name, **self.recipe.get("params", {}))
+        params = dict(self.recipe.get("params", {}) or {})
+        if "circuit" in inspect.signature(gen).parameters:
+            params["circuit"] = self.devices(widths)
+        return gen(self.name, **params)
 
 
 def _load_yaml(path: Path) -> dict:
@@ -119,6 +157,31 @@ def check_spec(path: Path, spec: dict) -> None:
         raise SpecError(f"{path}: test: missing key {sorted(missing)[0]!r}")
 
 
+def check_flag(path: Path, flag) -> None:
+    """The flag section of a flagging flop: the window per corner and the rules the issue sets
+    on its test (guard band at most 15 % of the window on each side, steps at most 10 %)."""
+    if not isinstance(flag, dict):
+        raise SpecError(f"{path}: flag must be a mapping")
+    unknown = set(flag) - FLAG_KEYS
+    if unknown:
+        raise SpecError(f"{path}: flag: unknown key {sorted(unknown)[0]!r} (allowed: {', '.join(sorted(FLAG_KEYS))})")
+    missing = FLAG_KEYS - set(flag)
+    if missing:
+        raise SpecError(f"{path}: flag: missing key {sorted(missing)[0]!r}")
+    for corner, c in (flag["corners"] or {}).items():
+        where = f"{path}: flag: corners: {corner}"
+        if not isinstance(c, dict) or set(c) - FLAG_CORNER_KEYS or {"window_ps", "guard_ps", "capture_ps", "step_ps"} - set(c):
+            raise SpecError(f"{where}: expected {', '.join(sorted(FLAG_CORNER_KEYS))}")
+        start, end = c["window_ps"]
+        width = end - start
+        if width <= 0:
+            raise SpecError(f"{where}: window_ps must be [start, end] with start < end")
+        if c["guard_ps"] > 0.15 * width:
+            raise SpecError(f"{where}: guard_ps {c['guard_ps']} exceeds 15% of the {width} ps window")
+        if c["step_ps"] > 0.10 * width:
+            raise SpecError(f"{where}: step_ps {c['step_ps']} exceeds 10% of the {width} ps window")
+
+
 def check_recipe(path: Path, recipe: dict) -> None:
     unknown = set(recipe) - {"generator", "params"}
     if unknown:
@@ -126,7 +189,7 @@ def check_recipe(path: Path, recipe: dict) -> None:
     gen = cellgen.GENERATORS.get(recipe.get("generator"))
     if gen is None:
         raise SpecError(f"{path}: generator must be one of {sorted(cellgen.GENERATORS)}")
-    allowed = set(inspect.signature(gen).parameters) - {"name"}
+    allowed = set(inspect.signature(gen).parameters) - {"name", "circuit"}
     for key in recipe.get("params", {}) or {}:
         if key not in allowed:
             raise SpecError(f"{path}: params: unknown key {key!r} for generator {recipe['generator']} "
@@ -140,6 +203,8 @@ def load(name: str, cells_dir: Path = CELLS) -> Cell:
     spec_path, recipe_path = folder / "spec.yaml", folder / "layout.yaml"
     spec, recipe = _load_yaml(spec_path), _load_yaml(recipe_path)
     check_spec(spec_path, spec)
+    if "flag" in spec:
+        check_flag(spec_path, spec["flag"])
     check_recipe(recipe_path, recipe)
     return Cell(name, folder, spec, recipe)
 

@@ -12,9 +12,11 @@ class VerilogError(RuntimeError):
 
 
 def run_events(model: Path, cell: str, inputs: list[str], outputs: list[str],
-               events: list[tuple[int, str, str, int]], workdir: Path) -> list[dict[str, int]]:
+               events: list[tuple[int, str, str, int]], workdir: Path,
+               params: dict[str, float] | None = None) -> list[dict[str, int]]:
     """Simulate the model on a list of (time_ps, "set", pin, value) and (time_ps, "sample", "", 0)
-    events; each sample is {output: 0, 1 or -1 for x/z}."""
+    events; each sample is {output: 0, 1 or -1 for x/z}. ``params`` overrides the model's
+    parameters (a flag window's corner values)."""
     iverilog, vvp = tech.require_tool("iverilog"), tech.require_tool("vvp")
     workdir.mkdir(parents=True, exist_ok=True)
     lines, now = [], 0
@@ -35,7 +37,7 @@ module tb;
     reg {", ".join(p.lower() + "_r" for p in inputs)};
     wire {", ".join(o.lower() + "_w" for o in outputs)};
     {cell} dut ({conns});
-    initial begin
+{"".join(f"    defparam dut.{k} = {v};{chr(10)}" for k, v in (params or {}).items())}    initial begin
 {chr(10).join(lines)}
         $finish;
     end

@@ -16,8 +16,9 @@ def pin_list(cell: spec.Cell) -> list[tuple[str, str]]:
     return [(p, dirs[d]) for p, d in cell.pins.items()]
 
 
-def schematic_texts(cell: spec.Cell) -> tuple[str, str]:
-    devices = xschem.parse_circuit(cell.spec.get("circuit") or {})
+def schematic_texts(cell: spec.Cell, widths: dict[str, float] | None = None) -> tuple[str, str]:
+    """The drawing of the circuit with its sizing applied (sizing.yaml, or ``widths``)."""
+    devices = cell.devices(widths)
     pins = pin_list(cell)
     return xschem.schematic_text(cell.name, devices, pins), xschem.symbol_text(pins)
 

@@ -19,6 +19,9 @@ SYMBOL = {"nfet": ("sky130_fd_pr/nfet_01v8.sym", "nfet_01v8"),
 # terminal offsets of the kit's symbols (nfet: D up, S down; pfet: S up, D down)
 PIN_AT = {"nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
           "pfet": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)}}
+# Magic's sky130A tech extracts a standard-cell nfet narrower than this as
+# sky130_fd_pr__special_nfet_01v8 (the kit's own netlists name their 0.36 um nfets so too)
+SPECIAL_NFET_BELOW_UM = 0.42
 PIN_SYM = {"input": "devices/ipin.sym", "output": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
 
@@ -42,6 +45,8 @@ def schematic_text(cell: str, devices: list[dict], pins: list[tuple[str, str]]) 
     for i, dev in enumerate(devices):
         x, y = 200 + (i % 6) * 200, 60 + (i // 6) * 200
         sym, model = SYMBOL[dev["kind"]]
+        if dev["kind"] == "nfet" and dev["W"] < SPECIAL_NFET_BELOW_UM:
+            model = "special_nfet_01v8"   # as Magic extracts (and the kit's netlists name) such a device
         out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={dev['name']}\nL={dev['L']:g}\nW={dev['W']:g}\nnf=1 mult=1\n"
                    f"model={model}\nspiceprefix=X\n}}")
         for term, (dx, dy) in PIN_AT[dev["kind"]].items():

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {nudge_sc__dffsl_1} 0 -120 0 0 0.6 0.6 {}
+T {nudge_sc__dffcn_1} 0 -120 0 0 0.6 0.6 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=CLK}
 C {devices/opin.sym} 40 80 0 0 {name=p3 lab=Q}
@@ -258,91 +258,91 @@ C {devices/lab_pin.sym} 820 690 0 1 {name=l_MP11_D lab=Q}
 C {devices/lab_pin.sym} 820 660 0 1 {name=l_MP11_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 660 0 0 {name=MN12
 L=0.15
-W=0.42
+W=0.36
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l_MN12_D lab=h1}
-C {devices/lab_pin.sym} 980 660 2 0 {name=l_MN12_G lab=ck}
-C {devices/lab_pin.sym} 1020 690 0 1 {name=l_MN12_S lab=D}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l_MN12_D lab=a1}
+C {devices/lab_pin.sym} 980 660 2 0 {name=l_MN12_G lab=D}
+C {devices/lab_pin.sym} 1020 690 0 1 {name=l_MN12_S lab=VGND}
 C {devices/lab_pin.sym} 1020 660 0 1 {name=l_MN12_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 660 0 0 {name=MP12
 L=0.15
-W=0.6
+W=0.42
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l_MP12_S lab=D}
-C {devices/lab_pin.sym} 1180 660 2 0 {name=l_MP12_G lab=ckb}
-C {devices/lab_pin.sym} 1220 690 0 1 {name=l_MP12_D lab=h1}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l_MP12_S lab=VPWR}
+C {devices/lab_pin.sym} 1180 660 2 0 {name=l_MP12_G lab=D}
+C {devices/lab_pin.sym} 1220 690 0 1 {name=l_MP12_D lab=a1}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l_MP12_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 860 0 0 {name=MN13
 L=0.15
-W=0.42
+W=0.36
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 830 0 1 {name=l_MN13_D lab=h3}
-C {devices/lab_pin.sym} 180 860 2 0 {name=l_MN13_G lab=ckb}
-C {devices/lab_pin.sym} 220 890 0 1 {name=l_MN13_S lab=h1}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l_MN13_D lab=a2}
+C {devices/lab_pin.sym} 180 860 2 0 {name=l_MN13_G lab=a1}
+C {devices/lab_pin.sym} 220 890 0 1 {name=l_MN13_S lab=VGND}
 C {devices/lab_pin.sym} 220 860 0 1 {name=l_MN13_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 860 0 0 {name=MP13
 L=0.15
-W=0.6
+W=0.42
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 830 0 1 {name=l_MP13_S lab=h1}
-C {devices/lab_pin.sym} 380 860 2 0 {name=l_MP13_G lab=ck}
-C {devices/lab_pin.sym} 420 890 0 1 {name=l_MP13_D lab=h3}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l_MP13_S lab=VPWR}
+C {devices/lab_pin.sym} 380 860 2 0 {name=l_MP13_G lab=a1}
+C {devices/lab_pin.sym} 420 890 0 1 {name=l_MP13_D lab=a2}
 C {devices/lab_pin.sym} 420 860 0 1 {name=l_MP13_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 860 0 0 {name=MN14
 L=0.15
-W=0.42
+W=0.36
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 830 0 1 {name=l_MN14_D lab=h2}
-C {devices/lab_pin.sym} 580 860 2 0 {name=l_MN14_G lab=h1}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l_MN14_D lab=a3}
+C {devices/lab_pin.sym} 580 860 2 0 {name=l_MN14_G lab=a2}
 C {devices/lab_pin.sym} 620 890 0 1 {name=l_MN14_S lab=VGND}
 C {devices/lab_pin.sym} 620 860 0 1 {name=l_MN14_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 860 0 0 {name=MP14
 L=0.15
-W=0.6
+W=0.42
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 830 0 1 {name=l_MP14_S lab=VPWR}
-C {devices/lab_pin.sym} 780 860 2 0 {name=l_MP14_G lab=h1}
-C {devices/lab_pin.sym} 820 890 0 1 {name=l_MP14_D lab=h2}
+C {devices/lab_pin.sym} 780 860 2 0 {name=l_MP14_G lab=a2}
+C {devices/lab_pin.sym} 820 890 0 1 {name=l_MP14_D lab=a3}
 C {devices/lab_pin.sym} 820 860 0 1 {name=l_MP14_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 860 0 0 {name=MN15
 L=0.15
-W=0.42
+W=0.36
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l_MN15_D lab=h3}
-C {devices/lab_pin.sym} 980 860 2 0 {name=l_MN15_G lab=h2}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l_MN15_D lab=Dd}
+C {devices/lab_pin.sym} 980 860 2 0 {name=l_MN15_G lab=a3}
 C {devices/lab_pin.sym} 1020 890 0 1 {name=l_MN15_S lab=VGND}
 C {devices/lab_pin.sym} 1020 860 0 1 {name=l_MN15_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 860 0 0 {name=MP15
 L=0.15
-W=0.6
+W=0.42
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l_MP15_S lab=VPWR}
-C {devices/lab_pin.sym} 1180 860 2 0 {name=l_MP15_G lab=h2}
-C {devices/lab_pin.sym} 1220 890 0 1 {name=l_MP15_D lab=h3}
+C {devices/lab_pin.sym} 1180 860 2 0 {name=l_MP15_G lab=a3}
+C {devices/lab_pin.sym} 1220 890 0 1 {name=l_MP15_D lab=Dd}
 C {devices/lab_pin.sym} 1220 860 0 1 {name=l_MP15_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=MN16
 L=0.15
@@ -351,9 +351,9 @@ nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l_MN16_D lab=mx}
-C {devices/lab_pin.sym} 180 1060 2 0 {name=l_MN16_G lab=h1}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=l_MN16_S lab=Q}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l_MN16_D lab=c1}
+C {devices/lab_pin.sym} 180 1060 2 0 {name=l_MN16_G lab=ckb}
+C {devices/lab_pin.sym} 220 1090 0 1 {name=l_MN16_S lab=Dd}
 C {devices/lab_pin.sym} 220 1060 0 1 {name=l_MN16_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1060 0 0 {name=MP16
 L=0.15
@@ -362,9 +362,9 @@ nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1030 0 1 {name=l_MP16_S lab=Q}
-C {devices/lab_pin.sym} 380 1060 2 0 {name=l_MP16_G lab=hb}
-C {devices/lab_pin.sym} 420 1090 0 1 {name=l_MP16_D lab=mx}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l_MP16_S lab=Dd}
+C {devices/lab_pin.sym} 380 1060 2 0 {name=l_MP16_G lab=ck}
+C {devices/lab_pin.sym} 420 1090 0 1 {name=l_MP16_D lab=c1}
 C {devices/lab_pin.sym} 420 1060 0 1 {name=l_MP16_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1060 0 0 {name=MN17
 L=0.15
@@ -373,9 +373,9 @@ nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l_MN17_D lab=mx}
-C {devices/lab_pin.sym} 580 1060 2 0 {name=l_MN17_G lab=hb}
-C {devices/lab_pin.sym} 620 1090 0 1 {name=l_MN17_S lab=s1}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l_MN17_D lab=c3}
+C {devices/lab_pin.sym} 580 1060 2 0 {name=l_MN17_G lab=ck}
+C {devices/lab_pin.sym} 620 1090 0 1 {name=l_MN17_S lab=c1}
 C {devices/lab_pin.sym} 620 1060 0 1 {name=l_MN17_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1060 0 0 {name=MP17
 L=0.15
@@ -384,9 +384,9 @@ nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l_MP17_S lab=s1}
-C {devices/lab_pin.sym} 780 1060 2 0 {name=l_MP17_G lab=h1}
-C {devices/lab_pin.sym} 820 1090 0 1 {name=l_MP17_D lab=mx}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=l_MP17_S lab=c1}
+C {devices/lab_pin.sym} 780 1060 2 0 {name=l_MP17_G lab=ckb}
+C {devices/lab_pin.sym} 820 1090 0 1 {name=l_MP17_D lab=c3}
 C {devices/lab_pin.sym} 820 1060 0 1 {name=l_MP17_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1060 0 0 {name=MN18
 L=0.15
@@ -395,8 +395,8 @@ nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 1030 0 1 {name=l_MN18_D lab=hb}
-C {devices/lab_pin.sym} 980 1060 2 0 {name=l_MN18_G lab=h1}
+C {devices/lab_pin.sym} 1020 1030 0 1 {name=l_MN18_D lab=c2}
+C {devices/lab_pin.sym} 980 1060 2 0 {name=l_MN18_G lab=c1}
 C {devices/lab_pin.sym} 1020 1090 0 1 {name=l_MN18_S lab=VGND}
 C {devices/lab_pin.sym} 1020 1060 0 1 {name=l_MN18_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1060 0 0 {name=MP18
@@ -407,8 +407,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 1030 0 1 {name=l_MP18_S lab=VPWR}
-C {devices/lab_pin.sym} 1180 1060 2 0 {name=l_MP18_G lab=h1}
-C {devices/lab_pin.sym} 1220 1090 0 1 {name=l_MP18_D lab=hb}
+C {devices/lab_pin.sym} 1180 1060 2 0 {name=l_MP18_G lab=c1}
+C {devices/lab_pin.sym} 1220 1090 0 1 {name=l_MP18_D lab=c2}
 C {devices/lab_pin.sym} 1220 1060 0 1 {name=l_MP18_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1260 0 0 {name=MN19
 L=0.15
@@ -417,8 +417,8 @@ nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l_MN19_D lab=ERR}
-C {devices/lab_pin.sym} 180 1260 2 0 {name=l_MN19_G lab=mx}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l_MN19_D lab=c3}
+C {devices/lab_pin.sym} 180 1260 2 0 {name=l_MN19_G lab=c2}
 C {devices/lab_pin.sym} 220 1290 0 1 {name=l_MN19_S lab=VGND}
 C {devices/lab_pin.sym} 220 1260 0 1 {name=l_MN19_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1260 0 0 {name=MP19
@@ -429,6 +429,72 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l_MP19_S lab=VPWR}
-C {devices/lab_pin.sym} 380 1260 2 0 {name=l_MP19_G lab=mx}
-C {devices/lab_pin.sym} 420 1290 0 1 {name=l_MP19_D lab=ERR}
+C {devices/lab_pin.sym} 380 1260 2 0 {name=l_MP19_G lab=c2}
+C {devices/lab_pin.sym} 420 1290 0 1 {name=l_MP19_D lab=c3}
 C {devices/lab_pin.sym} 420 1260 0 1 {name=l_MP19_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1260 0 0 {name=MN20
+L=0.15
+W=0.42
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l_MN20_D lab=mx}
+C {devices/lab_pin.sym} 580 1260 2 0 {name=l_MN20_G lab=c1}
+C {devices/lab_pin.sym} 620 1290 0 1 {name=l_MN20_S lab=m1}
+C {devices/lab_pin.sym} 620 1260 0 1 {name=l_MN20_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1260 0 0 {name=MP20
+L=0.15
+W=0.6
+nf=1 mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l_MP20_S lab=m1}
+C {devices/lab_pin.sym} 780 1260 2 0 {name=l_MP20_G lab=c2}
+C {devices/lab_pin.sym} 820 1290 0 1 {name=l_MP20_D lab=mx}
+C {devices/lab_pin.sym} 820 1260 0 1 {name=l_MP20_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1260 0 0 {name=MN21
+L=0.15
+W=0.42
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1230 0 1 {name=l_MN21_D lab=mx}
+C {devices/lab_pin.sym} 980 1260 2 0 {name=l_MN21_G lab=c2}
+C {devices/lab_pin.sym} 1020 1290 0 1 {name=l_MN21_S lab=m2}
+C {devices/lab_pin.sym} 1020 1260 0 1 {name=l_MN21_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1260 0 0 {name=MP21
+L=0.15
+W=0.6
+nf=1 mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l_MP21_S lab=m2}
+C {devices/lab_pin.sym} 1180 1260 2 0 {name=l_MP21_G lab=c1}
+C {devices/lab_pin.sym} 1220 1290 0 1 {name=l_MP21_D lab=mx}
+C {devices/lab_pin.sym} 1220 1260 0 1 {name=l_MP21_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1460 0 0 {name=MN22
+L=0.15
+W=0.42
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1430 0 1 {name=l_MN22_D lab=ERR}
+C {devices/lab_pin.sym} 180 1460 2 0 {name=l_MN22_G lab=mx}
+C {devices/lab_pin.sym} 220 1490 0 1 {name=l_MN22_S lab=VGND}
+C {devices/lab_pin.sym} 220 1460 0 1 {name=l_MN22_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1460 0 0 {name=MP22
+L=0.15
+W=0.6
+nf=1 mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l_MP22_S lab=VPWR}
+C {devices/lab_pin.sym} 380 1460 2 0 {name=l_MP22_G lab=mx}
+C {devices/lab_pin.sym} 420 1490 0 1 {name=l_MP22_D lab=ERR}
+C {devices/lab_pin.sym} 420 1460 0 1 {name=l_MP22_B lab=VPB}
