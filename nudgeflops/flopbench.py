@@ -27,6 +27,7 @@ from pathlib import Path
 
 from . import magic, tech
 from .flow import BUILD
+from . import spice
 from .spice import CORNERS, Corner, SimError, header, measures
 
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -53,25 +54,9 @@ def kit_cell_netlist(cell: str = KIT_CELL) -> Path:
 
 
 # --- running ngspice -------------------------------------------------------------------------
-_FATAL = re.compile(r"singular matrix|timestep too small|^\s*Error", re.I)
-
-
-def run(deck: str, workdir: Path, name: str, timeout_s: int = 900) -> str:
-    """Like spice.run, with one OpenMP thread, and a failed .meas is no error (a sweep expects
-    some: the measure is then missing from the result)."""
-    ngspice = tech.require_tool("ngspice")
-    workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    proc = subprocess.run([ngspice, "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                          timeout=timeout_s, stdin=subprocess.DEVNULL, env=env)
-    log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
-    bad = [ln for ln in log.splitlines() if _FATAL.search(ln) and "measure" not in ln.lower()]
-    if proc.returncode != 0 or bad:
-        raise SimError(f"ngspice failed on {path} (exit {proc.returncode}); see {workdir / (name + '.log')}")
-    return log
+def run(deck: str, workdir: Path, name: str, timeout_s: int = 1800) -> str:
+    """spice.run with failed .meas allowed (a sweep expects some)."""
+    return spice.run(deck, workdir, name, timeout_s, measures_may_fail=True)
 
 
 def run_many(jobs: list[tuple[str, Path, str]]) -> list[str]:

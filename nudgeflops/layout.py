@@ -74,6 +74,7 @@ class Layout:
     sites: int
     rects: dict[str, list[Rect]] = field(default_factory=dict)
     ports: list[Port] = field(default_factory=list)
+    labels: list[tuple[str, str, Rect]] = field(default_factory=list)   # inner net names (no port)
     properties: dict[str, str] = field(default_factory=dict)
     meta: dict = field(default_factory=dict)   # generator notes (e.g. each net's vias), not drawn
 
@@ -104,6 +105,11 @@ class Layout:
         y0 = y1 + (y2 - y1 - (size + (count - 1) * pitch)) // 2
         return [self.rect(CONTACT_OF[base], x, y0 + i * pitch, x + size, y0 + i * pitch + size)
                 for i in range(count)]
+
+    def label(self, name: str, layer: str, r: Rect) -> None:
+        """Name an inner net (extraction then calls it so: decks and LVS reports read as the
+        schematic does); it is no port and no LEF pin."""
+        self.labels.append((name, layer, r))
 
     def port(self, name: str, layer: str, r: Rect, direction: str = "input") -> None:
         use, _ = POWER_PINS.get(name, ("signal", None))
@@ -162,8 +168,10 @@ class Layout:
             if layer in self.rects:
                 out.append(f"<< {layer} >>")
                 out += [f"rect {r.x1} {r.y1} {r.x2} {r.y2}" for r in self.rects[layer]]
-        if self.ports:
+        if self.ports or self.labels:
             out.append("<< labels >>")
+            for name, layer, r in self.labels:
+                out.append(f"rlabel {layer} {r.x1} {r.y1} {r.x2} {r.y2} 0 {name}")
             numbers: dict[str, int] = {}
             for p in self.ports:
                 numbers.setdefault(p.name, len(numbers) + 1)

@@ -5,10 +5,14 @@ Models: the kit's combined/sky130.lib.spice (it sets ``.option scale=1.0u`` itse
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import math
+import os
 import random
 import re
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,16 +51,54 @@ def instance(netlist: Path, cell: str, nets: dict[str, str]) -> str:
     return f"Xdut {' '.join(nets[p] for p in ports)} {cell}\n"
 
 
-def run(deck: str, workdir: Path, name: str, timeout_s: int = 900) -> str:
+# Every ngspice of every process of the package takes one of SLOTS lock files while it runs, so that
+# parallel cells, sweeps and corners never start more simulators than the machine has cores (each
+# can take 0.3-1 GB: 48 at once were killed for memory on a 24 GB machine).
+SLOTS = int(os.environ.get("NUDGE_SPICE_SLOTS", 0)) or (os.cpu_count() or 1)
+LOCKS = Path(__file__).resolve().parent.parent / "build" / "locks"
+_FATAL = re.compile(r"(?m)^\s*Error|singular matrix|timestep too small", re.I)
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one of the SLOTS simulator slots (a file lock) for the duration."""
+    LOCKS.mkdir(parents=True, exist_ok=True)
+    start = random.Random(os.getpid()).randrange(SLOTS)
+    while True:
+        for k in range(SLOTS):
+            f = open(LOCKS / f"spice_{(start + k) % SLOTS}.lock", "w")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                f.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(f, fcntl.LOCK_UN)
+                f.close()
+            return
+        time.sleep(0.2)
+
+
+def run(deck: str, workdir: Path, name: str, timeout_s: int = 1800, measures_may_fail: bool = False) -> str:
+    """Run a deck with ``ngspice -b`` in workdir (deck and log kept there). One OpenMP thread per
+    simulator: several run side by side instead (four at once with ngspice's default threads
+    took 2.5x longer each). ``measures_may_fail``: a .meas that found nothing is no error (a
+    sweep expects some; the measure is then missing from the result)."""
     ngspice = tech.require_tool("ngspice")
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    proc = subprocess.run([ngspice, "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                          timeout=timeout_s, stdin=subprocess.DEVNULL)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with slot():
+        proc = subprocess.run([ngspice, "-b", path.name], cwd=workdir, capture_output=True, text=True,
+                              timeout=timeout_s, stdin=subprocess.DEVNULL, env=env)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"(?m)^\s*Error|singular matrix|timestep too small", log):
+    bad = [ln for ln in log.splitlines() if _FATAL.search(ln)
+           and not (measures_may_fail and "measure" in ln.lower())]
+    if proc.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {path} (exit {proc.returncode}); see {workdir / (name + '.log')}")
     return log
 

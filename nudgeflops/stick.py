@@ -521,6 +521,16 @@ class _Geometry:
         lay.meta["routed"] = routed          # what the router drew for each net (the damage suite cuts it)
         lay.meta["net_shapes"] = shapes
         lay.meta["route_iterations"] = sol.iterations
+        # inner nets carry their schematic names into the extraction
+        port_names = {p for p, _ in ports} | set(RAILS)
+        for net in sorted(shapes):
+            if net in port_names:
+                continue
+            li = [r for layer, r in shapes[net] if layer == "li"] + \
+                 [r for layer, r, n in self.fixed if layer == "li" and n == net]
+            if li:
+                r = min(li, key=lambda q: (q[0], q[1]))
+                lay.label(net, "locali", Rect(*r))
         for port, direction in ports:
             cx, cy = self.access(port, shapes, pitch)
             lay.port(port, "locali", Rect(cx - rl.li_w // 2, cy - rl.li_w // 2, cx + rl.li_w // 2, cy + rl.li_w // 2),

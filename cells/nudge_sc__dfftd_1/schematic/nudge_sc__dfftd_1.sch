@@ -258,9 +258,9 @@ C {devices/lab_pin.sym} 820 690 0 1 {name=l_MP11_D lab=Q}
 C {devices/lab_pin.sym} 820 660 0 1 {name=l_MP11_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 660 0 0 {name=MN12
 L=0.15
-W=0.36
+W=0.42
 nf=1 mult=1
-model=special_nfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l_MN12_D lab=Db}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1020 690 0 1 {name=l_MN12_S lab=VGND}
 C {devices/lab_pin.sym} 1020 660 0 1 {name=l_MN12_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 660 0 0 {name=MP12
 L=0.15
-W=0.42
+W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -280,47 +280,47 @@ C {devices/lab_pin.sym} 1220 690 0 1 {name=l_MP12_D lab=Db}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l_MP12_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 860 0 0 {name=MN13
 L=0.15
-W=0.36
+W=0.42
 nf=1 mult=1
-model=special_nfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 830 0 1 {name=l_MN13_D lab=Dd}
-C {devices/lab_pin.sym} 180 860 2 0 {name=l_MN13_G lab=Db}
-C {devices/lab_pin.sym} 220 890 0 1 {name=l_MN13_S lab=VGND}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l_MN13_D lab=mx}
+C {devices/lab_pin.sym} 180 860 2 0 {name=l_MN13_G lab=m1}
+C {devices/lab_pin.sym} 220 890 0 1 {name=l_MN13_S lab=D}
 C {devices/lab_pin.sym} 220 860 0 1 {name=l_MN13_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 860 0 0 {name=MP13
 L=0.15
-W=0.42
+W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 830 0 1 {name=l_MP13_S lab=VPWR}
-C {devices/lab_pin.sym} 380 860 2 0 {name=l_MP13_G lab=Db}
-C {devices/lab_pin.sym} 420 890 0 1 {name=l_MP13_D lab=Dd}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l_MP13_S lab=D}
+C {devices/lab_pin.sym} 380 860 2 0 {name=l_MP13_G lab=m2}
+C {devices/lab_pin.sym} 420 890 0 1 {name=l_MP13_D lab=mx}
 C {devices/lab_pin.sym} 420 860 0 1 {name=l_MP13_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 860 0 0 {name=MN14
 L=0.15
-W=0.36
+W=0.42
 nf=1 mult=1
-model=special_nfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 830 0 1 {name=l_MN14_D lab=Ddb}
-C {devices/lab_pin.sym} 580 860 2 0 {name=l_MN14_G lab=Dd}
-C {devices/lab_pin.sym} 620 890 0 1 {name=l_MN14_S lab=VGND}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l_MN14_D lab=mx}
+C {devices/lab_pin.sym} 580 860 2 0 {name=l_MN14_G lab=m2}
+C {devices/lab_pin.sym} 620 890 0 1 {name=l_MN14_S lab=Db}
 C {devices/lab_pin.sym} 620 860 0 1 {name=l_MN14_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 860 0 0 {name=MP14
 L=0.15
-W=0.42
+W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 830 0 1 {name=l_MP14_S lab=VPWR}
-C {devices/lab_pin.sym} 780 860 2 0 {name=l_MP14_G lab=Dd}
-C {devices/lab_pin.sym} 820 890 0 1 {name=l_MP14_D lab=Ddb}
+C {devices/lab_pin.sym} 820 830 0 1 {name=l_MP14_S lab=Db}
+C {devices/lab_pin.sym} 780 860 2 0 {name=l_MP14_G lab=m1}
+C {devices/lab_pin.sym} 820 890 0 1 {name=l_MP14_D lab=mx}
 C {devices/lab_pin.sym} 820 860 0 1 {name=l_MP14_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 860 0 0 {name=MN15
 L=0.15
@@ -329,9 +329,9 @@ nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l_MN15_D lab=P}
-C {devices/lab_pin.sym} 980 860 2 0 {name=l_MN15_G lab=D}
-C {devices/lab_pin.sym} 1020 890 0 1 {name=l_MN15_S lab=Ddb}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l_MN15_D lab=ERR}
+C {devices/lab_pin.sym} 980 860 2 0 {name=l_MN15_G lab=mx}
+C {devices/lab_pin.sym} 1020 890 0 1 {name=l_MN15_S lab=VGND}
 C {devices/lab_pin.sym} 1020 860 0 1 {name=l_MN15_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 860 0 0 {name=MP15
 L=0.15
@@ -340,95 +340,7 @@ nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l_MP15_S lab=Ddb}
-C {devices/lab_pin.sym} 1180 860 2 0 {name=l_MP15_G lab=Db}
-C {devices/lab_pin.sym} 1220 890 0 1 {name=l_MP15_D lab=P}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l_MP15_S lab=VPWR}
+C {devices/lab_pin.sym} 1180 860 2 0 {name=l_MP15_G lab=mx}
+C {devices/lab_pin.sym} 1220 890 0 1 {name=l_MP15_D lab=ERR}
 C {devices/lab_pin.sym} 1220 860 0 1 {name=l_MP15_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=MN16
-L=0.15
-W=0.42
-nf=1 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l_MN16_D lab=P}
-C {devices/lab_pin.sym} 180 1060 2 0 {name=l_MN16_G lab=Db}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=l_MN16_S lab=Dd}
-C {devices/lab_pin.sym} 220 1060 0 1 {name=l_MN16_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1060 0 0 {name=MP16
-L=0.15
-W=0.6
-nf=1 mult=1
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 1030 0 1 {name=l_MP16_S lab=Dd}
-C {devices/lab_pin.sym} 380 1060 2 0 {name=l_MP16_G lab=D}
-C {devices/lab_pin.sym} 420 1090 0 1 {name=l_MP16_D lab=P}
-C {devices/lab_pin.sym} 420 1060 0 1 {name=l_MP16_B lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1060 0 0 {name=MP17
-L=0.15
-W=0.42
-nf=1 mult=1
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l_MP17_S lab=VPWR}
-C {devices/lab_pin.sym} 580 1060 2 0 {name=l_MP17_G lab=ck}
-C {devices/lab_pin.sym} 620 1090 0 1 {name=l_MP17_D lab=E}
-C {devices/lab_pin.sym} 620 1060 0 1 {name=l_MP17_B lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1060 0 0 {name=MP18
-L=0.15
-W=0.42
-nf=1 mult=1
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l_MP18_S lab=VPWR}
-C {devices/lab_pin.sym} 780 1060 2 0 {name=l_MP18_G lab=ERR}
-C {devices/lab_pin.sym} 820 1090 0 1 {name=l_MP18_D lab=E}
-C {devices/lab_pin.sym} 820 1060 0 1 {name=l_MP18_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1060 0 0 {name=MN17
-L=0.15
-W=0.6
-nf=1 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 1030 0 1 {name=l_MN17_D lab=E}
-C {devices/lab_pin.sym} 980 1060 2 0 {name=l_MN17_G lab=P}
-C {devices/lab_pin.sym} 1020 1090 0 1 {name=l_MN17_S lab=x}
-C {devices/lab_pin.sym} 1020 1060 0 1 {name=l_MN17_B lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1060 0 0 {name=MN18
-L=0.15
-W=0.6
-nf=1 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l_MN18_D lab=x}
-C {devices/lab_pin.sym} 1180 1060 2 0 {name=l_MN18_G lab=ck}
-C {devices/lab_pin.sym} 1220 1090 0 1 {name=l_MN18_S lab=VGND}
-C {devices/lab_pin.sym} 1220 1060 0 1 {name=l_MN18_B lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1260 0 0 {name=MN19
-L=0.15
-W=0.42
-nf=1 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l_MN19_D lab=ERR}
-C {devices/lab_pin.sym} 180 1260 2 0 {name=l_MN19_G lab=E}
-C {devices/lab_pin.sym} 220 1290 0 1 {name=l_MN19_S lab=VGND}
-C {devices/lab_pin.sym} 220 1260 0 1 {name=l_MN19_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1260 0 0 {name=MP19
-L=0.15
-W=0.6
-nf=1 mult=1
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l_MP19_S lab=VPWR}
-C {devices/lab_pin.sym} 380 1260 2 0 {name=l_MP19_G lab=E}
-C {devices/lab_pin.sym} 420 1290 0 1 {name=l_MP19_D lab=ERR}
-C {devices/lab_pin.sym} 420 1260 0 1 {name=l_MP19_B lab=VPB}
