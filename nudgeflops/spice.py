@@ -51,11 +51,12 @@ def instance(netlist: Path, cell: str, nets: dict[str, str]) -> str:
     return f"Xdut {' '.join(nets[p] for p in ports)} {cell}\n"
 
 
-# Every ngspice of every process of the package takes one of SLOTS lock files while it runs, so that
-# parallel cells, sweeps and corners never start more simulators than the machine has cores (each
-# can take 0.3-1 GB: 48 at once were killed for memory on a 24 GB machine).
+# Every ngspice of every process on the machine that runs this package takes one of SLOTS lock
+# files while it runs, so that parallel cells, sweeps, corners (and checkouts) never start more
+# simulators than the machine has cores (each can take 0.3-1 GB: 48 at once were killed for
+# memory on a 24 GB machine).
 SLOTS = int(os.environ.get("NUDGE_SPICE_SLOTS", 0)) or (os.cpu_count() or 1)
-LOCKS = Path(__file__).resolve().parent.parent / "build" / "locks"
+LOCKS = Path(os.environ.get("NUDGE_SPICE_LOCKS", "/tmp/nudgeflops-spice-slots"))
 _FATAL = re.compile(r"(?m)^\s*Error|singular matrix|timestep too small", re.I)
 
 
