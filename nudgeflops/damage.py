@@ -138,6 +138,17 @@ def _sim_fails(cell: spec.Cell, bad: lay_mod.Layout) -> tuple[bool, str]:
     return (not r["pass"]), ("test fails" if not r["pass"] else "test passes")
 
 
+def _flag_fails(cell: spec.Cell, bad: lay_mod.Layout) -> bool:
+    """The flag test (tt) on the damaged extraction: caught when it fails or cannot run."""
+    from . import checks, spice
+    net, _ext = extract_pex(bad)
+    try:
+        r = checks.flag_sweep(cell, net, bad.name, "tt", DAMAGE / "flag" / bad.name)
+    except (spice.SimError, RuntimeError):
+        return True
+    return not r["pass"]
+
+
 def case(cell_name: str, kind: str, arg: str) -> dict:
     """Build one damaged copy and run the checks meant to catch it."""
     cell = spec.load(cell_name)
@@ -164,8 +175,11 @@ def case(cell_name: str, kind: str, arg: str) -> dict:
                              "model/DC test": _sim_fails(cell, bad)[0]}
         elif kind == "inner_cut":
             bad = inner_node_cut(layout, arg)
-            row["checks"] = {"LVS": not lvs_against_source(bad, cell).match,
-                             "model test": _sim_fails(cell, bad)[0]}
+            row["checks"] = {"LVS": not lvs_against_source(bad, cell).match}
+            if "flag" in cell.spec:
+                row["checks"]["flag test"] = _flag_fails(cell, bad)
+            else:
+                row["checks"]["model test"] = _sim_fails(cell, bad)[0]
         elif kind == "lef_pin":
             from . import lefcheck
             paths = flow.build_cell(cell_name)
@@ -209,7 +223,8 @@ def cases() -> list[tuple[str, str, str]]:
         elif len(outs) >= 2:
             out.append((cell.name, "swap", f"{outs[0]}/{outs[1]}"))
         if cell.kind == "flop":
-            out.append((cell.name, "inner_cut", "m1"))
+            # the storage node the flag depends on (spec.yaml flag: cut_node), else the master's
+            out.append((cell.name, "inner_cut", cell.spec.get("flag", {}).get("cut_node", "m1")))
         sig = [p for p in cell.pins if cell.pins[p] in ("input", "output")]
         out.append((cell.name, "lef_pin", sig[0] if sig else "VPWR"))
     return out

@@ -70,14 +70,22 @@ def _ramp(slew_ps: float) -> float:
     return slew_ps / 0.8
 
 
+ERR_LOAD_FF = 5.0   # a flagging flop's ERR drives this (as Q drives load_ff) in every bench
+
+
 def flop(netlist: Path, cell: str, name: str, d: str, clk: str, q: str, vpwr: str = "vpwr") -> str:
-    """One X line, nets in the .subckt's own port order."""
+    """One X line, nets in the .subckt's own port order; a flagging flop's ERR gets its own
+    node with ERR_LOAD_FF on it, so its switching is in the energy like Q's."""
     nets = {"VPWR": vpwr, "VPB": vpwr, "VGND": "0", "VNB": "0", "D": d, "CLK": clk, "Q": q}
     ports = magic.subckt_ports(netlist, cell)
+    extra = ""
+    if "ERR" in ports:
+        nets["ERR"] = f"err_{name}"
+        extra = f"Cerr_{name} err_{name} 0 {ERR_LOAD_FF:g}f\n"
     missing = [p for p in ports if p not in nets]
     if missing:
         raise SimError(f"{cell}: no net for port(s) {missing}; a flop bench knows {sorted(nets)}")
-    return f"X{name} {' '.join(nets[p] for p in ports)} {cell}\n"
+    return f"X{name} {' '.join(nets[p] for p in ports)} {cell}\n" + extra
 
 
 def clock(name: str, node: str, period_ps: float, slew_ps: float) -> str:

@@ -34,6 +34,7 @@ INF = float("inf")
 PRES_START = float(os.environ.get("NUDGE_PRES_START", 0.5))
 PRES_GROWTH = float(os.environ.get("NUDGE_PRES_GROWTH", 1.6))
 HIST_STEP = float(os.environ.get("NUDGE_HIST_STEP", 1.0))
+PATIENCE = int(os.environ.get("NUDGE_ROUTE_PATIENCE", 40))
 WIRE_LAYERS = ("poly", "li", "m1")
 VIA_KINDS = ("pc", "mc")   # pc: poly->li1 through licon; mc: li1->met1 through mcon
 
@@ -290,6 +291,7 @@ class Router:
         conns: dict[str, list[list[int]]] = {}
         pres = PRES_START
         contested: list[int] = []
+        best, best_at = None, 0
         for iteration in range(1, max_iter + 1):
             for net in nets:
                 if net in used:
@@ -318,6 +320,12 @@ class Router:
                     self.notch_x = exc.xs
                     if not contested:
                         raise
+            # a placement that routes at all keeps getting closer; one that stalls for PATIENCE
+            # iterations will not (measured: such runs wander for hundreds of iterations)
+            if best is None or len(set(contested)) < best:
+                best, best_at = len(set(contested)), iteration
+            elif iteration - best_at >= PATIENCE:
+                break
             for i in set(contested):
                 hist[i] += HIST_STEP
             pres = min(pres * PRES_GROWTH, 1e4)
@@ -343,7 +351,7 @@ class Router:
             self.contested_x = [self.p.xs[self.items[contested[0]].ci]]
         worst = sorted({f"{n} {self._where(i)} vs {'/'.join(m for m in claims[i] if m != n)}"
                         for n in nets for i in used[n] if any(m != n for m in claims[i])})[:8]
-        raise RouteError(f"no legal routing after {max_iter} iterations; still contested: {worst}")
+        raise RouteError(f"no legal routing after {iteration} iterations; still contested: {worst}")
 
     def _where(self, i: int) -> str:
         it = self.items[i]

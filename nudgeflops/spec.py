@@ -32,7 +32,8 @@ TEST_KEYS = {
     # inside the detection window less its guard band; period, high time, strobe from ``flag``
     "flag_vectors": {"kind", "cycles", "seed", "early_ps"},
 }
-FLAG_KEYS = {"valid", "clears", "period_ps", "high_ps", "strobe_ps", "slew_ps", "load_ff", "sweep_ps", "corners"}
+FLAG_KEYS = {"valid", "clears", "period_ps", "high_ps", "strobe_ps", "slew_ps", "load_ff", "sweep_ps", "corners",
+             "cut_node"}
 FLAG_CORNER_KEYS = {"window_ps", "guard_ps", "capture_ps", "step_ps", "model"}
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 
@@ -165,7 +166,7 @@ def check_flag(path: Path, flag) -> None:
     unknown = set(flag) - FLAG_KEYS
     if unknown:
         raise SpecError(f"{path}: flag: unknown key {sorted(unknown)[0]!r} (allowed: {', '.join(sorted(FLAG_KEYS))})")
-    missing = FLAG_KEYS - set(flag)
+    missing = FLAG_KEYS - set(flag) - {"cut_node"}
     if missing:
         raise SpecError(f"{path}: flag: missing key {sorted(missing)[0]!r}")
     for corner, c in (flag["corners"] or {}).items():

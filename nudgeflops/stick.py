@@ -188,17 +188,18 @@ def _crosses(lane: Lane) -> bool:
 
 
 def stick(name: str, lanes: list[str], inputs: list[str], outputs: list[str], wn_um: float = 0.42,
-          wp_um: float = 0.6, circuit: list[dict] | None = None, row_pitch_um: float = 0.085) -> Layout:
+          wp_um: float = 0.6, circuit: list[dict] | None = None, row_pitch_um: float = 0.085,
+          spread_um: float = 0.0) -> Layout:
     """The cell's layout; routing takes seconds to minutes, so a result is kept in
     build/cache/stick by the hash of every input and of the generator's code."""
-    key = _cache_key(name, lanes, inputs, outputs, wn_um, wp_um, circuit, row_pitch_um)
+    key = _cache_key(name, lanes, inputs, outputs, wn_um, wp_um, circuit, row_pitch_um, spread_um)
     path = CACHE / f"{name}-{key}.pickle"
     if path.is_file():
         try:
             return pickle.loads(path.read_bytes())
         except Exception:   # a stale or broken cache entry is simply made again
             pass
-    lay = _generate(name, lanes, inputs, outputs, wn_um, wp_um, circuit, row_pitch_um)
+    lay = _generate(name, lanes, inputs, outputs, wn_um, wp_um, circuit, row_pitch_um, spread_um)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_bytes(pickle.dumps(lay))
@@ -220,7 +221,7 @@ def _cache_key(*inputs) -> str:
 
 
 def _generate(name: str, lanes: list[str], inputs: list[str], outputs: list[str], wn_um: float,
-              wp_um: float, circuit: list[dict] | None, row_pitch_um: float) -> Layout:
+              wp_um: float, circuit: list[dict] | None, row_pitch_um: float, spread_um: float) -> Layout:
     rl = tech.rules()
     plan = parse(lanes, name)
     validate(plan, name)
@@ -234,7 +235,8 @@ def _generate(name: str, lanes: list[str], inputs: list[str], outputs: list[str]
     # cannot finish, spread every lane a little more and try again.
     base = [lane.extra for lane in plan]
     last = None
-    for spread in SPREAD_LADDER_UM:
+    # the recipe may say where to start (the spread its cell routed at, found once by a full search)
+    for spread in [s for s in SPREAD_LADDER_UM if s >= spread_um - 1e-9]:
         for i, lane in enumerate(plan):
             lane.extra = base[i] + (_snap(spread) if i else 0)
         try:
