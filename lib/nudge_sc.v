@@ -121,6 +121,122 @@ module nudge_sc__dff_1 (Q, D, CLK
 endmodule
 `endcelldefine
 
+// nudge_sc__dffcn_1: rising-edge D flip-flop with a canary latch.
+// Q <= D at the rising edge. A copy of D delayed by DELAY_PS goes into a canary master that
+// closes at the rising edge like the main master. While CLK is high ERR = main XOR canary: high
+// when D arrived less than DELAY_PS before the edge. While CLK is low both masters follow their
+// inputs and ERR = D XOR (D delayed) pulses on each transition. DELAY_PS is the width of the
+// cell's window at the corner simulated (spec.yaml).
+`timescale 1ns / 1ps
+`celldefine
+module nudge_sc__dffcn_1 (Q, ERR, D, CLK
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q, ERR;
+    input D, CLK;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+    parameter real DELAY_PS = 100.0;
+    reg q, main_m, canary_m;
+    reg notifier;
+    wire d_late;
+    assign #(DELAY_PS / 1000.0) d_late = D;
+    always @(posedge CLK) q <= D;
+    always @(CLK or D) if (CLK === 1'b0) main_m = D;          // masters: open while CLK is low
+    always @(CLK or d_late) if (CLK === 1'b0) canary_m = d_late;
+    always @(notifier) q <= 1'bx;
+    buf (Q, q);
+    xor (ERR, main_m, canary_m);
+    specify
+        (posedge CLK => (Q +: D)) = (0.0, 0.0);
+        (posedge CLK => (ERR +: D)) = (0.0, 0.0);
+        (D => ERR) = (0.0, 0.0);
+        $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// nudge_sc__dffsl_1: rising-edge D flip-flop with a shadow latch and a mismatch flag.
+// Q <= D at the rising edge; the shadow follows D while CLK is high and holds it while CLK is
+// low; ERR = Q ^ shadow, valid while CLK is low. A D change after the rising edge and before
+// the falling edge (a late arrival) leaves Q at the old value and raises ERR.
+`timescale 1ns / 1ps
+`celldefine
+module nudge_sc__dffsl_1 (Q, ERR, D, CLK
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q, ERR;
+    input D, CLK;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+    reg q, shadow;
+    reg notifier;
+    always @(posedge CLK) q <= D;
+    always @(CLK or D) if (CLK) shadow <= D;   // transparent while CLK is high
+    always @(notifier) q <= 1'bx;
+    buf (Q, q);
+    xor (ERR, q, shadow);
+    specify
+        (posedge CLK => (Q +: D)) = (0.0, 0.0);
+        (posedge CLK => (ERR +: D)) = (0.0, 0.0);
+        (negedge CLK => (ERR +: D)) = (0.0, 0.0);
+        (D => ERR) = (0.0, 0.0);
+        $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// nudge_sc__dfftd_1: rising-edge D flip-flop with a transition detector.
+// Q <= D at the rising edge. While CLK is high ERR = D XOR (the value D had at the rising edge):
+// a D transition after the edge raises it, and it stays high while D keeps the new value. While
+// CLK is low ERR is low. (The cell's master closes a little after the edge: a change that soon
+// is still captured and not flagged; spec.yaml gives the window per corner, and $setuphold marks
+// the changes too close to the edge to call.)
+`timescale 1ns / 1ps
+`celldefine
+module nudge_sc__dfftd_1 (Q, ERR, D, CLK
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q, ERR;
+    input D, CLK;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+    reg q, held;
+    reg notifier;
+    always @(posedge CLK) begin
+        q <= D;
+        held <= D;
+    end
+    always @(notifier) q <= 1'bx;
+    buf (Q, q);
+    assign ERR = (CLK === 1'b1) ? (D ^ held) : 1'b0;
+    specify
+        (posedge CLK => (Q +: D)) = (0.0, 0.0);
+        (D => ERR) = (0.0, 0.0);
+        (CLK => ERR) = (0.0, 0.0);
+        $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
 // nudge_sc__fill_4: filler with decoupling capacitance (no logic)
 `timescale 1ns / 1ps
 `celldefine

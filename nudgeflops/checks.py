@@ -82,11 +82,10 @@ def flag_stimulus(cell: spec.Cell, corner: str) -> tuple[dict[str, list[tuple[in
     bit = rng.randint(0, 1)
     d, kinds = [(0, bit)], ["first"]
     for t in edges[1:]:
-        bit = rng.randint(0, 1)
-        if rng.random() < 0.5:
-            a, kind = rng.uniform(lo_in, hi_in), "inside"
+        if rng.random() < 0.5:   # a late arrival is always a transition: it is what the flag is for
+            a, kind, bit = rng.uniform(lo_in, hi_in), "inside", 1 - bit
         else:
-            a, kind = rng.uniform(early_lo, early_hi), "early"
+            a, kind, bit = rng.uniform(early_lo, early_hi), "early", rng.randint(0, 1)
         d.append((int(round(t + a)), bit))
         kinds.append(kind)
     clk = [(0, 0)] + [ch for t in edges for ch in ((t, 1), (t + high, 0))]

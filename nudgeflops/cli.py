@@ -9,6 +9,8 @@
   lib-check             the committed lib/ files equal what build writes
   timing                seconds per stage per cell, as a Markdown table
   compare               reports/compare_dfxtp_1.md: every flop beside the kit's dfxtp_1
+  window CELL           (design time) measure a flagging flop's ERR and capture edges per
+                        direction and corner, and propose its spec.yaml window, guard and capture
   compact CELL          (design time) the least room before each lane of a stick recipe that
                         still routes, written into the cell's layout.yaml as +um tokens
 
@@ -127,6 +129,22 @@ def cmd_compact(args) -> int:
     return 0
 
 
+def cmd_window(args) -> int:
+    from . import flagbench, flow, spec, spice
+    for n in _cells(args.cells):
+        cell = spec.load(n)
+        if "flag" not in cell.spec:
+            raise spec.SpecError(f"{n}: no flag section in its spec.yaml")
+        paths = flow.build_cell(n)
+        for corner in ("tt", "ss"):
+            edges = flagbench.measure_window(paths["pex_spice"], n, spice.CORNERS[corner],
+                                             flow.cell_dir(n) / "window" / corner, cell.spec["flag"])
+            print(f"{n} {corner}: rising D flagged {edges['rise']['err']}, taken up to {edges['rise']['last_new']}; "
+                  f"falling D flagged {edges['fall']['err']}, taken up to {edges['fall']['last_new']}")
+            print(f"  propose: {flagbench.propose(edges)}")
+    return 0
+
+
 def cmd_lib_check(args) -> int:
     from . import flow, spec, views
     cells = spec.all_cells()
@@ -147,7 +165,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     for name, fn in (("build", cmd_build), ("check", cmd_check), ("xor", cmd_xor),
                      ("report", cmd_report), ("schematics", cmd_schematics), ("lib-check", cmd_lib_check),
-                     ("timing", cmd_timing), ("compare", cmd_compare), ("compact", cmd_compact)):
+                     ("timing", cmd_timing), ("compare", cmd_compare), ("compact", cmd_compact), ("window", cmd_window)):
         p = sub.add_parser(name)
         if name not in ("report", "lib-check", "timing", "compare"):
             p.add_argument("cells", nargs="*")

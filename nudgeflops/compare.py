@@ -74,6 +74,12 @@ def table(corner: str, rows: list[tuple[str, Path, float, int]]) -> list[str]:
 
 def write_report() -> Path:
     rows = cells()
+    # every (cell, corner) measured side by side: ngspice runs are held to the machine's
+    # simulator slots (spice.slot), so this only keeps the cores busy
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = [(name, net, corner) for name, net, _w, _s in rows for corner in ("tt", "ss")]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        list(pool.map(lambda j: figures(*j), jobs))
     lines = ["# The library's flops beside sky130_fd_sc_hd__dfxtp_1", "",
              "Written by `make` (`python -m nudgeflops compare`). Every cell, dfxtp_1 included, is "
              "extracted by the same Magic flow with C (ext2spice cthresh 0, no R) and measured by the "

@@ -20,32 +20,56 @@ def _renamed(layout: lay_mod.Layout, suffix: str) -> lay_mod.Layout:
     return out
 
 
+def _space_violations(rects, rule: int) -> int:
+    """Edge pairs of the merged shapes closer than ``rule`` (KLayout's space check, euclidean)."""
+    import klayout.db as kdb
+    region = kdb.Region()
+    for r in rects:
+        region.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
+    return region.merged().space_check(rule).size()
+
+
 def spacing_cut(layout: lay_mod.Layout, layer: str = "locali") -> lay_mod.Layout:
     """Move one shape of ``layer`` sideways so it comes closer to its nearest neighbour than the
-    rule allows (0.05 um under the minimum spacing)."""
+    rule allows (0.05 um under the minimum spacing). Of the pairs of facing shapes, nearest first,
+    the first whose move leaves a real spacing fault in the merged layer is taken: a piece of a
+    wire that other pieces of the same wire still cover, or a move that lands on a third shape,
+    would leave the geometry legal and prove nothing."""
     rl = tech.rules()
     rule = {"locali": rl.li_space, "poly": rl.poly_space, "metal1": tech.um(0.14),
             "ndiff": rl.diff_space, "pdiff": rl.diff_space}[layer]
     rects = layout.rects.get(layer, [])
-    best = None
+    pairs = []
     for a in rects:
         for b in rects:
             overlap_y = min(a.y2, b.y2) - max(a.y1, b.y1)
             gap = b.x1 - a.x2
-            if overlap_y > 0 and gap >= rule and (best is None or gap < best[2]):
-                best = (a, b, gap)
-    if best is None:
+            if overlap_y > 0 and gap >= rule:
+                pairs.append((gap, a, b))
+    if not pairs:
         raise NotApplicable(f"{layout.name}: no two {layer} shapes side by side")
-    a, b, gap = best
-    shift = gap - (rule - tech.um(0.05))
-    out = _renamed(layout, f"{layer}_space")
-    moved = lay_mod.Rect(b.x1 - shift, b.y1, b.x2 - shift, b.y2)
-    out.rects[layer] = [moved if r == b else r for r in rects]
-    # a label sitting on the moved shape moves with it
-    out.ports = [lay_mod.Port(p.name, p.layer, lay_mod.Rect(p.rect.x1 - shift, p.rect.y1, p.rect.x2 - shift, p.rect.y2), p.use, p.direction)
-                 if p.layer == layer and b.x1 <= p.rect.x1 and p.rect.x2 <= b.x2 and b.y1 <= p.rect.y1 and p.rect.y2 <= b.y2
-                 else p for p in out.ports]
-    return out
+    before = _space_violations(rects, rule)
+
+    def touches(p: lay_mod.Rect, q: lay_mod.Rect) -> bool:
+        return p.x1 <= q.x2 and q.x1 <= p.x2 and p.y1 <= q.y2 and q.y1 <= p.y2
+
+    for gap, a, b in sorted(pairs, key=lambda t: (t[0], t[1].x1, t[1].y1, t[2].x1, t[2].y1)):
+        shift = gap - (rule - tech.um(0.05))
+        moved = lay_mod.Rect(b.x1 - shift, b.y1, b.x2 - shift, b.y2)
+        # the moved shape lands on nothing it did not touch before
+        if any(touches(moved, r) and not touches(b, r) for r in rects if r != b):
+            continue
+        damaged = [moved if r == b else r for r in rects]
+        if _space_violations(damaged, rule) <= before:
+            continue
+        out = _renamed(layout, f"{layer}_space")
+        out.rects[layer] = damaged
+        # a label sitting on the moved shape moves with it
+        out.ports = [lay_mod.Port(p.name, p.layer, lay_mod.Rect(p.rect.x1 - shift, p.rect.y1, p.rect.x2 - shift, p.rect.y2), p.use, p.direction)
+                     if p.layer == layer and b.x1 <= p.rect.x1 and p.rect.x2 <= b.x2 and b.y1 <= p.rect.y1 and p.rect.y2 <= b.y2
+                     else p for p in out.ports]
+        return out
+    raise NotApplicable(f"{layout.name}: no {layer} shape can be moved into a spacing fault")
 
 
 def contact_removed(layout: lay_mod.Layout, layer: str = "polycont", every: bool = False) -> lay_mod.Layout:

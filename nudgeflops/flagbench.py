@@ -7,6 +7,7 @@ D moves to the new value at the edge under test plus the arrival time.
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from . import flopbench, magic
@@ -106,3 +107,50 @@ def arrivals(flag: dict, corner: str) -> list[float]:
     step = flag["corners"][corner]["step_ps"]
     n = int(round((hi - lo) / step))
     return [round(lo + k * step, 3) for k in range(n + 1)]
+
+
+# --- measuring a window: the design-time tool behind the numbers in spec.yaml ---------------
+def _edges_of(results: list[dict], direction: str) -> dict:
+    rows = sorted((r for r in results if r["direction"] == direction), key=lambda r: r["arrival_ps"])
+    flagged = [r["arrival_ps"] for r in rows if r["err"]]
+    new = [r["arrival_ps"] for r in rows if r["q"] == r["new"]]
+    return {"err": (min(flagged), max(flagged)) if flagged else None, "last_new": max(new) if new else None}
+
+
+def measure_window(netlist: Path, cell: str, corner: Corner, workdir: Path, flag: dict,
+                   coarse_ps: float = 25.0, fine_ps: float = 5.0) -> dict:
+    """Where ERR rises and falls, per direction, and where Q stops taking D: a coarse sweep over
+    the flag's sweep range, then fine sweeps around each edge it found."""
+    lo, hi = flag["sweep_ps"]
+    coarse = [lo + k * coarse_ps for k in range(int((hi - lo) / coarse_ps) + 1)]
+    args = (flag["period_ps"], flag["high_ps"], flag["strobe_ps"], flag["slew_ps"], flag["load_ff"])
+    first = sweep(netlist, cell, corner, workdir / "coarse", coarse, *args)
+    edges = {d: _edges_of(first, d) for d in ("rise", "fall")}
+    spots = set()
+    for e in edges.values():
+        if e["err"]:
+            spots |= {e["err"][0], e["err"][1] + coarse_ps}
+        if e["last_new"] is not None:
+            spots.add(e["last_new"] + coarse_ps)
+    fine = sorted({round(s - coarse_ps + k * fine_ps, 3) for s in spots for k in range(int(coarse_ps / fine_ps) + 1)})
+    both = first + sweep(netlist, cell, corner, workdir / "fine", fine, *args)
+    return {d: _edges_of(both, d) for d in ("rise", "fall")}
+
+
+def propose(edges: dict, margin_ps: float = 5.0, step_ps: float = 50.0) -> dict:
+    """A window, guard band and capture point that the measured edges satisfy with margin_ps (the
+    fine sweep's resolution) to spare: the window's ends halfway between the two directions' ends, the guard covering half
+    their difference plus the margin, the capture point halfway between the directions' last
+    captured arrivals."""
+    r, f = edges["rise"], edges["fall"]
+    if not r["err"] or not f["err"]:
+        raise ValueError("ERR never rose for one direction: there is no window to state")
+    starts, ends = (r["err"][0], f["err"][0]), (r["err"][1], f["err"][1])
+    caps = (r["last_new"], f["last_new"])
+    start, end = sum(starts) / 2, sum(ends) / 2
+    cap = sum(caps) / 2
+    guard = math.ceil(max(abs(starts[0] - starts[1]), abs(ends[0] - ends[1]), abs(caps[0] - caps[1])) / 2 + margin_ps)
+    width = end - start
+    step = min(step_ps, 0.10 * width)
+    return {"window_ps": [round(start), round(end)], "guard_ps": round(guard), "capture_ps": round(cap),
+            "step_ps": round(step), "guard_fraction": round(guard / width, 3) if width > 0 else None}

@@ -136,7 +136,9 @@ Vdd vpwr 0 {{vdd}}
 # whose clock-to-Q is the reference; all share one ideal clock. A copy passes if Q ends at the
 # value captured and its clock-to-Q is within 10 % of the relaxed copy's; the constraint is
 # the smallest x above which every copy passes.
-RELAXED_PS = 800.0
+# D's change this long before the edge is the relaxed reference: past the canary's delay line
+# (about 1 ns at ss) as well as any flop's setup
+RELAXED_PS = 2000.0
 PUSHOUT = 0.10
 KINDS = {  # kind: (D and Q before edge 2, the Q transition edge 2 makes)
     "setup_rise": (0, "RISE"), "setup_fall": (1, "FALL"),
@@ -203,6 +205,32 @@ def _boundary(xs: list[float], tcqs: list[float | None], limit: float) -> tuple[
     return k - 1, k
 
 
+def _widened(netlist, cell, corner, workdir, k, xs, tcqs, limit, clk_slew_ps, load_ff, d_slew_ps,
+             after_ps, tries: int = 3):
+    """Where the first sweep's largest time still pushes clock-to-Q out (a flop whose inner
+    nodes still switch that long after D, such as a canary's delay line kicking its master),
+    the sweep goes on above it, a window's width at a time, until the largest time passes: the
+    constraint is the last push-out, wherever it lies, never a boundary picked inside a sweep
+    that did not settle."""
+    points = len(xs)
+    for t in range(tries):
+        ok = [v is not None and v <= limit for v in tcqs]
+        if ok[-1] or ok[0] or not any(v is not None for v in tcqs):
+            break
+        span = min(xs[-1] - xs[0], RELAXED_PS - 100 - xs[-1])   # the reference stays the most relaxed
+        if span <= 0:
+            break
+        more = [xs[-1] + span * (i + 1) / points for i in range(points)]
+        log = run_many([(constraint_deck(netlist, cell, corner, k, more, clk_slew_ps, load_ff, d_slew_ps,
+                                         after_ps), workdir, f"{k}_wide{t + 1}_{corner.name}")])[0]
+        _ref, more_tcqs = _sweep_results(log, len(more), 1 - KINDS[k][0], corner.vdd)
+        xs, tcqs = xs + more, tcqs + more_tcqs
+        pair = _boundary(xs, tcqs, limit)
+        if pair is not None:
+            return pair, xs, tcqs
+    return None, xs, tcqs
+
+
 def setup_hold(netlist: Path, cell: str, corner: Corner, workdir: Path, clk_slew_ps: float = 100,
                load_ff: float = 5, d_slew_ps: float = 100,
                window_ps: tuple[float, float] = (-400.0, 700.0), points: int = 12,
@@ -234,6 +262,9 @@ def setup_hold(netlist: Path, cell: str, corner: Corner, workdir: Path, clk_slew
                 tcqs = [ends[k][0]] + tcqs + [ends[k][1]]
             limit = ref * (1 + PUSHOUT)
             pair = _boundary(xs, tcqs, limit)
+            if pair is None and r == 0:
+                pair, xs, tcqs = _widened(netlist, cell, corner, workdir, k, xs, tcqs, limit,
+                                          clk_slew_ps, load_ff, d_slew_ps, after_ps)
             if pair is None:
                 raise SimError(f"{cell} {k}: no pass/fail boundary inside {xs[0]:g}..{xs[-1]:g} ps "
                                f"(round {r + 1}); see {workdir}")
@@ -353,28 +384,53 @@ def q_driver_gates(netlist: Path, cell: str) -> list[str]:
     return gates
 
 
+def _settled_nodes(raw: Path) -> dict[str, float]:
+    """The last time point of an ASCII rawfile: {node name: volts} of every node voltage."""
+    head, _, values = raw.read_text().partition("Values:")
+    variables = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)\s*$", head.split("Variables:", 1)[1])
+    last = values.split()[-len(variables):]   # a point is its index, then one value a variable
+    return {name.removeprefix("v(").removesuffix(")"): float(v.split(",")[0])
+            for (name, kind), v in zip(variables, last) if kind == "voltage"}
+
+
 def leakage(netlist: Path, cell: str, corner: Corner, workdir: Path, clk_slew_ps: float = 100,
             load_ff: float = 5, gmin: float = 1e-15) -> dict:
     """Static power VPWR current x VDD (VPB included) from a .op with gmin=1e-15, CLK low and D
-    equal to the stored value, for Q=0 and Q=1 (two flops, each with its own supply). The state
-    is set by .nodeset on Q and on the gate of Q's driver, and checked after the .op."""
-    gates = q_driver_gates(netlist, cell)
-    sets = []
-    for tag, q in (("q0", 0), ("q1", 1)):
-        sets.append(f"v(q_{tag})={q * corner.vdd:g}")
-        sets += [f"v(x{tag}.{g})={(1 - q) * corner.vdd:g}" for g in gates]
-    deck = header(corner, netlist, f"{cell} leakage") + f"""
-.option gmin={gmin:g}
-Vclk clk 0 0
-Vdd_q0 vpwr_q0 0 {{vdd}}
+    equal to the stored value, for Q=0 and Q=1 (two flops, each with its own supply).
+
+    A latch has a third DC solution, halfway, that draws a crowbar current, and a .op left to
+    itself may find it (a shadow latch closed while CLK is low did). So the state is made
+    first: a transient clocks D in and brings CLK low again, and every node's settled voltage
+    is the .op's .nodeset; Q is checked after the .op."""
+    flops = f"""Vdd_q0 vpwr_q0 0 {{vdd}}
 Vd_q0 d_q0 0 0
 """ + flop(netlist, cell, "q0", "d_q0", "clk", "q_q0", "vpwr_q0") + f"""Cload_q0 q_q0 0 {load_ff}f
 Vdd_q1 vpwr_q1 0 {{vdd}}
 Vd_q1 d_q1 0 {{vdd}}
 """ + flop(netlist, cell, "q1", "d_q1", "clk", "q_q1", "vpwr_q1") + f"""Cload_q1 q_q1 0 {load_ff}f
-* the stored state: Q and the node driving it
-.nodeset {' '.join(sets)}
-.control
+"""
+    ramp = _ramp(clk_slew_ps)
+    workdir.mkdir(parents=True, exist_ok=True)
+    raw = (workdir / f"leakage_state_{corner.name}.raw").resolve()
+    state_deck = header(corner, netlist, f"{cell} leakage: the state clocked in") + f"""
+Vclk clk 0 PULSE(0 {{vdd}} 1n {ramp:g}p {ramp:g}p 1n 10n)
+""" + flops + f""".control
+set filetype=ascii
+tran 10p 4n
+write {raw}
+.endc
+.end
+"""
+    run(state_deck, workdir, f"leakage_state_{corner.name}")
+    settled = _settled_nodes(raw)
+    raw.unlink()   # the state is in the .op deck; the waveform is not kept
+    sets = [f"v({name})={v:.4g}" for name, v in sorted(settled.items())
+            if re.fullmatch(r"[A-Za-z_][\w.#]*", name) and name not in ("clk",)]
+    deck = header(corner, netlist, f"{cell} leakage") + f"""
+.option gmin={gmin:g}
+Vclk clk 0 0
+""" + flops + "* the state the transient clocked in, node by node\n" + \
+        "".join(f".nodeset {' '.join(sets[k:k + 8])}\n" for k in range(0, len(sets), 8)) + """.control
 op
 let leak_q0 = -i(Vdd_q0) * v(vpwr_q0)
 let leak_q1 = -i(Vdd_q1) * v(vpwr_q1)

@@ -137,13 +137,13 @@ def placement_tapped(name: str) -> Path:
 
 def placement_array(name: str) -> Path:
     """Four rows. The middle two hold the abutments: tap, the cell, a copy of itself, then the
-    cell between every other library cell in turn, a tap whenever a run would pass TAP_RUN; the
-    upper of them is flipped onto the shared VPWR rail and shifted by the cell's width, so that
-    each cell also sits over different neighbours and the two rows' taps alternate. The outer rows are what the rows beyond hold in a block:
-    fill with a tap every NEIGHBOUR_TAP_PITCH (flipped below, onto the shared VGND rail; upright
-    above), so that, as in a placed block, a well shared with a neighbouring row is tapped from
-    that row too (LU.2/LU.3 count any tap of the well, and a wide cell beside a copy of itself has
-    no tap of its own row within 15 um of the joint)."""
+    cell between every other library cell in turn, a tap whenever a run would pass TAP_RUN. They
+    share their VGND rail (the lower one flipped onto it) and the upper one is shifted by the
+    cell's width, so that each cell also sits over other neighbours than beside it. The outer
+    rows are what the rows beyond hold in a block: fill with a tap every NEIGHBOUR_TAP_PITCH_UM,
+    sharing the nwell with the row next to it (a block taps a well from both rows that share
+    it; LU.3 counts any n-tap of the well, and a run of two wide cells has no tap of its own
+    within 15 um of its middle)."""
     w = widths()
     others = [n for n in sorted(w) if n != name]
     order, run_w = [TAP], 0
@@ -162,20 +162,16 @@ def placement_array(name: str) -> Path:
         add([other, name])
     order.append(TAP)
     h = tech.row().height
-    placements = []
-    # The upper row is the same row shifted by the cell's width, filled on the left: its taps then
-    # fall halfway between those of the lower row (the two share the nwell), as the rows of a block
-    # alternate theirs, and each cell sits over other neighbours than beside it.
     site = tech.row().site_w
     shift = [FILL] * (w[name] // w[FILL]) + [TAP] * ((w[name] % w[FILL]) // site)
-    for row_i, flip in enumerate([False, True]):
+    placements = []
+    for y, flip, row_order in ((0, True, order), (h, False, shift + order)):
         x = 0
-        row_order = order if row_i == 0 else shift + order
         for child in row_order:
-            placements.append((child, x, row_i * h, flip, w[child]))
+            placements.append((child, x, y, flip, w[child]))
             x += w[child]
     total = max(p[1] + p[4] for p in placements)
-    for y, flip in ((-h, True), (2 * h, False)):
+    for y, flip in ((-h, False), (2 * h, True)):
         x = 0
         while x < total:
             for child in [TAP] + [FILL] * NEIGHBOUR_FILLS:

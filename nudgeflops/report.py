@@ -39,12 +39,42 @@ def _test_rows(cell: spec.Cell, sim: dict) -> list[str]:
         rows.append(f"| VPB below VPWR (probe {test['probe_r_ohm']} ohm) | <= {test['max_drop_mv']} mV | "
                     f"{tt['vpb_drop_mv']:.3f} mV | {ss['vpb_drop_mv']:.3f} mV |")
         rows.append(f"| VNB above VGND | <= {test['max_drop_mv']} mV | {tt['vnb_rise_mv']:.3f} mV | {ss['vnb_rise_mv']:.3f} mV |")
+    elif sim["kind"] == "flop_vectors":
+        rows.append(f"| vectors vs Verilog model ({test['vectors']} random D, {test['load_ff']} fF, "
+                    f"{test['slew_ps']} ps slew, strobe {test['strobe_ps']} ps) | mismatches 0 "
+                    f"| {tt['mismatches']} | {ss['mismatches']} |")
+    elif sim["kind"] == "flag_vectors":
+        flag = cell.spec["flag"]
+        rows.append(f"| {tt['cycles']} cycles of random D, early or inside the window, vs the Verilog "
+                    f"model (Q and ERR at the strobe, {flag['strobe_ps']} ps) | mismatches 0 "
+                    f"| {tt['mismatches']} ({tt['inside']} inside, {tt['flagged']} flagged) "
+                    f"| {ss['mismatches']} ({ss['inside']} inside, {ss['flagged']} flagged) |")
     elif sim["kind"] == "fill_dc":
         rows.append(f"| VPWR-VGND capacitance (1 MHz) | >= {test['cap_min_ff']} fF at tt | "
                     f"{tt['cap_ff']:.2f} fF | {ss['cap_ff']:.2f} fF |")
         rows.append(f"| leakage VPWR to VGND (.op) | <= {test['leak_max_na']} nA | "
                     f"{tt['leak_na']:.3g} nA | {ss['leak_na']:.3g} nA |")
     return rows
+
+
+def flag_rows(cell: spec.Cell, flag_result: dict) -> list[str]:
+    """The flag sweep per corner: the stated window and what the sweep saw."""
+    flag = cell.spec["flag"]
+    out = [f"Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every arrival "
+           f"from {flag['sweep_ps'][0]} to {flag['sweep_ps'][1]} ps after the rising CLK edge, "
+           f"period {flag['period_ps']} ps, high {flag['high_ps']} ps, {flag['slew_ps']} ps slews, "
+           f"{flag['load_ff']} fF on Q and ERR, both read {flag['strobe_ps']} ps after the edge. "
+           f"ERR valid: {' '.join(flag['valid'].split())}", "",
+           "| corner | window stated (ps) | guard (ps) | step (ps) | ERR rose for rising D / falling D (ps) "
+           "| arrivals inside / outside | wrong | verdict |", "|---|---|---|---|---|---|---|---|"]
+    for corner in ("tt", "ss"):
+        c, r = flag["corners"][corner], flag_result[corner]
+        seen = r["flagged_ps"]
+        fmt = lambda v: f"{v[0]:g} .. {v[1]:g}" if v else "never"
+        out.append(f"| {corner} | {c['window_ps'][0]} .. {c['window_ps'][1]} | {c['guard_ps']} | {c['step_ps']} "
+                   f"| {fmt(seen['rise'])} / {fmt(seen['fall'])} | {r['inside']} / {r['outside']} "
+                   f"| {r['n_wrong']} | {'PASS' if r['pass'] else 'FAIL'} |")
+    return out
 
 
 def table(cell: spec.Cell, result: dict) -> str:
@@ -61,6 +91,8 @@ def table(cell: spec.Cell, result: dict) -> str:
              "tt = 1.80 V 25 C, ss = 1.60 V 100 C.", "",
              "| test | limit | tt | ss |", "|---|---|---|---|"]
     lines += _test_rows(cell, result["sim"])
+    if result.get("flag"):
+        lines += ["", *flag_rows(cell, result["flag"])]
     lines += ["", END]
     return "\n".join(lines)
 

@@ -36,7 +36,10 @@ PRES_GROWTH = float(os.environ.get("NUDGE_PRES_GROWTH", 1.6))
 HIST_STEP = float(os.environ.get("NUDGE_HIST_STEP", 1.0))
 PATIENCE = int(os.environ.get("NUDGE_ROUTE_PATIENCE", 40))
 WIRE_LAYERS = ("poly", "li", "m1")
-VIA_KINDS = ("pc", "mc")   # pc: poly->li1 through licon; mc: li1->met1 through mcon
+# pc: poly->li1 through licon; mc: li1->met1 through mcon, its met1 pad long in x; mv: the same
+# with the pad long in y (met1 must pass an mcon by 0.06 um on two opposite sides: either pair)
+VIA_KINDS = ("pc", "mc", "mv")
+VIA_ENDS = {"pc": ("poly", "li"), "mc": ("li", "m1"), "mv": ("li", "m1")}
 
 
 class RouteError(RuntimeError):
@@ -70,6 +73,7 @@ class Rules:
     width: dict[str, int]                     # wire layer -> minimum width (for notch fills)
     cost: dict[str, float]                    # cost per unit length (wire) or per via
     min_area: dict[str, int] = field(default_factory=dict)   # wire layer -> minimum area, units^2
+    max_hole: dict[str, int] = field(default_factory=dict)   # wire layer -> holes smaller are filled
 
 
 @dataclass
@@ -89,6 +93,10 @@ class Problem:
     rules: Rules
     rows_for: dict[str, tuple[int, int]] = field(default_factory=dict)  # layer -> (ymin, ymax) of node centres
     rows_only: dict[str, set[int]] = field(default_factory=dict)       # layer -> the only rows it may use
+    # (layer, rect, net): room kept for a net (a router's landing pad over a pin) that other nets
+    # keep off but that is not drawn, so it never joins the net's own shapes (a notch closed
+    # against it would leave a notch against what is drawn)
+    keepout: list[tuple[str, Rect, str]] = field(default_factory=list)
 
 
 @dataclass
@@ -119,6 +127,7 @@ class Router:
         self.kinds = {layer: [(layer, *r.half[layer])] for layer in WIRE_LAYERS}
         self.kinds["pc"] = list(r.pc_shapes)
         self.kinds["mc"] = list(r.mc_shapes)
+        self.kinds["mv"] = [(layer, hy, hx) if layer == "m1" else (layer, hx, hy) for layer, hx, hy in r.mc_shapes]
         exists = {}
         for layer in WIRE_LAYERS:
             lo, hi = problem.rows_for.get(layer, (-10 ** 9, 10 ** 9))
@@ -128,6 +137,7 @@ class Router:
             exists[layer] = np.broadcast_to(rows[None, :], (nc, nr)).copy()
         exists["pc"] = exists["poly"] & exists["li"]
         exists["mc"] = exists["li"] & exists["m1"]
+        exists["mv"] = exists["mc"]
         self.items: list[Item] = []
         self.at: dict[tuple[str, int, int], int] = {}
         self.ids: dict[str, np.ndarray] = {}
@@ -171,7 +181,7 @@ class Router:
         for kind, shapes in self.kinds.items():
             ids = self.ids[kind]
             for layer, hx, hy in shapes:
-                for flayer, fr, fnet in self.p.fixed:
+                for flayer, fr, fnet in self.p.fixed + self.p.keepout:
                     s = self._space(layer, flayer)
                     if s is None:
                         continue
@@ -247,8 +257,7 @@ class Router:
                     self.adj[i].append((j, cost))
                     self.adj[j].append((i, cost))
             else:
-                ends = ("poly", "li") if it.kind == "pc" else ("li", "m1")
-                for layer in ends:
+                for layer in VIA_ENDS[it.kind]:
                     j = self.at[(layer, it.ci, it.ri)]
                     self.adj[i].append((j, c[it.kind] / 2))
                     self.adj[j].append((i, c[it.kind] / 2))
@@ -300,9 +309,15 @@ class Router:
                 self._claim(claims, used[net], net, +1)
             contested = [i for n in nets for i in used[n] if any(m != n for m in claims[i])]
             # two vias of one net too close (one path may leave and re-enter a layer)
+            self.why = ""
             for n in nets:
                 vias = {i for i in used[n] if self._is_via[i]}
-                contested += [i for i in vias if any(c in vias for c in self.cutconf[i])]
+                close = [i for i in vias if any(c in vias for c in self.cutconf[i])]
+                if close:
+                    pairs = sorted({tuple(sorted((self._where(i), self._where(c)))) for i in close
+                                    for c in self.cutconf[i] if c in vias})
+                    self.why = f"vias of {n} too close: {pairs[:3]}"
+                contested += close
             if os.environ.get("NUDGE_ROUTE_TRACE") and iteration % 10 == 0:
                 print(f"    iteration {iteration}: {len(set(contested))} contested items, "
                       f"nets {sorted({n for n in nets for i in used[n] if any(m != n for m in claims[i])})}")
@@ -310,11 +325,12 @@ class Router:
                 sol = self._solution(used, edges, conns, iteration)
                 try:
                     sol.shapes = close_notches(sol.shapes, self.p.fixed, self.p.rules.space, self.p.width,
-                                               self.p.rules.min_area)
+                                               self.p.rules.min_area, self.p.rules.max_hole, self.p.keepout)
                     return sol
                 except RouteError as exc:
                     # a notch of one net that cannot be closed: the items around it are contested
                     net, layer, spot = exc.notch
+                    self.why = str(exc)
                     contested = [i for i in used[net] if any(l == layer and dist(r, spot) < 60
                                                              for l, r in self.items[i].shapes)]
                     self.notch_x = exc.xs
@@ -351,7 +367,8 @@ class Router:
             self.contested_x = [self.p.xs[self.items[contested[0]].ci]]
         worst = sorted({f"{n} {self._where(i)} vs {'/'.join(m for m in claims[i] if m != n)}"
                         for n in nets for i in used[n] if any(m != n for m in claims[i])})[:8]
-        raise RouteError(f"no legal routing after {iteration} iterations; still contested: {worst}")
+        raise RouteError(f"no legal routing after {iteration} iterations; still contested: {worst}"
+                         + (f"; {self.why}" if getattr(self, "why", "") else ""))
 
     def _where(self, i: int) -> str:
         it = self.items[i]
@@ -365,6 +382,21 @@ class Router:
                     claims[j][net] = c
                 else:
                     claims[j].pop(net, None)
+
+    def _near_via_behind(self, i: int, j: int, prev: dict[int, int], steps: int = 10) -> bool:
+        """Whether the path that reaches i passed, in its last few steps, a via too close to the
+        via j (a path may leave a layer and come back to it a few rows further on)."""
+        close = self.cutconf[j]
+        if not close:
+            return False
+        k = i
+        for _ in range(steps):
+            if self._is_via[k] and k in close:
+                return True
+            if k not in prev:
+                return False
+            k = prev[k]
+        return False
 
     def _route_net(self, net, pin_ids, claims, hist, pres):
         tree: set[int] = set()
@@ -382,8 +414,8 @@ class Router:
         while remaining:
             # a pin's own shape joins whatever reaches it; an "any" pin has no shape of its own
             sources = set(tree) | {i for k in connected if not self.p.pins[k].layer.startswith("any ")
-                                   for i in reach_items[k]}
-            targets = {i: k for k in remaining for i in reach_items[k]}
+                                   for i in reach_items[k] if not cut_banned[i]}
+            targets = {i: k for k in remaining for i in reach_items[k] if not cut_banned[i]}
             dist_to = {i: 0.0 for i in sources}
             prev: dict[int, int] = {}
             heap = [(0.0, i) for i in sorted(sources)]
@@ -398,6 +430,8 @@ class Router:
                     break
                 for j, base in adj[i]:
                     if not ok[j] or cut_banned[j]:
+                        continue
+                    if is_via[j] and self._near_via_behind(i, j, prev):
                         continue
                     cj = claims[j]
                     others = len(cj) - (1 if net in cj else 0)
@@ -477,7 +511,9 @@ class _Buckets:
 
 def close_notches(shapes: dict[str, list[tuple[str, Rect]]], fixed: list[tuple[str, Rect, str | None]],
                   space: dict[tuple[str, str], int], width: int,
-                  min_area: dict[str, int] | None = None) -> dict[str, list[tuple[str, Rect]]]:
+                  min_area: dict[str, int] | None = None,
+                  max_hole: dict[str, int] | None = None,
+                  keepout: list[tuple[str, Rect, str]] | None = None) -> dict[str, list[tuple[str, Rect]]]:
     """Close the gaps narrower than the spacing inside each net's shapes on each wire layer (the
     DRC tools see such a gap, or a notch, as a spacing error: they do not know nets). The
     closing is a grow by half the spacing and a shrink by as much (KLayout regions, square
@@ -504,7 +540,15 @@ def close_notches(shapes: dict[str, list[tuple[str, Rect]]], fixed: list[tuple[s
             mine = region([r for l, r in out[net] if l == layer] + [r for l, r, n in fixed if l == layer and n == net])
             if mine.is_empty():
                 continue
-            added = mine.sized(grow, grow, 2).sized(-grow, -grow, 2) - mine
+            # closing may itself leave a new notch beside what it filled: close again until
+            # nothing changes
+            closed = mine
+            for _ in range(4):
+                again = closed.sized(grow, grow, 2).sized(-grow, -grow, 2) | closed
+                if (again - closed).is_empty():
+                    break
+                closed = again.merged()
+            added = closed - mine
             if added.is_empty():
                 continue
             for other_layer in {l for l, _, _ in fixed} | {layer}:
@@ -514,6 +558,7 @@ def close_notches(shapes: dict[str, list[tuple[str, Rect]]], fixed: list[tuple[s
                 others = [r for n, items in out.items() if n != net or other_layer != layer
                           for l, r in items if l == other_layer and (n != net or l != layer)]
                 others += [r for l, r, n in fixed if l == other_layer and not (l == layer and n == net)]
+                others += [r for l, r, n in keepout or () if l == other_layer and n != net]
                 near = added.sized(s2 - 1, s2 - 1, 2) & region(others)
                 if not near.is_empty():
                     b = (added.sized(s2 - 1, s2 - 1, 2) & region(others)).bbox()
@@ -526,6 +571,18 @@ def close_notches(shapes: dict[str, list[tuple[str, Rect]]], fixed: list[tuple[s
                 for trap in poly.decompose_trapezoids():
                     bb = trap.bbox()
                     out[net].append((layer, (bb.left, bb.bottom, bb.right, bb.top)))
+        # a ring of one net around a small hole: the hole is filled (met1.7: holes of met1 under
+        # 0.14 um2 are errors; a hole that small holds no other net's shape at its spacing)
+        hole_max = (max_hole or {}).get(layer)
+        if hole_max:
+            for net in sorted(out):
+                mine = region([r for l, r in out[net] if l == layer] + [r for l, r, n in fixed if l == layer and n == net])
+                holes = mine.holes()
+                for poly in holes.each():
+                    if poly.area() < hole_max:
+                        for trap in poly.decompose_trapezoids():
+                            bb = trap.bbox()
+                            out[net].append((layer, (bb.left, bb.bottom, bb.right, bb.top)))
         # islands below the layer's minimum area grow along their length (li.6, met1.6)
         need = (min_area or {}).get(layer)
         if not need:

@@ -28,6 +28,7 @@ from __future__ import annotations
 
 import hashlib
 import math
+import re
 import os
 import pickle
 from pathlib import Path
@@ -181,6 +182,16 @@ def _area_units(rule: str) -> int:
         if kw == "area" and name == rule:
             return -(-value_nm // 25)
     raise tech.SetupError(f"Magic's tech file states no area rule {rule}")
+
+
+def _hole_units(rule: str) -> int:
+    """A minimum hole area of the kit's KLayout deck (``m1.holes.with_area(0..0.14)...``) in .mag
+    units^2."""
+    text = tech.klayout_deck().read_text()
+    m = re.search(r"holes\.with_area\(0\.\.([\d.]+)\)\.output\(\"" + re.escape(rule), text)
+    if not m:
+        raise tech.SetupError(f"the KLayout deck states no hole rule {rule}")
+    return -(-round(float(m.group(1)) * 1e6) // 25)
 
 
 def _crosses(lane: Lane) -> bool:
@@ -338,6 +349,7 @@ class _Geometry:
         self.half_l = half_l
         enc = half_c + rl.licon_diff_enc
         self.fixed: list[tuple[str, route.Rect, str | None]] = []
+        self.keepout: list[tuple[str, route.Rect, str]] = []   # met1 landing pads over pins, not drawn
         self.pins: list[route.Pin] = []
         for lane in plan:
             if lane.wn and self.yn0 + lane.wn > v.n_top_max:
@@ -436,7 +448,8 @@ class _Geometry:
                   "licon": tech.polycont_edge_margin()},
             width={"poly": rl.poly_w, "li": rl.li_w, "m1": tech.um(0.14)},
             min_area={"li": _area_units("li.6"), "m1": _area_units("met1.6")},
-            cost={"poly": float(os.environ.get("NUDGE_POLY_COST", 3.0)), "li": 1.0, "m1": float(os.environ.get("NUDGE_M1_COST", 1.0)), "pc": 40.0, "mc": 50.0},
+            max_hole={"m1": _hole_units("m1.7")},
+            cost={"poly": float(os.environ.get("NUDGE_POLY_COST", 3.0)), "li": 1.0, "m1": float(os.environ.get("NUDGE_M1_COST", 1.0)), "pc": 40.0, "mc": 50.0, "mv": 50.0},
         )
 
     def route(self, inputs: list[str], outputs: list[str], pitch: int, reserve: set[str]) -> None:
@@ -484,7 +497,7 @@ class _Geometry:
             if port in reserve:
                 if port in self.columns:   # the spot must leave room to the rails
                     cy = min(max(cy, m1_lo - tech.um(0.115) + pad_y), m1_hi + tech.um(0.115) - pad_y)
-                self.fixed.append(("m1", route.box(cx, cy, pad_x, pad_y), port))
+                self.keepout.append(("m1", route.box(cx, cy, pad_x, pad_y), port))
         # met1 on six tracks from the lowest to the highest row an mcon pad may use (0.345 um
         # apart: two 0.14 um wires, or a wire and a 0.23 um pad, keep 0.14 um): a jog between
         # two tracks is a straight stub, never a notch
@@ -497,14 +510,23 @@ class _Geometry:
         xs = sorted(set(xs) | set(mids))
         poly_lo = min(n_tops) + rl.poly_diff_space + rl.poly_w // 2
         poly_hi = max(p_bots) - rl.poly_diff_space - rl.poly_w // 2
-        problem = route.Problem(xs=xs, ys=ys, width=lay.width, fixed=self.fixed, pins=self.pins,
+        problem = route.Problem(xs=xs, ys=ys, width=lay.width, fixed=self.fixed, keepout=self.keepout, pins=self.pins,
                                 rules=self.rules(),
                                 rows_for={"poly": (poly_lo, poly_hi), "li": (li_lo, li_hi), "m1": (m1_lo, m1_hi)},
                                 rows_only={"m1": set(m1_rows)})
         router = None
         try:
             router = route.Router(problem)
-            sol = router.route(max_iter=ROUTE_ITERATIONS)
+            sol = None
+            # PathFinder's outcome depends on the order nets are routed in; where one order
+            # stalls another often settles, so each placement gets a few orders before it widens
+            for k, order in enumerate(self.net_orders()):
+                try:
+                    sol = router.route(order=order, max_iter=ROUTE_ITERATIONS)
+                    break
+                except route.RouteError:
+                    if k == len(self.net_orders()) - 1:
+                        raise
             shapes = sol.shapes
         except route.RouteError as exc:
             if not (os.environ.get("NUDGE_ROUTE_DEBUG") and getattr(router, "last", None)):
@@ -538,6 +560,17 @@ class _Geometry:
             lay.port(port, "locali", Rect(cx - rl.li_w // 2, cy - rl.li_w // 2, cx + rl.li_w // 2, cy + rl.li_w // 2),
                      direction)
 
+    def net_orders(self) -> list[list[str]]:
+        """Net orders to route in: by name, longest first, shortest first (by the x span of
+        their pins)."""
+        span: dict[str, list[int]] = {}
+        for pin in self.pins:
+            if pin.rect is not None:
+                span.setdefault(pin.net, []).extend((pin.rect[0], pin.rect[2]))
+        nets = sorted({pin.net for pin in self.pins})
+        width = {n: (max(span[n]) - min(span[n])) if n in span else 0 for n in nets}
+        return [nets, sorted(nets, key=lambda n: (-width[n], n)), sorted(nets, key=lambda n: (width[n], n))]
+
     def access(self, port: str, shapes: dict, pitch: int) -> tuple[int, int]:
         """Where P&R can reach the port: a point on its li1 where an mcon and a 0.32 um met1 pad
         keep 0.14 um from every other net's met1 (the pad most clear of them)."""
@@ -546,7 +579,7 @@ class _Geometry:
         own_li = [r for layer, r, n in self.fixed if layer == "li" and n == port] + \
                  [r for layer, r in shapes.get(port, []) if layer == "li"]
         other_m1 = [r for n, items in shapes.items() if n != port for layer, r in items if layer == "m1"] + \
-                   [r for layer, r, n in self.fixed if layer == "m1" and n != port]
+                   [r for layer, r, n in self.fixed + self.keepout if layer == "m1" and n != port]
         best = None
         for r in own_li:
             if r[2] - r[0] < 2 * half or r[3] - r[1] < 2 * half:

@@ -249,3 +249,5 @@ def rules() -> Rules:
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
+# the name Magic (and the kit's own hd netlists) give a standard-cell nfet under 0.42 um wide
+NFET_NARROW = "sky130_fd_pr__special_nfet_01v8"

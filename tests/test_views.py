@@ -62,9 +62,18 @@ def test_devices_are_the_kits_and_nfet_width_rule():
     for cell in spec.all_cells():
         for dev in xschem.parse_circuit(cell.spec.get("circuit") or {}):
             assert dev["W"] >= (0.36 if dev["kind"] == "nfet" else 0.42), (cell.name, dev)
+    # Magic's sky130A.tech names a standard-cell nfet narrower than 0.42 um
+    # sky130_fd_pr__special_nfet_01v8 (its `device msubcircuit ... scnfet ... w<0.42` line), and so
+    # do the kit's own netlists of sky130_fd_sc_hd (dfxtp_1's 0.36 um nfets, for one): that name is
+    # allowed for exactly those devices, 0.36 <= W < 0.42, and nothing else is
     for path in (ROOT / "build" / "cells").glob("*/*.lvs.spice"):
-        models = set(re.findall(r"(sky130_fd_pr__\w+)", path.read_text()))
-        assert models <= {tech.NFET, tech.PFET}, (path, models)
+        text = path.read_text()
+        models = set(re.findall(r"(sky130_fd_pr__\w+)", text))
+        assert models <= {tech.NFET, tech.PFET, tech.NFET_NARROW}, (path, models)
+        for line in text.splitlines():
+            if tech.NFET_NARROW in line:
+                w_um = float(re.search(r"\bw=([\d.]+)", line).group(1))
+                assert 0.36 <= w_um < 0.42, (path, line)
 
 
 def test_verilog_models_compile_with_specify(tmp_path):

@@ -329,7 +329,7 @@ nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l_MN15_D lab=Dd}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l_MN15_D lab=a4}
 C {devices/lab_pin.sym} 980 860 2 0 {name=l_MN15_G lab=a3}
 C {devices/lab_pin.sym} 1020 890 0 1 {name=l_MN15_S lab=VGND}
 C {devices/lab_pin.sym} 1020 860 0 1 {name=l_MN15_B lab=VNB}
@@ -342,159 +342,247 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l_MP15_S lab=VPWR}
 C {devices/lab_pin.sym} 1180 860 2 0 {name=l_MP15_G lab=a3}
-C {devices/lab_pin.sym} 1220 890 0 1 {name=l_MP15_D lab=Dd}
+C {devices/lab_pin.sym} 1220 890 0 1 {name=l_MP15_D lab=a4}
 C {devices/lab_pin.sym} 1220 860 0 1 {name=l_MP15_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=MN16
+C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=MN24
+L=0.15
+W=0.36
+nf=1 mult=1
+model=special_nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l_MN24_D lab=a5}
+C {devices/lab_pin.sym} 180 1060 2 0 {name=l_MN24_G lab=a4}
+C {devices/lab_pin.sym} 220 1090 0 1 {name=l_MN24_S lab=VGND}
+C {devices/lab_pin.sym} 220 1060 0 1 {name=l_MN24_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1060 0 0 {name=MP24
+L=0.15
+W=0.42
+nf=1 mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l_MP24_S lab=VPWR}
+C {devices/lab_pin.sym} 380 1060 2 0 {name=l_MP24_G lab=a4}
+C {devices/lab_pin.sym} 420 1090 0 1 {name=l_MP24_D lab=a5}
+C {devices/lab_pin.sym} 420 1060 0 1 {name=l_MP24_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1060 0 0 {name=MN25
+L=0.15
+W=0.36
+nf=1 mult=1
+model=special_nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l_MN25_D lab=a6}
+C {devices/lab_pin.sym} 580 1060 2 0 {name=l_MN25_G lab=a5}
+C {devices/lab_pin.sym} 620 1090 0 1 {name=l_MN25_S lab=VGND}
+C {devices/lab_pin.sym} 620 1060 0 1 {name=l_MN25_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1060 0 0 {name=MP25
+L=0.15
+W=0.42
+nf=1 mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=l_MP25_S lab=VPWR}
+C {devices/lab_pin.sym} 780 1060 2 0 {name=l_MP25_G lab=a5}
+C {devices/lab_pin.sym} 820 1090 0 1 {name=l_MP25_D lab=a6}
+C {devices/lab_pin.sym} 820 1060 0 1 {name=l_MP25_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1060 0 0 {name=MN26
+L=0.15
+W=0.36
+nf=1 mult=1
+model=special_nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1030 0 1 {name=l_MN26_D lab=a7}
+C {devices/lab_pin.sym} 980 1060 2 0 {name=l_MN26_G lab=a6}
+C {devices/lab_pin.sym} 1020 1090 0 1 {name=l_MN26_S lab=VGND}
+C {devices/lab_pin.sym} 1020 1060 0 1 {name=l_MN26_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1060 0 0 {name=MP26
+L=0.15
+W=0.42
+nf=1 mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l_MP26_S lab=VPWR}
+C {devices/lab_pin.sym} 1180 1060 2 0 {name=l_MP26_G lab=a6}
+C {devices/lab_pin.sym} 1220 1090 0 1 {name=l_MP26_D lab=a7}
+C {devices/lab_pin.sym} 1220 1060 0 1 {name=l_MP26_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1260 0 0 {name=MN27
+L=0.15
+W=0.36
+nf=1 mult=1
+model=special_nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l_MN27_D lab=Dd}
+C {devices/lab_pin.sym} 180 1260 2 0 {name=l_MN27_G lab=a7}
+C {devices/lab_pin.sym} 220 1290 0 1 {name=l_MN27_S lab=VGND}
+C {devices/lab_pin.sym} 220 1260 0 1 {name=l_MN27_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1260 0 0 {name=MP27
+L=0.15
+W=0.42
+nf=1 mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l_MP27_S lab=VPWR}
+C {devices/lab_pin.sym} 380 1260 2 0 {name=l_MP27_G lab=a7}
+C {devices/lab_pin.sym} 420 1290 0 1 {name=l_MP27_D lab=Dd}
+C {devices/lab_pin.sym} 420 1260 0 1 {name=l_MP27_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1260 0 0 {name=MN16
 L=0.15
 W=0.42
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l_MN16_D lab=c1}
-C {devices/lab_pin.sym} 180 1060 2 0 {name=l_MN16_G lab=ckb}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=l_MN16_S lab=Dd}
-C {devices/lab_pin.sym} 220 1060 0 1 {name=l_MN16_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1060 0 0 {name=MP16
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l_MN16_D lab=c1}
+C {devices/lab_pin.sym} 580 1260 2 0 {name=l_MN16_G lab=ckb}
+C {devices/lab_pin.sym} 620 1290 0 1 {name=l_MN16_S lab=Dd}
+C {devices/lab_pin.sym} 620 1260 0 1 {name=l_MN16_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1260 0 0 {name=MP16
 L=0.15
 W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1030 0 1 {name=l_MP16_S lab=Dd}
-C {devices/lab_pin.sym} 380 1060 2 0 {name=l_MP16_G lab=ck}
-C {devices/lab_pin.sym} 420 1090 0 1 {name=l_MP16_D lab=c1}
-C {devices/lab_pin.sym} 420 1060 0 1 {name=l_MP16_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1060 0 0 {name=MN17
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l_MP16_S lab=Dd}
+C {devices/lab_pin.sym} 780 1260 2 0 {name=l_MP16_G lab=ck}
+C {devices/lab_pin.sym} 820 1290 0 1 {name=l_MP16_D lab=c1}
+C {devices/lab_pin.sym} 820 1260 0 1 {name=l_MP16_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1260 0 0 {name=MN17
 L=0.15
 W=0.42
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l_MN17_D lab=c3}
-C {devices/lab_pin.sym} 580 1060 2 0 {name=l_MN17_G lab=ck}
-C {devices/lab_pin.sym} 620 1090 0 1 {name=l_MN17_S lab=c1}
-C {devices/lab_pin.sym} 620 1060 0 1 {name=l_MN17_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1060 0 0 {name=MP17
+C {devices/lab_pin.sym} 1020 1230 0 1 {name=l_MN17_D lab=c3}
+C {devices/lab_pin.sym} 980 1260 2 0 {name=l_MN17_G lab=ck}
+C {devices/lab_pin.sym} 1020 1290 0 1 {name=l_MN17_S lab=c1}
+C {devices/lab_pin.sym} 1020 1260 0 1 {name=l_MN17_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1260 0 0 {name=MP17
 L=0.15
 W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l_MP17_S lab=c1}
-C {devices/lab_pin.sym} 780 1060 2 0 {name=l_MP17_G lab=ckb}
-C {devices/lab_pin.sym} 820 1090 0 1 {name=l_MP17_D lab=c3}
-C {devices/lab_pin.sym} 820 1060 0 1 {name=l_MP17_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1060 0 0 {name=MN18
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l_MP17_S lab=c1}
+C {devices/lab_pin.sym} 1180 1260 2 0 {name=l_MP17_G lab=ckb}
+C {devices/lab_pin.sym} 1220 1290 0 1 {name=l_MP17_D lab=c3}
+C {devices/lab_pin.sym} 1220 1260 0 1 {name=l_MP17_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1460 0 0 {name=MN18
 L=0.15
 W=0.42
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 1030 0 1 {name=l_MN18_D lab=c2}
-C {devices/lab_pin.sym} 980 1060 2 0 {name=l_MN18_G lab=c1}
-C {devices/lab_pin.sym} 1020 1090 0 1 {name=l_MN18_S lab=VGND}
-C {devices/lab_pin.sym} 1020 1060 0 1 {name=l_MN18_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1060 0 0 {name=MP18
+C {devices/lab_pin.sym} 220 1430 0 1 {name=l_MN18_D lab=c2}
+C {devices/lab_pin.sym} 180 1460 2 0 {name=l_MN18_G lab=c1}
+C {devices/lab_pin.sym} 220 1490 0 1 {name=l_MN18_S lab=VGND}
+C {devices/lab_pin.sym} 220 1460 0 1 {name=l_MN18_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1460 0 0 {name=MP18
 L=0.15
 W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l_MP18_S lab=VPWR}
-C {devices/lab_pin.sym} 1180 1060 2 0 {name=l_MP18_G lab=c1}
-C {devices/lab_pin.sym} 1220 1090 0 1 {name=l_MP18_D lab=c2}
-C {devices/lab_pin.sym} 1220 1060 0 1 {name=l_MP18_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1260 0 0 {name=MN19
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l_MP18_S lab=VPWR}
+C {devices/lab_pin.sym} 380 1460 2 0 {name=l_MP18_G lab=c1}
+C {devices/lab_pin.sym} 420 1490 0 1 {name=l_MP18_D lab=c2}
+C {devices/lab_pin.sym} 420 1460 0 1 {name=l_MP18_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1460 0 0 {name=MN19
 L=0.15
 W=0.42
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l_MN19_D lab=c3}
-C {devices/lab_pin.sym} 180 1260 2 0 {name=l_MN19_G lab=c2}
-C {devices/lab_pin.sym} 220 1290 0 1 {name=l_MN19_S lab=VGND}
-C {devices/lab_pin.sym} 220 1260 0 1 {name=l_MN19_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1260 0 0 {name=MP19
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l_MN19_D lab=c3}
+C {devices/lab_pin.sym} 580 1460 2 0 {name=l_MN19_G lab=c2}
+C {devices/lab_pin.sym} 620 1490 0 1 {name=l_MN19_S lab=VGND}
+C {devices/lab_pin.sym} 620 1460 0 1 {name=l_MN19_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1460 0 0 {name=MP19
 L=0.15
 W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l_MP19_S lab=VPWR}
-C {devices/lab_pin.sym} 380 1260 2 0 {name=l_MP19_G lab=c2}
-C {devices/lab_pin.sym} 420 1290 0 1 {name=l_MP19_D lab=c3}
-C {devices/lab_pin.sym} 420 1260 0 1 {name=l_MP19_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1260 0 0 {name=MN20
+C {devices/lab_pin.sym} 820 1430 0 1 {name=l_MP19_S lab=VPWR}
+C {devices/lab_pin.sym} 780 1460 2 0 {name=l_MP19_G lab=c2}
+C {devices/lab_pin.sym} 820 1490 0 1 {name=l_MP19_D lab=c3}
+C {devices/lab_pin.sym} 820 1460 0 1 {name=l_MP19_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1460 0 0 {name=MN20
 L=0.15
 W=0.42
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l_MN20_D lab=mx}
-C {devices/lab_pin.sym} 580 1260 2 0 {name=l_MN20_G lab=c1}
-C {devices/lab_pin.sym} 620 1290 0 1 {name=l_MN20_S lab=m1}
-C {devices/lab_pin.sym} 620 1260 0 1 {name=l_MN20_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1260 0 0 {name=MP20
+C {devices/lab_pin.sym} 1020 1430 0 1 {name=l_MN20_D lab=mx}
+C {devices/lab_pin.sym} 980 1460 2 0 {name=l_MN20_G lab=c3}
+C {devices/lab_pin.sym} 1020 1490 0 1 {name=l_MN20_S lab=m3}
+C {devices/lab_pin.sym} 1020 1460 0 1 {name=l_MN20_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1460 0 0 {name=MP20
 L=0.15
 W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l_MP20_S lab=m1}
-C {devices/lab_pin.sym} 780 1260 2 0 {name=l_MP20_G lab=c2}
-C {devices/lab_pin.sym} 820 1290 0 1 {name=l_MP20_D lab=mx}
-C {devices/lab_pin.sym} 820 1260 0 1 {name=l_MP20_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1260 0 0 {name=MN21
+C {devices/lab_pin.sym} 1220 1430 0 1 {name=l_MP20_S lab=m3}
+C {devices/lab_pin.sym} 1180 1460 2 0 {name=l_MP20_G lab=c2}
+C {devices/lab_pin.sym} 1220 1490 0 1 {name=l_MP20_D lab=mx}
+C {devices/lab_pin.sym} 1220 1460 0 1 {name=l_MP20_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1660 0 0 {name=MN21
 L=0.15
 W=0.42
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 1230 0 1 {name=l_MN21_D lab=mx}
-C {devices/lab_pin.sym} 980 1260 2 0 {name=l_MN21_G lab=c2}
-C {devices/lab_pin.sym} 1020 1290 0 1 {name=l_MN21_S lab=m2}
-C {devices/lab_pin.sym} 1020 1260 0 1 {name=l_MN21_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1260 0 0 {name=MP21
+C {devices/lab_pin.sym} 220 1630 0 1 {name=l_MN21_D lab=mx}
+C {devices/lab_pin.sym} 180 1660 2 0 {name=l_MN21_G lab=c2}
+C {devices/lab_pin.sym} 220 1690 0 1 {name=l_MN21_S lab=m2}
+C {devices/lab_pin.sym} 220 1660 0 1 {name=l_MN21_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1660 0 0 {name=MP21
 L=0.15
 W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l_MP21_S lab=m2}
-C {devices/lab_pin.sym} 1180 1260 2 0 {name=l_MP21_G lab=c1}
-C {devices/lab_pin.sym} 1220 1290 0 1 {name=l_MP21_D lab=mx}
-C {devices/lab_pin.sym} 1220 1260 0 1 {name=l_MP21_B lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1460 0 0 {name=MN22
+C {devices/lab_pin.sym} 420 1630 0 1 {name=l_MP21_S lab=m2}
+C {devices/lab_pin.sym} 380 1660 2 0 {name=l_MP21_G lab=c3}
+C {devices/lab_pin.sym} 420 1690 0 1 {name=l_MP21_D lab=mx}
+C {devices/lab_pin.sym} 420 1660 0 1 {name=l_MP21_B lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1660 0 0 {name=MN22
 L=0.15
 W=0.42
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1430 0 1 {name=l_MN22_D lab=ERR}
-C {devices/lab_pin.sym} 180 1460 2 0 {name=l_MN22_G lab=mx}
-C {devices/lab_pin.sym} 220 1490 0 1 {name=l_MN22_S lab=VGND}
-C {devices/lab_pin.sym} 220 1460 0 1 {name=l_MN22_B lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1460 0 0 {name=MP22
+C {devices/lab_pin.sym} 620 1630 0 1 {name=l_MN22_D lab=ERR}
+C {devices/lab_pin.sym} 580 1660 2 0 {name=l_MN22_G lab=mx}
+C {devices/lab_pin.sym} 620 1690 0 1 {name=l_MN22_S lab=VGND}
+C {devices/lab_pin.sym} 620 1660 0 1 {name=l_MN22_B lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1660 0 0 {name=MP22
 L=0.15
 W=0.6
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1430 0 1 {name=l_MP22_S lab=VPWR}
-C {devices/lab_pin.sym} 380 1460 2 0 {name=l_MP22_G lab=mx}
-C {devices/lab_pin.sym} 420 1490 0 1 {name=l_MP22_D lab=ERR}
-C {devices/lab_pin.sym} 420 1460 0 1 {name=l_MP22_B lab=VPB}
+C {devices/lab_pin.sym} 820 1630 0 1 {name=l_MP22_S lab=VPWR}
+C {devices/lab_pin.sym} 780 1660 2 0 {name=l_MP22_G lab=mx}
+C {devices/lab_pin.sym} 820 1690 0 1 {name=l_MP22_D lab=ERR}
+C {devices/lab_pin.sym} 820 1660 0 1 {name=l_MP22_B lab=VPB}

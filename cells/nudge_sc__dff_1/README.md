@@ -8,7 +8,7 @@ Baseline master-slave D flip-flop, rising edge: CLK buffered locally (ckb = !CLK
 
 | figure | value |
 |---|---|
-| size | 22 sites, 10.12 x 2.72 um = 27.526 um2 |
+| size | 19 sites, 8.74 x 2.72 um = 23.773 um2 |
 | devices | MN1 nfet W 0.42 / L 0.15, MP1 pfet W 0.6 / L 0.15, MN2 nfet W 0.42 / L 0.15, MP2 pfet W 0.6 / L 0.15, MN3 nfet W 0.42 / L 0.15, MP3 pfet W 0.6 / L 0.15, MN4 nfet W 0.42 / L 0.15, MP4 pfet W 0.6 / L 0.15, MN5 nfet W 0.42 / L 0.15, MP5 pfet W 0.6 / L 0.15, MN6 nfet W 0.42 / L 0.15, MP6 pfet W 0.6 / L 0.15, MN7 nfet W 0.42 / L 0.15, MP7 pfet W 0.6 / L 0.15, MN8 nfet W 0.42 / L 0.15, MP8 pfet W 0.6 / L 0.15, MN9 nfet W 0.42 / L 0.15, MP9 pfet W 0.6 / L 0.15, MN10 nfet W 0.42 / L 0.15, MP10 pfet W 0.6 / L 0.15, MN11 nfet W 0.42 / L 0.15, MP11 pfet W 0.6 / L 0.15 |
 | Magic DRC full, between taps / abutment array | 0 / 0 |
 | KLayout sky130A_mr.drc (feol, beol, offgrid), between taps / array | 0 / 0 |
@@ -19,6 +19,7 @@ Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.sp
 
 | test | limit | tt | ss |
 |---|---|---|---|
+| vectors vs Verilog model (64 random D, 5 fF, 100 ps slew, strobe 1000 ps) | mismatches 0 | 0 | 0 |
 
 <!-- results:end -->
 
@@ -32,14 +33,14 @@ Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/com
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dff_1 | 27.53 (22) | 22 | 376 / 340 | -25 / 50 | 80 / -8 | 1.57 / 1.46 | 45.5 / 85.3 | 0.0156 / 0.0131 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 69 / 119 | -31 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+| nudge_sc__dff_1 | 23.77 (19) | 22 | 386 / 341 | -40 / 43 | 87 / -8 | 2.13 / 1.95 | 47.1 / 85.5 | 0.0156 / 0.0131 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 68 / 119 | -34 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dff_1 | 27.53 (22) | 22 | 608 / 555 | -33 / 82 | 124 / -8 | 1.47 / 1.40 | 36.3 / 68.6 | 0.0311 / 0.0244 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 137 / 211 | -32 / -55 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+| nudge_sc__dff_1 | 23.77 (19) | 22 | 624 / 554 | -56 / 65 | 137 / -8 | 1.98 / 1.88 | 37.7 / 68.8 | 0.0285 / 0.0217 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 213 | -70 / -58 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->

@@ -4,3 +4,52 @@ See spec.yaml for the circuit, the flag's window and when ERR is valid.
 
 ## Results
 
+## Results
+
+<!-- results:begin (written by `make`) -->
+
+| figure | value |
+|---|---|
+| size | 64 sites, 29.44 x 2.72 um = 80.077 um2 |
+| devices | MN1 nfet W 0.42 / L 0.15, MP1 pfet W 0.6 / L 0.15, MN2 nfet W 0.42 / L 0.15, MP2 pfet W 0.6 / L 0.15, MN3 nfet W 0.42 / L 0.15, MP3 pfet W 0.6 / L 0.15, MN4 nfet W 0.42 / L 0.15, MP4 pfet W 0.6 / L 0.15, MN5 nfet W 0.42 / L 0.15, MP5 pfet W 0.6 / L 0.15, MN6 nfet W 0.42 / L 0.15, MP6 pfet W 0.6 / L 0.15, MN7 nfet W 0.42 / L 0.15, MP7 pfet W 0.6 / L 0.15, MN8 nfet W 0.42 / L 0.15, MP8 pfet W 0.6 / L 0.15, MN9 nfet W 0.42 / L 0.15, MP9 pfet W 0.6 / L 0.15, MN10 nfet W 0.42 / L 0.15, MP10 pfet W 0.6 / L 0.15, MN11 nfet W 0.42 / L 0.15, MP11 pfet W 0.6 / L 0.15, MN12 nfet W 0.36 / L 0.15, MP12 pfet W 0.42 / L 0.15, MN13 nfet W 0.36 / L 0.15, MP13 pfet W 0.42 / L 0.15, MN14 nfet W 0.36 / L 0.15, MP14 pfet W 0.42 / L 0.15, MN15 nfet W 0.36 / L 0.15, MP15 pfet W 0.42 / L 0.15, MN24 nfet W 0.36 / L 0.15, MP24 pfet W 0.42 / L 0.15, MN25 nfet W 0.36 / L 0.15, MP25 pfet W 0.42 / L 0.15, MN26 nfet W 0.36 / L 0.15, MP26 pfet W 0.42 / L 0.15, MN27 nfet W 0.36 / L 0.15, MP27 pfet W 0.42 / L 0.15, MN16 nfet W 0.42 / L 0.15, MP16 pfet W 0.6 / L 0.15, MN17 nfet W 0.42 / L 0.15, MP17 pfet W 0.6 / L 0.15, MN18 nfet W 0.42 / L 0.15, MP18 pfet W 0.6 / L 0.15, MN19 nfet W 0.42 / L 0.15, MP19 pfet W 0.6 / L 0.15, MN20 nfet W 0.42 / L 0.15, MP20 pfet W 0.6 / L 0.15, MN21 nfet W 0.42 / L 0.15, MP21 pfet W 0.6 / L 0.15, MN22 nfet W 0.42 / L 0.15, MP22 pfet W 0.6 / L 0.15 |
+| Magic DRC full, between taps / abutment array | 0 / 0 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid), between taps / array | 0 / 0 |
+| netgen LVS | Circuits match uniquely. |
+| verdict | PASS |
+
+Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice; tt = 1.80 V 25 C, ss = 1.60 V 100 C.
+
+| test | limit | tt | ss |
+|---|---|---|---|
+| 201 cycles of random D, early or inside the window, vs the Verilog model (Q and ERR at the strobe, 1400 ps) | mismatches 0 | 0 (99 inside, 99 flagged) | 0 (99 inside, 99 flagged) |
+
+Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every arrival from -1450 to 400 ps after the rising CLK edge, period 3000 ps, high 1500 ps, 100 ps slews, 5 fF on Q and ERR, both read 1400 ps after the edge. ERR valid: ERR is valid while CLK is high: from the canary master's and the main master's closing at the rising edge (plus the XOR) to the falling edge. While CLK is low both masters follow their inputs and ERR pulses at each D transition for as long as the delay line takes.
+
+| corner | window stated (ps) | guard (ps) | step (ps) | ERR rose for rising D / falling D (ps) | arrivals inside / outside | wrong | verdict |
+|---|---|---|---|---|---|---|---|
+| tt | -488 .. 22 | 73 | 40 | -450 .. 70 / -490 .. -50 | 9 / 31 | 0 | PASS |
+| ss | -948 .. 25 | 105 | 50 | -850 .. 100 / -1000 .. -100 | 15 / 14 | 0 | PASS |
+
+<!-- results:end -->
+
+## Beside sky130_fd_sc_hd__dfxtp_1
+
+<!-- compare:begin (written by `make`) -->
+
+Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/compare_dfxtp_1.md):
+
+### tt (1.80 V, 25 C)
+
+| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
+|---|---|---|---|---|---|---|---|---|
+| nudge_sc__dffcn_1 | 80.08 (64) | 52 | 541 / 383 | -41 / 776 | 151 / -23 | 1.55 / 1.47 | 84.7 / 237.7 | 0.0451 / 0.0375 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 68 / 119 | -34 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+
+### ss (1.60 V, 100 C)
+
+| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
+|---|---|---|---|---|---|---|---|---|
+| nudge_sc__dffcn_1 | 80.08 (64) | 52 | 881 / 619 | -46 / 196 | 265 / -33 | 1.47 / 1.42 | 66.8 / 183.5 | 0.0864 / 0.0787 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 213 | -70 / -58 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+
+<!-- compare:end -->

@@ -4,3 +4,52 @@ See spec.yaml for the circuit, the flag's window and when ERR is valid.
 
 ## Results
 
+## Results
+
+<!-- results:begin (written by `make`) -->
+
+| figure | value |
+|---|---|
+| size | 31 sites, 14.26 x 2.72 um = 38.787 um2 |
+| devices | MN1 nfet W 0.42 / L 0.15, MP1 pfet W 0.6 / L 0.15, MN2 nfet W 0.42 / L 0.15, MP2 pfet W 0.6 / L 0.15, MN3 nfet W 0.42 / L 0.15, MP3 pfet W 0.6 / L 0.15, MN4 nfet W 0.42 / L 0.15, MP4 pfet W 0.6 / L 0.15, MN5 nfet W 0.42 / L 0.15, MP5 pfet W 0.6 / L 0.15, MN6 nfet W 0.42 / L 0.15, MP6 pfet W 0.6 / L 0.15, MN7 nfet W 0.42 / L 0.15, MP7 pfet W 0.6 / L 0.15, MN8 nfet W 0.42 / L 0.15, MP8 pfet W 0.6 / L 0.15, MN9 nfet W 0.42 / L 0.15, MP9 pfet W 0.6 / L 0.15, MN10 nfet W 0.42 / L 0.15, MP10 pfet W 0.6 / L 0.15, MN11 nfet W 0.42 / L 0.15, MP11 pfet W 0.6 / L 0.15, MN12 nfet W 0.42 / L 0.15, MP12 pfet W 0.6 / L 0.15, MN13 nfet W 0.42 / L 0.15, MP13 pfet W 0.6 / L 0.15, MN14 nfet W 0.42 / L 0.15, MP14 pfet W 0.6 / L 0.15, MN15 nfet W 0.42 / L 0.15, MP15 pfet W 0.6 / L 0.15 |
+| Magic DRC full, between taps / abutment array | 0 / 0 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid), between taps / array | 0 / 0 |
+| netgen LVS | Circuits match uniquely. |
+| verdict | PASS |
+
+Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice; tt = 1.80 V 25 C, ss = 1.60 V 100 C.
+
+| test | limit | tt | ss |
+|---|---|---|---|
+| 201 cycles of random D, early or inside the window, vs the Verilog model (Q and ERR at the strobe, 1200 ps) | mismatches 0 | 0 (101 inside, 101 flagged) | 0 (101 inside, 101 flagged) |
+
+Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every arrival from -400 to 1400 ps after the rising CLK edge, period 2500 ps, high 1250 ps, 100 ps slews, 5 fF on Q and ERR, both read 1200 ps after the edge. ERR valid: ERR is valid while CLK is high, from the detector's delay after a transition to the falling edge; it is low while CLK is low (the master follows D again), but for a short glitch at each D transition while the master's node catches up.
+
+| corner | window stated (ps) | guard (ps) | step (ps) | ERR rose for rising D / falling D (ps) | arrivals inside / outside | wrong | verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 0 .. 1025 | 75 | 50 | 50 .. 950 / 0 .. 1000 | 18 / 13 | 0 | PASS |
+| ss | 0 .. 930 | 100 | 50 | 50 .. 850 / -50 .. 950 | 15 / 14 | 0 | PASS |
+
+<!-- results:end -->
+
+## Beside sky130_fd_sc_hd__dfxtp_1
+
+<!-- compare:begin (written by `make`) -->
+
+Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/compare_dfxtp_1.md):
+
+### tt (1.80 V, 25 C)
+
+| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
+|---|---|---|---|---|---|---|---|---|
+| nudge_sc__dfftd_1 | 38.79 (31) | 30 | 402 / 332 | -5 / 128 | 85 / -23 | 1.61 / 1.49 | 50.1 / 126.8 | 0.0209 / 0.0208 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 68 / 119 | -34 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+
+### ss (1.60 V, 100 C)
+
+| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
+|---|---|---|---|---|---|---|---|---|
+| nudge_sc__dfftd_1 | 38.79 (31) | 30 | 650 / 541 | 3 / 195 | 134 / -32 | 1.51 / 1.44 | 40.1 / 102.3 | 0.0455 / 0.0346 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 213 | -70 / -58 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+
+<!-- compare:end -->

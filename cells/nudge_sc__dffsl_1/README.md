@@ -1,0 +1,53 @@
+# nudge_sc__dffsl_1
+
+D flip-flop with a shadow latch and a mismatch flag (Razor style). The main flop (as nudge_sc__dff_1) samples D at the rising edge of CLK; the shadow latch follows D while CLK is high and closes at the falling edge; ERR = Q XOR shadow. ERR is valid while CLK is low, from the falling edge (plus the latch and XOR delay) to the next rising edge; it clears when the next rising edge captures D again and the shadow reopens. Data must not change while CLK is high except as a late arrival (the Razor short-path rule). 36 transistors; CLK drives one inverter.
+
+## Results
+
+<!-- results:begin (written by `make`) -->
+
+| figure | value |
+|---|---|
+| size | 41 sites, 18.86 x 2.72 um = 51.299 um2 |
+| devices | MN1 nfet W 0.42 / L 0.15, MP1 pfet W 0.6 / L 0.15, MN2 nfet W 0.42 / L 0.15, MP2 pfet W 0.6 / L 0.15, MN3 nfet W 0.42 / L 0.15, MP3 pfet W 0.6 / L 0.15, MN4 nfet W 0.42 / L 0.15, MP4 pfet W 0.6 / L 0.15, MN5 nfet W 0.42 / L 0.15, MP5 pfet W 0.6 / L 0.15, MN6 nfet W 0.42 / L 0.15, MP6 pfet W 0.6 / L 0.15, MN7 nfet W 0.42 / L 0.15, MP7 pfet W 0.6 / L 0.15, MN8 nfet W 0.42 / L 0.15, MP8 pfet W 0.6 / L 0.15, MN9 nfet W 0.42 / L 0.15, MP9 pfet W 0.6 / L 0.15, MN10 nfet W 0.42 / L 0.15, MP10 pfet W 0.6 / L 0.15, MN11 nfet W 0.42 / L 0.15, MP11 pfet W 0.6 / L 0.15, MN12 nfet W 0.42 / L 0.15, MP12 pfet W 0.6 / L 0.15, MN13 nfet W 0.42 / L 0.15, MP13 pfet W 0.6 / L 0.15, MN14 nfet W 0.42 / L 0.15, MP14 pfet W 0.6 / L 0.15, MN15 nfet W 0.42 / L 0.15, MP15 pfet W 0.6 / L 0.15, MN16 nfet W 0.42 / L 0.15, MP16 pfet W 0.6 / L 0.15, MN17 nfet W 0.42 / L 0.15, MP17 pfet W 0.6 / L 0.15, MN19 nfet W 0.42 / L 0.15, MP19 pfet W 0.6 / L 0.15 |
+| Magic DRC full, between taps / abutment array | 0 / 0 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid), between taps / array | 0 / 0 |
+| netgen LVS | Circuits match uniquely. |
+| verdict | PASS |
+
+Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice; tt = 1.80 V 25 C, ss = 1.60 V 100 C.
+
+| test | limit | tt | ss |
+|---|---|---|---|
+| 201 cycles of random D, early or inside the window, vs the Verilog model (Q and ERR at the strobe, 2300 ps) | mismatches 0 | 0 (104 inside, 104 flagged) | 0 (104 inside, 104 flagged) |
+
+Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every arrival from -400 to 1800 ps after the rising CLK edge, period 2500 ps, high 1250 ps, 100 ps slews, 5 fF on Q and ERR, both read 2300 ps after the edge. ERR valid: ERR is valid while CLK is low: from the falling edge (once the shadow has closed and the XOR settled) to the next rising edge. While CLK is high the shadow follows D and ERR shows Q XOR D; ERR clears after the next rising edge when the main flop takes the value the shadow holds (or D has changed again).
+
+| corner | window stated (ps) | guard (ps) | step (ps) | ERR rose for rising D / falling D (ps) | arrivals inside / outside | wrong | verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 40 .. 1350 | 105 | 50 | 100 .. 1250 / 0 .. 1400 | 22 / 14 | 0 | PASS |
+| ss | 50 .. 1370 | 155 | 50 | 150 .. 1200 / 0 .. 1500 | 20 / 12 | 0 | PASS |
+
+<!-- results:end -->
+
+## Beside sky130_fd_sc_hd__dfxtp_1
+
+<!-- compare:begin (written by `make`) -->
+
+Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/compare_dfxtp_1.md):
+
+### tt (1.80 V, 25 C)
+
+| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
+|---|---|---|---|---|---|---|---|---|
+| nudge_sc__dffsl_1 | 51.30 (41) | 36 | 611 / 567 | -85 / 15 | 108 / 0 | 1.58 / 1.48 | 72.6 / 176.3 | 0.0286 / 0.021 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 68 / 119 | -34 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+
+### ss (1.60 V, 100 C)
+
+| cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
+|---|---|---|---|---|---|---|---|---|
+| nudge_sc__dffsl_1 | 51.30 (41) | 36 | 915 / 927 | -123 / 23 | 177 / -6 | 1.49 / 1.43 | 57.6 / 129.2 | 0.0608 / 0.0501 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 213 | -70 / -58 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+
+<!-- compare:end -->
