@@ -32,7 +32,7 @@ from .spice import CORNERS, Corner, SimError, header, measures
 
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 T1 = 300.0           # ps: 50 % of the first (state-setting) rising clock edge
-WORKERS = os.cpu_count() or 1
+WORKERS = spice.cores()
 
 
 # --- the kit cell ----------------------------------------------------------------------------

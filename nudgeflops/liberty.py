@@ -257,7 +257,7 @@ def default_workers() -> int:
     """Half the cores. Measured on the 4-core machine (one 49-point deck, analysis time per run):
     1 or 2 runs at once 12.6-14 s each, 3 at once 35 s each, 4 at once 168 s each, although each
     showed 100% CPU. More parallel ngspice runs than half the cores lose throughput here."""
-    return max(1, (os.cpu_count() or 2) // 2)
+    return max(1, spice.cores() // 2)
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None, quiet: bool = False) -> list[dict[str, float]]:

@@ -55,7 +55,16 @@ def instance(netlist: Path, cell: str, nets: dict[str, str]) -> str:
 # files while it runs, so that parallel cells, sweeps, corners (and checkouts) never start more
 # simulators than the machine has cores (each can take 0.3-1 GB: 48 at once were killed for
 # memory on a 24 GB machine).
-SLOTS = int(os.environ.get("NUDGE_SPICE_SLOTS", 0)) or (os.cpu_count() or 1)
+def cores() -> int:
+    """The cores this process may run on (taskset and CI limits included; os.cpu_count is the
+    machine's)."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+SLOTS = int(os.environ.get("NUDGE_SPICE_SLOTS", 0)) or cores()
 LOCKS = Path(os.environ.get("NUDGE_SPICE_LOCKS", "/tmp/nudgeflops-spice-slots"))
 _FATAL = re.compile(r"(?m)^\s*Error|singular matrix|timestep too small", re.I)
 
