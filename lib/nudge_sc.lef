@@ -361,12 +361,6 @@ MACRO nudge_sc__dff_1
       LAYER li1 ;
         RECT 1.145 1.100 1.315 1.430 ;
         RECT 1.825 1.365 1.995 1.695 ;
-      LAYER met1 ;
-        RECT 1.765 1.605 2.055 1.650 ;
-        RECT 1.160 1.465 2.055 1.605 ;
-        RECT 1.160 1.300 1.300 1.465 ;
-        RECT 1.765 1.420 2.055 1.465 ;
-        RECT 1.085 1.070 1.375 1.300 ;
     END
   END CLK
   PIN Q
@@ -379,6 +373,12 @@ MACRO nudge_sc__dff_1
     END
   END Q
   OBS
+      LAYER met1 ;
+        RECT 1.765 1.605 2.055 1.650 ;
+        RECT 1.160 1.465 2.055 1.605 ;
+        RECT 1.160 1.300 1.300 1.465 ;
+        RECT 1.765 1.420 2.055 1.465 ;
+        RECT 1.085 1.070 1.375 1.300 ;
       LAYER li1 ;
         RECT 0.385 0.320 0.555 2.310 ;
         RECT 1.485 1.785 1.655 2.310 ;
@@ -554,19 +554,6 @@ MACRO nudge_sc__dffcn_1
         RECT 3.255 0.745 3.425 1.870 ;
         RECT 12.335 1.450 12.505 2.310 ;
         RECT 20.555 0.320 20.725 2.310 ;
-      LAYER met1 ;
-        RECT 12.275 2.295 12.565 2.340 ;
-        RECT 20.495 2.295 20.785 2.340 ;
-        RECT 12.275 2.155 20.785 2.295 ;
-        RECT 12.275 2.110 12.565 2.155 ;
-        RECT 20.495 2.110 20.785 2.155 ;
-        RECT 12.275 1.605 12.565 1.650 ;
-        RECT 8.270 1.465 12.565 1.605 ;
-        RECT 3.195 1.255 3.485 1.300 ;
-        RECT 8.270 1.255 8.410 1.465 ;
-        RECT 12.275 1.420 12.565 1.465 ;
-        RECT 3.195 1.115 8.410 1.255 ;
-        RECT 3.195 1.070 3.485 1.115 ;
     END
   END D
   PIN CLK
@@ -597,6 +584,19 @@ MACRO nudge_sc__dffcn_1
     END
   END ERR
   OBS
+      LAYER met1 ;
+        RECT 12.275 2.295 12.565 2.340 ;
+        RECT 20.495 2.295 20.785 2.340 ;
+        RECT 12.275 2.155 20.785 2.295 ;
+        RECT 12.275 2.110 12.565 2.155 ;
+        RECT 20.495 2.110 20.785 2.155 ;
+        RECT 12.275 1.605 12.565 1.650 ;
+        RECT 8.270 1.465 12.565 1.605 ;
+        RECT 3.195 1.255 3.485 1.300 ;
+        RECT 8.270 1.255 8.410 1.465 ;
+        RECT 12.275 1.420 12.565 1.465 ;
+        RECT 3.195 1.115 8.410 1.255 ;
+        RECT 3.195 1.070 3.485 1.115 ;
       LAYER li1 ;
         RECT 0.295 0.320 0.465 2.310 ;
         RECT 1.415 0.755 1.585 1.690 ;
@@ -928,17 +928,6 @@ MACRO nudge_sc__dffsl_1
         RECT 2.695 0.320 2.865 2.310 ;
         RECT 6.395 0.410 6.565 2.310 ;
         RECT 18.375 0.320 18.545 2.310 ;
-      LAYER met1 ;
-        RECT 2.635 2.295 2.925 2.340 ;
-        RECT 6.335 2.295 6.625 2.340 ;
-        RECT 2.635 2.155 6.625 2.295 ;
-        RECT 2.635 2.110 2.925 2.155 ;
-        RECT 6.335 2.110 6.625 2.155 ;
-        RECT 6.335 0.565 6.625 0.610 ;
-        RECT 18.315 0.565 18.605 0.610 ;
-        RECT 6.335 0.425 18.605 0.565 ;
-        RECT 6.335 0.380 6.625 0.425 ;
-        RECT 18.315 0.380 18.605 0.425 ;
     END
   END D
   PIN CLK
@@ -958,12 +947,6 @@ MACRO nudge_sc__dffsl_1
       LAYER li1 ;
         RECT 6.835 0.320 7.005 2.310 ;
         RECT 10.975 0.320 11.145 2.310 ;
-      LAYER met1 ;
-        RECT 6.775 2.295 7.065 2.340 ;
-        RECT 10.915 2.295 11.205 2.340 ;
-        RECT 6.775 2.155 11.205 2.295 ;
-        RECT 6.775 2.110 7.065 2.155 ;
-        RECT 10.915 2.110 11.205 2.155 ;
     END
   END Q
   PIN ERR
@@ -976,6 +959,23 @@ MACRO nudge_sc__dffsl_1
     END
   END ERR
   OBS
+      LAYER met1 ;
+        RECT 2.635 2.295 2.925 2.340 ;
+        RECT 6.335 2.295 6.625 2.340 ;
+        RECT 2.635 2.155 6.625 2.295 ;
+        RECT 2.635 2.110 2.925 2.155 ;
+        RECT 6.335 2.110 6.625 2.155 ;
+        RECT 6.335 0.565 6.625 0.610 ;
+        RECT 18.315 0.565 18.605 0.610 ;
+        RECT 6.335 0.425 18.605 0.565 ;
+        RECT 6.335 0.380 6.625 0.425 ;
+        RECT 18.315 0.380 18.605 0.425 ;
+      LAYER met1 ;
+        RECT 6.775 2.295 7.065 2.340 ;
+        RECT 10.915 2.295 11.205 2.340 ;
+        RECT 6.775 2.155 11.205 2.295 ;
+        RECT 6.775 2.110 7.065 2.155 ;
+        RECT 10.915 2.110 11.205 2.155 ;
       LAYER li1 ;
         RECT 0.315 0.320 0.485 2.310 ;
         RECT 1.375 0.755 1.545 1.690 ;
@@ -1202,14 +1202,6 @@ MACRO nudge_sc__dfftd_1
       LAYER li1 ;
         RECT 3.655 0.755 3.825 1.690 ;
         RECT 5.855 0.320 6.025 2.310 ;
-      LAYER met1 ;
-        RECT 4.110 1.115 6.010 1.255 ;
-        RECT 3.595 0.910 3.885 0.955 ;
-        RECT 4.110 0.910 4.250 1.115 ;
-        RECT 5.870 0.955 6.010 1.115 ;
-        RECT 3.595 0.770 4.250 0.910 ;
-        RECT 3.595 0.725 3.885 0.770 ;
-        RECT 5.795 0.725 6.085 0.955 ;
     END
   END D
   PIN CLK
@@ -1240,6 +1232,14 @@ MACRO nudge_sc__dfftd_1
     END
   END ERR
   OBS
+      LAYER met1 ;
+        RECT 4.110 1.115 6.010 1.255 ;
+        RECT 3.595 0.910 3.885 0.955 ;
+        RECT 4.110 0.910 4.250 1.115 ;
+        RECT 5.870 0.955 6.010 1.115 ;
+        RECT 3.595 0.770 4.250 0.910 ;
+        RECT 3.595 0.725 3.885 0.770 ;
+        RECT 5.795 0.725 6.085 0.955 ;
       LAYER li1 ;
         RECT 0.215 0.320 0.385 2.310 ;
         RECT 1.275 0.755 1.445 1.690 ;

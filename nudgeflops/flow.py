@@ -85,8 +85,14 @@ def build_cell(name: str) -> dict[str, Path]:
     key = _hash(mag)
     record_time(name, "gds", cached("gds", name, key, [out["gds"]],
                 lambda: magic.write_gds(name, d / "magic", [MAG], out["gds"])))
-    record_time(name, "lef", cached("lef", name, key, [out["lef"]],
-                lambda: magic.write_lef(name, d / "magic", [MAG], out["lef"])))
+    def lef() -> None:
+        from . import views
+        magic.write_lef(name, d / "magic", [MAG], out["lef"])
+        signal = [p for p, _ in cell.signal_pins]
+        if signal:   # signal pins on li1 only (Magic's LEF gives a pin every layer of its net)
+            out["lef"].write_text(views.pins_on_layer(out["lef"].read_text(), name, signal))
+
+    record_time(name, "lef", cached("lef", name, key + _hash(Path(__file__).parent / "views.py"), [out["lef"]], lef))
     record_time(name, "extract", cached("extract", name, key, [out["lvs_spice"], out["pex_spice"]],
                 lambda: (magic.extract(name, d / "magic", [MAG], out["lvs_spice"], parasitics=False),
                          magic.extract(name, d / "magic", [MAG], out["pex_spice"], parasitics=True))))
