@@ -16,6 +16,10 @@ from .spice import Corner, SimError, header, measures
 T0_PS = 1000.0   # first rising edge (captures the old value); the edge under test follows a period later
 
 
+# the cap on ngspice's internal step (see spice.VECTOR_STEP_PS): 50 ps (was 5 ps) took a deck
+# of 24 dffsl_1 copies from 105 s to 63 s with every Q and ERR within 4 uV at the strobe
+SWEEP_STEP_PS = 50
+
 CHUNK = 24   # flop copies per deck: the decks of one sweep run side by side, one per core
 
 
@@ -62,7 +66,7 @@ def _sweep_deck(netlist: Path, cell: str, corner: Corner, workdir: Path, arrival
             meas.append(f".meas tran q_{name} FIND v(q{name}) AT={t_edge + strobe_ps:g}p\n")
             meas.append(f".meas tran e_{name} FIND v(e{name}) AT={t_edge + strobe_ps:g}p\n")
             copies.append((name, direction, a, v1))
-    deck = "".join(lines + [f".tran 5p {t_edge + strobe_ps + 100:g}p\n"] + meas + [".end\n"])
+    deck = "".join(lines + [f".tran {SWEEP_STEP_PS:g}p {t_edge + strobe_ps + 100:g}p\n"] + meas + [".end\n"])
     m = measures(flopbench.run(deck, workdir, f"flag_sweep_{corner.name}_{tag}"))
     out = []
     for name, direction, a, v1 in copies:

@@ -149,6 +149,13 @@ def pwl_events(changes: list[tuple[float, int]], slew_ps: float, vdd: str = "vdd
     return " ".join(f"{t:g}p '{vdd}*{b}'" for t, b in points)
 
 
+# ngspice caps its internal step at .tran's step: edges are resolved by its error control and
+# the sources' breakpoints whatever the cap, so a small cap only adds steps where nothing moves.
+# 200 ps (was 20 ps) halved dffcn_1's 201-cycle run (33 s to 17 s) and changed no logic value
+# at any strobe (Q and ERR within 6 mV of the 20 ps run).
+VECTOR_STEP_PS = 200
+
+
 def sampled_transient(netlist: Path, cell: str, corner: Corner, workdir: Path, name: str,
                       drives: dict[str, list[tuple[float, int]]], outputs: list[str],
                       strobes_ps: list[float], slew_ps: float, load_ff: float) -> list[dict[str, int]]:
@@ -162,7 +169,7 @@ def sampled_transient(netlist: Path, cell: str, corner: Corner, workdir: Path, n
     data = workdir.resolve() / f"{name}.txt"
     deck = header(corner, netlist, f"{cell} {name}") + instance(netlist, cell, nets) + f"""
 Vdd vpwr 0 {{vdd}}
-{sources}{loads}.tran 20p {stop:g}p
+{sources}{loads}.tran {VECTOR_STEP_PS:g}p {stop:g}p
 .control
 run
 wrdata {data} {' '.join(f'v({o.lower()})' for o in outputs)}
