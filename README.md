@@ -163,29 +163,39 @@ liberty.py.
 
 ## Timing
 
-Seconds per stage per cell, measured from a clean `build/` with `make` on this 4-core machine
-(`python -m nudgeflops timing` prints the table; stages of different cells run in parallel):
+Seconds per stage per cell on a fresh clone, `taskset -c 0,1 bash .ci/run` (two cores, as CI),
+from `python -m nudgeflops timing` in that clone. These are wall times of stages that run side by
+side and queue for the two simulator slots, so a stage's figure includes its wait (dffcn_1's
+vector test alone is about 17 s per corner on an idle core). `flag` is the flag sweep (tt+ss),
+`sim` the cell's vector or DC test (tt+ss):
 
-| cell | drc_array | drc_tapped | extract | gds | lef | lvs | sim (tt+ss) | xschem |
-|---|---|---|---|---|---|---|---|---|
-| nudge_sc__clkinv_1 | 5.84 | 5.15 | 0.87 | 0.42 | 0.42 | 0.03 | 12.95 | 0.07 |
-| nudge_sc__clkinv_2 | 5.95 | 5.33 | 0.83 | 0.41 | 0.37 | 0.03 | 16.79 | 0.07 |
-| nudge_sc__clkinv_4 | 5.91 | 5.57 | 0.88 | 0.39 | 0.47 | 0.03 | 15.66 | 0.07 |
-| nudge_sc__conb_1 | 6.12 | 5.17 | 0.84 | 0.41 | 0.40 | 0.03 | 11.15 | 0.07 |
-| nudge_sc__fill_4 | 5.85 | 6.58 | 0.85 | 0.46 | 0.47 | 0.02 | 10.37 | 0.07 |
-| nudge_sc__fill_8 | 5.99 | 5.39 | 0.84 | 0.50 | 0.48 | 0.02 | 10.20 | 0.07 |
-| nudge_sc__tap_1 | 5.91 | 5.00 | 0.87 | 0.46 | 0.47 | 0.00 | 9.93 | 0.07 |
+| cell | drc_array | drc_tapped | extract | flag | gds | lef | lvs | sim | xschem |
+|---|---|---|---|---|---|---|---|---|---|
+| nudge_sc__clkinv_1 | 42.43 | 24.43 | 4.7 | 0 | 2.44 | 2.68 | 0.08 | 203.84 | 0.18 |
+| nudge_sc__clkinv_2 | 40.31 | 31.72 | 5.21 | 0 | 2.05 | 1.99 | 0.16 | 557.57 | 0.24 |
+| nudge_sc__clkinv_4 | 44.74 | 31.1 | 4.66 | 0 | 2.03 | 2.02 | 0.1 | 515.41 | 0.12 |
+| nudge_sc__conb_1 | 42.8 | 27.48 | 2.1 | 0 | 2.38 | 2.67 | 0.1 | 27.77 | 0.24 |
+| nudge_sc__dff_1 | 47.6 | 30.48 | 3.88 | 0 | 2.43 | 1.82 | 0.07 | 402.41 | 0.22 |
+| nudge_sc__dffcn_1 | 59.74 | 31.02 | 5.17 | 655.61 | 2.33 | 1.84 | 0.05 | 313.77 | 0.17 |
+| nudge_sc__dffsl_1 | 51.22 | 31.88 | 2.17 | 483.02 | 2.4 | 1.91 | 0.04 | 447.21 | 0.18 |
+| nudge_sc__dfftd_1 | 49.82 | 27.76 | 4.66 | 490.09 | 2.04 | 1.97 | 0.12 | 178.97 | 0.13 |
+| nudge_sc__fill_4 | 37.11 | 17.89 | 1.64 | 0 | 2.09 | 1.03 | 0.1 | 226.71 | 0.12 |
+| nudge_sc__fill_8 | 25.33 | 12.67 | 1.47 | 0 | 1.73 | 1.03 | 0.05 | 301.24 | 0.12 |
+| nudge_sc__tap_1 | 22.41 | 17.89 | 1.7 | 0 | 1.61 | 0.54 | 0 | 149.38 | 0.07 |
 
-| whole run | measured |
+| whole run, fresh clone, `taskset -c 0,1 bash .ci/run` | measured |
 |---|---|
-| `make` from a clean build/ (venv present), 4 cores | 55 s for the 7 foundation cells; 120 s with dff_1 |
-| `make test` after `make` (checks cached; damage suite, XOR, errors, views run anew), 4 cores | 94 s |
-| `.ci/run` on a fresh clone with `taskset -c 0,1` (venv, every cell built and checked, damage suite), before Liberty | 478 s (other jobs ran on the other two cores) |
-| `.ci/run` on a fresh clone with `taskset -c 0,1`, Liberty characterization and the dfxtp_1 bench included | 1889 s (31.5 min; 112 tests) |
+| pytest stages: cells built (flops routed from scratch) and checked | about 30 min |
+| damage suite (every damage on every cell, flag sweeps and vector tests of damaged flops) | about 12 min |
+| flag statements, dfxtp_1 bench, XOR unit test | about 5 min |
+| Liberty (inverters, tie, tap, fills from an empty cache, one deck at a time), views, XOR | about 5 min |
+| all of `.ci/run` (164 tests), ngspice step caps of spice.VECTOR_STEP_PS / flagbench.SWEEP_STEP_PS | **3141 s (52.3 min)** |
+| the same before the step caps (20 ps / 5 ps) | 5004 s (83.4 min): over the limit |
 
-The flop benches of `make compare` (nudgeflops/flopbench.py) take about 3 min per cell and corner
-on a loaded machine (setup/hold 100 s of it); they run in `make`, not in `make test`, apart from
-tests/test_flopbench_kit.py, which measures dfxtp_1 at tt (about 2 min).
+On this 8-core machine `make` from a clean build/ takes about 10 min (routing of the four flops
+3-6 min each, in parallel), and `make compare` (every flop and dfxtp_1 at tt and ss, side by
+side) about 7 min; `make compare` runs in `make`, not in `make test`, apart from
+tests/test_flopbench_kit.py, which measures dfxtp_1 at tt.
 
 ## Versions
 
