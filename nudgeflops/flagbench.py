@@ -75,12 +75,6 @@ def _sweep_deck(netlist: Path, cell: str, corner: Corner, workdir: Path, arrival
     return out
 
 
-def window(results: list[dict]) -> tuple[float, float] | None:
-    """The arrivals (both directions) at which ERR rose: (first, last), or None."""
-    flagged = [r["arrival_ps"] for r in results if r["err"]]
-    return (min(flagged), max(flagged)) if flagged else None
-
-
 def judge(results: list[dict], window_ps: tuple[float, float], guard_ps: float, capture_ps: float) -> dict:
     """The flag test's verdict on a sweep: ERR high for every arrival inside the window less the
     guard band, low for every arrival outside it beyond the guard band; Q the new value for

@@ -17,9 +17,7 @@ Conventions of every bench:
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -370,20 +368,6 @@ meas tran q_idle_swing PP v(q_idle) FROM={t0:g}p TO={t_end:g}p
 
 
 # --- leakage ---------------------------------------------------------------------------------
-def q_driver_gates(netlist: Path, cell: str) -> list[str]:
-    """Gate nets of the devices whose drain or source is Q (the node that holds Q's complement
-    in a flop with an output inverter)."""
-    text = netlist.read_text()
-    body = re.search(rf"(?ms)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", text)
-    gates = []
-    for line in (body.group(0) if body else "").splitlines():
-        parts = line.split()
-        if parts and parts[0][0] in "Xx" and len(parts) > 5 and "Q" in (parts[1], parts[3]):
-            if parts[2] not in gates and parts[2] not in ("VPWR", "VGND", "Q"):
-                gates.append(parts[2])
-    return gates
-
-
 def _settled_nodes(raw: Path) -> dict[str, float]:
     """The last time point of an ASCII rawfile: {node name: volts} of every node voltage."""
     head, _, values = raw.read_text().partition("Values:")
@@ -402,7 +386,7 @@ def leakage(netlist: Path, cell: str, corner: Corner, workdir: Path, clk_slew_ps
     itself may find it (a shadow latch closed while CLK is low did). So the state is made
     first: a transient clocks D in and brings CLK low again, and every node's settled voltage
     is the .op's .nodeset; Q is checked after the .op."""
-    flops = f"""Vdd_q0 vpwr_q0 0 {{vdd}}
+    flops = """Vdd_q0 vpwr_q0 0 {vdd}
 Vd_q0 d_q0 0 0
 """ + flop(netlist, cell, "q0", "d_q0", "clk", "q_q0", "vpwr_q0") + f"""Cload_q0 q_q0 0 {load_ff}f
 Vdd_q1 vpwr_q1 0 {{vdd}}

@@ -540,15 +540,7 @@ def close_notches(shapes: dict[str, list[tuple[str, Rect]]], fixed: list[tuple[s
             mine = region([r for l, r in out[net] if l == layer] + [r for l, r, n in fixed if l == layer and n == net])
             if mine.is_empty():
                 continue
-            # closing may itself leave a new notch beside what it filled: close again until
-            # nothing changes
-            closed = mine
-            for _ in range(4):
-                again = closed.sized(grow, grow, 2).sized(-grow, -grow, 2) | closed
-                if (again - closed).is_empty():
-                    break
-                closed = again.merged()
-            added = closed - mine
+            added = mine.sized(grow, grow, 2).sized(-grow, -grow, 2) - mine
             if added.is_empty():
                 continue
             for other_layer in {l for l, _, _ in fixed} | {layer}:

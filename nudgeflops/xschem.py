@@ -46,7 +46,7 @@ def schematic_text(cell: str, devices: list[dict], pins: list[tuple[str, str]]) 
         x, y = 200 + (i % 6) * 200, 60 + (i // 6) * 200
         sym, model = SYMBOL[dev["kind"]]
         if dev["kind"] == "nfet" and dev["W"] < SPECIAL_NFET_BELOW_UM:
-            model = "special_nfet_01v8"   # as Magic extracts (and the kit's netlists name) such a device
+            model = tech.NFET_NARROW.removeprefix("sky130_fd_pr__")   # as Magic extracts such a device
         out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={dev['name']}\nL={dev['L']:g}\nW={dev['W']:g}\nnf=1 mult=1\n"
                    f"model={model}\nspiceprefix=X\n}}")
         for term, (dx, dy) in PIN_AT[dev["kind"]].items():

@@ -73,7 +73,7 @@ def test_devices_are_the_kits_and_nfet_width_rule():
         for line in text.splitlines():
             if tech.NFET_NARROW in line:
                 w_um = float(re.search(r"\bw=([\d.]+)", line).group(1))
-                assert 0.36 <= w_um < 0.42, (path, line)
+                assert 0.36 <= w_um < xschem.SPECIAL_NFET_BELOW_UM, (path, line)
 
 
 def test_verilog_models_compile_with_specify(tmp_path):
