@@ -117,6 +117,8 @@ module nudge_sc__dff_1 (Q, D, CLK
     specify
         (posedge CLK => (Q +: D)) = (0.0, 0.0);
         $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+        $width(posedge CLK, 0.0, 0, notifier);
+        $width(negedge CLK, 0.0, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -155,9 +157,11 @@ module nudge_sc__dffcn_1 (Q, ERR, D, CLK
     xor (ERR, main_m, canary_m);
     specify
         (posedge CLK => (Q +: D)) = (0.0, 0.0);
-        (posedge CLK => (ERR +: D)) = (0.0, 0.0);
+        (negedge CLK => (ERR +: D)) = (0.0, 0.0);
         (D => ERR) = (0.0, 0.0);
         $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+        $width(posedge CLK, 0.0, 0, notifier);
+        $width(negedge CLK, 0.0, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -191,9 +195,10 @@ module nudge_sc__dffsl_1 (Q, ERR, D, CLK
     specify
         (posedge CLK => (Q +: D)) = (0.0, 0.0);
         (posedge CLK => (ERR +: D)) = (0.0, 0.0);
-        (negedge CLK => (ERR +: D)) = (0.0, 0.0);
         (D => ERR) = (0.0, 0.0);
         $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+        $width(posedge CLK, 0.0, 0, notifier);
+        $width(negedge CLK, 0.0, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -231,8 +236,10 @@ module nudge_sc__dfftd_1 (Q, ERR, D, CLK
     specify
         (posedge CLK => (Q +: D)) = (0.0, 0.0);
         (D => ERR) = (0.0, 0.0);
-        (CLK => ERR) = (0.0, 0.0);
+        (negedge CLK => (ERR +: D)) = (0.0, 0.0);
         $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+        $width(posedge CLK, 0.0, 0, notifier);
+        $width(negedge CLK, 0.0, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -213,6 +213,19 @@ def case(cell_name: str, kind: str, arg: str) -> dict:
             work.mkdir(parents=True, exist_ok=True)
             (work / f"{cell_name}.lef").write_text(moved)
             row["checks"] = {"LEF vs layout": bool(lefcheck.check(paths["gds"], work / f"{cell_name}.lef", cell_name))}
+        elif kind == "liberty":
+            # the committed tt Liberty with the cell's (first checked arc's) cell_rise halved:
+            # the re-simulation at an off-grid point must find it more than 10 % off
+            from . import liberty
+            if cell.kind not in ("logic", "flop"):
+                raise NotApplicable(f"{cell_name}: no timing arc")
+            work = DAMAGE / "liberty"
+            work.mkdir(parents=True, exist_ok=True)
+            bad_lib = work / f"{cell_name}.lib"
+            bad_lib.write_text(liberty.halved(liberty.lib_path("tt").read_text(), cell_name))
+            slew, load = liberty.off_grid(cell_name)
+            r = liberty.resim_check(bad_lib, cell_name, "tt", slew, load)
+            row["checks"] = {"re-simulated arc": not r["passed"]}
         else:
             raise ValueError(kind)
     except NotApplicable as exc:
@@ -251,6 +264,7 @@ def cases() -> list[tuple[str, str, str]]:
             out.append((cell.name, "inner_cut", cell.spec.get("flag", {}).get("cut_node", "m1")))
         sig = [p for p in cell.pins if cell.pins[p] in ("input", "output")]
         out.append((cell.name, "lef_pin", sig[0] if sig else "VPWR"))
+        out.append((cell.name, "liberty", "cell_rise halved"))
     return out
 
 

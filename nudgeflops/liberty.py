@@ -41,7 +41,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import flow, magic, spec, spice, tech
+from . import flopchar, flow, magic, spec, spice, tech
 
 LIB_NAME = "nudge_sc"
 LIB_DIR = spec.ROOT / "lib"
@@ -295,6 +295,7 @@ class CellData:
     power: dict = field(default_factory=dict)        # (arc out, rise|fall) -> 7x7 list
     pin_cap: dict = field(default_factory=dict)      # pin -> (rise pF, fall pF)
     leakage: list = field(default_factory=list)      # [(when, nW)]
+    flop: dict | None = None                          # flopchar's results (flip-flops)
 
 
 def area_um2(cell: spec.Cell) -> float:
@@ -303,7 +304,7 @@ def area_um2(cell: spec.Cell) -> float:
 
 
 def supported(cell: spec.Cell) -> bool:
-    return cell.kind in ("logic", "tie", "tap", "fill")
+    return cell.kind in ("logic", "tie", "tap", "fill", "flop")
 
 
 def _netlist(name: str) -> Path:
@@ -313,8 +314,10 @@ def _netlist(name: str) -> Path:
 def characterize(corner_names: list[str], names: list[str] | None = None, workers: int | None = None,
                  quiet: bool = False) -> dict[str, dict[str, CellData]]:
     """corner -> cell -> CellData, for the supported cells (all of them by default)."""
-    cells = [c for c in spec.all_cells() if supported(c) and (names is None or c.name in names)]
-    netlists = {c.name: _netlist(c.name) for c in cells if c.has_devices}
+    every = [c for c in spec.all_cells() if supported(c) and (names is None or c.name in names)]
+    flops = [c for c in every if c.kind == "flop"]
+    cells = [c for c in every if c.kind != "flop"]
+    netlists = {c.name: _netlist(c.name) for c in every if c.has_devices}
     jobs: list[Job] = []
     where: list[tuple] = []     # (corner, cell, arc or None, [(slew i, load i)] per point, leakage?)
     for cname in corner_names:
@@ -340,7 +343,14 @@ def characterize(corner_names: list[str], names: list[str] | None = None, worker
                     deck = arc_deck(cell, nl, corner, arc, [(SLEWS[si], lds[li]) for si, li in idx], leak)
                     jobs.append(Job(label, deck, nl, wd))
                     where.append((cname, cell.name, arc, idx, leak))
-    results = run_jobs(jobs, workers, quiet)
+    # the flops' benches and the other cells' decks side by side (the simulator slots keep the
+    # number of ngspice runs at the number of cores)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as both:
+        flop_future = both.submit(flopchar.run_all, [c.name for c in flops], corner_names, netlists,
+                                  None, quiet) if flops else None
+        results = run_jobs(jobs, workers, quiet)
+        flop_results = flop_future.result() if flop_future else {}
 
     out: dict[str, dict[str, CellData]] = {}
     for cname in corner_names:
@@ -383,6 +393,11 @@ def characterize(corner_names: list[str], names: list[str] | None = None, worker
                 # Charge out of the source's + terminal is -i(Va).
                 in_rise, in_fall = ("f", "r") if arc.sense == "negative_unate" else ("r", "f")
                 d.pin_cap[arc.in_pin] = (-m[f"a{in_rise}{k}"] / vdd * 1e12, m[f"a{in_fall}{k}"] / vdd * 1e12)
+    for cname in corner_names:
+        for cell in flops:
+            d = CellData(cell, area_um2(cell))
+            d.flop = flop_results[(cell.name, cname)]
+            out[cname][cell.name] = d
     return out
 
 
@@ -482,6 +497,115 @@ def cell_text(d: CellData) -> list[str]:
     return out
 
 
+def _table1(name: str, template: str, idx1, values, ind: str) -> list[str]:
+    return [f'{ind}{name} ("{template}") {{', f'{ind}    index_1("{_list(idx1)}");',
+            f'{ind}    values("{_list(values)}");', f"{ind}}}"]
+
+
+def _when(state: dict) -> str:
+    return "&".join(p if state[p] else f"!{p}" for p in ("CLK", "D", "Q"))
+
+
+def flop_cell_text(d: CellData) -> list[str]:
+    """A flip-flop: ff (and the latch a flagging flop states), CLK with its internal power and
+    minimum pulse widths, D with setup and hold tables, Q's rising_edge arc and internal power,
+    ERR's arcs (D->ERR combinational, CLK->ERR at the edge that clears it)."""
+    c, f = d.cell, d.flop
+    tim, con, pul = f["timing"], f["constraints"], f["pulse"]
+    style = flopchar.err_style(c)
+    i1, i2, i3, i4 = "    ", "        ", "            ", "                "
+    slews, loads_ = tim["slews"], tim["loads"]
+    out = [f'{i1}cell ("{c.name}") {{']
+    leak = sorted(f["pulse"]["leakage"], key=lambda s: _when(s))
+    for s in leak:
+        out += [f"{i2}leakage_power () {{", f"{i3}value : {fmt(max(s['nw'], 0.0))};",
+                f'{i3}when : "{_when(s)}";', f"{i2}}}"]
+    out.append(f"{i2}area : {fmt(d.area_um2)};")
+    out.append(f'{i2}cell_footprint : "{re.sub(r"_[0-9]+$", "", c.name)}";')
+    out.append(f"{i2}cell_leakage_power : {fmt(sum(max(s['nw'], 0.0) for s in leak) / len(leak))};")
+    out += [f'{i2}driver_waveform_fall : "ramp";', f'{i2}driver_waveform_rise : "ramp";']
+    out += [f'{i2}ff ("IQ","IQ_N") {{', f'{i3}clocked_on : "CLK";', f'{i3}next_state : "D";', f"{i2}}}"]
+    latch = (style or {}).get("latch")
+    if latch:
+        out += [f'{i2}latch ("{latch["name"]}","{latch["name"]}_N") {{', f'{i3}data_in : "{latch["data_in"]}";',
+                f'{i3}enable : "{latch["enable"]}";', f"{i2}}}"]
+    out += _pg_pins(i2)
+    # CLK
+    cr, cf = tim["pin_cap"]["CLK"]
+    out += [f'{i2}pin ("CLK") {{', f"{i3}capacitance : {fmt((cr + cf) / 2)};", f'{i3}clock : "true";',
+            f'{i3}direction : "input";', f"{i3}fall_capacitance : {fmt(cf)};", f"{i3}internal_power () {{"]
+    out += _table1("fall_power", "power_inputs_5", slews, tim["clk_power"]["fall"], i4)
+    out += _table1("rise_power", "power_inputs_5", slews, tim["clk_power"]["rise"], i4)
+    out += [f"{i3}}}", f"{i3}max_transition : {fmt(MAX_INPUT_TRANSITION)};", f'{i3}related_ground_pin : "VGND";',
+            f'{i3}related_power_pin : "VPWR";', f"{i3}rise_capacitance : {fmt(cr)};", f"{i3}timing () {{"]
+    out += _table1("fall_constraint", "constraint_3", pul["slews"], pul["low"], i4)
+    out.append(f'{i4}related_pin : "CLK";')
+    out += _table1("rise_constraint", "constraint_3", pul["slews"], pul["high"], i4)
+    out += [f'{i4}timing_type : "min_pulse_width";', f"{i3}}}", f"{i2}}}"]
+    # D
+    dr, df = tim["pin_cap"]["D"]
+    out += [f'{i2}pin ("D") {{', f"{i3}capacitance : {fmt((dr + df) / 2)};", f'{i3}clock : "false";',
+            f'{i3}direction : "input";', f"{i3}fall_capacitance : {fmt(df)};",
+            f"{i3}max_transition : {fmt(MAX_INPUT_TRANSITION)};", f'{i3}related_ground_pin : "VGND";',
+            f'{i3}related_power_pin : "VPWR";', f"{i3}rise_capacitance : {fmt(dr)};"]
+    for kind in ("setup", "hold"):
+        out.append(f"{i3}timing () {{")
+        out += _table("fall_constraint", "vio_3_3", con["clk_slews"], con["d_slews"], con[f"{kind}_fall"], i4)
+        out.append(f'{i4}related_pin : "CLK";')
+        out += _table("rise_constraint", "vio_3_3", con["clk_slews"], con["d_slews"], con[f"{kind}_rise"], i4)
+        out += [f'{i4}timing_type : "{kind}_rising";', f"{i3}}}"]
+    out.append(f"{i2}}}")
+    # outputs
+    tb = tim["tables"]
+
+    def max_tr(prefix: str) -> float:
+        return max(max(max(r) for r in tb[k]) for k in tb if k.startswith(prefix) and k.endswith("transition"))
+
+    def tables(prefix: str, quantities: list[str], idx1) -> list[str]:
+        lines = []
+        for q in quantities:
+            if q == "rise_transition":
+                continue
+            lines += _table(q, template(idx1), idx1, loads_, tb[f"{prefix}:{q}"], i4)
+        return lines
+
+    def template(idx1) -> str:
+        return f"del_1_{len(idx1)}_{len(loads_)}"
+
+    e_slews = tim.get("err_slews") or slews
+
+    def common(pin: str) -> list[str]:
+        return [f"{i3}max_capacitance : {fmt(loads_[-1])};", f"{i3}max_transition : {fmt(max_tr(pin + ':'))};",
+                f'{i3}power_down_function : "(!VPWR + VGND)";', f'{i3}related_ground_pin : "VGND";',
+                f'{i3}related_power_pin : "VPWR";']
+
+    if style:
+        out += [f'{i2}pin ("ERR") {{', f'{i3}direction : "output";', f'{i3}function : "{style["err_function"]}";']
+        out += common("ERR")
+        qs = [q for q in ("cell_fall", "cell_rise", "fall_transition", "rise_transition") if f"ERR:D:{q}" in tb]
+        out.append(f"{i3}timing () {{")
+        out += tables("ERR:D", qs, e_slews)
+        out.append(f'{i4}related_pin : "D";')
+        if "rise_transition" in qs:
+            out += _table("rise_transition", template(e_slews), e_slews, loads_, tb["ERR:D:rise_transition"], i4)
+        out += [f'{i4}timing_sense : "non_unate";', f'{i4}timing_type : "combinational";', f"{i3}}}"]
+        out.append(f"{i3}timing () {{")
+        out += tables("ERR:CLK", ["cell_fall", "fall_transition"], e_slews)
+        out += [f'{i4}related_pin : "CLK";', f'{i4}timing_type : "{style["err_clear"]}_edge";', f"{i3}}}", f"{i2}}}"]
+    out += [f'{i2}pin ("Q") {{', f'{i3}direction : "output";', f'{i3}function : "IQ";', f"{i3}internal_power () {{"]
+    out += _table("fall_power", "power_outputs_5", slews, loads_, tim["power"]["Q:fall"], i4)
+    out.append(f'{i4}related_pin : "CLK";')
+    out += _table("rise_power", "power_outputs_5", slews, loads_, tim["power"]["Q:rise"], i4)
+    out.append(f"{i3}}}")
+    out += common("Q")
+    out.append(f"{i3}timing () {{")
+    out += tables("Q:CLK", ["cell_fall", "cell_rise", "fall_transition"], slews)
+    out.append(f'{i4}related_pin : "CLK";')
+    out += _table("rise_transition", "del_1_5_5", slews, loads_, tb["Q:CLK:rise_transition"], i4)
+    out += [f'{i4}timing_type : "rising_edge";', f"{i3}}}", f"{i2}}}", f"{i1}}}"]
+    return out
+
+
 def _header(corner: spice.Corner) -> list[str]:
     cname = corner_lib_name(corner)
     lines = [
@@ -499,6 +623,16 @@ def _header(corner: spice.Corner) -> list[str]:
         " * Pin capacitance: charge from the input source during its ramp / VDD, at slew index 4",
         " * and load index 4 of the cell's table. Leakage: .op with gmin 1e-15, VDD*I(VPWR), nW;",
         " * values under 1e-6 nW (the noise of the .op, it turns negative there) are written as 0.",
+        " *",
+        " * Flip-flops (nudgeflops/flopchar.py): tables 5x5, CLK (or D) slew x load (Q and ERR carry the",
+        " * same load). CLK->Q rising_edge; internal power of Q = supply energy of the edge minus that",
+        " * of an idle edge minus C_load*VDD^2/2; CLK internal power = an idle edge's supply energy.",
+        " * Setup and hold (3x3, CLK slew x D slew, Q loaded with 5 fF): the last D-to-CLK time at",
+        " * which clock-to-Q is 10 % over its relaxed value or Q is wrong. min_pulse_width: the",
+        " * narrowest 50%-50% CLK pulse after which clock-to-Q is within 10 % of a wide pulse's (a",
+        " * pulse cannot be narrower than its ramp). Leakage per (CLK, D, Q) state: .op with gmin",
+        " * 1e-15 from the node voltages a transient left there. ERR: D->ERR (non-unate) and the",
+        " * CLK edge that clears ERR, as each cell's spec.yaml states (liberty:).",
         " */",
     ]
     return lines
@@ -548,6 +682,40 @@ def library_text(corner_name: str, data: dict[str, CellData]) -> str:
         '        index_2("1, 2, 3, 4, 5, 6, 7");',
         "    }",
     ]
+    L += [  # the flip-flops' tables (flopchar.py): 5 slews x 5 loads, 3 x 3 constraints
+        '    power_lut_template ("power_inputs_5") {',
+        '        variable_1 : "input_transition_time";',
+        '        index_1("1, 2, 3, 4, 5");',
+        "    }",
+        '    power_lut_template ("power_outputs_5") {',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        '        index_1("1, 2, 3, 4, 5");',
+        '        index_2("1, 2, 3, 4, 5");',
+        "    }",
+        '    lu_table_template ("constraint_3") {',
+        '        variable_1 : "related_pin_transition";',
+        '        index_1("1, 2, 3");',
+        "    }",
+        '    lu_table_template ("del_1_5_5") {',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        '        index_1("1, 2, 3, 4, 5");',
+        '        index_2("1, 2, 3, 4, 5");',
+        "    }",
+        '    lu_table_template ("del_1_6_5") {',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        '        index_1("1, 2, 3, 4, 5, 6");',
+        '        index_2("1, 2, 3, 4, 5");',
+        "    }",
+        '    lu_table_template ("vio_3_3") {',
+        '        variable_1 : "related_pin_transition";',
+        '        variable_2 : "constrained_pin_transition";',
+        '        index_1("1, 2, 3");',
+        '        index_2("1, 2, 3");',
+        "    }",
+    ]
     for name, volts in (("VGND", 0.0), ("VNB", 0.0), ("VPB", v), ("VPWR", v)):
         L.append(f'    voltage_map("{name}", {fmt(volts)});')
     pct = lambda x: fmt(x * 100)  # noqa: E731
@@ -567,7 +735,7 @@ def library_text(corner_name: str, data: dict[str, CellData]) -> str:
         "",
     ]
     for name in sorted(data):
-        L += cell_text(data[name])
+        L += flop_cell_text(data[name]) if data[name].flop else cell_text(data[name])
         L.append("")
     L.append("}")
     return "\n".join(L) + "\n"
@@ -691,13 +859,69 @@ def interpolate(table, slew: float, load: float) -> float:
     return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy + v10 * fx * (1 - fy) + v11 * fx * fy)
 
 
+# --- arcs, as Liberty and the Verilog specify blocks state them --------------------------------
+def _arc_key(timing_type: str, related: str, pin: str) -> list[tuple[str, str, str]]:
+    if timing_type == "combinational":
+        return [("path", related, pin)]
+    if timing_type in ("rising_edge", "falling_edge"):
+        edge = "posedge" if timing_type == "rising_edge" else "negedge"
+        return [("path", f"{edge} {related}", pin)]
+    if timing_type in ("setup_rising", "hold_rising"):
+        return [("setuphold", f"posedge {related}", pin)]
+    if timing_type == "min_pulse_width":
+        return [("width", f"posedge {pin}", pin), ("width", f"negedge {pin}", pin)]
+    raise CharError(f"timing_type {timing_type} has no Verilog counterpart here")
+
+
+def liberty_arcs(cell: spec.Cell) -> list[dict]:
+    """The arcs a flip-flop's Liberty entry states, each with the regex OpenSTA's report_lib_cell
+    prints for it (from, to, role)."""
+    found = [{"arc": "CLK->CLK width", "sta": r"(?m)^ CLK -> CLK\n  width"},
+             {"arc": "CLK->D setup", "sta": r"(?m)^ CLK -> D\n  setup"},
+             {"arc": "CLK->D hold", "sta": r"(?m)^ CLK -> D\n  hold"},
+             {"arc": "CLK->Q", "sta": r"(?m)^ CLK -> Q\n  Reg Clk to Q\n  \^ -> \^\n  \^ -> v"}]
+    style = flopchar.err_style(cell)
+    if style:
+        edge = "\\^" if style["err_clear"] == "rising" else "v"
+        found += [{"arc": "D->ERR", "sta": r"(?m)^ D -> ERR\n  combinational"},
+                  {"arc": "CLK->ERR", "sta": rf"(?m)^ CLK -> ERR\n  Reg Clk to Q\n  {edge} -> v"}]
+    return found
+
+
+def arcs_of(lib: Group, cell: str) -> list[tuple[str, str, str]]:
+    """Every timing group of a cell in a parsed Liberty, as (kind, related, pin)."""
+    found = []
+    for pg in lib.find("cell", cell)[0].find("pin"):
+        for tg in pg.find("timing"):
+            found += _arc_key(tg.attrs.get("timing_type", "combinational"), tg.attrs["related_pin"], pg.args[0])
+    return found
+
+
+def specify_arcs(block: str) -> list[tuple[str, str, str]]:
+    """Paths and checks of a Verilog specify block, as (kind, related, pin)."""
+    found = []
+    for m in re.finditer(r"\(\s*((?:posedge|negedge)\s+)?(\w+)\s*=>\s*\(?\s*(\w+)", block):
+        found.append(("path", f"{(m.group(1) or '').strip()} {m.group(2)}".strip(), m.group(3)))
+    for m in re.finditer(r"\$setuphold\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(\w+)", block):
+        found.append(("setuphold", f"{m.group(1)} {m.group(2)}", m.group(3)))
+    for m in re.finditer(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)", block):
+        found.append(("width", f"{m.group(1)} {m.group(2)}", m.group(2)))
+    return found
+
+
 # --- re-simulation check ---------------------------------------------------------------------------
 def simulate_point(cell_name: str, corner_name: str, slew_ns: float, load_pf: float) -> dict[str, dict[str, float]]:
-    """Delays and transitions (ns) of every arc of a cell at one slew and load: arc out pin -> q -> value."""
+    """Delays and transitions (ns) of every arc checked at one slew and load: arc out pin -> q -> value.
+    Combinational cells: every arc. Flip-flops: CLK->Q, by flopchar's timing bench at that point."""
     cell = spec.load(cell_name)
     nl = _netlist(cell_name)
     corner = spice.CORNERS[corner_name]
     result = {}
+    if cell.kind == "flop":
+        r = flopchar.timing(cell, nl, corner, slews_ns=[slew_ns], loads=[load_pf],
+                            workdir=CHAR / "resim" / cell_name / corner_name)
+        result["Q"] = {"related": "CLK", **{q: r["tables"][f"Q:CLK:{q}"][0][0] for q in QUANTITIES}}
+        return result
     for arc in arcs(cell):
         job = Job(f"resim_{corner_name}_{arc.in_pin}{arc.out_pin}_{slew_ns:g}_{load_pf:g}",
                   arc_deck(cell, nl, corner, arc, [(slew_ns, load_pf)]), nl, CHAR / "resim" / cell_name)
@@ -706,6 +930,32 @@ def simulate_point(cell_name: str, corner_name: str, slew_ns: float, load_pf: fl
                                "cell_rise": m["dr0"] * 1e9, "cell_fall": m["df0"] * 1e9,
                                "rise_transition": m["tr0"] * 1e9, "fall_transition": m["tf0"] * 1e9}
     return result
+
+
+def off_grid(cell_name: str) -> tuple[float, float]:
+    """A slew and a load between table indices (in the middle of the tables, geometrically)."""
+    cell = spec.load(cell_name)
+    if cell.kind == "flop":
+        slews, lds = flopchar.CLK_SLEWS_NS, flopchar.loads_pf()
+    else:
+        slews, lds = SLEWS, loads(cell)
+    slew = round((slews[2] * slews[3]) ** 0.5, 4)
+    load = round((lds[2] * lds[3]) ** 0.5, 5)
+    if slew in slews or load in lds:
+        raise CharError(f"{cell_name}: the off-grid point {slew} ns / {load} pF is a table index")
+    return slew, load
+
+
+def halved(text: str, cell: str) -> str:
+    """A copy of a Liberty text with the cell_rise table of the cell's first checked arc halved
+    (the damage the re-simulation check must catch)."""
+    start = text.index(f'cell ("{cell}")')
+    m = re.compile(r'cell_rise \("del_1_\d_\d"\) \{.*?values\((.*?)\);', re.S).search(text, start)
+    if spec.load(cell).kind == "flop":   # Q's arc (the CLK->ERR arcs come first in ERR's pin)
+        q = text.index('pin ("Q")', start)
+        m = re.compile(r'cell_rise \("del_1_\d_\d"\) \{.*?values\((.*?)\);', re.S).search(text, q)
+    half = re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group()) / 2:.10f}", m.group(1))
+    return text[:m.start(1)] + half + text[m.end(1):]
 
 
 def resim_check(lib_path: Path | str, cell: str, corner_name: str, slew_ns: float, load_pf: float,
@@ -733,6 +983,89 @@ def resim_check(lib_path: Path | str, cell: str, corner_name: str, slew_ns: floa
     return report
 
 
+# --- the engine against the kit's own Liberty -------------------------------------------------
+ENGINE_VS_KIT = spec.ROOT / "reports" / "engine_vs_kit.md"
+ENGINE_TOL = 0.15
+
+
+def kit_cell_group(lib_file: Path, cell: str) -> Group:
+    """One cell of a (large) Liberty file, parsed alone: its text is cut out by brace count."""
+    text = lib_file.read_text()
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise CharError(f"{lib_file}: no cell {cell}")
+    depth, k = 0, text.index("{", start)
+    while True:
+        ch = text[k]
+        depth += (ch == "{") - (ch == "}")
+        k += 1
+        if depth == 0:
+            break
+    return parse_liberty("library (cut) {\n" + text[start:k] + "\n}\n")
+
+
+def engine_vs_kit(corner_name: str = "tt") -> dict:
+    """dfxtp_1 from the kit, extracted by our Magic flow and characterized by flopchar's timing
+    bench, beside the kit's own Liberty: clock-to-Q at every point of our table (the kit's
+    table interpolated there) and the CLK pin capacitance."""
+    from . import flopbench
+    kit = flopbench.KIT_CELL
+    nl = flopbench.kit_cell_netlist(kit)
+    pins = {p: "input" for p in ("CLK", "D")}
+    pins.update({"Q": "output", "VPWR": "power", "VGND": "ground", "VPB": "power", "VNB": "ground"})
+    cell = spec.Cell(kit, nl.parent, {"cell": kit, "kind": "flop", "pins": pins}, {})
+    corner = spice.CORNERS[corner_name]
+    ours = flopchar.timing(cell, nl, corner, workdir=CHAR / corner_name / kit)
+    kit_lib = tech.kit("libs.ref", "sky130_fd_sc_hd", "lib", f"sky130_fd_sc_hd__{corner_lib_name(corner)}.lib")
+    group = kit_cell_group(kit_lib, kit)
+    rows, worst = [], 0.0
+    for q in ("cell_rise", "cell_fall"):
+        table = read_table(group, kit, "Q", "CLK", q)
+        for si, slew in enumerate(ours["slews"]):
+            for li, load in enumerate(ours["loads"]):
+                mine = ours["tables"][f"Q:CLK:{q}"][si][li]
+                theirs = interpolate(table, slew, load)
+                err = (mine - theirs) / theirs
+                worst = max(worst, abs(err))
+                rows.append((f"clk-to-Q {q.split('_')[1]}", slew, load, mine, theirs, err))
+    clk = group.find("cell", kit)[0].find("pin", "CLK")[0].attrs
+    cap_rows = []
+    for edge, k in (("rise", 0), ("fall", 1)):
+        mine = ours["pin_cap"]["CLK"][k]
+        theirs = float(clk[f"{edge}_capacitance"])
+        err = (mine - theirs) / theirs
+        worst = max(worst, abs(err))
+        cap_rows.append((edge, mine, theirs, err))
+    return {"rows": rows, "caps": cap_rows, "worst": worst, "corner": corner_name,
+            "passed": worst <= ENGINE_TOL, "kit_lib": kit_lib.name}
+
+
+def engine_vs_kit_markdown(r: dict) -> str:
+    L = [f"# The characterization engine on the kit's {flopchar_kit_name()}",
+         "",
+         f"Written by `make liberty` (liberty.engine_vs_kit). The kit's dfxtp_1, extracted by the same Magic flow",
+         "as our cells (C, no R), characterized by nudgeflops/flopchar.py's timing bench at "
+         f"{r['corner']} (ngspice 45, combined/sky130.lib.spice), beside the kit's own "
+         f"`{r['kit_lib']}` interpolated bilinearly at our table points. This validates the engine",
+         f"(benches, thresholds, measurements), not our cells. Limit: within {ENGINE_TOL:.0%} everywhere.",
+         "",
+         f"Largest difference: {r['worst']:.1%} ({'within' if r['passed'] else 'OUTSIDE'} {ENGINE_TOL:.0%}).",
+         "",
+         "| quantity | CLK slew ns | load pF | engine ns | kit Liberty ns | difference |",
+         "|---|---|---|---|---|---|"]
+    for name, slew, load, mine, theirs, err in r["rows"]:
+        L.append(f"| {name} | {slew:g} | {load:g} | {mine:.4f} | {theirs:.4f} | {err:+.1%} |")
+    L += ["", "| CLK capacitance | engine fF | kit Liberty fF | difference |", "|---|---|---|---|"]
+    for edge, mine, theirs, err in r["caps"]:
+        L.append(f"| {edge} | {mine * 1000:.3f} | {theirs * 1000:.3f} | {err:+.1%} |")
+    return "\n".join(L) + "\n"
+
+
+def flopchar_kit_name() -> str:
+    from . import flopbench
+    return flopbench.KIT_CELL
+
+
 # --- entry point ----------------------------------------------------------------------------------
 def write_all(workers: int | None = None) -> list[Path]:
     t0 = time.perf_counter()
@@ -752,6 +1085,11 @@ def write_all(workers: int | None = None) -> list[Path]:
         else:
             print(f"  unchanged {path.relative_to(spec.ROOT)}")
         written.append(path)
+    r = engine_vs_kit("tt")
+    ENGINE_VS_KIT.parent.mkdir(parents=True, exist_ok=True)
+    ENGINE_VS_KIT.write_text(engine_vs_kit_markdown(r))
+    print(f"  wrote {ENGINE_VS_KIT.relative_to(spec.ROOT)}: largest difference {r['worst']:.1%}")
+    written.append(ENGINE_VS_KIT)
     print(f"characterized in {time.perf_counter() - t0:.1f} s")
     return written
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # NUDGEFLOPS_CELLS points the tools at another cells folder (the tests' bad inputs use it)
 CELLS = Path(os.environ.get("NUDGEFLOPS_CELLS", ROOT / "cells"))
 
-SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class", "flag"}
+SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class", "flag", "liberty"}
 SPEC_REQUIRED = {"cell", "kind", "pins", "test"}
 KINDS = {"logic", "tie", "tap", "fill", "flop"}
 PIN_DIRS = {"input", "output", "power", "ground"}
@@ -34,6 +34,7 @@ TEST_KEYS = {
 }
 FLAG_KEYS = {"valid", "clears", "period_ps", "high_ps", "strobe_ps", "slew_ps", "load_ff", "sweep_ps", "corners",
              "cut_node"}
+LIBERTY_KEYS = {"latch", "err_function", "err_from_d", "err_clear"}
 FLAG_CORNER_KEYS = {"window_ps", "guard_ps", "capture_ps", "step_ps", "model"}
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 
@@ -183,6 +184,24 @@ def check_flag(path: Path, flag) -> None:
             raise SpecError(f"{where}: step_ps {c['step_ps']} exceeds 10% of the {width} ps window")
 
 
+def check_liberty(path: Path, lib) -> None:
+    """The liberty section of a flagging flop: how ERR is written and characterized."""
+    if not isinstance(lib, dict):
+        raise SpecError(f"{path}: liberty must be a mapping")
+    unknown = set(lib) - LIBERTY_KEYS
+    if unknown:
+        raise SpecError(f"{path}: liberty: unknown key {sorted(unknown)[0]!r} (allowed: {', '.join(sorted(LIBERTY_KEYS))})")
+    if lib.get("err_from_d") not in ("high", "low"):
+        raise SpecError(f"{path}: liberty: err_from_d must be high or low (the CLK level while D moves ERR)")
+    if lib.get("err_clear") not in ("rising", "falling"):
+        raise SpecError(f"{path}: liberty: err_clear must be rising or falling (the CLK edge that clears ERR)")
+    if not isinstance(lib.get("err_function"), str):
+        raise SpecError(f"{path}: liberty: err_function must be a Liberty expression")
+    latch = lib.get("latch")
+    if latch is not None and (not isinstance(latch, dict) or set(latch) != {"name", "data_in", "enable"}):
+        raise SpecError(f"{path}: liberty: latch must be {{name, data_in, enable}}")
+
+
 def check_recipe(path: Path, recipe: dict) -> None:
     unknown = set(recipe) - {"generator", "params"}
     if unknown:
@@ -206,6 +225,8 @@ def load(name: str, cells_dir: Path = CELLS) -> Cell:
     check_spec(spec_path, spec)
     if "flag" in spec:
         check_flag(spec_path, spec["flag"])
+    if "liberty" in spec:
+        check_liberty(spec_path, spec["liberty"])
     check_recipe(recipe_path, recipe)
     return Cell(name, folder, spec, recipe)
 

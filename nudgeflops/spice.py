@@ -11,6 +11,7 @@ import math
 import os
 import random
 import re
+import select
 import subprocess
 import time
 from dataclasses import dataclass
@@ -274,3 +275,120 @@ print cap
     log = run(deck, workdir, f"fill_{corner.name}")
     m = measures(log)
     return {"cap_ff": m["cap"] * 1e15, "leak_na": m["ileak"] * 1e9}
+
+
+# --- an interactive ngspice: one circuit, many transients --------------------------------------
+class Session:
+    """One ngspice in pipe mode (``ngspice -p``) on one deck, holding a simulator slot for its
+    life: the models and the circuit are loaded once (about 8 s for the kit's models, and tens
+    of ms per transistor instance), then each transient costs only its own analysis. Sources
+    and loads are changed between runs with ``alter``; measurements are ``meas`` commands.
+
+    Every command sent and every answer is kept in <workdir>/<name>.session.log beside the
+    deck, so a designer can replay a run by hand: ``ngspice <name>.sp`` and paste the commands.
+    """
+
+    SENTINEL = "@@NUDGE_DONE"
+
+    def __init__(self, deck: str, workdir: Path, name: str, timeout_s: float = 900):
+        ngspice = tech.require_tool("ngspice")
+        workdir.mkdir(parents=True, exist_ok=True)
+        self.deck_path = workdir / f"{name}.sp"
+        self.deck_path.write_text(deck)
+        self.log_path = workdir / f"{name}.session.log"
+        self.timeout_s = timeout_s
+        self._log = open(self.log_path, "w")
+        self._slot = slot()
+        self._slot.__enter__()
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.proc = subprocess.Popen([ngspice, "-p", "-n"], cwd=workdir,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                     env=env)
+        self._buf = b""
+        try:
+            # an interactive ngspice runs its devices on OpenMP threads whatever OMP_NUM_THREADS
+            # says (two threads: 1.4x faster, 2x the CPU); one thread a simulator, as in batch
+            loaded = self.cmd(f"set nfdone=DONE\nset num_threads=1\nsource {self.deck_path.name}\noption noinit")
+        except SimError:
+            self.close()
+            raise
+        if re.search(r"(?mi)^\s*error", loaded):
+            self.close()
+            raise SimError(f"ngspice could not load {self.deck_path}; see {self.log_path}")
+
+    def cmd(self, text: str) -> str:
+        """Send one or more commands; the text ngspice printed until they were done."""
+        self._log.write(f"### {text}\n")
+        self.proc.stdin.write(f"{text}\necho {self.SENTINEL[:-4]}$nfdone\n".encode())
+        self.proc.stdin.flush()
+        deadline = time.monotonic() + self.timeout_s
+        fd = self.proc.stdout.fileno()
+        while True:
+            lines = self._buf.split(b"\n")
+            for k, ln in enumerate(lines[:-1]):
+                s = ln.decode(errors="replace")
+                if s.rstrip().endswith(self.SENTINEL) and "$" not in s:
+                    out = b"\n".join(lines[:k]).decode(errors="replace")
+                    self._buf = b"\n".join(lines[k + 1:])
+                    self._log.write(out + "\n")
+                    self._log.flush()
+                    return out
+            left = deadline - time.monotonic()
+            if left <= 0:
+                self.close()
+                raise SimError(f"ngspice did not answer within {self.timeout_s:g} s; see {self.log_path}")
+            ready, _, _ = select.select([fd], [], [], min(left, 5))
+            if ready:
+                data = os.read(fd, 1 << 16)
+                if not data:
+                    self._log.write(self._buf.decode(errors="replace"))
+                    self.close()
+                    raise SimError(f"ngspice ended while running; see {self.log_path}")
+                self._buf += data
+
+    # ngspice 45 sometimes gives up with "timestep too small" at a PWL corner (seen at one D
+    # ramp of the flop benches: every option tried failed there, 21 ps or 100 ps caps instead
+    # of 20 ps ran). A transient that fails so is run again with another step cap, and the
+    # retry is in the session log.
+    RETRY_STEP_FACTORS = (1.0, 1.07, 0.77)
+
+    def tran(self, step_ps: float, stop_ps: float) -> None:
+        for factor in self.RETRY_STEP_FACTORS:
+            out = self.cmd(f"destroy all\ntran {step_ps * factor * 1e-12:.6g} {stop_ps * 1e-12:.6g}")
+            if not _FATAL.search(out):
+                return
+            if "too small" not in out.lower():
+                break
+        raise SimError(f"the transient failed; see {self.log_path}")
+
+    def meas(self, lines: list[str]) -> dict[str, float]:
+        """Run ``meas`` commands (without the leading 'meas'); a measure that found nothing is
+        missing from the result."""
+        out = self.cmd("\n".join(f"meas {ln}" for ln in lines))
+        return {k: v for k, v in measures(out).items() if k not in ("from", "to", "targ", "trig")}
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write(b"quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        if self._slot is not None:
+            self._slot.__exit__(None, None, None)
+            self._slot = None
+        self._log.close()
+
+    def __enter__(self) -> "Session":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()
+
+
+def pwl_vector(points: list[tuple[float, float]]) -> str:
+    """An ``alter`` vector for a PWL source from (time_ps, volts): plain numbers in seconds
+    (ngspice does not read unit suffixes inside the brackets)."""
+    return "[ " + " ".join(f"{t * 1e-12:.6g} {v:.6g}" for t, v in points) + " ]"

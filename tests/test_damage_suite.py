@@ -8,4 +8,4 @@ def test_every_damage_is_caught():
     missed = [r for r in rows if r["checks"] and not all(r["checks"].values())]
     assert not missed, missed
     kinds_applied = {r["damage"] for r in rows if r["checks"]}
-    assert {"spacing", "contact", "swap", "inner_cut", "lef_pin"} <= kinds_applied
+    assert {"spacing", "contact", "swap", "inner_cut", "lef_pin", "liberty"} <= kinds_applied

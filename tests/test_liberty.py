@@ -14,18 +14,13 @@ import pytest
 from nudgeflops import liberty, spec, spice
 
 INVERTERS = ["nudge_sc__clkinv_1", "nudge_sc__clkinv_2", "nudge_sc__clkinv_4"]
+FLOPS = ["nudge_sc__dff_1", "nudge_sc__dffsl_1", "nudge_sc__dfftd_1", "nudge_sc__dffcn_1"]
 CORNERS = ["tt", "ss"]
 STA_TCL = Path(__file__).with_name("liberty_sta.tcl")
 
 
 def off_grid(cell_name: str) -> tuple[float, float]:
-    """A slew and a load between table indices (in the middle of the tables, geometrically)."""
-    cell = spec.load(cell_name)
-    loads = liberty.loads(cell)
-    slew = round((liberty.SLEWS[3] * liberty.SLEWS[4]) ** 0.5, 4)
-    load = round((loads[3] * loads[4]) ** 0.5, 5)
-    assert slew not in liberty.SLEWS and load not in loads
-    return slew, load
+    return liberty.off_grid(cell_name)
 
 
 @pytest.fixture(scope="session")
@@ -45,29 +40,29 @@ def lib_files(libs, tmp_path_factory):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", INVERTERS)
+@pytest.mark.parametrize("cell", INVERTERS + FLOPS)
 def test_resim_off_grid(lib_files, cell, corner):
+    """One arc a cell (the inverter's A->Y, a flop's CLK->Q) simulated between table indices
+    lies within 10 % of the tables' bilinear interpolation."""
     slew, load = off_grid(cell)
     r = liberty.resim_check(lib_files[corner], cell, corner, slew, load)
-    arc = r["arcs"]["A->Y"]
+    arc = r["arcs"]["CLK->Q" if cell in FLOPS else "A->Y"]
     for q in ("cell_rise", "cell_fall"):
         assert abs(arc[q]["rel_err"]) <= 0.10, (q, arc[q])
     assert r["passed"], r
 
 
-def test_resim_catches_halved_table(lib_files, tmp_path):
-    cell, corner = "nudge_sc__clkinv_1", "tt"
-    text = lib_files[corner].read_text()
-    start = text.index(f'cell ("{cell}")')
-    m = re.compile(r'cell_rise \("del_1_7_7"\) \{.*?values\((.*?)\);', re.S).search(text, start)
-    halved = re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group()) / 2:.10f}", m.group(1))
+@pytest.mark.parametrize("cell", ["nudge_sc__clkinv_1", "nudge_sc__dff_1"])
+def test_resim_catches_halved_table(lib_files, tmp_path, cell):
+    corner = "tt"
     damaged = tmp_path / "damaged.lib"
-    damaged.write_text(text[:m.start(1)] + halved + text[m.end(1):])
+    damaged.write_text(liberty.halved(lib_files[corner].read_text(), cell))
     slew, load = off_grid(cell)
     r = liberty.resim_check(damaged, cell, corner, slew, load)
+    arc = r["arcs"]["CLK->Q" if cell in FLOPS else "A->Y"]
     assert not r["passed"]
-    assert not r["arcs"]["A->Y"]["cell_rise"]["passed"]
-    assert r["arcs"]["A->Y"]["cell_fall"]["passed"]   # only the damaged table is off
+    assert not arc["cell_rise"]["passed"]
+    assert arc["cell_fall"]["passed"]   # only the damaged table is off
 
 
 def test_interpolation_exact_on_grid(lib_files):
@@ -103,9 +98,12 @@ def test_opensta_reads_library(lib_files, tmp_path):
         body = sections[cell.name]
         for pin in cell.pins:
             assert re.search(rf"(?m)^ {pin} ", body), (cell.name, pin, body)
-        for arc in liberty.arcs(cell):
+        for arc in (liberty.arcs(cell) if cell.kind != "flop" else []):
             assert f"{arc.in_pin} -> {arc.out_pin}" in body, (cell.name, body)
             assert "^ -> v" in body and "v -> ^" in body, (cell.name, body)
+        if cell.kind == "flop":
+            for arc in liberty.liberty_arcs(cell):
+                assert re.search(arc["sta"], body), (cell.name, arc, body)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -113,6 +111,29 @@ def test_committed_liberty_current(libs, corner):
     path = liberty.lib_path(corner)
     assert path.is_file(), f"{path} missing: run python -m nudgeflops.liberty"
     assert path.read_text() == libs[corner], f"{path} differs from what write_liberty gives: regenerate it"
+
+
+def test_engine_agrees_with_kit_liberty():
+    """Our engine on the kit's dfxtp_1 (extracted our way) against the kit's own Liberty: clock-to-Q
+    at every table point and the CLK capacitance within 15 % at tt; the committed report is current."""
+    r = liberty.engine_vs_kit("tt")
+    assert r["passed"], [row for row in r["rows"] if abs(row[-1]) > liberty.ENGINE_TOL] + r["caps"]
+    assert liberty.ENGINE_VS_KIT.read_text() == liberty.engine_vs_kit_markdown(r)
+
+
+def test_verilog_specify_matches_liberty_arcs(libs):
+    """Every timing arc of the Liberty is a path or check in the cell's specify block, and back."""
+    lib = liberty.parse_liberty(libs["tt"])
+    text = (liberty.spec.ROOT / "lib" / "nudge_sc.v").read_text()
+    for cell in spec.all_cells():
+        if not liberty.supported(cell):
+            continue
+        module = re.search(rf"(?s)module {cell.name} \(.*?endmodule", text).group(0)
+        found = re.search(r"(?s)specify(.*?)endspecify", module)
+        block = found.group(1) if found else ""
+        in_verilog = set(liberty.specify_arcs(block))
+        in_liberty = set(liberty.arcs_of(lib, cell.name))
+        assert in_verilog == in_liberty, (cell.name, sorted(in_verilog), sorted(in_liberty))
 
 
 def test_corners_named_like_the_kit():

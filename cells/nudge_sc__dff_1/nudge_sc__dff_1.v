@@ -22,6 +22,8 @@ module nudge_sc__dff_1 (Q, D, CLK
     specify
         (posedge CLK => (Q +: D)) = (0.0, 0.0);
         $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+        $width(posedge CLK, 0.0, 0, notifier);
+        $width(negedge CLK, 0.0, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -27,9 +27,10 @@ module nudge_sc__dffsl_1 (Q, ERR, D, CLK
     specify
         (posedge CLK => (Q +: D)) = (0.0, 0.0);
         (posedge CLK => (ERR +: D)) = (0.0, 0.0);
-        (negedge CLK => (ERR +: D)) = (0.0, 0.0);
         (D => ERR) = (0.0, 0.0);
         $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+        $width(posedge CLK, 0.0, 0, notifier);
+        $width(negedge CLK, 0.0, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

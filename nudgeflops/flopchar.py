@@ -1,0 +1,701 @@
+"""Characterization of the flip-flops for Liberty, on the Magic extraction (C, no R), ngspice 45.
+
+Three benches per (cell, corner), each one interactive ngspice (spice.Session): the circuit is
+loaded once and every table point is a transient with its sources changed by ``alter``, so a
+setup search costs a transient a step instead of a model load a step (loading the kit's models
+takes about 8 s; a transient of twelve dff_1 copies under 1 s).
+
+- timing: one copy of the cell per output load (Q and ERR carry the same load); one transient
+  per CLK slew, the D slew equal to it. It gives CLK->Q (rising_edge) delay and transition
+  tables, Q's internal power, the CLK and D pin capacitances, CLK's internal power, and for the
+  flagging flops the D->ERR (combinational, non-unate) and CLK->ERR (the edge that clears ERR)
+  tables. The events of a transient are listed in ``timing_events``.
+- constraints: one copy per (kind, D slew): setup and hold for D rising and falling. For each
+  CLK slew, a coarse scan (every COARSE_STEP_PS over SCAN_PS; after the first CLK slew over the
+  answer there +- RESCAN_PS, the whole range again if that does not bound it) finds the largest
+  D-to-CLK time at which clock-to-Q is pushed out by more than PUSHOUT over its relaxed value
+  (or Q is wrong), then BISECT_ROUNDS bisections narrow it, and the value is interpolated
+  linearly in clock-to-Q between the last failing and first passing time (flopbench's rule: the
+  constraint is the last push-out, wherever it lies).
+- pulse: the narrowest high and low CLK pulse (50 %-50 %) after which Q still takes D with
+  clock-to-Q within PUSHOUT of a wide pulse's, by bisection (a pulse cannot be narrower than
+  its ramp: there the table gives the ramp); and leakage in every (CLK, D, Q) state, each held
+  LEAK_HOLD_PS and averaged over its last LEAK_AVG_PS with gmin 1e-15 (a transient that
+  walks the states never lands on a latch's halfway DC solution, as a bare .op may).
+
+Conventions are those of liberty.py: delays 50 %-50 %, transitions 20 %-80 %, an input ramp is
+linear from rail to rail over slew/0.6. Every bench's results are cached in build/char/cache by
+the sha256 of the netlist, the deck, the bench's plan and this module's source.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import magic, spec, spice
+
+CLK_SLEWS_NS = (0.01, 0.0531329, 0.1224745, 0.6507428, 1.5)     # the kit's indices, 5 of 7
+LOAD_MIN_PF, LOAD_MAX_PF, N_LOADS = 0.0005, 0.16, 5              # geometric, as the kit's
+# The canary's ERR arcs: its flag window (510 ps wide at tt) is narrower than a 1.5 ns D ramp
+# (2.5 ns rail to rail), which it does not flag at any arrival; its ERR tables stop at 0.65 ns.
+CANARY_ERR_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428)
+CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)                           # the kit's vio_3_3_1 indices
+CONSTRAINT_LOAD_PF = 0.005
+SETTLE_PS = {"tt": 8000.0, "ss": 12000.0}  # after an edge: Q at the largest load moves 20-80 %
+                                            # in 1.5 ns (tt), 2.8 ns (ss); a shadow flop clears ERR through Q
+PUSHOUT = 0.10              # the kit's violation_delay_degrade_pct
+RELAXED_PS = 3000.0         # D this far from the edge is the unconstrained reference
+SCAN_PS = (-1200.0, 2400.0)
+COARSE_STEP_PS = 600.0
+BISECT_ROUNDS = 5           # 600 ps / 2^5 = 19 ps, then interpolated in clock-to-Q
+RESCAN_PS = 600.0           # after the first CLK slew, the scan covers the answer found +- this
+PULSE_MAX_PS = 4000.0
+PULSE_ROUNDS = 10
+LEAK_HOLD_PS = 20000.0
+LEAK_AVG_PS = 5000.0
+GMIN = 1e-15
+STEP_PS = 50.0              # ngspice's step cap; edges are resolved by its error control
+TIMING_STEP_PS = 100.0      # the timing bench's long quiet phases
+TIMING_OPTIONS = ".option trtol=1\n"   # error control, not the cap, sets the step on an edge:
+# with the default trtol=7 a 100 ps cap moved clock-to-Q by up to 3.5 % against a 20 ps cap, with 1 by 2 %
+
+CACHE = spec.ROOT / "build" / "char" / "cache"
+WORK = spec.ROOT / "build" / "char"
+_SOURCE = Path(__file__).read_bytes()
+
+
+def loads_pf() -> list[float]:
+    r = (LOAD_MAX_PF / LOAD_MIN_PF) ** (1 / (N_LOADS - 1))
+    return [float(f"{LOAD_MIN_PF * r ** k:.7g}") for k in range(N_LOADS)]
+
+
+def ramp_ps(slew_ns: float) -> float:
+    """0-100 % ramp of a linear edge whose 20-80 % time is slew_ns."""
+    return slew_ns * 1000 / 0.6
+
+
+class FlopError(spice.SimError):
+    pass
+
+
+# --- what a flop is, for the benches ---------------------------------------------------------
+def err_style(cell: spec.Cell) -> dict | None:
+    """The cell's liberty: block (spec.yaml) for a flagging flop, None for a plain one."""
+    if "ERR" not in cell.pins:
+        return None
+    lib = cell.spec.get("liberty") or {}
+    for key in ("err_clear", "err_from_d", "err_function"):
+        if key not in lib:
+            raise spec.SpecError(f"{cell.folder / 'spec.yaml'}: liberty.{key} missing (a flagging flop "
+                                 "states how ERR is characterized)")
+    return lib
+
+
+def _ports(netlist: Path, cell: str) -> list[str]:
+    return magic.subckt_ports(netlist, cell)
+
+
+def _x(netlist: Path, cell: str, tag: str, vdd: str, clk: str, d: str) -> str:
+    nets = {"VPWR": vdd, "VPB": vdd, "VGND": "0", "VNB": "0", "D": d, "CLK": clk, "Q": f"q_{tag}",
+            "ERR": f"err_{tag}"}
+    ports = _ports(netlist, cell)
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise FlopError(f"{cell}: a flop bench has no net for port(s) {missing}")
+    return f"X{tag} {' '.join(nets[p] for p in ports)} {cell}\n"
+
+
+def _pwl(edges: list[tuple[float, int, float]], v0: int, vdd: float, stop_ps: float) -> list[tuple[float, float]]:
+    """(time_ps, volts) for a logic signal starting at v0 that takes the value of each edge
+    (t50_ps, value, ramp_ps), the ramp centred on t50."""
+    pts, v = [(0.0, v0 * vdd)], v0
+    for t, val, r in sorted(edges):
+        if val == v:
+            continue
+        pts += [(t - r / 2, v * vdd), (t + r / 2, val * vdd)]
+        v = val
+    pts.append((stop_ps, v * vdd))
+    return pts
+
+
+def _clock(rises: list[float], falls: list[float], r: float, vdd: float, stop_ps: float,
+           start_high: bool = False) -> list[tuple[float, float]]:
+    edges = [(t, 1, r) for t in rises] + [(t, 0, r) for t in falls]
+    return _pwl(edges, 1 if start_high else 0, vdd, stop_ps)
+
+
+# --- cached jobs --------------------------------------------------------------------------------
+def _digest(netlist: Path, deck: str, plan: dict) -> str:
+    h = hashlib.sha256(netlist.read_bytes())
+    for part in (deck.encode(), json.dumps(plan, sort_keys=True).encode(), _SOURCE):
+        h.update(b"\0")
+        h.update(part)
+    return h.hexdigest()
+
+
+def _cached(netlist: Path, deck: str, plan: dict, fn) -> dict:
+    path = CACHE / f"flop_{_digest(netlist, deck, plan)}.json"
+    if path.is_file():
+        return json.loads(path.read_text())
+    result = fn()
+    CACHE.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(result, sort_keys=True))
+    tmp.replace(path)
+    return result
+
+
+def _header(corner: spice.Corner, netlist: Path, title: str, gmin: bool = False) -> str:
+    text = spice.header(corner, netlist, title)
+    if gmin:
+        text += f".option gmin={GMIN:g}\n"
+    return text
+
+
+# --- timing: CLK->Q, pins, power, ERR arcs --------------------------------------------------
+def timing_events(cell: spec.Cell, corner: spice.Corner, slew_ns: float, flag_at: float | None = None,
+                  with_err: bool = True) -> dict:
+    """The clock and D of one timing transient, and the named moments measured on it.
+
+    Edges e0..eN rise at t_k = T0 + k*P (50 % points), fall H later (P = 2H, H = ramp + 3 settles).
+    e0 captures D=0; e1 is idle (CLK capacitance and power; e0's falling half gives the falling
+    figures); D rises mid-low, e2 makes Q rise; D falls, e3 makes Q fall. Flagging flops go on:
+    - ERR follows D while CLK is high (dffsl_1, dfftd_1): in e4's high phase (Q=0) D rises and
+      falls back (D->ERR rise, then fall); D rises for e5 (Q=1), in its high phase D falls and
+      rises back; in e6's high phase D falls and stays, in e7's D rises and stays: ERR is cleared
+      by e7 and e8 (err_clear rising) or by e6's and e7's falling edges (err_clear falling).
+    - the canary (ERR pulses on D while CLK is low): D changes inside the stated window before
+      e4 (rising) and e5 (falling): ERR rises (D->ERR, rise only), is held while CLK is high
+      and is cleared by the falling edge.
+    """
+    style = err_style(cell) if with_err else None
+    r = ramp_ps(slew_ns)
+    S = SETTLE_PS[corner.name]
+    H = r + 3 * S
+    P = 2 * H
+    T0 = r + 1000.0
+    t = [T0 + k * P for k in range(10)]
+    vdd = corner.vdd
+    d_edges = [(t[1] + 1.5 * H, 1, r), (t[2] + 1.5 * H, 0, r)]
+    err = []          # (name, trigger time, ERR edge "rise"|"fall")
+    n_edges = 4
+    if style and style["err_from_d"] == "high":
+        a = r / 2 + S
+        b = r / 2 + 2 * S
+        d_edges += [(t[4] + a, 1, r), (t[4] + b, 0, r),
+                    (t[4] + 1.5 * H, 1, r),                         # e5 captures 1
+                    (t[5] + a, 0, r), (t[5] + b, 1, r),
+                    (t[6] + a, 0, r), (t[7] + a, 1, r)]
+        err += [("d_r_err_r", t[4] + a, "rise"), ("d_f_err_f", t[4] + b, "fall"),
+                ("d_f_err_r", t[5] + a, "rise"), ("d_r_err_f", t[5] + b, "fall")]
+        if style["err_clear"] == "rising":
+            err += [("clr_1", t[7], "fall"), ("clr_2", t[8], "fall")]
+            n_edges = 9
+        else:
+            err += [("clr_1", t[6] + H, "fall"), ("clr_2", t[7] + H, "fall")]
+            n_edges = 8
+    elif style and style["err_from_d"] == "low":
+        # While CLK is low a D change only pulses ERR (until the delay line catches up): at a
+        # large load that pulse is a runt, no arc. The arc is the flagged capture: D changes
+        # inside the stated window before e4 (rising) and e5 (falling), ERR rises and the
+        # rising edge holds it; the falling edge clears it.
+        if flag_at is None:
+            flag_at = flag_arrivals(cell, corner)[0]
+        d_edges += [(t[4] + flag_at, 1, r), (t[5] + flag_at, 0, r)]
+        err += [("d_r_err_r", t[4] + flag_at, "rise"), ("d_f_err_r", t[5] + flag_at, "rise"),
+                ("clr_1", t[4] + H, "fall"), ("clr_2", t[5] + H, "fall")]
+        n_edges = 6
+    elif style:
+        raise spec.SpecError(f"{cell.name}: liberty.err_from_d must be high or low")
+    stop = t[n_edges - 1] + H + r + S      # the last falling edge may clear ERR
+    clk = _clock(t[:n_edges], [x + H for x in t[:n_edges]], r, vdd, stop)
+    return {"flag_at": flag_at, "settle": S, "t": t, "H": H, "ramp": r, "stop": stop, "clk": clk,
+            "d": _pwl(d_edges, 0, vdd, stop), "d_edges": d_edges, "err": err}
+
+
+def flag_arrivals(cell: spec.Cell, corner: spice.Corner) -> list[float]:
+    """D arrivals (ps from the CLK edge) tried in turn for the canary's flagged capture: the
+    middle of the stated window first, then towards its ends (the window was measured with
+    100 ps slews; with slow D and CLK ramps it moves)."""
+    start, end = cell.spec["flag"]["corners"][corner.name]["window_ps"]
+    return [start + f * (end - start) for f in (0.5, 0.3, 0.7, 0.15, 0.85)]
+
+
+def _timing_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner, loads: list[float]) -> str:
+    lines = [_header(corner, netlist, f"{cell.name} timing: one copy per load") + TIMING_OPTIONS]
+    for j, c in enumerate(loads):
+        lines += [f"* copy {j}: Q and ERR load {c:g} pF\n",
+                  f"Vdd{j} vdd{j} 0 {{vdd}}\n",
+                  f"Vclk{j} clk{j} 0 PWL(0 0 1n 0)\n",
+                  f"Vd{j} d{j} 0 PWL(0 0 1n 0)\n",
+                  _x(netlist, cell.name, str(j), f"vdd{j}", f"clk{j}", f"d{j}"),
+                  f"Cq{j} q_{j} 0 {c:g}p\n"]
+        if "ERR" in cell.pins:
+            lines.append(f"Cerr{j} err_{j} 0 {c:g}p\n")
+    lines.append(".end\n")
+    return "".join(lines)
+
+
+def _timing_transient(s: spice.Session, ev: dict, si: int, nl: int, mid: tuple, vdd: float) -> dict:
+    """Run one timing transient (every copy) and take its measures."""
+    t, H, r = ev["t"], ev["H"], ev["ramp"]
+    alters = []
+    for j in range(nl):
+        alters += [f"alter @vclk{j}[pwl] = {spice.pwl_vector(ev['clk'])}",
+                   f"alter @vd{j}[pwl] = {spice.pwl_vector(ev['d'])}"]
+    s.cmd("\n".join(alters))
+    s.tran(TIMING_STEP_PS, ev["stop"])
+    meas = []
+    for j in range(nl):
+        meas += _delay_meas(f"qr{j}", f"q_{j}", t[2], "rise", vdd, r)
+        meas += _delay_meas(f"qf{j}", f"q_{j}", t[3], "fall", vdd, r)
+        meas += [f"tran qhi{j} FIND v(q_{j}) AT={(t[2] + H - r) * 1e-12:.6g}",
+                 f"tran qlo{j} FIND v(q_{j}) AT={(t[3] + H - r) * 1e-12:.6g}"]
+        # supply energy of the rising halves (e1 idle, e2 Q rises, e3 Q falls) and
+        # e0's falling half (idle): FROM half a ramp before the edge, for H
+        for name, start in (("e1", t[1] - r / 2), ("e2", t[2] - r / 2), ("e3", t[3] - r / 2),
+                            ("f0", t[0] + H - r / 2)):
+            meas.append(f"tran {name}_{j} INTEG i(vdd{j}) FROM={start * 1e-12:.6g} "
+                        f"TO={(start + H) * 1e-12:.6g}")
+        if (si, j) == mid or j == 0:
+            meas += [f"tran qclkr{j} INTEG i(vclk{j}) FROM={(t[1] - r / 2) * 1e-12:.6g} TO={(t[1] + r / 2) * 1e-12:.6g}",
+                     f"tran qclkf{j} INTEG i(vclk{j}) FROM={(t[0] + H - r / 2) * 1e-12:.6g} TO={(t[0] + H + r / 2) * 1e-12:.6g}"]
+            td_r, td_f = ev["d_edges"][0][0], ev["d_edges"][1][0]
+            meas += [f"tran qdr{j} INTEG i(vd{j}) FROM={(td_r - r / 2) * 1e-12:.6g} TO={(td_r + r / 2) * 1e-12:.6g}",
+                     f"tran qdf{j} INTEG i(vd{j}) FROM={(td_f - r / 2) * 1e-12:.6g} TO={(td_f + r / 2) * 1e-12:.6g}"]
+        for name, at, edge in ev["err"]:
+            meas += _delay_meas(f"{name}{j}", f"err_{j}", at, edge, vdd, r)
+            # ERR's level before the event and a settling time after it: the event is real
+            meas += [f"tran b_{name}{j} FIND v(err_{j}) AT={(at - r / 2 - 1) * 1e-12:.6g}",
+                     f"tran a_{name}{j} FIND v(err_{j}) AT={(at + 0.9 * ev['settle']) * 1e-12:.6g}"]
+    return s.meas(meas)
+
+
+def _err_events_wrong(m: dict, ev: dict, nl: int, vdd: float) -> str:
+    """Empty when every ERR event of the transient switched from the other level to its own in
+    every copy; else which one did not."""
+    for name, _at, edge in ev["err"]:
+        for j in range(nl):
+            before, after = m.get(f"b_{name}{j}"), m.get(f"a_{name}{j}")
+            if f"dl_{name}{j}" not in m or f"tr_{name}{j}" not in m or before is None or after is None:
+                return f"{name} (copy {j}): no {edge} edge"
+            high_after = edge == "rise"
+            if (before > vdd / 2) == high_after or (after > vdd / 2) != high_after:
+                return f"{name} (copy {j}): ERR {before:.2f} V before, {after:.2f} V after"
+    return ""
+
+
+def _delay_meas(tag: str, node: str, at: float, edge: str, vdd: float, r: float) -> list[str]:
+    """Delay from a 50 % point (at, ps) to the node's 50 % crossing, and its 20-80 % transition."""
+    E = edge.upper()
+    td = at - r / 2
+    lo, hi = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    return [f"tran dl_{tag} TRIG AT={at * 1e-12:.6g} TARG v({node}) VAL={vdd / 2:g} {E}=1 TD={td * 1e-12:.6g}",
+            f"tran tr_{tag} TRIG v({node}) VAL={lo:g} {E}=1 TD={td * 1e-12:.6g} "
+            f"TARG v({node}) VAL={hi:g} {E}=1 TD={td * 1e-12:.6g}"]
+
+
+def timing(cell: spec.Cell, netlist: Path, corner: spice.Corner, slews_ns=CLK_SLEWS_NS,
+           loads: list[float] | None = None, workdir: Path | None = None) -> dict:
+    """Tables [slew][load] (ns, pJ), pin capacitances (pF) and CLK power per slew (pJ)."""
+    loads = list(loads or loads_pf())
+    slews_ns = list(slews_ns)
+    deck = _timing_deck(cell, netlist, corner, loads)
+    plan = {"bench": "timing", "cell": cell.name, "corner": corner.name, "slews": slews_ns, "loads": loads,
+            "settle": SETTLE_PS, "step": TIMING_STEP_PS, "liberty": cell.spec.get("liberty"),
+            "flag": (cell.spec.get("flag") or {}).get("corners")}
+    wd = workdir or WORK / corner.name / cell.name
+    return _cached(netlist, deck, plan, lambda: _timing_run(cell, netlist, corner, slews_ns, loads, deck, wd))
+
+
+def err_slews(cell: spec.Cell, slews_ns: list[float]) -> list[float]:
+    """The input slews of the ERR tables: the CLK slews, but for the canary's (see CANARY_ERR_SLEWS_NS)."""
+    style = err_style(cell)
+    if style and style["err_from_d"] == "low" and len(slews_ns) > 1:
+        return list(CANARY_ERR_SLEWS_NS)
+    return list(slews_ns)
+
+
+def _timing_run(cell, netlist, corner, slews_ns, loads, deck, workdir) -> dict:
+    vdd = corner.vdd
+    nl, ns = len(loads), len(slews_ns)
+    style = err_style(cell)
+    e_slews = err_slews(cell, slews_ns) if style else []
+    grid = lambda n=ns: [[0.0] * nl for _ in range(n)]  # noqa: E731
+    out = {"slews": slews_ns, "err_slews": e_slews, "loads": loads, "tables": {}, "power": {},
+           "clk_power": {"rise": [], "fall": []}, "pin_cap": {}}
+    keys_q = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    for k in keys_q:
+        out["tables"][f"Q:CLK:{k}"] = grid()
+    out["power"]["Q:rise"], out["power"]["Q:fall"] = grid(), grid()
+    if style:
+        for k in (keys_q if style["err_from_d"] == "high" else ("cell_rise", "rise_transition")):
+            out["tables"][f"ERR:D:{k}"] = grid(len(e_slews))
+        for k in ("cell_fall", "fall_transition"):
+            out["tables"][f"ERR:CLK:{k}"] = grid(len(e_slews))
+    mid = min(2, ns - 1), min(2, nl - 1)
+    with spice.Session(deck, workdir, f"timing_{corner.name}") as s:
+        for slew in sorted(set(slews_ns) | set(e_slews)):
+            si = slews_ns.index(slew) if slew in slews_ns else None
+            ei = e_slews.index(slew) if slew in e_slews else None
+            arrivals = flag_arrivals(cell, corner) if ei is not None and style["err_from_d"] == "low" else [None]
+            for attempt, flag_at in enumerate(arrivals):
+                ev = timing_events(cell, corner, slew, flag_at, with_err=ei is not None)
+                m = _timing_transient(s, ev, -1 if si is None else si, nl, mid, vdd)
+                flagged = not _err_events_wrong(m, ev, nl, vdd)
+                if flagged or attempt == len(arrivals) - 1:
+                    break
+            t, H, r = ev["t"], ev["H"], ev["ramp"]
+            if ei is not None:
+                out.setdefault("flag_at_ps", []).append(ev["flag_at"])
+            for j, c in enumerate(loads):
+                where = f"{cell.name} {corner.name} CLK slew {slew:g} ns, load {c:g} pF"
+                need = [f"dl_qr{j}", f"dl_qf{j}", f"tr_qr{j}", f"tr_qf{j}", f"qhi{j}", f"qlo{j}"]
+                missing = [k for k in need if k not in m]
+                if missing or m[f"qhi{j}"] < 0.9 * vdd or m[f"qlo{j}"] > 0.1 * vdd:
+                    raise FlopError(f"{where}: Q did not rise and fall as clocked ({missing or 'levels'}); "
+                                    f"see {workdir}")
+                tb = out["tables"]
+                if si is not None:
+                    tb["Q:CLK:cell_rise"][si][j] = m[f"dl_qr{j}"] * 1e9
+                    tb["Q:CLK:cell_fall"][si][j] = m[f"dl_qf{j}"] * 1e9
+                    tb["Q:CLK:rise_transition"][si][j] = m[f"tr_qr{j}"] * 1e9
+                    tb["Q:CLK:fall_transition"][si][j] = m[f"tr_qf{j}"] * 1e9
+                    e = {k: -m[f"{k}_{j}"] * vdd * 1e12 for k in ("e1", "e2", "e3", "f0")}   # pJ
+                    half_cv2 = 0.5 * c * vdd ** 2
+                    out["power"]["Q:rise"][si][j] = e["e2"] - e["e1"] - half_cv2
+                    out["power"]["Q:fall"][si][j] = e["e3"] - e["e1"] - half_cv2
+                    if j == 0:
+                        out["clk_power"]["rise"].append(e["e1"])
+                        out["clk_power"]["fall"].append(e["f0"])
+                    if (si, j) == mid:
+                        out["pin_cap"]["CLK"] = (-m[f"qclkr{j}"] / vdd * 1e12, m[f"qclkf{j}"] / vdd * 1e12)
+                        out["pin_cap"]["D"] = (-m[f"qdr{j}"] / vdd * 1e12, m[f"qdf{j}"] / vdd * 1e12)
+                if ei is not None:
+                    wrong = _err_events_wrong(m, ev, nl, vdd)
+                    if wrong:
+                        raise FlopError(f"{where}: ERR did not switch as timing_events expects at {wrong}; "
+                                        f"see {workdir}")
+                    got = {name: (m[f"dl_{name}{j}"] * 1e9, m[f"tr_{name}{j}"] * 1e9) for name, _a, _e in ev["err"]}
+                    # non-unate D->ERR: the slower of the two D edges for each ERR edge
+                    tb["ERR:D:cell_rise"][ei][j], tb["ERR:D:rise_transition"][ei][j] = \
+                        max(got["d_r_err_r"], got["d_f_err_r"])
+                    if style["err_from_d"] == "high":
+                        tb["ERR:D:cell_fall"][ei][j], tb["ERR:D:fall_transition"][ei][j] = \
+                            max(got["d_r_err_f"], got["d_f_err_f"])
+                    tb["ERR:CLK:cell_fall"][ei][j], tb["ERR:CLK:fall_transition"][ei][j] = \
+                        max(got["clr_1"], got["clr_2"])
+    return out
+
+
+# --- setup and hold ----------------------------------------------------------------------------
+KINDS = {  # kind: (D before the edge under test = the value edge 1 captured, Q's edge then)
+    "setup_rise": (0, "rise"), "setup_fall": (1, "fall"),
+    "hold_rise": (1, "fall"), "hold_fall": (0, "rise"),
+}
+
+
+def _constraint_copies(d_slews) -> list[tuple[str, int, float]]:
+    return [(k, di, sl) for k in KINDS for di, sl in enumerate(d_slews)]
+
+
+def _constraint_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner, d_slews) -> str:
+    lines = [_header(corner, netlist, f"{cell.name} setup and hold: one copy per kind and D slew") + TIMING_OPTIONS,
+             "Vdd vdd 0 {vdd}\n", "Vclk clk 0 PWL(0 0 1n 0)\n"]
+    for n, (kind, di, sl) in enumerate(_constraint_copies(d_slews)):
+        lines += [f"* copy {n}: {kind}, D slew {sl:g} ns\n", f"Vd{n} d{n} 0 PWL(0 0 1n 0)\n",
+                  _x(netlist, cell.name, str(n), "vdd", "clk", f"d{n}"),
+                  f"Cq{n} q_{n} 0 {CONSTRAINT_LOAD_PF:g}p\n"]
+        if "ERR" in cell.pins:
+            lines.append(f"Cerr{n} err_{n} 0 {CONSTRAINT_LOAD_PF:g}p\n")
+    lines.append(".end\n")
+    return "".join(lines)
+
+
+def _constraint_waves(kind: str, x: float | None, d_ramp: float, clk_ramp: float, vdd: float,
+                      d_ramp_max: float):
+    """Edge 1 (e1) captures v0; edge 2 (e2) must capture 1-v0. Setup: D changes x ps before
+    e2 (x None: RELAXED_PS). Hold: D changes RELAXED_PS before e2 and back x ps after it
+    (None: never). The clock is shared by every copy: its times depend on the slowest D."""
+    v0, _ = KINDS[kind]
+    e1 = clk_ramp / 2 + 300.0
+    e2 = e1 + RELAXED_PS + 1000.0 + d_ramp_max
+    stop = e2 + clk_ramp + 3000.0    # Q has settled; a hold copy's D returning later does not matter
+    if kind.startswith("setup"):
+        edges = [(e2 - (RELAXED_PS if x is None else x), 1 - v0, d_ramp)]
+    else:
+        edges = [(e2 - RELAXED_PS, 1 - v0, d_ramp)] + ([] if x is None else [(e2 + x, v0, d_ramp)])
+    return e1, e2, stop, _pwl(edges, v0, vdd, stop)
+
+
+def constraints(cell: spec.Cell, netlist: Path, corner: spice.Corner, clk_slews=CONSTRAINT_SLEWS_NS,
+                d_slews=CONSTRAINT_SLEWS_NS, workdir: Path | None = None) -> dict:
+    """kind -> [clk slew][d slew] (ns): setup and hold for D rising and falling."""
+    deck = _constraint_deck(cell, netlist, corner, d_slews)
+    plan = {"bench": "constraints", "cell": cell.name, "corner": corner.name, "clk": list(clk_slews),
+            "d": list(d_slews), "scan": SCAN_PS, "coarse": COARSE_STEP_PS, "rounds": BISECT_ROUNDS, "rescan": RESCAN_PS,
+            "pushout": PUSHOUT, "relaxed": RELAXED_PS, "step": STEP_PS}
+    wd = workdir or WORK / corner.name / cell.name
+    return _cached(netlist, deck, plan, lambda: _constraint_run(cell, netlist, corner, list(clk_slews),
+                                                                 list(d_slews), deck, wd))
+
+
+def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) -> dict:
+    vdd = corner.vdd
+    copies = _constraint_copies(d_slews)
+    out = {k: [[0.0] * len(d_slews) for _ in clk_slews] for k in KINDS}
+    out["clk_slews"], out["d_slews"] = clk_slews, d_slews
+    with spice.Session(deck, workdir, f"constraints_{corner.name}") as s:
+        for ci, cs in enumerate(clk_slews):
+            cr = ramp_ps(cs)
+
+            def run(xs: list[float | None]) -> list[float | None]:
+                """Clock-to-Q of each copy for its x, None where Q ended wrong or never moved."""
+                alters, meas, stop = [], [], 0.0
+                for n, ((kind, di, sl), x) in enumerate(zip(copies, xs)):
+                    e1, e2, stop, d = _constraint_waves(kind, x, ramp_ps(sl), cr, vdd, ramp_ps(max(d_slews)))
+                    alters.append(f"alter @vd{n}[pwl] = {spice.pwl_vector(d)}")
+                    edge = KINDS[kind][1].upper()
+                    meas += [f"tran tcq{n} TRIG AT={e2 * 1e-12:.6g} TARG v(q_{n}) VAL={vdd / 2:g} {edge}=1 "
+                             f"TD={(e2 - cr / 2) * 1e-12:.6g}",
+                             f"tran qend{n} FIND v(q_{n}) AT={(stop - 1) * 1e-12:.6g}"]
+                clk = _clock([e1, e2], [e1 + (e2 - e1) / 2], cr, vdd, stop)
+                alters.append(f"alter @vclk[pwl] = {spice.pwl_vector(clk)}")
+                s.cmd("\n".join(alters))
+                s.tran(STEP_PS, stop)
+                m = s.meas(meas)
+                res = []
+                for n, (kind, _di, _sl) in enumerate(copies):
+                    want_high = KINDS[kind][1] == "rise"
+                    ok = f"tcq{n}" in m and f"qend{n}" in m and (m[f"qend{n}"] > vdd / 2) == want_high
+                    res.append(m[f"tcq{n}"] * 1e12 if ok else None)
+                return res
+
+            ref = run([None] * len(copies))
+            if any(v is None for v in ref):
+                raise FlopError(f"{cell.name} {corner.name}: a relaxed copy did not capture (CLK slew {cs:g} ns); "
+                                f"see {workdir}")
+            limit = [v * (1 + PUSHOUT) for v in ref]
+            def bounded(scan, tcq) -> bool:
+                """Every copy fails at the scan's start and passes at its end."""
+                return all(tcq[0][n] is None or tcq[0][n] > limit[n] for n in range(len(copies))) and \
+                    all(tcq[-1][n] is not None and tcq[-1][n] <= limit[n] for n in range(len(copies)))
+
+            centre = [0.0] * len(copies)
+            scan, tcq = [], []
+            if ci > 0:   # each copy's scan centred on its answer at the CLK slew before
+                scan = [-RESCAN_PS + COARSE_STEP_PS * i for i in range(int(2 * RESCAN_PS / COARSE_STEP_PS) + 1)]
+                centre = [out[kind][ci - 1][di] * 1000 for kind, di, _sl in copies]
+                tcq = [run([c + o for c in centre]) for o in scan]
+            if ci == 0 or not bounded(scan, tcq):   # the whole range (the answer moved further)
+                centre = [0.0] * len(copies)
+                scan = []
+                x = SCAN_PS[0]
+                while x <= SCAN_PS[1] + 1e-9:
+                    scan.append(x)
+                    x += COARSE_STEP_PS
+                tcq = [run([x] * len(copies)) for x in scan]
+            lo, hi, t_lo, t_hi = [], [], [], []
+            for n, (kind, di, sl) in enumerate(copies):
+                ok = [v[n] is not None and v[n] <= limit[n] for v in tcq]
+                if not ok[-1] or ok[0]:
+                    span = (centre[n] + scan[0], centre[n] + scan[-1])
+                    raise FlopError(f"{cell.name} {corner.name} {kind} (CLK {cs:g} ns, D {sl:g} ns): no "
+                                    f"boundary inside {span[0]:g}..{span[1]:g} ps; see {workdir}")
+                k = len(scan) - 1
+                while ok[k - 1]:
+                    k -= 1
+                base = centre[n]
+                lo.append(base + scan[k - 1]), hi.append(base + scan[k])
+                t_lo.append(tcq[k - 1][n]), t_hi.append(tcq[k][n])
+            for _ in range(BISECT_ROUNDS):
+                mids = [(a + b) / 2 for a, b in zip(lo, hi)]
+                got = run(mids)
+                for n, v in enumerate(got):
+                    if v is not None and v <= limit[n]:
+                        hi[n], t_hi[n] = mids[n], v
+                    else:
+                        lo[n], t_lo[n] = mids[n], v
+            for n, (kind, di, _sl) in enumerate(copies):
+                if t_lo[n] is None:
+                    value = hi[n]
+                else:
+                    value = lo[n] + (hi[n] - lo[n]) * (t_lo[n] - limit[n]) / (t_lo[n] - t_hi[n])
+                out[kind][ci][di] = value / 1000.0
+    return out
+
+
+# --- minimum pulse width and leakage ----------------------------------------------------------
+def _pulse_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner) -> str:
+    lines = [_header(corner, netlist, f"{cell.name} CLK pulse widths and leakage", gmin=True) + TIMING_OPTIONS]
+    for tag in ("hi", "lo", "lk"):
+        lines += [f"Vdd_{tag} vdd_{tag} 0 {{vdd}}\n", f"Vclk_{tag} clk_{tag} 0 PWL(0 0 1n 0)\n",
+                  f"Vd_{tag} d_{tag} 0 PWL(0 0 1n 0)\n",
+                  _x(netlist, cell.name, tag, f"vdd_{tag}", f"clk_{tag}", f"d_{tag}"),
+                  f"Cq_{tag} q_{tag} 0 {CONSTRAINT_LOAD_PF:g}p\n"]
+        if "ERR" in cell.pins:
+            lines.append(f"Cerr_{tag} err_{tag} 0 {CONSTRAINT_LOAD_PF:g}p\n")
+    lines.append(".end\n")
+    return "".join(lines)
+
+
+LEAK_STATES = [  # (CLK, D, Q) reached in this order by the leakage walk; None: a step that repeats a state
+    (1, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1), None, None, (0, 0, 0)]
+
+
+def pulses_and_leakage(cell: spec.Cell, netlist: Path, corner: spice.Corner, slews=CONSTRAINT_SLEWS_NS,
+                       workdir: Path | None = None) -> dict:
+    deck = _pulse_deck(cell, netlist, corner)
+    plan = {"bench": "pulse", "cell": cell.name, "corner": corner.name, "slews": list(slews),
+            "max": PULSE_MAX_PS, "rounds": PULSE_ROUNDS, "pushout": PUSHOUT, "hold": LEAK_HOLD_PS,
+            "avg": LEAK_AVG_PS, "step": STEP_PS}
+    wd = workdir or WORK / corner.name / cell.name
+    return _cached(netlist, deck, plan, lambda: _pulse_run(cell, netlist, corner, list(slews), deck, wd))
+
+
+def _pulse_waves(w: float, r: float, vdd: float):
+    """hi: e1 captures 0, D rises, e2 is a high pulse of width w. lo: e1 captures 0, D rises
+    while CLK is high, CLK falls w before e2 (a low pulse). Both must take 1 at e2."""
+    e1 = r / 2 + 300.0
+    e2 = e1 + 2 * PULSE_MAX_PS + 2000.0 + 2 * r
+    stop = e2 + PULSE_MAX_PS + 3000.0 + r
+    hi_clk = _clock([e1, e2], [e1 + PULSE_MAX_PS, e2 + w], r, vdd, stop)
+    hi_d = _pwl([(e1 + PULSE_MAX_PS + (e2 - e1 - PULSE_MAX_PS) / 2, 1, r)], 0, vdd, stop)
+    lo_clk = _clock([e1, e2], [e2 - w], r, vdd, stop)
+    lo_d = _pwl([(e1 + 1000.0 + r, 1, r)], 0, vdd, stop)
+    return e2, stop, hi_clk, hi_d, lo_clk, lo_d
+
+
+def leakage_op(cell: spec.Cell, netlist: Path, corner: spice.Corner, workdir: Path,
+               states: list[tuple[tuple[int, int, int], dict[str, float]]]) -> list[dict]:
+    """Static power per (CLK, D, Q) state: one copy per state with DC inputs, a .op with gmin
+    1e-15 whose .nodeset is every node of the walking copy where it held that state (a bare
+    .op may land a latch on its halfway solution, which draws a crowbar current)."""
+    vdd = corner.vdd
+    lines = [_header(corner, netlist, f"{cell.name} leakage per (CLK, D, Q) state", gmin=True)]
+    control = ["op"]
+    for k, ((c, d, q), nodes) in enumerate(states):
+        tag = f"s{k}"
+        lines += [f"* state {k}: CLK={c} D={d} Q={q}\n", f"Vdd_{tag} vdd_{tag} 0 {{vdd}}\n",
+                  f"Vclk_{tag} clk_{tag} 0 {c * vdd:g}\n", f"Vd_{tag} d_{tag} 0 {d * vdd:g}\n",
+                  _x(netlist, cell.name, tag, f"vdd_{tag}", f"clk_{tag}", f"d_{tag}"),
+                  f"Cq_{tag} q_{tag} 0 {CONSTRAINT_LOAD_PF:g}p\n"]
+        if "ERR" in cell.pins:
+            lines.append(f"Cerr_{tag} err_{tag} 0 {CONSTRAINT_LOAD_PF:g}p\n")
+        sets = [f"v({n.replace('xlk.', f'x{tag}.').replace('_lk', f'_{tag}')})={v:.4g}"
+                for n, v in sorted(nodes.items()) if not n.startswith(("d_", "clk_"))]
+        lines += [f".nodeset {' '.join(sets[i:i + 6])}\n" for i in range(0, len(sets), 6)]
+        control += [f"let leak{k} = -i(Vdd_{tag}) * {vdd:g}", f"let vq{k} = v(q_{tag})", f"print leak{k} vq{k}"]
+    lines += [".control\n"] + [ln + "\n" for ln in control] + [".endc\n", ".end\n"]
+    m = spice.measures(spice.run("".join(lines), workdir, f"leakage_{corner.name}"))
+    result = []
+    for k, ((c, d, q), _nodes) in enumerate(states):
+        if (m[f"vq{k}"] > vdd / 2) != bool(q):
+            raise FlopError(f"{cell.name} {corner.name}: the leakage .op lost Q={q} (CLK={c}, D={d}); see {workdir}")
+        result.append({"CLK": c, "D": d, "Q": q, "nw": m[f"leak{k}"] * 1e9})
+    return result
+
+
+def _pulse_run(cell, netlist, corner, slews, deck, workdir) -> dict:
+    vdd = corner.vdd
+    out = {"slews": slews, "high": [], "low": [], "leakage": []}
+    with spice.Session(deck, workdir, f"pulse_{corner.name}") as s:
+        # leakage: walk the states (CLK and D edges 100 ps), each held LEAK_HOLD_PS; the .op of
+        # each state (leakage_op) runs once the pulses are done
+        r = ramp_ps(0.1)
+        clk_e, d_e, marks = [], [], []
+        t0 = 1000.0
+        walk = [("clk", 1), ("d", 1), ("clk", 0), ("clk", 1), ("d", 0), ("clk", 0), ("d", 1), ("d", 0),
+                ("clk", 1), ("clk", 0)]
+        for k, (what, v) in enumerate(walk):
+            at = t0 + k * LEAK_HOLD_PS
+            (clk_e if what == "clk" else d_e).append((at, v, r))
+            marks.append(at + LEAK_HOLD_PS)
+        stop = marks[-1] + 10
+        s.cmd(f"alter @vclk_lk[pwl] = {spice.pwl_vector(_pwl(clk_e, 0, vdd, stop))}\n"
+              f"alter @vd_lk[pwl] = {spice.pwl_vector(_pwl(d_e, 0, vdd, stop))}")
+        s.tran(200.0, stop)
+        # every node of the walking copy at the end of each held state: the .op's .nodeset
+        names = sorted(set(re.findall(r"(?m)^\s*(xlk\.[\w.#]+|q_lk|err_lk|d_lk|clk_lk)\s*:", s.cmd("display"))))
+        names = [n for n in names if "#" not in n]
+        meas = []
+        for k, end in enumerate(marks):
+            if LEAK_STATES[k] is not None:
+                meas += [f"tran n{k}_{i} FIND v({n}) AT={end * 1e-12:.6g}" for i, n in enumerate(names)]
+        m = s.meas(meas)
+        nodes_at = m
+        for slew in slews:
+            r = ramp_ps(slew)
+
+            def run(w_hi: float, w_lo: float) -> tuple[bool, bool, tuple]:
+                e2, stop, hc, hd, lc, ld = _pulse_waves(w_hi, r, vdd)
+                _e2, _stop, hc2, hd2, lc2, ld2 = _pulse_waves(w_lo, r, vdd)
+                s.cmd(f"alter @vclk_hi[pwl] = {spice.pwl_vector(hc)}\nalter @vd_hi[pwl] = {spice.pwl_vector(hd)}\n"
+                      f"alter @vclk_lo[pwl] = {spice.pwl_vector(lc2)}\nalter @vd_lo[pwl] = {spice.pwl_vector(ld2)}")
+                s.tran(STEP_PS, max(stop, _stop))
+                mm = s.meas([f"tran t_{tag} TRIG AT={e2 * 1e-12:.6g} TARG v(q_{tag}) VAL={vdd / 2:g} RISE=1 "
+                             f"TD={(e2 - r / 2) * 1e-12:.6g}" for tag in ("hi", "lo")] +
+                            [f"tran e_{tag} FIND v(q_{tag}) AT={(max(stop, _stop) - 1) * 1e-12:.6g}" for tag in ("hi", "lo")])
+                return tuple((mm.get(f"t_{tag}", 0) * 1e12 if mm.get(f"e_{tag}", 0) > vdd / 2 and f"t_{tag}" in mm
+                              else None) for tag in ("hi", "lo"))
+
+            ref = run(PULSE_MAX_PS, PULSE_MAX_PS)
+            if None in ref:
+                raise FlopError(f"{cell.name} {corner.name}: wide CLK pulses did not clock D in; see {workdir}")
+            limit = [v * (1 + PUSHOUT) for v in ref]
+            narrow = run(r, r)
+            lo = [r, r]
+            hi = [PULSE_MAX_PS, PULSE_MAX_PS]
+            done = [narrow[i] is not None and narrow[i] <= limit[i] for i in range(2)]
+            for _ in range(0 if all(done) else PULSE_ROUNDS):
+                mids = [(a + b) / 2 for a, b in zip(lo, hi)]
+                got = run(*mids)
+                for i in range(2):
+                    if got[i] is not None and got[i] <= limit[i]:
+                        hi[i] = mids[i]
+                    else:
+                        lo[i] = mids[i]
+            for i, key in enumerate(("high", "low")):
+                out[key].append((r if done[i] else hi[i]) / 1000.0)
+    states = [(k, st) for k, st in enumerate(LEAK_STATES) if st is not None]
+    out["leakage"] = leakage_op(cell, netlist, corner, workdir,
+                                [(st, {n: nodes_at[f"n{k}_{i}"] for i, n in enumerate(names) if f"n{k}_{i}" in nodes_at})
+                                 for k, st in states])
+    return out
+
+
+# --- everything for one cell and corner --------------------------------------------------------
+def characterize_flop(cell: spec.Cell, netlist: Path, corner_name: str) -> dict:
+    corner = spice.CORNERS[corner_name]
+    nl = netlist
+    return {"timing": timing(cell, nl, corner), "constraints": constraints(cell, nl, corner),
+            "pulse": pulses_and_leakage(cell, nl, corner)}
+
+
+def _job(args):
+    bench, name, corner_name, nl = args
+    cell = spec.load(name)
+    corner = spice.CORNERS[corner_name]
+    fn = {"timing": timing, "constraints": constraints, "pulse": pulses_and_leakage}[bench]
+    return fn(cell, Path(nl), corner)
+
+
+def run_all(names: list[str], corner_names: list[str], netlists: dict[str, Path], workers: int | None = None,
+            quiet: bool = False) -> dict:
+    """(cell, corner) -> {timing, constraints, pulse}; the benches side by side over the cores,
+    cached ones read without starting a simulator."""
+    jobs = [(b, n, c, str(netlists[n])) for c in corner_names for n in names
+            for b in ("constraints", "timing", "pulse")]
+    out: dict = {}
+    with ProcessPoolExecutor(max_workers=workers or spice.cores()) as pool:
+        futures = {pool.submit(_job, j): j for j in jobs}
+        for k, fut in enumerate(as_completed(futures), 1):
+            b, n, c, _ = futures[fut]
+            out.setdefault((n, c), {})[b] = fut.result()
+            if not quiet:
+                print(f"  [{k}/{len(jobs)}] {c} {n} {b}", flush=True)
+    return out
