@@ -1,6 +1,7 @@
 """The flag sweep of a flagging flop (D, CLK -> Q, ERR) on its extracted netlist: a D transition
 (both directions) arrives at a swept time relative to the 50% point of a rising CLK edge; Q and
-ERR are read at a strobe time in the same cycle. One flop copy per arrival, all in one deck.
+ERR are read at a strobe time in the same cycle. A few flop copies in one interactive ngspice,
+each transient a new arrival for each.
 
 Each copy first captures the old value at an earlier edge (the power-up state is unknown), then
 D moves to the new value at the edge under test plus the arrival time.
@@ -10,7 +11,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import flopbench, magic
+from . import magic
 from .spice import Corner, SimError, header, measures
 
 T0_PS = 1000.0   # first rising edge (captures the old value); the edge under test follows a period later
@@ -20,58 +21,58 @@ T0_PS = 1000.0   # first rising edge (captures the old value); the edge under te
 # of 24 dffsl_1 copies from 105 s to 63 s with every Q and ERR within 4 uV at the strobe
 SWEEP_STEP_PS = 50
 
-CHUNK = 24   # flop copies per deck: the decks of one sweep run side by side, one per core
+COPIES = 8   # flop copies in the session's circuit; each transient moves their D to the next arrivals
+# (a deck of 24 dffsl_1 copies spent 35 s of its 50 s loading: ngspice's set-up grows with the
+# square of the instances; eight copies load in a few seconds and run the sweep in turns)
 
 
 def sweep(netlist: Path, cell: str, corner: Corner, workdir: Path, arrivals_ps: list[float],
           period_ps: float, high_ps: float, strobe_ps: float, slew_ps: float = 100,
           load_ff: float = 5) -> list[dict]:
-    """[{arrival_ps, direction, new, q, err}] with q and err as logic values at the strobe; the
-    copies are split into decks of CHUNK run in parallel."""
-    jobs = [(direction, arrivals_ps[i:i + CHUNK]) for direction in ("rise", "fall")
-            for i in range(0, len(arrivals_ps), CHUNK)]
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=min(flopbench.WORKERS, len(jobs))) as pool:
-        parts = list(pool.map(lambda j: _sweep_deck(netlist, cell, corner, workdir, j[1], period_ps, high_ps,
-                                                    strobe_ps, slew_ps, load_ff, j[0], f"{j[0]}{j[1][0]:g}"),
-                              jobs))
-    return [r for part in parts for r in part]
-
-
-def _sweep_deck(netlist: Path, cell: str, corner: Corner, workdir: Path, arrivals_ps: list[float],
-                period_ps: float, high_ps: float, strobe_ps: float, slew_ps: float, load_ff: float,
-                only: str, tag: str) -> list[dict]:
+    """[{arrival_ps, direction, new, q, err}] with q and err as logic values at the strobe. One
+    interactive ngspice (spice.Session) holds COPIES flops; each transient gives every copy its
+    own arrival (and direction), and the sweep goes on in turns until every arrival is done."""
+    from . import spice
+    points = [(direction, a) for direction in ("rise", "fall") for a in arrivals_ps]
     ports = magic.subckt_ports(netlist, cell)
     ramp = slew_ps / 0.8
     t_edge = T0_PS + period_ps
-    lines = [header(corner, netlist, f"{cell} flag sweep"), "Vdd vpwr 0 {vdd}\n",
+    stop = t_edge + strobe_ps + 100
+    n = min(COPIES, len(points))
+    lines = [header(corner, netlist, f"{cell} flag sweep: {n} copies, D moved by alter between runs"),
+             "Vdd vpwr 0 {vdd}\n",
              f"Vclk clk 0 PULSE(0 {{vdd}} {T0_PS - ramp / 2:g}p {ramp:g}p {ramp:g}p "
              f"{high_ps - ramp:g}p {period_ps:g}p)\n"]
-    meas, copies = [], []
-    for direction, (v0, v1) in (("rise", (0, 1)), ("fall", (1, 0))):
-        if direction != only:
-            continue
-        for k, a in enumerate(arrivals_ps):
-            name = f"{direction[0]}{k}"
-            t = t_edge + a
-            lines.append(f"Vd{name} d{name} 0 PWL(0 '{v0}*vdd' {t - ramp / 2:g}p '{v0}*vdd' "
-                         f"{t + ramp / 2:g}p '{v1}*vdd')\n")
-            nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "D": f"d{name}",
-                    "CLK": "clk", "Q": f"q{name}", "ERR": f"e{name}"}
-            missing = [p for p in ports if p not in nets]
-            if missing:
-                raise SimError(f"{cell}: no net for port(s) {missing}")
-            lines.append(f"X{name} {' '.join(nets[p] for p in ports)} {cell}\n")
-            lines.append(f"Cq{name} q{name} 0 {load_ff}f\nCe{name} e{name} 0 {load_ff}f\n")
-            meas.append(f".meas tran q_{name} FIND v(q{name}) AT={t_edge + strobe_ps:g}p\n")
-            meas.append(f".meas tran e_{name} FIND v(e{name}) AT={t_edge + strobe_ps:g}p\n")
-            copies.append((name, direction, a, v1))
-    deck = "".join(lines + [f".tran {SWEEP_STEP_PS:g}p {t_edge + strobe_ps + 100:g}p\n"] + meas + [".end\n"])
-    m = measures(flopbench.run(deck, workdir, f"flag_sweep_{corner.name}_{tag}"))
+    for k in range(n):
+        nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "D": f"d{k}",
+                "CLK": "clk", "Q": f"q{k}", "ERR": f"e{k}"}
+        missing = [p for p in ports if p not in nets]
+        if missing:
+            raise SimError(f"{cell}: no net for port(s) {missing}")
+        lines += [f"Vd{k} d{k} 0 PWL(0 0 1n 0)\n", f"X{k} {' '.join(nets[p] for p in ports)} {cell}\n",
+                  f"Cq{k} q{k} 0 {load_ff}f\nCe{k} e{k} 0 {load_ff}f\n"]
+    lines.append(".end\n")
     out = []
-    for name, direction, a, v1 in copies:
-        out.append({"arrival_ps": a, "direction": direction, "new": v1,
-                    "q": int(m[f"q_{name}"] > corner.vdd / 2), "err": int(m[f"e_{name}"] > corner.vdd / 2)})
+    with spice.Session("".join(lines), workdir, f"flag_sweep_{corner.name}") as s:
+        for first in range(0, len(points), n):
+            turn = points[first:first + n]
+            alters = []
+            for k in range(n):
+                direction, a = turn[min(k, len(turn) - 1)]    # a short last turn repeats its last point
+                v0, v1 = (0, 1) if direction == "rise" else (1, 0)
+                t = t_edge + a
+                pwl = [(0.0, v0 * corner.vdd), (t - ramp / 2, v0 * corner.vdd), (t + ramp / 2, v1 * corner.vdd),
+                       (stop, v1 * corner.vdd)]
+                alters.append(f"alter @vd{k}[pwl] = {spice.pwl_vector(pwl)}")
+            s.cmd("\n".join(alters))
+            s.tran(SWEEP_STEP_PS, stop)
+            m = s.meas([f"tran {w}_{k} FIND v({w}{k}) AT={(t_edge + strobe_ps) * 1e-12:.6g}"
+                        for k in range(len(turn)) for w in ("q", "e")])
+            for k, (direction, a) in enumerate(turn):
+                if f"q_{k}" not in m or f"e_{k}" not in m:
+                    raise SimError(f"{cell}: the flag sweep read no Q/ERR for {direction} {a:g} ps; see {workdir}")
+                out.append({"arrival_ps": a, "direction": direction, "new": 1 if direction == "rise" else 0,
+                            "q": int(m[f"q_{k}"] > corner.vdd / 2), "err": int(m[f"e_{k}"] > corner.vdd / 2)})
     return out
 
 
