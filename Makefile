@@ -46,7 +46,7 @@ timing: $(VENV)/stamp
 
 # every check, the damaged copies included; results cached by content in build/
 test: $(VENV)/stamp
-	$(PY) -m pytest tests
+	$(PY) -m pytest --durations=20 tests
 
 clean:
 	rm -rf build

@@ -300,16 +300,18 @@ def _delay_meas(tag: str, node: str, at: float, edge: str, vdd: float, r: float)
 
 
 def timing(cell: spec.Cell, netlist: Path, corner: spice.Corner, slews_ns=CLK_SLEWS_NS,
-           loads: list[float] | None = None, workdir: Path | None = None) -> dict:
-    """Tables [slew][load] (ns, pJ), pin capacitances (pF) and CLK power per slew (pJ)."""
+           loads: list[float] | None = None, workdir: Path | None = None, q_only: bool = False) -> dict:
+    """Tables [slew][load] (ns, pJ), pin capacitances (pF) and CLK power per slew (pJ).
+    q_only: the CLK->Q events alone (the re-simulation check), no ERR events."""
     loads = list(loads or loads_pf())
     slews_ns = list(slews_ns)
     deck = _timing_deck(cell, netlist, corner, loads)
     plan = {"bench": "timing", "cell": cell.name, "corner": corner.name, "slews": slews_ns, "loads": loads,
             "settle": SETTLE_PS, "step": TIMING_STEP_PS, "liberty": cell.spec.get("liberty"),
-            "flag": (cell.spec.get("flag") or {}).get("corners")}
+            "flag": (cell.spec.get("flag") or {}).get("corners"), "q_only": q_only}
     wd = workdir or WORK / corner.name / cell.name
-    return _cached(netlist, deck, plan, lambda: _timing_run(cell, netlist, corner, slews_ns, loads, deck, wd))
+    return _cached(netlist, deck, plan, lambda: _timing_run(cell, netlist, corner, slews_ns, loads, deck, wd,
+                                                            q_only))
 
 
 def err_slews(cell: spec.Cell, slews_ns: list[float]) -> list[float]:
@@ -320,10 +322,10 @@ def err_slews(cell: spec.Cell, slews_ns: list[float]) -> list[float]:
     return list(slews_ns)
 
 
-def _timing_run(cell, netlist, corner, slews_ns, loads, deck, workdir) -> dict:
+def _timing_run(cell, netlist, corner, slews_ns, loads, deck, workdir, q_only=False) -> dict:
     vdd = corner.vdd
     nl, ns = len(loads), len(slews_ns)
-    style = err_style(cell)
+    style = None if q_only else err_style(cell)
     e_slews = err_slews(cell, slews_ns) if style else []
     grid = lambda n=ns: [[0.0] * nl for _ in range(n)]  # noqa: E731
     out = {"slews": slews_ns, "err_slews": e_slews, "loads": loads, "tables": {}, "power": {},
@@ -677,11 +679,14 @@ def characterize_flop(cell: spec.Cell, netlist: Path, corner_name: str) -> dict:
 
 
 def _job(args):
+    import time
     bench, name, corner_name, nl = args
     cell = spec.load(name)
     corner = spice.CORNERS[corner_name]
     fn = {"timing": timing, "constraints": constraints, "pulse": pulses_and_leakage}[bench]
-    return fn(cell, Path(nl), corner)
+    t0 = time.perf_counter()
+    result = fn(cell, Path(nl), corner)
+    return result, time.perf_counter() - t0
 
 
 def run_all(names: list[str], corner_names: list[str], netlists: dict[str, Path], workers: int | None = None,
@@ -690,12 +695,18 @@ def run_all(names: list[str], corner_names: list[str], netlists: dict[str, Path]
     cached ones read without starting a simulator."""
     jobs = [(b, n, c, str(netlists[n])) for c in corner_names for n in names
             for b in ("constraints", "timing", "pulse")]
+    from .flow import record_time
     out: dict = {}
+    seconds: dict[str, float] = {}
     with ProcessPoolExecutor(max_workers=workers or spice.cores()) as pool:
         futures = {pool.submit(_job, j): j for j in jobs}
         for k, fut in enumerate(as_completed(futures), 1):
             b, n, c, _ = futures[fut]
-            out.setdefault((n, c), {})[b] = fut.result()
+            out.setdefault((n, c), {})[b], secs = fut.result()
+            seconds[n] = seconds.get(n, 0.0) + secs
             if not quiet:
-                print(f"  [{k}/{len(jobs)}] {c} {n} {b}", flush=True)
+                print(f"  [{k}/{len(jobs)}] {c} {n} {b} ({secs:.0f} s)", flush=True)
+    for n, secs in seconds.items():
+        if secs > 1.0:   # simulated, not read from the cache
+            record_time(n, "liberty", secs)
     return out

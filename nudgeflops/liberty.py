@@ -244,12 +244,14 @@ def _run_job(job: Job) -> dict[str, float]:
     path = CACHE / f"{job.digest}.json"
     if path.is_file():
         return json.loads(path.read_text())
+    t0 = time.perf_counter()
     log = spice.run(job.deck, job.workdir, re.sub(r"[^\w.+-]+", "_", job.key.replace("->", "_")))
     m = spice.measures(log)
     CACHE.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(m, sort_keys=True))
     tmp.replace(path)
+    m["_seconds"] = time.perf_counter() - t0   # not cached: a cached deck took no time
     return m
 
 
@@ -282,6 +284,14 @@ def run_jobs(jobs: list[Job], workers: int | None = None, quiet: bool = False) -
                 results[i] = fut.result()
                 if not quiet:
                     print(f"  [{n}/{len(todo)}] {jobs[i].key}", flush=True)
+    seconds: dict[str, float] = {}
+    for job, r in zip(jobs, results):
+        secs = r.pop("_seconds", 0.0)
+        cell = job.workdir.name
+        if secs and job.workdir.parent.name in spice.CORNERS:   # characterization, not a re-simulation
+            seconds[cell] = seconds.get(cell, 0.0) + secs
+    for cell, secs in seconds.items():
+        flow.record_time(cell, "liberty", secs)
     return results  # type: ignore[return-value]
 
 
@@ -919,7 +929,7 @@ def simulate_point(cell_name: str, corner_name: str, slew_ns: float, load_pf: fl
     result = {}
     if cell.kind == "flop":
         r = flopchar.timing(cell, nl, corner, slews_ns=[slew_ns], loads=[load_pf],
-                            workdir=CHAR / "resim" / cell_name / corner_name)
+                            workdir=CHAR / "resim" / cell_name / corner_name, q_only=True)
         result["Q"] = {"related": "CLK", **{q: r["tables"][f"Q:CLK:{q}"][0][0] for q in QUANTITIES}}
         return result
     for arc in arcs(cell):

@@ -233,11 +233,12 @@ class Router:
         gx = np.maximum(np.abs(self.X[:, None] - self.X[None, :]) - hx, 0)
         gy = np.maximum(np.abs(self.Y[:, None] - self.Y[None, :]) - hy, 0)
         ida, idb = self.ids[ka], self.ids[kb]
+        gy2 = gy ** 2
+        # (out holds sets, made sorted lists afterwards: the order pairs are added in is moot)
         for ca, cb in zip(*np.nonzero(gx < s)):
             room = s * s - int(gx[ca, cb]) ** 2
-            rows = (gy ** 2 < room) & (ida[ca][:, None] >= 0) & (idb[cb][None, :] >= 0)
-            for ra, rb in zip(*np.nonzero(rows)):
-                i, j = int(ida[ca, ra]), int(idb[cb, rb])
+            ra, rb = np.nonzero((gy2 < room) & (ida[ca][:, None] >= 0) & (idb[cb][None, :] >= 0))
+            for i, j in zip(ida[ca, ra].tolist(), idb[cb, rb].tolist()):
                 out[i].add(j)
                 out[j].add(i)
 
@@ -283,7 +284,18 @@ class Router:
         for k, pin in enumerate(self.p.pins):
             pins_of.setdefault(pin.net, []).append(k)
         nets = [n for n in (order or sorted(pins_of)) if len(pins_of.get(n, [])) > 1]
-        self.ok = {n: bytearray(self.usable(i, n) for i in range(len(self.items))) for n in nets}
+        # usable(i, n) for every item (an item off the edge with no blocking shape is usable by
+        # every net: only the others are asked). It depends on the net and the router's fixed
+        # set-up only, so it is made once per net (with the neighbour lists _route_net makes
+        # from it) and kept for every route() call
+        if not hasattr(self, "_ok_of"):
+            self._ok_of: dict[str, bytearray] = {}
+            self._net_adj: dict[str, list] = {}
+        free = [not e and not b for e, b in zip(self.on_edge, self.blocked)]
+        for n in nets:
+            if n not in self._ok_of:
+                self._ok_of[n] = bytearray(f or self.usable(i, n) for i, f in enumerate(free))
+        self.ok = {n: self._ok_of[n] for n in nets}
         self.pin_items: dict[int, list[int]] = {}
         for i, ks in enumerate(self.reaches):
             for k in ks:
@@ -293,7 +305,9 @@ class Router:
                 if not any(self.ok[n][i] for i in self.pin_items.get(k, [])):
                     raise RouteError(f"pin of {n} on {self.p.pins[k].layer} at {self.p.pins[k].rect} "
                                      f"has no usable grid point")
-        claims: list[dict[str, int]] = [dict() for _ in self.items]
+        if not hasattr(self, "_conf_np"):
+            self._conf_np = [np.array(c, dtype=np.int64) for c in self.conf]
+        claims = _Claims(nets, len(self.items), self._conf_np)
         hist = [0.0] * len(self.items)
         used: dict[str, list[int]] = {}
         edges: dict[str, set] = {}
@@ -307,7 +321,10 @@ class Router:
                     self._claim(claims, used[net], net, -1)
                 used[net], edges[net], conns[net] = self._route_net(net, pins_of[net], claims, hist, pres)
                 self._claim(claims, used[net], net, +1)
-            contested = [i for n in nets for i in used[n] if any(m != n for m in claims[i])]
+            # claims[i] always holds n itself (i conflicts with i): another net is there iff
+            # it holds more than one
+            nclaims = claims.n
+            contested = [i for n in nets for i in used[n] if nclaims[i] > 1]
             # two vias of one net too close (one path may leave and re-enter a layer)
             self.why = ""
             for n in nets:
@@ -375,28 +392,7 @@ class Router:
         return f"{it.kind}@({self.p.xs[it.ci] * 0.005:.3f},{self.p.ys[it.ri] * 0.005:.3f})"
 
     def _claim(self, claims, items, net, sign) -> None:
-        for i in items:
-            for j in self.conf[i]:
-                c = claims[j].get(net, 0) + sign
-                if c:
-                    claims[j][net] = c
-                else:
-                    claims[j].pop(net, None)
-
-    def _near_via_behind(self, i: int, j: int, prev: dict[int, int], steps: int = 10) -> bool:
-        """Whether the path that reaches i passed, in its last few steps, a via too close to the
-        via j (a path may leave a layer and come back to it a few rows further on)."""
-        close = self.cutconf[j]
-        if not close:
-            return False
-        k = i
-        for _ in range(steps):
-            if self._is_via[k] and k in close:
-                return True
-            if k not in prev:
-                return False
-            k = prev[k]
-        return False
+        claims.add(net, items, sign)
 
     def _route_net(self, net, pin_ids, claims, hist, pres):
         tree: set[int] = set()
@@ -406,46 +402,87 @@ class Router:
         remaining = set(pin_ids[1:])
         ok = self.ok[net]
         reach_items = {k: [i for i in self.pin_items.get(k, []) if ok[i]] for k in pin_ids}
-        cut_banned = bytearray(len(self.items))   # vias too close to a via of this net's tree
-        items, adj = self.items, self.adj
-        is_via = [it.kind in VIA_KINDS for it in items] if not hasattr(self, "_is_via") else self._is_via
-        self._is_via = is_via
+        n = len(self.items)
+        cut_banned = bytearray(n)   # vias too close to a via of this net's tree
+        items = self.items
+        if not hasattr(self, "_is_via"):
+            self._is_via = [it.kind in VIA_KINDS for it in items]
+            # via j -> the set of vias too close to its cut (None: not a via, or none close)
+            self._via_close = [set(c) if v and c else None for v, c in zip(self._is_via, self.cutconf)]
+        is_via, via_close = self._is_via, self._via_close
+        # the neighbours the net may use (ok[j]), in adj's order, each with its via_close entry
+        # (ok depends on the net and the router's set-up only: the lists are made once per net)
+        adj = self._net_adj.get(net)
+        if adj is None:
+            adj = self._net_adj[net] = [[(j, base, via_close[j]) for j, base in nb if ok[j]]
+                                        for nb in self.adj]
+        pins = self.p.pins
+        heappop, heappush = heapq.heappop, heapq.heappush
+        nclaims = claims.n   # len(claims[j]) for every j
+        hist1 = [1.0 + h for h in hist]
+        share = [1.0 + pres * o * 4.0 for o in range(len(claims.nets) + 1)]
+        is_target = bytearray(n)
 
         while remaining:
             # a pin's own shape joins whatever reaches it; an "any" pin has no shape of its own
-            sources = set(tree) | {i for k in connected if not self.p.pins[k].layer.startswith("any ")
+            sources = set(tree) | {i for k in connected if not pins[k].layer.startswith("any ")
                                    for i in reach_items[k] if not cut_banned[i]}
             targets = {i: k for k in remaining for i in reach_items[k] if not cut_banned[i]}
-            dist_to = {i: 0.0 for i in sources}
-            prev: dict[int, int] = {}
+            for i in targets:
+                is_target[i] = 1
+            # dist_to and prev as flat lists (INF / -1: not reached), as the dicts were
+            dist_to = [INF] * n
+            for i in sources:
+                dist_to[i] = 0.0
+            prev = [-1] * n
             heap = [(0.0, i) for i in sorted(sources)]
             heapq.heapify(heap)
             found = None
             while heap:
-                d, i = heapq.heappop(heap)
+                d, i = heappop(heap)
                 if d > dist_to[i]:
                     continue
-                if i in targets:
+                if is_target[i]:
                     found = i
                     break
-                for j, base in adj[i]:
-                    if not ok[j] or cut_banned[j]:
+                for j, base, close in adj[i]:
+                    dj = dist_to[j]
+                    # the new distance is d + (a cost >= 0) + 1e-3 >= d: when dj <= d it cannot
+                    # be less than dj, and nothing below has a side effect, so j is skipped
+                    if dj <= d or cut_banned[j]:
                         continue
-                    if is_via[j] and self._near_via_behind(i, j, prev):
-                        continue
-                    cj = claims[j]
-                    others = len(cj) - (1 if net in cj else 0)
-                    nd = d + base * (1.0 + hist[j]) * (1.0 + pres * others * 4.0) + 1e-3
-                    if nd < dist_to.get(j, INF):
+                    if close is not None:
+                        # the path that reaches i passed, in its last 10 steps, a via too close
+                        # to the via j (a path may leave a layer and come back a few rows on)
+                        k = i
+                        near = False
+                        for _ in range(10):
+                            if is_via[k] and k in close:
+                                near = True
+                                break
+                            k = prev[k]
+                            if k < 0:
+                                break
+                        if near:
+                            continue
+                    # base * (1.0 + hist[j]) * (1.0 + pres * others * 4.0) + 1e-3, the same
+                    # operations on the same values (hist1[j] == 1.0 + hist[j], share[o] ==
+                    # 1.0 + pres * o * 4.0); others = len(claims[j]) - (1 if net in claims[j]
+                    # else 0), and route() took this net's claims back before routing it, so
+                    # net is in no claims[j] here
+                    nd = d + base * hist1[j] * share[nclaims[j]] + 1e-3
+                    if nd < dj:
                         dist_to[j] = nd
                         prev[j] = i
-                        heapq.heappush(heap, (nd, j))
+                        heappush(heap, (nd, j))
+            for i in targets:
+                is_target[i] = 0
             if found is None:
-                missing = [(self.p.pins[k].layer, self.p.pins[k].rect, len(reach_items[k])) for k in remaining]
+                missing = [(pins[k].layer, pins[k].rect, len(reach_items[k])) for k in remaining]
                 raise RouteError(f"net {net}: a pin cannot be reached at all: {missing}; "
                                  f"tree {len(tree)} items, connected {sorted(connected)}")
             path = [found]
-            while path[-1] in prev:
+            while prev[path[-1]] >= 0:
                 path.append(prev[path[-1]])
             path.reverse()
             for a, b in zip(path, path[1:]):
@@ -485,6 +522,45 @@ class Router:
                 out.append((la, (min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))))
             shapes[net] = out
         return Solution(used, edges, shapes, conns, iterations)
+
+
+class _Claims:
+    """PathFinder's claims: for every item j and net, how many items the net uses conflict with
+    j. claims[j] lists the nets with a claim on j in the order a dict net -> count updated one
+    (i, j) at a time would hold them (by when the net's count last rose from 0), and claims.n[j]
+    is their number. The counts are kept as one numpy row per net."""
+
+    def __init__(self, nets: list[str], n: int, conf: list[np.ndarray]):
+        self.nets = list(nets)
+        self.row = {net: k for k, net in enumerate(self.nets)}
+        self.count = np.zeros((len(self.nets), n), dtype=np.int64)
+        self.since = np.zeros((len(self.nets), n), dtype=np.int64)   # when the count rose from 0
+        self.clock = 0
+        self.conf = conf
+        self.size = n
+        self.present = np.zeros(n, dtype=np.int64)     # nets with a count on j
+        self.n: list[int] = [0] * n                     # the same as a list
+
+    def add(self, net: str, items: list[int], sign: int) -> None:
+        """Every (i in items, j in conf[i]) adds sign to the net's count on j."""
+        k = self.row[net]
+        if not items:
+            return
+        tally = np.bincount(np.concatenate([self.conf[i] for i in items]), minlength=self.size)
+        old = self.count[k]
+        new = old + sign * tally
+        rose = (old == 0) & (new != 0)
+        fell = (old != 0) & (new == 0)
+        self.clock += 1
+        self.since[k][rose] = self.clock
+        self.count[k] = new
+        self.present += rose
+        self.present -= fell
+        self.n = self.present.tolist()
+
+    def __getitem__(self, j: int) -> list[str]:
+        ks = np.nonzero(self.count[:, j])[0].tolist()
+        return [self.nets[k] for k in sorted(ks, key=lambda k: self.since[k, j])]
 
 
 class _Buckets:
