@@ -6,7 +6,7 @@ JOBS      ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all lib liberty check report compare test clean schematics xor timing
+.PHONY: all lib liberty check report compare test clean schematics xor timing blocks
 
 all: lib liberty report compare
 
@@ -34,6 +34,11 @@ report: check
 # reports/compare_dfxtp_1.md: every flop beside the kit's dfxtp_1, same extraction, same benches
 compare: check
 	$(PY) -m nudgeflops compare
+
+# every block in blocks/ placed and routed with ORFS (sky130hd) into build/blocks/, then signed off
+# (Magic DRC, the kit's KLayout deck, netgen LVS); results in build/blocks/<block>/results.json
+blocks: lib
+	$(PY) -m nudgeflops -j $(JOBS) block
 
 schematics: $(VENV)/stamp
 	$(PY) -m nudgeflops schematics

@@ -11,6 +11,8 @@
   compare               reports/compare_dfxtp_1.md: every flop beside the kit's dfxtp_1
   window CELL           (design time) measure a flagging flop's ERR and capture edges per
                         direction and corner, and propose its spec.yaml window, guard and capture
+  block [BLOCK...]      place and route blocks/<block> with ORFS into build/blocks/<block>, then sign
+                        it off: Magic DRC, KLayout deck, netgen LVS (default: every block)
   compact CELL          (design time) the least room before each lane of a stick recipe that
                         still routes, written into the cell's layout.yaml as +um tokens
 
@@ -145,6 +147,13 @@ def cmd_window(args) -> int:
     return 0
 
 
+def cmd_block(args) -> int:
+    from . import blocks
+    todo = args.cells or blocks.names()
+    results = [blocks.run(b, cores=args.jobs, skip_flow=args.signoff_only) for b in todo]
+    return 0 if all(r["pass"] for r in results) else 1
+
+
 def cmd_lib_check(args) -> int:
     from . import flow, spec, views
     cells = spec.all_cells()
@@ -165,10 +174,14 @@ def main(argv: list[str] | None = None) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     for name, fn in (("build", cmd_build), ("check", cmd_check), ("xor", cmd_xor),
                      ("report", cmd_report), ("schematics", cmd_schematics), ("lib-check", cmd_lib_check),
-                     ("timing", cmd_timing), ("compare", cmd_compare), ("compact", cmd_compact), ("window", cmd_window)):
+                     ("timing", cmd_timing), ("compare", cmd_compare), ("compact", cmd_compact), ("window", cmd_window),
+                     ("block", cmd_block)):
         p = sub.add_parser(name)
         if name not in ("report", "lib-check", "timing", "compare"):
             p.add_argument("cells", nargs="*")
+        if name == "block":
+            p.add_argument("--signoff-only", action="store_true",
+                           help="sign off the routed result already in build/blocks/<block> (no ORFS run)")
         p.set_defaults(func=fn)
     args = parser.parse_args(argv)
     try:
@@ -180,6 +193,9 @@ def main(argv: list[str] | None = None) -> int:
     except Exception as exc:   # one clear line for the errors a user can fix
         from . import spec
         known = (tech.SetupError, spec.SpecError)
+        if exc.__class__.__name__ == "BlockError":
+            print(f"nudgeflops: {exc}", file=sys.stderr)
+            return 1
         if isinstance(exc, known) or exc.__class__.__name__ in ("RecipeError",):
             print(f"nudgeflops: {exc}", file=sys.stderr)
             return 2

@@ -29,6 +29,12 @@ from . import spice
 from .spice import CORNERS, Corner, SimError, header, measures
 
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
+# ngspice's step cap and error control in every bench here: a tight truncation-error tolerance
+# (trtol 1, default 7) resolves the edges, the cap only bounds the quiet stretches. Against the
+# caps of 5 ps (1 ps for the CLK charge) this took the kit's dfxtp_1 benches from about 300 s to
+# about 60 s of CPU and moved no figure by more than 1 %.
+STEP_PS = 20
+TRAN_OPTIONS = ".option trtol=1\n"
 T1 = 300.0           # ps: 50 % of the first (state-setting) rising clock edge
 WORKERS = spice.cores()
 
@@ -115,7 +121,7 @@ def clk_to_q(netlist: Path, cell: str, corner: Corner, workdir: Path, clk_slew_p
         flop(netlist, cell, "dut", "d", "clk", "q") + f"""
 Vdd vpwr 0 {{vdd}}
 {clock('Vclk', 'clk', p, clk_slew_ps)}{data('Vd', 'd', 0, [T1 + p / 2, T1 + 1.5 * p], d_slew_ps)}Cload q 0 {load_ff}f
-.tran 5p {t3 + p / 2:g}p
+{TRAN_OPTIONS}.tran {STEP_PS}p {t3 + p / 2:g}p
 * edge 1 at {T1:g} ps captures D=0; edge 2 at {t2:g} ps captures 1, edge 3 at {t3:g} ps 0
 .meas tran tcq_rise TRIG AT={t2:g}p TARG v(q) VAL={half:g} RISE=1 TD={t2:g}p
 .meas tran tcq_fall TRIG AT={t3:g}p TARG v(q) VAL={half:g} FALL=1 TD={t3:g}p
@@ -172,7 +178,7 @@ def constraint_deck(netlist: Path, cell: str, corner: Corner, kind: str, xs: lis
                   f"Cload_{tag} q_{tag} 0 {load_ff}f\n"]
         meas += [f".meas tran tcq_{tag} TRIG AT={t2:g}p TARG v(q_{tag}) VAL={half:g} {qedge}=1 TD={t2:g}p\n",
                  f".meas tran qend_{tag} FIND v(q_{tag}) AT={stop - 1:g}p\n"]
-    return "".join(lines + [f".tran 5p {stop:g}p\n"] + meas + [".end\n"])
+    return "".join(lines + [TRAN_OPTIONS, f".tran {STEP_PS}p {stop:g}p\n"] + meas + [".end\n"])
 
 
 def _sweep_results(log: str, n: int, q_end: int, vdd: float) -> tuple[float, list[float | None]]:
@@ -291,7 +297,7 @@ def clk_cap(netlist: Path, cell: str, corner: Corner, workdir: Path, clk_slew_ps
 Vdd vpwr 0 {{vdd}}
 Vd d 0 0
 {clock('Vclk', 'clk', p, clk_slew_ps)}Cload q 0 {load_ff}f
-.tran 1p {T1 + 2 * p:g}p
+{TRAN_OPTIONS}.tran {STEP_PS}p {T1 + 2 * p:g}p
 * charge into the CLK pin = -integral of i(Vclk) (ngspice counts current into the + node)
 .meas tran q_rise INTEG i(Vclk) FROM={t_rise - r / 2:g}p TO={t_rise + r / 2:g}p
 .meas tran q_fall INTEG i(Vclk) FROM={t_fall - r / 2:g}p TO={t_fall + r / 2:g}p
@@ -338,7 +344,7 @@ Vdd_tog vpwr_tog 0 {{vdd}}
 Vclk_tog clk clk_tog 0
 {data('Vd_tog', 'd_tog', 0, toggles, d_slew_ps)}""" + \
         flop(netlist, cell, "tog", "d_tog", "clk_tog", "q_tog", "vpwr_tog") + f"""Cload_tog q_tog 0 {load_ff}f
-.tran 5p {stop:g}p
+{TRAN_OPTIONS}.tran {STEP_PS}p {stop:g}p
 .control
 run
 let p_vpwr_idle = -v(vpwr_idle) * i(Vdd_idle)

@@ -1,0 +1,351 @@
+"""Blocks placed and routed with OpenROAD-flow-scripts (platform sky130hd) in our cells, and
+their sign-off on the routed, merged GDS.
+
+A block is a folder blocks/<block>/ with config.mk (ORFS design config), its Verilog and SDC.
+``run(block)`` works in build/blocks/<block>/ (ORFS writes results/, logs/, reports/ and
+objects/ there) and then signs the result off with the kit's own tools:
+
+1. ORFS: ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<abs config.mk> NUM_CORES=N <step>`` for
+   synth, floorplan, place, cts, route, finish, each timed; routing violations from the
+   detailed router's report.
+2. OpenROAD on 6_final.odb: ``write_verilog -include_pwr_gnd`` (the LVS reference: 6_final.v
+   has no power pins), die and core area, instances by master.
+3. The signoff GDS: 6_final.gds with every block pin shape (li1..met5 pin purpose, 16) copied onto
+   its drawing layer (20): DEF-to-GDS puts block pins on the pin layer only.
+4. Magic: full DRC (``drc style drc(full)``, euclidean) of a flattened copy of the top cell,
+   counted from ``drc listall why``; and the LVS netlist (``extract all; ext2spice lvs``).
+5. The kit's KLayout deck with feol, beol and offgrid on.
+6. netgen LVS of Magic's extraction against the routed netlist, our cells read from their xschem
+   netlists (as in each cell's own LVS) and the kit's cells from sky130_fd_sc_hd.spice, with the
+   kit's set-up and our additions (nudgeflops/lvs.py).
+
+Results go to build/blocks/<block>/results.json; nothing here writes outside build/.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import time
+from collections import Counter
+from pathlib import Path
+
+from . import klayout_drc, lvs, magic, spec, tech
+
+ROOT = spec.ROOT
+BLOCKS = ROOT / "blocks"
+BUILD = ROOT / "build" / "blocks"
+PLATFORM = "sky130hd"
+ORFS_STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
+# GDS layer numbers of the routing layers: (pin purpose, drawing purpose)
+PIN_TO_DRAWING = {"li1": ((67, 16), (67, 20)), "met1": ((68, 16), (68, 20)), "met2": ((69, 16), (69, 20)),
+                  "met3": ((70, 16), (70, 20)), "met4": ((71, 16), (71, 20)), "met5": ((72, 16), (72, 20))}
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def names() -> list[str]:
+    return sorted(p.name for p in BLOCKS.iterdir() if (p / "config.mk").is_file()) if BLOCKS.is_dir() else []
+
+
+def flow_home() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise tech.SetupError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder (e.g. /opt/orfs/flow)")
+    return Path(home)
+
+
+def _log(msg: str) -> None:
+    print(msg, flush=True)
+
+
+def _sh(cmd: list[str], cwd: Path, log: Path, timeout_s: int = 3600) -> subprocess.CompletedProcess:
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with log.open("w") as fh:
+        proc = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, text=True,
+                              timeout=timeout_s, stdin=subprocess.DEVNULL)
+    return proc
+
+
+# --- 1. ORFS --------------------------------------------------------------------------------
+def orfs(block: str, work: Path, cores: int) -> dict:
+    config = (BLOCKS / block / "config.mk").resolve()
+    missing = [p for p in _additional_gds(config) if not p.is_file()]
+    if missing:
+        raise BlockError(f"{block}: cell GDS missing ({missing[0]}): run `make lib` first")
+    times = {}
+    for step in ORFS_STEPS:
+        t0 = time.perf_counter()
+        log = work / "driver" / f"orfs_{step}.log"
+        proc = _sh(["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={config}",
+                    f"NUM_CORES={cores}", step], work, log)
+        times[step] = round(time.perf_counter() - t0, 1)
+        _log(f"  orfs {step}: {times[step]} s" + ("" if proc.returncode == 0 else f" FAILED, see {log}"))
+        if proc.returncode != 0:
+            raise BlockError(f"{block}: ORFS step {step} failed (exit {proc.returncode}); see {log}")
+    return times
+
+
+def _additional_gds(config: Path) -> list[Path]:
+    """ADDITIONAL_GDS as make expands it (the config derives it from its own location)."""
+    out = subprocess.run(["make", "-s", "-f", "-", "print"], input=f"include {config}\nprint:\n\t@echo $(ADDITIONAL_GDS)\n",
+                         capture_output=True, text=True, cwd=config.parent)
+    return [Path(p) for p in out.stdout.split()]
+
+
+def orfs_substeps(work: Path, block: str) -> dict[str, float]:
+    """Seconds of each ORFS sub-step (1_2_yosys, 5_2_route, ...) from its log."""
+    out = {}
+    for log in sorted(result_dir(work, block, "logs").glob("*.log")):
+        m = re.findall(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)", log.read_text())
+        if m:
+            h, mi, se = m[-1]
+            out[log.stem] = round(int(h or 0) * 3600 + int(mi) * 60 + float(se), 1)
+    return out
+
+
+def result_dir(work: Path, block: str, kind: str = "results") -> Path:
+    return work / kind / PLATFORM / block / "base"
+
+
+def route_violations(work: Path, block: str) -> dict:
+    """Violations left by the detailed router (its last iteration, and its DRC report)."""
+    log = result_dir(work, block, "logs") / "5_2_route.log"
+    text = log.read_text() if log.is_file() else ""
+    counts = re.findall(r"Number of violations\s*=\s*(\d+)", text)
+    rpt = result_dir(work, block, "reports") / "5_route_drc.rpt"
+    items = len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M)) if rpt.is_file() else 0
+    return {"final_iteration": int(counts[-1]) if counts else None, "report_items": items}
+
+
+# --- 2. OpenROAD on the final database ------------------------------------------------------
+EXPORT_TCL = """read_db {odb}
+write_verilog -include_pwr_gnd {verilog}
+set block [ord::get_db_block]
+set die [$block getDieArea]
+set core [$block getCoreArea]
+set dbu [$block getDefUnits]
+puts "NUDGE|die|[expr double([$die xMin])/$dbu] [expr double([$die yMin])/$dbu] [expr double([$die xMax])/$dbu] [expr double([$die yMax])/$dbu]"
+puts "NUDGE|core|[expr double([$core xMin])/$dbu] [expr double([$core yMin])/$dbu] [expr double([$core xMax])/$dbu] [expr double([$core yMax])/$dbu]"
+foreach inst [$block getInsts] {{
+    set m [$inst getMaster]
+    puts "NUDGE|inst|[$m getName]|[$m getType]|[expr double([$m getWidth]) * [$m getHeight] / $dbu / $dbu]|[$inst getName]"
+}}
+"""
+
+
+def export(work: Path, block: str, out: Path) -> dict:
+    odb = result_dir(work, block) / "6_final.odb"
+    out.mkdir(parents=True, exist_ok=True)
+    verilog = out / f"{block}.pwr.v"
+    tcl = out / "export.tcl"
+    tcl.write_text(EXPORT_TCL.format(odb=odb, verilog=verilog))
+    log = out / "export.log"
+    proc = _sh([tech.require_tool("openroad"), "-no_init", "-exit", str(tcl)], out, log, 600)
+    if proc.returncode != 0 or not verilog.is_file():
+        raise BlockError(f"{block}: openroad export failed; see {log}")
+    die = core = None
+    masters: Counter = Counter()
+    kinds: Counter = Counter()
+    mtype, marea = {}, {}
+    for line in log.read_text().splitlines():
+        if not line.startswith("NUDGE|"):
+            continue
+        parts = line.split("|")
+        if parts[1] == "die":
+            die = [float(v) for v in parts[2].split()]
+        elif parts[1] == "core":
+            core = [float(v) for v in parts[2].split()]
+        else:
+            masters[parts[2]] += 1
+            mtype[parts[2]], marea[parts[2]] = parts[3], float(parts[4])
+            kind = _kind(parts[2], parts[3])
+            if kind.endswith(" tap") and parts[5].startswith("FILLER"):
+                kind += " (as 1-site filler)"   # FILL_CELLS lists the tap as the one-site filler
+            kinds[kind] += 1
+    return {"verilog": verilog, "die_um": die, "core_um": core,
+            "die_area_um2": round((die[2] - die[0]) * (die[3] - die[1]), 2),
+            "core_area_um2": round((core[2] - core[0]) * (core[3] - core[1]), 2),
+            "cell_area_um2": {k: round(sum(marea[m] * n for m, n in masters.items() if _kind(m, mtype[m]) == k), 2)
+                              for k in sorted({_kind(m, mtype[m]) for m in masters})},
+            "masters": dict(sorted(masters.items())), "kinds": dict(sorted(kinds.items()))}
+
+
+def _kind(master: str, mtype: str) -> str:
+    lib = "nudge_sc" if master.startswith("nudge_sc__") else "sky130_fd_sc_hd" if master.startswith("sky130_fd_sc_hd__") else "other"
+    short = master.split("__", 1)[-1]
+    if mtype == "CORE_WELLTAP" or short.startswith(("tap", "tapvpwrvgnd")):
+        what = "tap"
+    elif mtype == "CORE_SPACER" or short.startswith(("fill", "decap")):
+        what = "fill/decap"
+    elif short.startswith(("conb", "tie")):
+        what = "tie"
+    elif short.startswith(("df", "sdf", "edf", "dl")):
+        what = "flop"
+    elif short.startswith(("clkbuf", "clkinv")):
+        what = "clock buffer"
+    else:
+        what = "logic"
+    return f"{lib} {what}"
+
+
+# --- 3. the signoff GDS ---------------------------------------------------------------------
+def signoff_gds(src: Path, dst: Path, top: str) -> dict:
+    """Copy of ``src`` with every pin-purpose shape of the routing layers in the top cell (the
+    block's pins) also on the drawing layer, which is what that metal is; the cells inside are
+    left as they are. Returns {layer: shapes copied}."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(src))
+    cell = layout.cell(top)
+    if cell is None:
+        raise BlockError(f"{src} has no cell {top}")
+    copied = {}
+    for name, ((pl, pd), (dl, dd)) in PIN_TO_DRAWING.items():
+        pin = layout.find_layer(pl, pd)
+        if pin is None:
+            continue
+        drawing = layout.layer(dl, dd)
+        n = 0
+        for shape in cell.shapes(pin).each():
+            if not shape.is_text():
+                cell.shapes(drawing).insert(shape)
+                n += 1
+        if n:
+            copied[name] = n
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(dst))
+    return copied
+
+
+# --- 4. Magic -------------------------------------------------------------------------------
+def magic_drc(gds: Path, top: str, workdir: Path) -> dict[str, int]:
+    """Full DRC of the whole block, flattened so that every error is counted once wherever it
+    lies in the hierarchy: {rule: error boxes}."""
+    script = f"""gds read {gds.resolve()}
+load {top}
+flatten {top}_flat
+load {top}_flat
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+foreach {{why boxes}} [drc listall why] {{
+    puts "{magic.DRC_MARK}|[llength $boxes]|$why"
+}}
+puts "{magic.DRC_MARK}|done"
+"""
+    log = magic.run(script, workdir, f"drc_{top}", timeout_s=3600)
+    if f"{magic.DRC_MARK}|done" not in log:
+        raise magic.MagicError(f"DRC of {top} did not finish; see {workdir}/drc_{top}.log")
+    errors: dict[str, int] = {}
+    for line in log.splitlines():
+        if line.startswith(magic.DRC_MARK + "|") and line != f"{magic.DRC_MARK}|done":
+            _, count, why = line.split("|", 2)
+            errors[why] = errors.get(why, 0) + int(count)
+    return errors
+
+
+def magic_extract(gds: Path, top: str, workdir: Path, out: Path) -> Path:
+    ext_dir = workdir / "ext"
+    ext_dir.mkdir(parents=True, exist_ok=True)
+    script = f"""gds read {gds.resolve()}
+load {top}
+select top cell
+extract path {ext_dir.resolve()}
+extract all
+ext2spice lvs
+ext2spice -p {ext_dir.resolve()} -o {out.resolve()}
+"""
+    magic.run(script, workdir, f"ext_{top}", timeout_s=3600)
+    if not out.is_file():
+        raise magic.MagicError(f"Magic extracted no netlist for {top}")
+    return out
+
+
+# --- 6. netgen ------------------------------------------------------------------------------
+def netgen_lvs(layout_spice: Path, top: str, verilog: Path, cell_spices: list[Path], report: Path) -> lvs.LvsResult:
+    """The routed netlist (Verilog) against Magic's extraction, every cell read first."""
+    kit_spice = tech.kit("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    setup = lvs.setup_file(report.parent)
+    reads = "\n".join(f"readnet spice {p.resolve()} $sch" for p in cell_spices)
+    tcl = report.parent / "lvs.tcl"
+    tcl.write_text(f"""set lay [readnet spice {layout_spice.resolve()}]
+set sch [readnet spice {kit_spice}]
+{reads}
+readnet verilog {verilog.resolve()} $sch
+lvs "$lay {top}" "$sch {top}" {setup} {report.resolve()}
+""")
+    netgen = tech.require_tool("netgen")
+    proc = subprocess.run([netgen, "-batch", "source", str(tcl)], cwd=report.parent, capture_output=True,
+                          text=True, timeout=1800, stdin=subprocess.DEVNULL)
+    report.with_suffix(".log").write_text(proc.stdout + proc.stderr)
+    text = report.read_text() if report.is_file() else ""
+    finals = re.findall(r"Final result:\s*(.*)", text)
+    final = finals[-1].strip() if finals else "no result"
+    # the top-level comparison is the last one in the report
+    top_part = text[text.rfind(f"Circuit 1 cell {top}") if f"Circuit 1 cell {top}" in text else 0:] if text else ""
+    ok = "Circuits match uniquely" in final and "do not match" not in final \
+        and "Property errors were found" not in text and "Cell pin lists are equivalent" in top_part
+    if "Property errors were found" in text:
+        final += " Property errors were found."
+    return lvs.LvsResult(ok, final, report)
+
+
+# --- the whole run --------------------------------------------------------------------------
+def run(block: str, cores: int | None = None, skip_flow: bool = False) -> dict:
+    """Place and route ``block`` with ORFS into build/blocks/<block>/ and sign it off; returns
+    paths and results (also written to build/blocks/<block>/results.json)."""
+    if block not in names():
+        raise spec.SpecError(f"no block {block!r}; known: {', '.join(names()) or 'none'}")
+    cores = cores or os.cpu_count() or 1
+    work = BUILD / block
+    work.mkdir(parents=True, exist_ok=True)
+    res: dict = {"block": block, "cores": cores, "seconds": {}}
+    t_all = time.perf_counter()
+    _log(f"{block}: ORFS ({PLATFORM}, NUM_CORES={cores}) in {work}")
+    if not skip_flow:
+        res["seconds"]["orfs"] = orfs(block, work, cores)
+    res["orfs_substeps_s"] = orfs_substeps(work, block)
+    res["route_violations"] = route_violations(work, block)
+    _log(f"  routing violations: {res['route_violations']}")
+    so = work / "signoff"
+
+    def timed(name, fn):
+        t0 = time.perf_counter()
+        value = fn()
+        res["seconds"][name] = round(time.perf_counter() - t0, 1)
+        return value
+
+    ex = timed("export", lambda: export(work, block, so))
+    res.update({k: ex[k] for k in ("die_um", "core_um", "die_area_um2", "core_area_um2", "cell_area_um2",
+                                   "kinds", "masters")})
+    _log(f"  die {ex['die_um']} um ({ex['die_area_um2']} um2), core {ex['core_um']}; cells: {ex['kinds']}")
+    final_gds = result_dir(work, block) / "6_final.gds"
+    gds = so / f"{block}.gds"
+    res["pins_copied"] = timed("pins", lambda: signoff_gds(final_gds, gds, block))
+    drc = timed("magic_drc", lambda: magic_drc(gds, block, so / "magic"))
+    res["magic_drc"] = {"total": sum(drc.values()), "rules": drc}
+    _log(f"  Magic DRC: {res['magic_drc']['total']} ({res['seconds']['magic_drc']} s) {drc or ''}")
+    kl = timed("klayout_drc", lambda: klayout_drc.run(gds, block, so / "klayout" / f"{block}.lyrdb", threads=cores))
+    res["klayout_drc"] = {"total": sum(kl.values()), "rules": dict(kl)}
+    _log(f"  KLayout DRC: {res['klayout_drc']['total']} ({res['seconds']['klayout_drc']} s) {dict(kl) or ''}")
+    ext = timed("extract", lambda: magic_extract(gds, block, so / "magic", so / f"{block}.ext.spice"))
+    cells = [c.name for c in spec.all_cells()]
+    spices = [ROOT / "build" / "cells" / c / "xschem" / f"{c}.spice" for c in cells]
+    result = timed("lvs", lambda: netgen_lvs(ext, block, ex["verilog"], spices, so / "netgen" / f"{block}.lvs.txt"))
+    res["lvs"] = {"match": result.match, "summary": result.summary, "report": str(result.report)}
+    _log(f"  LVS: {'match' if result.match else 'MISMATCH'}: {result.summary} ({res['seconds']['lvs']} s)")
+    res["paths"] = {"work": str(work), "final_gds": str(final_gds), "signoff_gds": str(gds),
+                    "odb": str(result_dir(work, block) / "6_final.odb"), "pwr_verilog": str(ex["verilog"]),
+                    "extraction": str(ext)}
+    res["seconds"]["total"] = round(time.perf_counter() - t_all, 1)
+    res["pass"] = (res["route_violations"]["final_iteration"] == 0 and res["magic_drc"]["total"] == 0
+                   and res["klayout_drc"]["total"] == 0 and result.match)
+    (work / "results.json").write_text(json.dumps(res, indent=1))
+    _log(f"{block}: {'PASS' if res['pass'] else 'FAIL'} in {res['seconds']['total']} s; {work / 'results.json'}")
+    return res

@@ -33,14 +33,14 @@ Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/com
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dff_1 | 23.77 (19) | 22 | 386 / 341 | -40 / 43 | 87 / -8 | 2.13 / 1.95 | 47.1 / 85.5 | 0.0156 / 0.0131 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 68 / 119 | -34 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+| nudge_sc__dff_1 | 23.77 (19) | 22 | 387 / 340 | -40 / 43 | 87 / -8 | 2.12 / 1.94 | 46.9 / 85.5 | 0.0156 / 0.0131 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 333 / 335 | 68 / 119 | -33 / -44 | 1.80 / 1.64 | 41.5 / 88.3 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dff_1 | 23.77 (19) | 22 | 624 / 554 | -56 / 65 | 137 / -8 | 1.98 / 1.88 | 37.7 / 68.8 | 0.0285 / 0.0217 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 213 | -70 / -58 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+| nudge_sc__dff_1 | 23.77 (19) | 22 | 624 / 554 | -56 / 64 | 136 / -8 | 1.97 / 1.87 | 37.7 / 68.7 | 0.0285 / 0.0217 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 214 | -70 / -58 | 1.66 / 1.57 | 33.1 / 69.7 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->

@@ -42,14 +42,14 @@ Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/com
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dffcn_1 | 80.08 (64) | 52 | 541 / 383 | -41 / 776 | 151 / -23 | 1.55 / 1.47 | 84.7 / 237.7 | 0.0451 / 0.0375 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 68 / 119 | -34 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+| nudge_sc__dffcn_1 | 80.08 (64) | 52 | 541 / 383 | -41 / 777 | 151 / -23 | 1.55 / 1.47 | 84.7 / 237.7 | 0.0451 / 0.0375 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 333 / 335 | 68 / 119 | -33 / -44 | 1.80 / 1.64 | 41.5 / 88.3 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dffcn_1 | 80.08 (64) | 52 | 881 / 619 | -46 / 196 | 265 / -33 | 1.47 / 1.42 | 66.8 / 183.5 | 0.0864 / 0.0787 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 213 | -70 / -58 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+| nudge_sc__dffcn_1 | 80.08 (64) | 52 | 881 / 619 | -46 / 196 | 264 / -31 | 1.47 / 1.42 | 66.8 / 183.3 | 0.0864 / 0.0787 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 214 | -70 / -58 | 1.66 / 1.57 | 33.1 / 69.7 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->

@@ -40,14 +40,14 @@ Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/com
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dffsl_1 | 51.30 (41) | 36 | 611 / 567 | -85 / 15 | 108 / 0 | 1.58 / 1.48 | 72.6 / 176.3 | 0.0286 / 0.021 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 68 / 119 | -34 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+| nudge_sc__dffsl_1 | 51.30 (41) | 36 | 611 / 566 | -85 / 15 | 108 / 0 | 1.57 / 1.48 | 72.5 / 176.1 | 0.0286 / 0.021 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 333 / 335 | 68 / 119 | -33 / -44 | 1.80 / 1.64 | 41.5 / 88.3 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dffsl_1 | 51.30 (41) | 36 | 915 / 927 | -123 / 23 | 177 / -6 | 1.49 / 1.43 | 57.6 / 129.2 | 0.0608 / 0.0501 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 213 | -70 / -58 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+| nudge_sc__dffsl_1 | 51.30 (41) | 36 | 915 / 926 | -122 / 23 | 176 / -5 | 1.48 / 1.43 | 57.6 / 129.2 | 0.0608 / 0.0501 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 214 | -70 / -58 | 1.66 / 1.57 | 33.1 / 69.7 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->

@@ -42,14 +42,14 @@ Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/com
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dfftd_1 | 38.79 (31) | 30 | 402 / 332 | -5 / 128 | 85 / -23 | 1.61 / 1.49 | 50.1 / 126.8 | 0.0209 / 0.0208 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 332 / 334 | 68 / 119 | -34 / -43 | 1.80 / 1.64 | 41.6 / 88.5 | 0.0165 / 0.0139 |
+| nudge_sc__dfftd_1 | 38.79 (31) | 30 | 402 / 331 | -6 / 127 | 85 / -23 | 1.61 / 1.49 | 49.9 / 126.4 | 0.0209 / 0.0208 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 333 / 335 | 68 / 119 | -33 / -44 | 1.80 / 1.64 | 41.5 / 88.3 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dfftd_1 | 38.79 (31) | 30 | 650 / 541 | 3 / 195 | 134 / -32 | 1.51 / 1.44 | 40.1 / 102.3 | 0.0455 / 0.0346 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 213 | -70 / -58 | 1.67 / 1.58 | 33.1 / 69.8 | 0.0264 / 0.0292 |
+| nudge_sc__dfftd_1 | 38.79 (31) | 30 | 650 / 541 | 3 / 195 | 134 / -32 | 1.50 / 1.43 | 40.0 / 102.2 | 0.0455 / 0.0346 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 214 | -70 / -58 | 1.66 / 1.57 | 33.1 / 69.7 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->
