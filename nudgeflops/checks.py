@@ -105,10 +105,20 @@ def flag_sweep(cell: spec.Cell, netlist: Path, subckt: str, corner: str, work: P
     return verdict
 
 
+def _prefix(drives: dict, strobes: list, n: int) -> tuple[dict, list]:
+    """The first n strobes and the input changes up to the last of them: a prefix of the same
+    stimulus (a transient is causal: its values up to there are the full run's)."""
+    end = strobes[n - 1]
+    return {p: [c for c in ch if c[0] <= end] for p, ch in drives.items()}, strobes[:n]
+
+
 def simulate(cell: spec.Cell, paths: dict[str, Path], subckt: str | None = None,
-             corners: tuple[str, ...] = ("tt", "ss"), work: Path | None = None) -> dict:
+             corners: tuple[str, ...] = ("tt", "ss"), work: Path | None = None,
+             prefix_cycles: int | None = None) -> dict:
     """The cell's stated test on an extracted netlist (paths: pex_spice, and for the tap its
-    .ext in ``ext``); ``subckt`` names a damaged copy's .subckt when it is not the cell's."""
+    .ext in ``ext``); ``subckt`` names a damaged copy's .subckt when it is not the cell's.
+    ``prefix_cycles`` (the damage suite): a vector test first runs that many cycles of its
+    stimulus; a mismatch there fails the test as the whole run would, else the whole run follows."""
     test = cell.spec["test"]
     kind = test["kind"]
     subckt = subckt or cell.name
@@ -118,15 +128,20 @@ def simulate(cell: spec.Cell, paths: dict[str, Path], subckt: str | None = None,
         corner = spice.CORNERS[cname]
         if kind == "flag_vectors":
             flag = cell.spec["flag"]
-            drives, strobes, kinds = flag_stimulus(cell, cname)
+            full_drives, full_strobes, kinds = flag_stimulus(cell, cname)
             outs = [p for p, d in cell.pins.items() if d == "output"]
-            spice_q = spice.sampled_transient(paths["pex_spice"], subckt, corner, work, f"flagvec_{cname}",
-                                              drives, outs, strobes, flag["slew_ps"], flag["load_ff"])
-            events = [(int(t), "set", p, b) for p, ch in drives.items() for t, b in ch] + \
-                     [(int(t), "sample", "", 0) for t in strobes]
-            model_q = verilog.run_events(cell.verilog, cell.name, ["D", "CLK"], outs, events,
-                                         work / f"iverilog_flag_{cname}", flag["corners"][cname].get("model"))
-            mismatches = [k for k, (a, b) in enumerate(zip(spice_q, model_q)) if a != b]
+            for n in ([prefix_cycles] if prefix_cycles and prefix_cycles < len(full_strobes) else []) + [None]:
+                drives, strobes = _prefix(full_drives, full_strobes, n) if n else (full_drives, full_strobes)
+                tag = f"_first{n}" if n else ""
+                spice_q = spice.sampled_transient(paths["pex_spice"], subckt, corner, work, f"flagvec_{cname}{tag}",
+                                                  drives, outs, strobes, flag["slew_ps"], flag["load_ff"])
+                events = [(int(t), "set", p, b) for p, ch in drives.items() for t, b in ch] + \
+                         [(int(t), "sample", "", 0) for t in strobes]
+                model_q = verilog.run_events(cell.verilog, cell.name, ["D", "CLK"], outs, events,
+                                             work / f"iverilog_flag_{cname}{tag}", flag["corners"][cname].get("model"))
+                mismatches = [k for k, (a, b) in enumerate(zip(spice_q, model_q)) if a != b]
+                if mismatches:
+                    break
             out["corners"][cname] = {"cycles": len(strobes), "inside": kinds.count("inside"),
                                      "flagged": sum(1 for s in spice_q if s.get("ERR") == 1),
                                      "mismatches": len(mismatches),
@@ -138,14 +153,19 @@ def simulate(cell: spec.Cell, paths: dict[str, Path], subckt: str | None = None,
         elif kind in ("vectors", "flop_vectors"):
             ins = [p for p, d in cell.pins.items() if d == "input"]
             outs = [p for p, d in cell.pins.items() if d == "output"]
-            drives, strobes = stimulus(cell, test)
-            spice_q = spice.sampled_transient(paths["pex_spice"], subckt, corner, work, f"vec_{cname}",
-                                              drives, outs, strobes, test["slew_ps"], test["load_ff"])
-            events = [(int(t), "set", p, b) for p, ch in drives.items() for t, b in ch] + \
-                     [(int(t), "sample", "", 0) for t in strobes]
-            model_q = verilog.run_events(cell.verilog, cell.name, ins, outs, events, work / f"iverilog_{cname}")
-            # the flop's power-up state is unknown: its first strobe follows a known capture
-            mismatches = [k for k, (a, b) in enumerate(zip(spice_q, model_q)) if a != b]
+            full_drives, full_strobes = stimulus(cell, test)
+            for n in ([prefix_cycles] if prefix_cycles and prefix_cycles < len(full_strobes) else []) + [None]:
+                drives, strobes = _prefix(full_drives, full_strobes, n) if n else (full_drives, full_strobes)
+                tag = f"_first{n}" if n else ""
+                spice_q = spice.sampled_transient(paths["pex_spice"], subckt, corner, work, f"vec_{cname}{tag}",
+                                                  drives, outs, strobes, test["slew_ps"], test["load_ff"])
+                events = [(int(t), "set", p, b) for p, ch in drives.items() for t, b in ch] + \
+                         [(int(t), "sample", "", 0) for t in strobes]
+                model_q = verilog.run_events(cell.verilog, cell.name, ins, outs, events, work / f"iverilog_{cname}{tag}")
+                # the flop's power-up state is unknown: its first strobe follows a known capture
+                mismatches = [k for k, (a, b) in enumerate(zip(spice_q, model_q)) if a != b]
+                if mismatches:
+                    break
             out["corners"][cname] = {"vectors": len(strobes), "mismatches": len(mismatches),
                                      "first_mismatch": mismatches[0] if mismatches else None,
                                      "pass": not mismatches}

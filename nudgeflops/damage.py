@@ -149,6 +149,11 @@ SPACING_LAYERS = {"locali": "li.3", "metal1": "m1.2", "poly": "poly.2", "ndiff":
 REPORT = spec.ROOT / "reports" / "damage.md"
 
 
+# a damaged cell's vector test first runs this many cycles of its stimulus (a mismatch there is
+# the whole test's failure; if none shows, the whole test runs)
+PREFIX_CYCLES = 16
+
+
 def _sim_fails(cell: spec.Cell, bad: lay_mod.Layout) -> tuple[bool, str]:
     """The cell's own simulation test (tt) on the damaged extraction: caught when it fails or
     cannot run."""
@@ -156,7 +161,7 @@ def _sim_fails(cell: spec.Cell, bad: lay_mod.Layout) -> tuple[bool, str]:
     net, ext = extract_pex(bad)
     try:
         r = checks.simulate(cell, {"pex_spice": net, "ext": ext}, subckt=bad.name, corners=("tt",),
-                            work=DAMAGE / "sim" / bad.name)
+                            work=DAMAGE / "sim" / bad.name, prefix_cycles=PREFIX_CYCLES)
     except (spice.SimError, RuntimeError) as exc:
         return True, f"simulation fails to run ({str(exc)[:60]})"
     return (not r["pass"]), ("test fails" if not r["pass"] else "test passes")
