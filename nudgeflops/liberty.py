@@ -256,10 +256,10 @@ def _run_job(job: Job) -> dict[str, float]:
 
 
 def default_workers() -> int:
-    """Half the cores. Measured on the 4-core machine (one 49-point deck, analysis time per run):
-    1 or 2 runs at once 12.6-14 s each, 3 at once 35 s each, 4 at once 168 s each, although each
-    showed 100% CPU. More parallel ngspice runs than half the cores lose throughput here."""
-    return max(1, spice.cores() // 2)
+    """One deck a core. (Half the cores once: ngspice ran every batch deck on two OpenMP threads
+    of its own, and four decks at once on four cores took 168 s each against 13 s alone;
+    spice.run now asks for one thread.)"""
+    return spice.cores()
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None, quiet: bool = False) -> list[dict[str, float]]:
@@ -753,8 +753,13 @@ def library_text(corner_name: str, data: dict[str, CellData]) -> str:
 
 def write_liberty(corner_name: str, workers: int | None = None, quiet: bool = True) -> str:
     """The whole Liberty text of one corner (characterizing what the cache does not hold)."""
-    data = characterize([corner_name], workers=workers, quiet=quiet)[corner_name]
-    return library_text(corner_name, data)
+    return liberty_texts([corner_name], workers, quiet)[corner_name]
+
+
+def liberty_texts(corner_names: list[str], workers: int | None = None, quiet: bool = True) -> dict[str, str]:
+    """corner -> Liberty text; the corners' benches run side by side."""
+    data = characterize(corner_names, workers=workers, quiet=quiet)
+    return {c: library_text(c, data[c]) for c in corner_names}
 
 
 # --- reading Liberty back ---------------------------------------------------------------------
@@ -1106,7 +1111,7 @@ def write_all(workers: int | None = None) -> list[Path]:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m nudgeflops.liberty", description=__doc__.split("\n")[0])
-    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: half the cores, see default_workers)")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores this process may use)")
     args = ap.parse_args(argv)
     try:
         write_all(args.jobs)

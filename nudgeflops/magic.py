@@ -111,7 +111,37 @@ ext2spice -p {ext_dir.resolve()} -o {out.resolve()}
     run(script, workdir, f"ext_{'pex' if parasitics else 'lvs'}_{cell}")
     if not out.is_file():
         raise MagicError(f"Magic extracted no netlist for {cell}")
+    out.write_text(canonical_caps(out.read_text()))
     return out
+
+
+_CAP = re.compile(r"^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def canonical_caps(text: str) -> str:
+    """The parasitic capacitors of each .subckt sorted by their nodes and numbered anew.
+
+    Magic writes them in an order that changes from one run to the next (the same layout gave
+    the same capacitors in another order in two checkouts), and ngspice's results depend on the
+    order of the elements in the last digits: the flops' internal power moved by up to 1 %
+    between two runs on identical layouts, so the regenerated Liberty was never bit-equal."""
+    out, caps = [], []
+
+    def flush() -> None:
+        caps.sort()
+        out.extend(f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(caps))
+        caps.clear()
+
+    for line in text.splitlines():
+        m = _CAP.match(line)
+        if m:
+            caps.append(m.groups())
+            continue
+        if line.lower().startswith(".ends"):
+            flush()
+        out.append(line)
+    flush()
+    return "\n".join(out) + "\n"
 
 
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.M | re.I)

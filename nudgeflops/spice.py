@@ -11,6 +11,7 @@ import math
 import os
 import random
 import re
+import resource
 import select
 import subprocess
 import time
@@ -70,8 +71,16 @@ LOCKS = Path(os.environ.get("NUDGE_SPICE_LOCKS", "/tmp/nudgeflops-spice-slots"))
 _FATAL = re.compile(r"(?m)^\s*Error|singular matrix|timestep too small", re.I)
 
 
+PROFILE = os.environ.get("NUDGE_SPICE_PROFILE")   # a file: one line per simulator run (where the CPU goes)
+
+
+def _profile(label: str, wall_s: float, cpu_s: float) -> None:
+    with open(PROFILE, "a") as f:
+        f.write(f"{wall_s:.2f}\t{cpu_s:.2f}\t{label}\n")
+
+
 @contextlib.contextmanager
-def slot():
+def slot(label: str = ""):
     """Hold one of the SLOTS simulator slots (a file lock) for the duration."""
     LOCKS.mkdir(parents=True, exist_ok=True)
     start = random.Random(os.getpid()).randrange(SLOTS)
@@ -83,26 +92,39 @@ def slot():
             except BlockingIOError:
                 f.close()
                 continue
+            t0, c0 = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
             try:
                 yield
             finally:
                 fcntl.flock(f, fcntl.LOCK_UN)
                 f.close()
+                if PROFILE:
+                    _profile(label, time.perf_counter() - t0,
+                             resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0)
             return
         time.sleep(0.2)
 
 
+# Read by ngspice from the folder it starts in. Two threads a simulator (ngspice's default) on
+# top of one simulator a core spin-wait against each other: four 49-copy decks at once on four
+# cores took 168 s each against 13 s alone.
+SPICEINIT = "* nudgeflops: one thread per simulator; the benches run side by side\nset num_threads=1\n"
+
+
 def run(deck: str, workdir: Path, name: str, timeout_s: int = 1800, measures_may_fail: bool = False) -> str:
-    """Run a deck with ``ngspice -b`` in workdir (deck and log kept there). One OpenMP thread per
-    simulator: several run side by side instead (four at once with ngspice's default threads
-    took 2.5x longer each). ``measures_may_fail``: a .meas that found nothing is no error (a
+    """Run a deck with ``ngspice -b`` in workdir (deck, log and a .spiceinit kept there).
+    One OpenMP thread per simulator, several side by side: ngspice sets its own thread count
+    when it sets a circuit up (2, unless its variable ``num_threads`` says otherwise) and
+    ignores OMP_NUM_THREADS and ``-D num_threads=1``; a .spiceinit in the folder it starts in
+    sets the variable (see SPICEINIT). ``measures_may_fail``: a .meas that found nothing is no error (a
     sweep expects some; the measure is then missing from the result)."""
     ngspice = tech.require_tool("ngspice")
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with slot():
+    with slot(str(path)):
         proc = subprocess.run([ngspice, "-b", path.name], cwd=workdir, capture_output=True, text=True,
                               timeout=timeout_s, stdin=subprocess.DEVNULL, env=env)
     log = proc.stdout + proc.stderr
@@ -295,10 +317,11 @@ class Session:
         workdir.mkdir(parents=True, exist_ok=True)
         self.deck_path = workdir / f"{name}.sp"
         self.deck_path.write_text(deck)
+        (workdir / ".spiceinit").write_text(SPICEINIT)
         self.log_path = workdir / f"{name}.session.log"
         self.timeout_s = timeout_s
         self._log = open(self.log_path, "w")
-        self._slot = slot()
+        self._slot = slot(str(self.deck_path))
         self._slot.__enter__()
         env = dict(os.environ, OMP_NUM_THREADS="1")
         self.proc = subprocess.Popen([ngspice, "-p", "-n"], cwd=workdir,

@@ -219,6 +219,10 @@ def stick(name: str, lanes: list[str], inputs: list[str], outputs: list[str], wn
 
 
 CACHE = Path(__file__).resolve().parent.parent / "build" / "cache" / "stick"
+# the router's knobs (a routed layout depends on them); the simulator's, tracing and debugging
+# variables (NUDGE_SPICE_*, NUDGE_ROUTE_TRACE, ...) are no part of the key
+ROUTE_ENV = ("NUDGE_PRES_START", "NUDGE_PRES_GROWTH", "NUDGE_HIST_STEP", "NUDGE_ROUTE_PATIENCE",
+             "NUDGE_ROUTE_ITER", "NUDGE_POLY_COST", "NUDGE_M1_COST")
 
 
 def _cache_key(*inputs) -> str:
@@ -227,7 +231,7 @@ def _cache_key(*inputs) -> str:
     for f in ("stick.py", "route.py", "layout.py", "cellgen.py", "tech.py"):
         h.update((here / f).read_bytes())
     h.update(repr(tech.rules()).encode())
-    h.update(repr(sorted((k, v) for k, v in os.environ.items() if k.startswith("NUDGE_"))).encode())
+    h.update(repr(sorted((k, v) for k, v in os.environ.items() if k in ROUTE_ENV)).encode())
     return h.hexdigest()[:16]
 
 

@@ -26,7 +26,7 @@ def off_grid(cell_name: str) -> tuple[float, float]:
 @pytest.fixture(scope="session")
 def libs():
     """The tt and ss Liberty texts, regenerated (cached decks make this quick after the first run)."""
-    return {c: liberty.write_liberty(c) for c in CORNERS}
+    return liberty.liberty_texts(CORNERS)
 
 
 @pytest.fixture(scope="session")

@@ -28,7 +28,7 @@ Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every 
 | corner | window stated (ps) | guard (ps) | step (ps) | ERR rose for rising D / falling D (ps) | arrivals inside / outside | wrong | verdict |
 |---|---|---|---|---|---|---|---|
 | tt | -488 .. 22 | 73 | 40 | -450 .. 70 / -530 .. -50 | 9 / 31 | 0 | PASS |
-| ss | -948 .. 25 | 105 | 50 | -850 .. 100 / -1000 .. -100 | 15 / 14 | 0 | PASS |
+| ss | -948 .. 25 | 105 | 50 | -900 .. 100 / -1000 .. -100 | 15 / 14 | 0 | PASS |
 
 <!-- results:end -->
 
