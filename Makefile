@@ -12,7 +12,7 @@ all: lib liberty report compare
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
 # every view of every cell, lib/nudge_sc.lef and lib/nudge_sc.v

@@ -65,8 +65,8 @@ def _log(msg: str) -> None:
 def _sh(cmd: list[str], cwd: Path, log: Path, timeout_s: int = 3600) -> subprocess.CompletedProcess:
     log.parent.mkdir(parents=True, exist_ok=True)
     with log.open("w") as fh:
-        proc = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, text=True,
-                              timeout=timeout_s, stdin=subprocess.DEVNULL)
+        proc = tech.run_tool(cmd, timeout_s, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, text=True,
+                             stdin=subprocess.DEVNULL)
     return proc
 
 
@@ -281,8 +281,8 @@ readnet verilog {verilog.resolve()} $sch
 lvs "$lay {top}" "$sch {top}" {setup} {report.resolve()}
 """)
     netgen = tech.require_tool("netgen")
-    proc = subprocess.run([netgen, "-batch", "source", str(tcl)], cwd=report.parent, capture_output=True,
-                          text=True, timeout=1800, stdin=subprocess.DEVNULL)
+    proc = tech.run_tool([netgen, "-batch", "source", str(tcl)], 1800, cwd=report.parent, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL)
     report.with_suffix(".log").write_text(proc.stdout + proc.stderr)
     text = report.read_text() if report.is_file() else ""
     finals = re.findall(r"Final result:\s*(.*)", text)

@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import flow, klayout_drc, lvs, magic, spec, spice, verilog
+from . import files, flow, klayout_drc, lvs, magic, spec, spice, tech, verilog
 
 RESULTS = flow.BUILD / "results"
 
@@ -30,15 +30,15 @@ def _cached_json(stage: str, name: str, key: str, fn) -> tuple[dict, float]:
     t0 = time.perf_counter()
     value = fn()
     seconds = time.perf_counter() - t0
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"key": key, "value": value}, indent=1))
+    files.write_atomic(path, json.dumps({"key": key, "value": value}, indent=1))
     return value, seconds
 
 
 def placement_drc(name: str, placement: Path) -> dict:
-    """Magic full DRC and the KLayout deck on one placement (tapped or array)."""
+    """Magic full DRC and the KLayout deck on one placement (tapped or array), in the cell's
+    own run folder."""
     top = placement.stem
-    work = flow.BUILD / "drc"
+    work = flow.cell_dir(name) / "drc"
     magic_errors = magic.drc(top, work, flow.search_path())
     gds = magic.write_gds(top, work, flow.search_path(), work / f"{top}.gds")
     kl = klayout_drc.run(gds, top, work / f"{top}.lyrdb")
@@ -219,8 +219,7 @@ def check_cell(name: str) -> dict:
     for stage, seconds in times.items():
         flow.record_time(name, stage, seconds)
     result["pass"] = verdict(result)
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"{name}.json").write_text(json.dumps(result, indent=1, sort_keys=True))
+    files.write_atomic(RESULTS / f"{name}.json", json.dumps(result, indent=1, sort_keys=True))
     return result
 
 
@@ -233,11 +232,9 @@ def verdict(result: dict) -> bool:
 
 def check_all(names: list[str] | None = None, jobs: int | None = None) -> dict[str, dict]:
     names = names or [c.name for c in spec.all_cells()]
-    for cell in spec.all_cells():        # every .mag first: the arrays use all of them
-        flow.generate(cell)
-    flow.build_all(names, jobs)
+    flow.build_all(names, jobs)          # every .mag first (the arrays use all of them), then the views
     out = {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or tech.cores()) as pool:
         for name, result in zip(names, pool.map(check_cell, names)):
             out[name] = result
             print(f"  {'PASS' if result['pass'] else 'FAIL'} {name}", flush=True)

@@ -13,6 +13,8 @@
                         direction and corner, and propose its spec.yaml window, guard and capture
   block [BLOCK...]      place and route blocks/<block> with ORFS into build/blocks/<block>, then sign
                         it off: Magic DRC, KLayout deck, netgen LVS (default: every block)
+  damage                the damage suite (damaged copies must fail their checks); writes
+                        build/damage/damage.md and copies it to reports/damage.md
   compact CELL          (design time) the least room before each lane of a stick recipe that
                         still routes, written into the cell's layout.yaml as +um tokens
 
@@ -154,6 +156,20 @@ def cmd_block(args) -> int:
     return 0 if all(r["pass"] for r in results) else 1
 
 
+def cmd_damage(args) -> int:
+    """The damage suite; its report (build/damage/damage.md) is copied to reports/damage.md."""
+    from . import damage, files
+    rows = damage.run_suite(args.jobs)
+    files.write_if_changed(damage.REPORT, damage.REPORT_BUILT.read_text())
+    v = damage.verdict(rows)
+    for r in v["errors"]:
+        print(f"ERROR {r['cell']} {r['damage']} {r['detail']}: {r['error']}", file=sys.stderr)
+    for r in v["missed"]:
+        print(f"MISSED {r['cell']} {r['damage']} {r['detail']}: {r['checks']}", file=sys.stderr)
+    print(f"  wrote {damage.REPORT}: {len(rows)} cases, {len(v['errors'])} errors, {len(v['missed'])} missed")
+    return 1 if v["errors"] or v["missed"] else 0
+
+
 def cmd_lib_check(args) -> int:
     from . import flow, spec, views
     cells = spec.all_cells()
@@ -175,9 +191,9 @@ def main(argv: list[str] | None = None) -> int:
     for name, fn in (("build", cmd_build), ("check", cmd_check), ("xor", cmd_xor),
                      ("report", cmd_report), ("schematics", cmd_schematics), ("lib-check", cmd_lib_check),
                      ("timing", cmd_timing), ("compare", cmd_compare), ("compact", cmd_compact), ("window", cmd_window),
-                     ("block", cmd_block)):
+                     ("block", cmd_block), ("damage", cmd_damage)):
         p = sub.add_parser(name)
-        if name not in ("report", "lib-check", "timing", "compare"):
+        if name not in ("report", "lib-check", "timing", "compare", "damage"):
             p.add_argument("cells", nargs="*")
         if name == "block":
             p.add_argument("--signoff-only", action="store_true",
@@ -193,7 +209,7 @@ def main(argv: list[str] | None = None) -> int:
     except Exception as exc:   # one clear line for the errors a user can fix
         from . import spec
         known = (tech.SetupError, spec.SpecError)
-        if exc.__class__.__name__ == "BlockError":
+        if isinstance(exc, tech.ToolHung) or exc.__class__.__name__ == "BlockError":
             print(f"nudgeflops: {exc}", file=sys.stderr)
             return 1
         if isinstance(exc, known) or exc.__class__.__name__ in ("RecipeError",):

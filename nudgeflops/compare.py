@@ -8,7 +8,7 @@ import json
 import re
 from pathlib import Path
 
-from . import flopbench, flow, spec
+from . import files, flopbench, flow, spec
 from .spice import CORNERS
 
 KIT = flopbench.KIT_CELL
@@ -30,8 +30,7 @@ def figures(name: str, netlist: Path, corner: str) -> dict:
         return json.loads(path.read_text())["value"]
     print(f"  measuring {name} at {corner}", flush=True)
     value = flopbench.all_figures(netlist, name, CORNERS[corner], flow.BUILD / "compare" / name / corner)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"key": key, "value": value}, indent=1))
+    files.write_atomic(path, json.dumps({"key": key, "value": value}, indent=1))
     return value
 
 

@@ -1,11 +1,18 @@
 """Damaged copies of cells, built from the sources into build/damage/, to prove that each check
-catches what it is there to catch. Nothing here is ever committed."""
+catches what it is there to catch. Nothing here is ever committed.
+
+Each damaged copy has its own run folder, build/damage/<damaged cell>/ (its .mag, the tapped
+placement, DRC, extraction, LVS and simulations), so the cases of the suite run side by side
+without sharing a file; the undamaged cells they compare against are built by the parent before
+the pool starts. A case is caught only for the reason its check names (a DRC count, an LVS
+mismatch, a wrong vector, a failed flag or DC test): a tool that is missing, hangs or crashes is
+an error of the suite, never a catch."""
 from __future__ import annotations
 
 import copy
 from pathlib import Path
 
-from . import flow, klayout_drc, layout as lay_mod, lvs, magic, spec, tech
+from . import files, flow, klayout_drc, layout as lay_mod, lvs, magic, spec, tech
 
 DAMAGE = flow.BUILD / "damage"
 
@@ -83,11 +90,20 @@ def contact_removed(layout: lay_mod.Layout, layer: str = "polycont", every: bool
     return out
 
 
+def run_folder(name: str) -> Path:
+    """The run folder of one damaged copy (or of a case without a layout of its own)."""
+    return DAMAGE / name
+
+
+def _search(layout: lay_mod.Layout) -> list[Path]:
+    return [run_folder(layout.name) / "mag", flow.MAG]
+
+
 def extract_pex(layout: lay_mod.Layout) -> tuple[Path, Path]:
     """The damaged cell's netlist with parasitics and its .ext (for the DC benches)."""
     write(layout)
-    work = DAMAGE / "pex" / layout.name
-    net = magic.extract(layout.name, work, [DAMAGE / "mag", flow.MAG], work / f"{layout.name}.spice", parasitics=True)
+    work = run_folder(layout.name) / "pex"
+    net = magic.extract(layout.name, work, _search(layout), work / f"{layout.name}.spice", parasitics=True)
     return net, work / "pex" / f"{layout.name}.ext"
 
 
@@ -118,7 +134,7 @@ def inner_node_cut(layout: lay_mod.Layout, net: str) -> lay_mod.Layout:
 
 
 def write(layout: lay_mod.Layout) -> Path:
-    return layout.write(DAMAGE / "mag")
+    return layout.write(run_folder(layout.name) / "mag")
 
 
 def tapped_drc(layout: lay_mod.Layout) -> dict:
@@ -126,21 +142,22 @@ def tapped_drc(layout: lay_mod.Layout) -> dict:
     write(layout)
     tw = spec.load(flow.TAP).layout().width
     top = f"tapped__{layout.name}"
+    folder = run_folder(layout.name)
     lay_mod.parent_mag(top, [(flow.TAP, 0, 0, False, tw), (layout.name, tw, 0, False, layout.width),
-                             (flow.TAP, tw + layout.width, 0, False, tw)], DAMAGE / "mag")
-    search = [DAMAGE / "mag", flow.MAG]
-    errors = magic.drc(top, DAMAGE / "drc", search)
-    gds = magic.write_gds(top, DAMAGE / "drc", search, DAMAGE / "drc" / f"{top}.gds")
-    kl = klayout_drc.run(gds, top, DAMAGE / "drc" / f"{top}.lyrdb")
+                             (flow.TAP, tw + layout.width, 0, False, tw)], folder / "mag")
+    errors = magic.drc(top, folder / "drc", _search(layout))
+    gds = magic.write_gds(top, folder / "drc", _search(layout), folder / "drc" / f"{top}.gds")
+    kl = klayout_drc.run(gds, top, folder / "drc" / f"{top}.lyrdb")
     return {"magic": errors, "klayout": dict(kl)}
 
 
 def lvs_against_source(layout: lay_mod.Layout, source: spec.Cell) -> lvs.LvsResult:
-    """LVS of the damaged layout's extraction against the undamaged cell's xschem netlist."""
+    """LVS of the damaged layout's extraction against the undamaged cell's xschem netlist
+    (built by the parent). netgen giving no verdict raises lvs.LvsError: never a mismatch."""
     write(layout)
-    work = DAMAGE / "lvs" / layout.name
-    net = magic.extract(layout.name, work, [DAMAGE / "mag", flow.MAG], work / f"{layout.name}.spice", parasitics=False)
-    sch = flow.build_cell(source.name)["sch_spice"]
+    work = run_folder(layout.name) / "lvs"
+    net = magic.extract(layout.name, work, _search(layout), work / f"{layout.name}.spice", parasitics=False)
+    sch = flow.built(source.name)["sch_spice"]
     return lvs.run(net, layout.name, sch, source.name, work / "lvs.out")
 
 
@@ -154,27 +171,23 @@ REPORT = spec.ROOT / "reports" / "damage.md"
 PREFIX_CYCLES = 16
 
 
-def _sim_fails(cell: spec.Cell, bad: lay_mod.Layout) -> tuple[bool, str]:
-    """The cell's own simulation test (tt) on the damaged extraction: caught when it fails or
-    cannot run."""
-    from . import checks, spice
+def _sim_fails(cell: spec.Cell, bad: lay_mod.Layout) -> bool:
+    """The cell's own simulation test (tt) on the damaged extraction: caught when the test runs
+    and fails (a wrong vector, a DC figure past its limit). A simulator that cannot run, crashes
+    or hangs raises: that is an error of the suite, not a catch."""
+    from . import checks
     net, ext = extract_pex(bad)
-    try:
-        r = checks.simulate(cell, {"pex_spice": net, "ext": ext}, subckt=bad.name, corners=("tt",),
-                            work=DAMAGE / "sim" / bad.name, prefix_cycles=PREFIX_CYCLES)
-    except (spice.SimError, RuntimeError) as exc:
-        return True, f"simulation fails to run ({str(exc)[:60]})"
-    return (not r["pass"]), ("test fails" if not r["pass"] else "test passes")
+    r = checks.simulate(cell, {"pex_spice": net, "ext": ext}, subckt=bad.name, corners=("tt",),
+                        work=run_folder(bad.name) / "sim", prefix_cycles=PREFIX_CYCLES)
+    return not r["pass"]
 
 
 def _flag_fails(cell: spec.Cell, bad: lay_mod.Layout) -> bool:
-    """The flag test (tt) on the damaged extraction: caught when it fails or cannot run."""
-    from . import checks, spice
+    """The flag test (tt) on the damaged extraction: caught when the sweep runs and judges a
+    wrong flag or a wrong Q. A simulator that cannot run raises (an error of the suite)."""
+    from . import checks
     net, _ext = extract_pex(bad)
-    try:
-        r = checks.flag_sweep(cell, net, bad.name, "tt", DAMAGE / "flag" / bad.name)
-    except (spice.SimError, RuntimeError):
-        return True
+    r = checks.flag_sweep(cell, net, bad.name, "tt", run_folder(bad.name) / "flag")
     return not r["pass"]
 
 
@@ -196,40 +209,36 @@ def case(cell_name: str, kind: str, arg: str) -> dict:
             if cell.has_devices:
                 row["checks"] = {"LVS": not lvs_against_source(bad, cell).match}
             else:
-                row["checks"] = {"DC test": _sim_fails(cell, bad)[0]}
+                row["checks"] = {"DC test": _sim_fails(cell, bad)}
         elif kind == "swap":
             a, b = arg.split("/")
             bad = labels_swapped(layout, a, b)
             row["checks"] = {"LVS": not lvs_against_source(bad, cell).match,
-                             "model/DC test": _sim_fails(cell, bad)[0]}
+                             "model/DC test": _sim_fails(cell, bad)}
         elif kind == "inner_cut":
             bad = inner_node_cut(layout, arg)
             row["checks"] = {"LVS": not lvs_against_source(bad, cell).match}
             if "flag" in cell.spec:
                 row["checks"]["flag test"] = _flag_fails(cell, bad)
             else:
-                row["checks"]["model test"] = _sim_fails(cell, bad)[0]
+                row["checks"]["model test"] = _sim_fails(cell, bad)
         elif kind == "lef_pin":
             from . import lefcheck
-            paths = flow.build_cell(cell_name)
-            text = paths["lef"].read_text()
-            moved = _lef_pin_moved(text, cell_name, arg)
-            work = DAMAGE / "lef"
-            work.mkdir(parents=True, exist_ok=True)
-            (work / f"{cell_name}.lef").write_text(moved)
-            row["checks"] = {"LEF vs layout": bool(lefcheck.check(paths["gds"], work / f"{cell_name}.lef", cell_name))}
+            paths = flow.built(cell_name)
+            moved = _lef_pin_moved(paths["lef"].read_text(), cell_name, arg)
+            bad_lef = files.write_atomic(run_folder(f"{cell_name}__lef_{arg}") / f"{cell_name}.lef", moved)
+            row["checks"] = {"LEF vs layout": bool(lefcheck.check(paths["gds"], bad_lef, cell_name))}
         elif kind == "liberty":
             # the committed tt Liberty with the cell's (first checked arc's) cell_rise halved:
             # the re-simulation at an off-grid point must find it more than 10 % off
             from . import liberty
             if cell.kind not in ("logic", "flop"):
                 raise NotApplicable(f"{cell_name}: no timing arc")
-            work = DAMAGE / "liberty"
-            work.mkdir(parents=True, exist_ok=True)
-            bad_lib = work / f"{cell_name}.lib"
-            bad_lib.write_text(liberty.halved(liberty.lib_path("tt").read_text(), cell_name))
+            work = run_folder(f"{cell_name}__liberty_halved")
+            bad_lib = files.write_atomic(work / f"{cell_name}.lib",
+                                         liberty.halved(liberty.lib_path("tt").read_text(), cell_name))
             slew, load = liberty.off_grid(cell_name)
-            r = liberty.resim_check(bad_lib, cell_name, "tt", slew, load)
+            r = liberty.resim_check(bad_lib, cell_name, "tt", slew, load, workdir=work / "resim")
             row["checks"] = {"re-simulated arc": not r["passed"]}
         else:
             raise ValueError(kind)
@@ -273,28 +282,56 @@ def cases() -> list[tuple[str, str, str]]:
     return out
 
 
+def guarded_case(cell_name: str, kind: str, arg: str) -> dict:
+    """case(), with anything that stops it (a missing tool, a crashed or hung simulator, a bug)
+    kept as the row's ``error``: the row then has no verdicts, and the suite fails on it."""
+    try:
+        return case(cell_name, kind, arg)
+    except Exception as exc:   # noqa: BLE001 - every failure is reported, none is a catch
+        return {"cell": cell_name, "damage": kind, "detail": arg, "checks": {},
+                "error": f"{type(exc).__name__}: {str(exc).splitlines()[0] if str(exc) else ''}"[:300]}
+
+
+def verdict(rows: list[dict]) -> dict[str, list[dict]]:
+    """What fails the suite: cases that could not run (``errors``), and damage applied but not
+    caught by every check named for it (``missed``)."""
+    return {"errors": [r for r in rows if r.get("error")],
+            "missed": [r for r in rows if r["checks"] and not all(r["checks"].values())]}
+
+
+REPORT_BUILT = DAMAGE / "damage.md"
+
+
 def run_suite(jobs: int | None = None) -> list[dict]:
+    """Every case side by side, each in its own run folder; the undamaged cells are built first
+    (by this process, so that no two workers build one). The report goes to build/damage/
+    damage.md; the committed reports/damage.md is compared with it by the tests."""
     from concurrent.futures import ProcessPoolExecutor
-    for cell in spec.all_cells():
-        flow.generate(cell)
+    flow.build_all(jobs=jobs)
     todo = cases()
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        rows = list(pool.map(case, *zip(*todo)))
-    write_report(rows)
+    rows: list[dict] = []
+    with ProcessPoolExecutor(max_workers=jobs or tech.cores()) as pool:
+        for k, row in enumerate(pool.map(guarded_case, *zip(*todo)), 1):
+            rows.append(row)
+            state = ("ERROR " + row["error"]) if row.get("error") else \
+                ", ".join(f"{c} {'caught' if v else 'MISSED'}" for c, v in row["checks"].items()) or "n/a"
+            print(f"  [{k}/{len(todo)}] {row['cell']} {row['damage']} {row['detail']}: {state}", flush=True)
+    write_report(rows, REPORT_BUILT)
     return rows
 
 
-def write_report(rows: list[dict]) -> None:
+def write_report(rows: list[dict], path: Path = REPORT_BUILT) -> Path:
     lines = ["# Damage suite", "",
              "Damaged copies built from the sources in build/damage/ by `nudgeflops/damage.py` "
              "(run by tests/test_damage_suite.py); each row names the checks that must catch the "
              "damage and whether they did. n/a: the damage has nothing to act on in that cell.", "",
              "| cell | damage | detail | caught by |", "|---|---|---|---|"]
     for r in rows:
-        if r["checks"]:
+        if r.get("error"):
+            caught = f"ERROR (the case did not run: {r['error']})"
+        elif r["checks"]:
             caught = ", ".join(f"{k} {'yes' if v else 'NO'}" for k, v in r["checks"].items())
         else:
             caught = f"n/a ({r.get('note', '')})"
         lines.append(f"| {r['cell']} | {r['damage']} | {r['detail']} | {caught} |")
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(lines) + "\n")
+    return files.write_atomic(path, "\n".join(lines) + "\n")

@@ -40,7 +40,7 @@ def sweep(netlist: Path, cell: str, corner: Corner, workdir: Path, arrivals_ps: 
     stop = t_edge + strobe_ps + 100
     n = min(COPIES, len(points))
     lines = [header(corner, netlist, f"{cell} flag sweep: {n} copies, D moved by alter between runs"),
-             "Vdd vpwr 0 {vdd}\n",
+             spice.RSHUNT, "Vdd vpwr 0 {vdd}\n",
              f"Vclk clk 0 PULSE(0 {{vdd}} {T0_PS - ramp / 2:g}p {ramp:g}p {ramp:g}p "
              f"{high_ps - ramp:g}p {period_ps:g}p)\n"]
     for k in range(n):

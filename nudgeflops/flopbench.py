@@ -226,7 +226,7 @@ def _widened(netlist, cell, corner, workdir, k, xs, tcqs, limit, clk_slew_ps, lo
             break
         more = [xs[-1] + span * (i + 1) / points for i in range(points)]
         log = run_many([(constraint_deck(netlist, cell, corner, k, more, clk_slew_ps, load_ff, d_slew_ps,
-                                         after_ps), workdir, f"{k}_wide{t + 1}_{corner.name}")])[0]
+                                         after_ps), workdir / k, f"{k}_wide{t + 1}_{corner.name}")])[0]
         _ref, more_tcqs = _sweep_results(log, len(more), 1 - KINDS[k][0], corner.vdd)
         xs, tcqs = xs + more, tcqs + more_tcqs
         pair = _boundary(xs, tcqs, limit)
@@ -257,7 +257,7 @@ def setup_hold(netlist: Path, cell: str, corner: Corner, workdir: Path, clk_slew
                 grids[k] = [lo + (hi - lo) * (i + 1) / (points + 1) for i in range(points)]
         jobs = [(constraint_deck(netlist, cell, corner, k, grids[k], clk_slew_ps, load_ff, d_slew_ps,
                                  after_ps),
-                 workdir, f"{k}_{r + 1}_{corner.name}") for k in KINDS]
+                 workdir / k, f"{k}_{r + 1}_{corner.name}") for k in KINDS]   # a run folder each
         for k, log in zip(KINDS, run_many(jobs)):
             xs, q_end = grids[k], 1 - KINDS[k][0]
             ref, tcqs = _sweep_results(log, len(xs), q_end, corner.vdd)
@@ -443,14 +443,14 @@ def all_figures(netlist: Path, cell: str, corner: Corner, workdir: Path, **kw) -
     common = {k: v for k, v in kw.items() if k in ("clk_slew_ps", "load_ff")}
     figures, seconds = {}, {}
     t = time.perf_counter()
-    figures["setup_hold"] = setup_hold(netlist, cell, corner, workdir, **common)
+    figures["setup_hold"] = setup_hold(netlist, cell, corner, workdir / "setup_hold", **common)
     seconds["setup_hold"] = time.perf_counter() - t
     benches = {"clk_to_q": clk_to_q, "clk_cap": clk_cap, "energy": energy_per_cycle, "leakage": leakage}
 
     def timed(item):
         name, fn = item
         t0 = time.perf_counter()
-        value = fn(netlist, cell, corner, workdir, **common)
+        value = fn(netlist, cell, corner, workdir / name, **common)   # a run folder per bench
         return name, value, time.perf_counter() - t0
 
     with ThreadPoolExecutor(max_workers=min(WORKERS, len(benches))) as pool:

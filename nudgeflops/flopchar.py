@@ -309,7 +309,7 @@ def timing(cell: spec.Cell, netlist: Path, corner: spice.Corner, slews_ns=CLK_SL
     plan = {"bench": "timing", "cell": cell.name, "corner": corner.name, "slews": slews_ns, "loads": loads,
             "settle": SETTLE_PS, "step": TIMING_STEP_PS, "liberty": cell.spec.get("liberty"),
             "flag": (cell.spec.get("flag") or {}).get("corners"), "q_only": q_only}
-    wd = workdir or WORK / corner.name / cell.name
+    wd = workdir or WORK / corner.name / cell.name / "timing"   # a run folder per bench
     return _cached(netlist, deck, plan, lambda: _timing_run(cell, netlist, corner, slews_ns, loads, deck, wd,
                                                             q_only))
 
@@ -441,7 +441,7 @@ def constraints(cell: spec.Cell, netlist: Path, corner: spice.Corner, clk_slews=
     plan = {"bench": "constraints", "cell": cell.name, "corner": corner.name, "clk": list(clk_slews),
             "d": list(d_slews), "scan": SCAN_PS, "coarse": COARSE_STEP_PS, "rounds": BISECT_ROUNDS, "rescan": RESCAN_PS,
             "pushout": PUSHOUT, "relaxed": RELAXED_PS, "step": STEP_PS}
-    wd = workdir or WORK / corner.name / cell.name
+    wd = workdir or WORK / corner.name / cell.name / "constraints"   # a run folder per bench
     return _cached(netlist, deck, plan, lambda: _constraint_run(cell, netlist, corner, list(clk_slews),
                                                                  list(d_slews), deck, wd))
 
@@ -555,7 +555,7 @@ def pulses_and_leakage(cell: spec.Cell, netlist: Path, corner: spice.Corner, sle
     plan = {"bench": "pulse", "cell": cell.name, "corner": corner.name, "slews": list(slews),
             "max": PULSE_MAX_PS, "rounds": PULSE_ROUNDS, "pushout": PUSHOUT, "hold": LEAK_HOLD_PS,
             "avg": LEAK_AVG_PS, "step": STEP_PS}
-    wd = workdir or WORK / corner.name / cell.name
+    wd = workdir or WORK / corner.name / cell.name / "pulse"   # a run folder per bench
     return _cached(netlist, deck, plan, lambda: _pulse_run(cell, netlist, corner, list(slews), deck, wd))
 
 

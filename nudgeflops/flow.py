@@ -6,12 +6,12 @@ rebuilt, and timed into build/timing/.
 from __future__ import annotations
 
 import hashlib
-import json
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from . import files
 from . import layout as lay_mod
 from . import magic, spec, tech, xschem
 
@@ -49,19 +49,17 @@ def cached(stage: str, name: str, key: str, outputs: list[Path], fn) -> float:
         return 0.0
     t0 = time.perf_counter()
     fn()
-    stamp.parent.mkdir(parents=True, exist_ok=True)
-    stamp.write_text(key)
+    files.write_atomic(stamp, key)
     return time.perf_counter() - t0
 
 
 def record_time(name: str, stage: str, seconds: float) -> None:
+    """Add one stage's seconds to build/timing/<name>.json. Workers of a pool record times for
+    the same cell at once: the file is updated under a lock and replaced atomically, so every
+    stage is kept and a reader never sees half a file."""
     if seconds <= 0:
         return
-    path = BUILD / "timing" / f"{name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    data = json.loads(path.read_text()) if path.is_file() else {}
-    data[stage] = round(seconds, 2)
-    path.write_text(json.dumps(data, indent=1, sort_keys=True))
+    files.update_json(BUILD / "timing" / f"{name}.json", {stage: round(seconds, 2)})
 
 
 def generate(cell: spec.Cell, folder: Path = MAG) -> Path:
@@ -71,17 +69,36 @@ def generate(cell: spec.Cell, folder: Path = MAG) -> Path:
     return layout.write(folder)
 
 
+def cell_paths(name: str) -> dict[str, Path]:
+    """Where build_cell puts each view of a cell."""
+    d = cell_dir(name)
+    return {"mag": MAG / f"{name}.mag", "gds": d / f"{name}.gds", "lef": d / f"{name}.lef",
+            "lvs_spice": d / f"{name}.lvs.spice", "pex_spice": d / f"{name}.pex.spice",
+            "sch_spice": d / "xschem" / f"{name}.spice"}
+
+
+def built(name: str) -> dict[str, Path]:
+    """The views of a cell that the parent built before its workers started: a worker reads
+    them and never builds a cell itself (two workers building one cell at once would write the
+    same folder)."""
+    out = cell_paths(name)
+    missing = [str(p) for p in out.values() if not p.is_file()]
+    if missing:
+        raise RuntimeError(f"{name} is not built ({', '.join(missing)}): build it before the pool starts")
+    return out
+
+
 def build_cell(name: str) -> dict[str, Path]:
-    """Every view of one cell; returns the paths."""
+    """Every view of one cell; returns the paths. One process builds a cell at a time: the
+    stages write into build/cells/<name>/ (its run folder)."""
     cell = spec.load(name)
     d = cell_dir(name)
     d.mkdir(parents=True, exist_ok=True)
     t0 = time.perf_counter()
     mag = generate(cell)
     record_time(name, "generate", time.perf_counter() - t0)
-    out = {"mag": mag, "gds": d / f"{name}.gds", "lef": d / f"{name}.lef",
-           "lvs_spice": d / f"{name}.lvs.spice", "pex_spice": d / f"{name}.pex.spice",
-           "sch_spice": d / "xschem" / f"{name}.spice"}
+    out = cell_paths(name)
+    assert out["mag"] == mag, (out["mag"], mag)
     key = _hash(mag)
     record_time(name, "gds", cached("gds", name, key, [out["gds"]],
                 lambda: magic.write_gds(name, d / "magic", [MAG], out["gds"])))
@@ -90,7 +107,7 @@ def build_cell(name: str) -> dict[str, Path]:
         magic.write_lef(name, d / "magic", [MAG], out["lef"])
         signal = [p for p, _ in cell.signal_pins]
         if signal:   # signal pins on li1 only (Magic's LEF gives a pin every layer of its net)
-            out["lef"].write_text(views.pins_on_layer(out["lef"].read_text(), name, signal))
+            files.write_atomic(out["lef"], views.pins_on_layer(out["lef"].read_text(), name, signal))
 
     record_time(name, "lef", cached("lef", name, key + _hash(Path(__file__).parent / "views.py"), [out["lef"]], lef))
     record_time(name, "extract", cached("extract", name, key, [out["lvs_spice"], out["pex_spice"]],
@@ -101,11 +118,33 @@ def build_cell(name: str) -> dict[str, Path]:
     return out
 
 
+def _route(name: str) -> float:
+    """A worker's share of generate_all: route one cell (the result lands in the router's cache,
+    a file per cell and recipe, written atomically); seconds spent."""
+    t0 = time.perf_counter()
+    spec.load(name).layout()
+    return time.perf_counter() - t0
+
+
+def generate_all(jobs: int | None = None) -> None:
+    """Every cell's .mag, written once by the parent before any pool starts (the placements
+    of every worker read all of them). The routed cells (minutes each from an empty cache) are
+    routed side by side first, each in a worker of its own."""
+    cells = spec.all_cells()
+    routed = [c.name for c in cells if c.recipe["generator"] == "stick"]
+    if len(routed) > 1:
+        with ProcessPoolExecutor(max_workers=min(len(routed), jobs or tech.cores())) as pool:
+            for name, secs in zip(routed, pool.map(_route, routed)):
+                record_time(name, "route", secs)
+    for cell in cells:
+        generate(cell)
+
+
 def build_all(names: list[str] | None = None, jobs: int | None = None) -> dict[str, dict[str, Path]]:
     names = names or [c.name for c in spec.all_cells()]
-    MAG.mkdir(parents=True, exist_ok=True)
+    generate_all(jobs)
     results = {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or tech.cores()) as pool:
         for name, paths in zip(names, pool.map(build_cell, names)):
             results[name] = paths
             print(f"  built {name}", flush=True)

@@ -23,7 +23,7 @@ def run(gds: Path, top: str, report: Path, threads: int = 1) -> Counter:
     cmd = [klayout, "-b", "-r", str(tech.klayout_deck()),
            "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL)
+    proc = tech.run_tool(cmd, 900, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     report.with_suffix(".log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not report.is_file():
         raise RuntimeError(f"KLayout deck failed on {gds} (exit {proc.returncode}); see {report.with_suffix('.log')}")

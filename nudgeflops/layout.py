@@ -11,7 +11,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import tech
+from . import files, tech
 
 # Paint order (see module docstring). Device layers come after diffusion so that they replace it.
 LAYER_ORDER = [
@@ -163,7 +163,7 @@ class Layout:
 
     # --- output ------------------------------------------------------------------------
     def mag_text(self) -> str:
-        out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 1"]
+        out = ["magic", f"tech {tech.PDK}", "magscale 1 2", "timestamp 1"]
         for layer in LAYER_ORDER:
             if layer in self.rects:
                 out.append(f"<< {layer} >>")
@@ -187,11 +187,10 @@ class Layout:
         return "\n".join(out) + "\n"
 
     def write(self, folder: Path) -> Path:
-        folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{self.name}.mag"
-        text = self.mag_text()
-        if not path.exists() or path.read_text() != text:   # keep mtimes stable for make
-            path.write_text(text)
+        # unchanged: not rewritten (mtimes stay for make, and Magic runs of other workers may be
+        # reading it); changed: replaced whole
+        files.write_if_changed(path, self.mag_text())
         return path
 
 
@@ -200,7 +199,7 @@ def parent_mag(name: str, placements: list[tuple[str, int, int, bool, int]], fol
     child width).
     ``getcell`` does not work under -dnull, so the parent is written as text."""
     h = tech.row().height
-    out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 1"]
+    out = ["magic", f"tech {tech.PDK}", "magscale 1 2", "timestamp 1"]
     for i, (child, x, y, flip, w) in enumerate(placements):
         out.append(f"use {child} {child}_{i}")
         if flip:   # mirror in y, upper edge at y + h: rails shared with the row below
@@ -209,7 +208,6 @@ def parent_mag(name: str, placements: list[tuple[str, int, int, bool, int]], fol
             out.append(f"transform 1 0 {x} 0 1 {y}")
         out.append(f"box 0 0 {w} {h}")
     out.append("<< end >>")
-    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.mag"
-    path.write_text("\n".join(out) + "\n")
+    files.write_if_changed(path, "\n".join(out) + "\n")
     return path

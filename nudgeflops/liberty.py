@@ -245,7 +245,8 @@ def _run_job(job: Job) -> dict[str, float]:
     if path.is_file():
         return json.loads(path.read_text())
     t0 = time.perf_counter()
-    log = spice.run(job.deck, job.workdir, re.sub(r"[^\w.+-]+", "_", job.key.replace("->", "_")))
+    name = re.sub(r"[^\w.+-]+", "_", job.key.replace("->", "_"))
+    log = spice.run(job.deck, job.workdir / name, name)   # a run folder per deck
     m = spice.measures(log)
     CACHE.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(f".{os.getpid()}.tmp")
@@ -624,7 +625,7 @@ def _header(corner: spice.Corner) -> list[str]:
         " * (python -m nudgeflops.liberty); do not edit by hand.",
         " *",
         f" * Corner {corner.name}: {corner.vdd:.2f} V, {corner.temp_c:g} C, ngspice 45 with the model library",
-        f" * $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section \"{corner.lib}\".",
+        f" * $PDK_ROOT/{tech.PDK}/libs.tech/combined/sky130.lib.spice, section \"{corner.lib}\".",
         " * Netlists: Magic extraction with C (no R) of each cell's layout.",
         " * Delays 50%-50%; transitions 20%-80%, unscaled (slew_derate_from_library 1.0); the input",
         " * is a linear rail-to-rail ramp lasting slew/0.6 (the kit's driver waveform \"ramp\").",
@@ -925,21 +926,23 @@ def specify_arcs(block: str) -> list[tuple[str, str, str]]:
 
 
 # --- re-simulation check ---------------------------------------------------------------------------
-def simulate_point(cell_name: str, corner_name: str, slew_ns: float, load_pf: float) -> dict[str, dict[str, float]]:
+def simulate_point(cell_name: str, corner_name: str, slew_ns: float, load_pf: float,
+                   workdir: Path | None = None) -> dict[str, dict[str, float]]:
     """Delays and transitions (ns) of every arc checked at one slew and load: arc out pin -> q -> value.
-    Combinational cells: every arc. Flip-flops: CLK->Q, by flopchar's timing bench at that point."""
+    Combinational cells: every arc. Flip-flops: CLK->Q, by flopchar's timing bench at that point.
+    The cell is built before (a worker never builds one); ``workdir`` is the run folder."""
     cell = spec.load(cell_name)
-    nl = _netlist(cell_name)
+    nl = flow.built(cell_name)["pex_spice"]
     corner = spice.CORNERS[corner_name]
+    workdir = workdir or CHAR / "resim" / cell_name / corner_name
     result = {}
     if cell.kind == "flop":
-        r = flopchar.timing(cell, nl, corner, slews_ns=[slew_ns], loads=[load_pf],
-                            workdir=CHAR / "resim" / cell_name / corner_name, q_only=True)
+        r = flopchar.timing(cell, nl, corner, slews_ns=[slew_ns], loads=[load_pf], workdir=workdir, q_only=True)
         result["Q"] = {"related": "CLK", **{q: r["tables"][f"Q:CLK:{q}"][0][0] for q in QUANTITIES}}
         return result
     for arc in arcs(cell):
         job = Job(f"resim_{corner_name}_{arc.in_pin}{arc.out_pin}_{slew_ns:g}_{load_pf:g}",
-                  arc_deck(cell, nl, corner, arc, [(slew_ns, load_pf)]), nl, CHAR / "resim" / cell_name)
+                  arc_deck(cell, nl, corner, arc, [(slew_ns, load_pf)]), nl, workdir)
         m = run_jobs([job], 1, quiet=True)[0]
         result[arc.out_pin] = {"related": arc.in_pin,
                                "cell_rise": m["dr0"] * 1e9, "cell_fall": m["df0"] * 1e9,
@@ -974,12 +977,12 @@ def halved(text: str, cell: str) -> str:
 
 
 def resim_check(lib_path: Path | str, cell: str, corner_name: str, slew_ns: float, load_pf: float,
-                tol: float = 0.10) -> dict:
+                tol: float = 0.10, workdir: Path | None = None) -> dict:
     """Simulate the cell's arc(s) at (slew_ns, load_pf), which should not be table indices, and
     compare delays and transitions with the bilinear interpolation of the Liberty tables read
     back from lib_path. ``passed`` is True when every quantity is within tol (relative)."""
     lib = parse_liberty(Path(lib_path).read_text())
-    sim = simulate_point(cell, corner_name, slew_ns, load_pf)
+    sim = simulate_point(cell, corner_name, slew_ns, load_pf, workdir)
     report = {"cell": cell, "corner": corner_name, "slew_ns": slew_ns, "load_pf": load_pf, "tol": tol,
               "arcs": {}, "passed": True}
     for out_pin, values in sim.items():

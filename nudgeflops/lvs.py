@@ -9,6 +9,10 @@ from pathlib import Path
 from . import tech
 
 
+class LvsError(RuntimeError):
+    """netgen gave no verdict (it did not run, or stopped before comparing): never a mismatch."""
+
+
 @dataclass
 class LvsResult:
     match: bool
@@ -24,14 +28,15 @@ def run(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     report.parent.mkdir(parents=True, exist_ok=True)
     cmd = [netgen, "-batch", "lvs", f"{layout_spice.resolve()} {layout_cell}",
            f"{schematic_spice.resolve()} {schematic_cell}", str(setup), str(report)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL,
-                          cwd=report.parent)
+    proc = tech.run_tool(cmd, 600, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                         cwd=report.parent)
     log = proc.stdout + proc.stderr
     report.with_suffix(".log").write_text(log)
     text = report.read_text() if report.is_file() else ""
     finals = re.findall(r"Final result:\s*(.*)", text)
-    final = finals[-1].strip() if finals else "no result"
-    # a unique match of devices and nets, and equal pin lists
+    if proc.returncode != 0 or not finals:
+        raise LvsError(f"netgen gave no verdict on {layout_cell} (exit {proc.returncode}); see {report.with_suffix('.log')}")
+    final = finals[-1].strip()
     # a unique match of devices and nets, equal pin lists, and no property (W, L) errors
     ok = "Circuits match uniquely" in final and "Cell pin lists are equivalent" in text \
         and "do not match" not in final and "Property errors were found" not in text

@@ -9,7 +9,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import tech
+from . import files, tech
 
 DRC_MARK = "NUDGE_DRC"
 
@@ -24,9 +24,8 @@ def run(script: str, workdir: Path, name: str, timeout_s: int = 600) -> str:
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / f"{name}.tcl"
     tcl.write_text(script.rstrip() + "\nquit -noprompt\n")
-    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), tcl.name],
-                          cwd=workdir, capture_output=True, text=True, timeout=timeout_s,
-                          stdin=subprocess.DEVNULL)
+    proc = tech.run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), tcl.name], timeout_s,
+                         cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
@@ -94,6 +93,7 @@ def extract(cell: str, workdir: Path, search: list[Path], out: Path, parasitics:
     Extraction files go to workdir; the netlist to ``out``."""
     ext_dir = workdir / ("pex" if parasitics else "lvs")
     ext_dir.mkdir(parents=True, exist_ok=True)
+    raw = ext_dir / f"{cell}.magic.spice"
     opts = "ext2spice cthresh 0\next2spice rthresh 0" if parasitics else ""
     top = cell
     flat = ""
@@ -106,12 +106,13 @@ load {cell}
 extract all
 ext2spice lvs
 {opts}
-ext2spice -p {ext_dir.resolve()} -o {out.resolve()}
+ext2spice -p {ext_dir.resolve()} -o {raw.resolve()}
 """
     run(script, workdir, f"ext_{'pex' if parasitics else 'lvs'}_{cell}")
-    if not out.is_file():
+    if not raw.is_file():
         raise MagicError(f"Magic extracted no netlist for {cell}")
-    out.write_text(canonical_caps(out.read_text()))
+    # Magic's own file stays beside the netlist; readers only ever see the finished one
+    files.write_atomic(out, canonical_caps(raw.read_text()))
     return out
 
 

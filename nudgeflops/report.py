@@ -120,10 +120,15 @@ def write_all() -> list[Path]:
 def timing_table() -> str:
     """Seconds per stage per cell (build/timing, the last run of each stage that did work)."""
     rows = {}
+    files = flow.BUILD / "timing" / "pytest_files.json"
     for path in sorted((flow.BUILD / "timing").glob("*.json")):
-        rows[path.stem] = json.loads(path.read_text())
+        if path != files:
+            rows[path.stem] = json.loads(path.read_text())
     stages = sorted({s for r in rows.values() for s in r})
     out = ["| cell | " + " | ".join(stages) + " |", "|---" * (len(stages) + 1) + "|"]
     for name, r in rows.items():
         out.append(f"| {name} | " + " | ".join(f"{r.get(s, 0):g}" for s in stages) + " |")
+    if files.is_file():   # the last pytest session: wall seconds per test file
+        out += ["", "| test file (pytest stage) | seconds |", "|---|---|"]
+        out += [f"| {name} | {secs:g} |" for name, secs in json.loads(files.read_text()).items()]
     return "\n".join(out)

@@ -18,7 +18,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import magic, tech
+from . import files, magic, tech
 
 
 @dataclass(frozen=True)
@@ -57,13 +57,7 @@ def instance(netlist: Path, cell: str, nets: dict[str, str]) -> str:
 # files while it runs, so that parallel cells, sweeps, corners (and checkouts) never start more
 # simulators than the machine has cores (each can take 0.3-1 GB: 48 at once were killed for
 # memory on a 24 GB machine).
-def cores() -> int:
-    """The cores this process may run on (taskset and CI limits included; os.cpu_count is the
-    machine's)."""
-    try:
-        return len(os.sched_getaffinity(0)) or 1
-    except AttributeError:
-        return os.cpu_count() or 1
+cores = tech.cores
 
 
 SLOTS = int(os.environ.get("NUDGE_SPICE_SLOTS", 0)) or cores()
@@ -122,11 +116,11 @@ def run(deck: str, workdir: Path, name: str, timeout_s: int = 1800, measures_may
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    files.write_if_changed(workdir / ".spiceinit", SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with slot(str(path)):
-        proc = subprocess.run([ngspice, "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                              timeout=timeout_s, stdin=subprocess.DEVNULL, env=env)
+        proc = tech.run_tool([ngspice, "-b", path.name], timeout_s, cwd=workdir, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL, env=env)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     bad = [ln for ln in log.splitlines() if _FATAL.search(ln)
@@ -172,6 +166,15 @@ def pwl_events(changes: list[tuple[float, int]], slew_ps: float, vdd: str = "vdd
     return " ".join(f"{t:g}p '{vdd}*{b}'" for t, b in points)
 
 
+# The check benches (vector tests, flag sweeps) tie every node to ground through this, so that
+# a node left floating solves: an open (the damage suite cuts inner nodes and swaps pins, which
+# leaves a gate driven by nothing) is then judged by its wrong vectors or flags, where without
+# it ngspice stopped on a singular matrix and no verdict was drawn. 1 TOhm draws 1.8 pA at VDD,
+# far below any current a logic value depends on.
+RSHUNT_OHM = 1e12
+RSHUNT = f".option rshunt={RSHUNT_OHM:g}\n"
+
+
 # ngspice caps its internal step at .tran's step: edges are resolved by its error control and
 # the sources' breakpoints whatever the cap, so a small cap only adds steps where nothing moves.
 # 200 ps (was 20 ps) halved dffcn_1's 201-cycle run (33 s to 17 s) and changed no logic value
@@ -190,7 +193,7 @@ def sampled_transient(netlist: Path, cell: str, corner: Corner, workdir: Path, n
     sources = "".join(f"V{p} {p.lower()} 0 PWL({pwl_events(ch, slew_ps)})\n" for p, ch in drives.items())
     loads = "".join(f"C{o} {o.lower()} 0 {load_ff}f\n" for o in outputs)
     data = workdir.resolve() / f"{name}.txt"
-    deck = header(corner, netlist, f"{cell} {name}") + instance(netlist, cell, nets) + f"""
+    deck = header(corner, netlist, f"{cell} {name}") + RSHUNT + instance(netlist, cell, nets) + f"""
 Vdd vpwr 0 {{vdd}}
 {sources}{loads}.tran {VECTOR_STEP_PS:g}p {stop:g}p
 .control
@@ -317,9 +320,9 @@ class Session:
         workdir.mkdir(parents=True, exist_ok=True)
         self.deck_path = workdir / f"{name}.sp"
         self.deck_path.write_text(deck)
-        (workdir / ".spiceinit").write_text(SPICEINIT)
+        files.write_if_changed(workdir / ".spiceinit", SPICEINIT)
         self.log_path = workdir / f"{name}.session.log"
-        self.timeout_s = timeout_s
+        self.timeout_s = tech.guard_s(timeout_s)   # a guard against a hung simulator, not a limit
         self._log = open(self.log_path, "w")
         self._slot = slot(str(self.deck_path))
         self._slot.__enter__()
@@ -359,7 +362,8 @@ class Session:
             left = deadline - time.monotonic()
             if left <= 0:
                 self.close()
-                raise SimError(f"ngspice did not answer within {self.timeout_s:g} s; see {self.log_path}")
+                raise tech.ToolHung(f"ngspice did not answer within its {self.timeout_s:g} s guard and was stopped "
+                                    f"(a hung simulator: the run fails, no verdict is drawn from it); see {self.log_path}")
             ready, _, _ = select.select([fd], [], [], min(left, 5))
             if ready:
                 data = os.read(fd, 1 << 16)

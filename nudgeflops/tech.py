@@ -12,15 +12,41 @@ import functools
 import os
 import re
 import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 UNIT_UM = 0.005  # one .mag unit under "magscale 1 2"
-PDK = "sky130A"
+# The kit is named by $PDK, as the kit's own tools and ORFS name it; the rules, the row and the
+# devices of this library are drawn for sky130A, so another name is refused (pdk_root()).
+SUPPORTED_PDKS = ("sky130A",)
+PDK = os.environ.get("PDK") or SUPPORTED_PDKS[0]
 
 
 class SetupError(RuntimeError):
     """A missing tool or kit: reported as one line, exit code 2."""
+
+
+class ToolHung(Exception):
+    """A tool ran past its guard time and was stopped. Not a check's verdict (the damage suite
+    never counts it as a catch): the run fails with this message. Deliberately not a
+    RuntimeError, so that no handler of a tool's own failure swallows it."""
+
+
+# Limits are counts (iterations, points, bisection rounds); a time-out is only a guard against a
+# hung tool. NUDGE_HUNG_TOOL_S replaces every guard (the tests set a short one on a fake tool).
+def guard_s(default_s: float) -> float:
+    return float(os.environ.get("NUDGE_HUNG_TOOL_S") or default_s)
+
+
+def run_tool(cmd: list[str], default_guard_s: float, **kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run with the hung-tool guard: past it the tool is killed and ToolHung raised."""
+    limit = guard_s(default_guard_s)
+    try:
+        return subprocess.run(cmd, timeout=limit, **kwargs)
+    except subprocess.TimeoutExpired:
+        raise ToolHung(f"{Path(cmd[0]).name} did not finish within its {limit:g} s guard and was stopped "
+                       f"(a hung tool: the run fails, no verdict is drawn from it): {' '.join(map(str, cmd))[:200]}") from None
 
 
 def um(value_um: float) -> int:
@@ -39,15 +65,27 @@ def to_um(units: int) -> float:
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SetupError("PDK_ROOT is not set: point it at the folder that holds sky130A (e.g. /opt/pdk)")
+        raise SetupError(f"PDK_ROOT is not set: point it at the folder that holds {PDK} (e.g. /opt/pdk)")
     path = Path(root)
     if not (path / PDK / "libs.tech" / "magic" / f"{PDK}.magicrc").is_file():
-        raise SetupError(f"PDK_ROOT={root} holds no {PDK} kit ({PDK}/libs.tech/magic/{PDK}.magicrc is missing)")
+        raise SetupError(f"PDK_ROOT={root} holds no {PDK} kit ({PDK}/libs.tech/magic/{PDK}.magicrc is missing; "
+                         f"PDK={PDK})")
+    if PDK not in SUPPORTED_PDKS:
+        raise SetupError(f"PDK={PDK}: nudge-flops is drawn for {', '.join(SUPPORTED_PDKS)} only")
     return path
 
 
 def kit(*parts: str) -> Path:
     return pdk_root().joinpath(PDK, *parts)
+
+
+def cores() -> int:
+    """The cores this process may run on (taskset and CI limits included; os.cpu_count, and so
+    a pool's default size, is the machine's): the default size of every pool."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def require_tool(name: str) -> str:

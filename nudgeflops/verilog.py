@@ -44,11 +44,11 @@ module tb;
 endmodule
 """)
     sim = workdir / "tb.vvp"
-    comp = subprocess.run([iverilog, "-g2012", "-o", str(sim), str(tb), str(model)],
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    comp = tech.run_tool([iverilog, "-g2012", "-o", str(sim), str(tb), str(model)], 300,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if comp.returncode != 0:
         raise VerilogError(f"iverilog failed on {model}: {comp.stderr.strip()[:300]}")
-    run = subprocess.run([vvp, "-n", str(sim)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    run = tech.run_tool([vvp, "-n", str(sim)], 300, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     samples = []
     for line in run.stdout.splitlines():
         if line.startswith("SAMPLE"):
@@ -64,7 +64,7 @@ def compile_check(models: list[Path], workdir: Path) -> None:
     """The library's Verilog compiles as a whole (every module, specify blocks included)."""
     iverilog = tech.require_tool("iverilog")
     workdir.mkdir(parents=True, exist_ok=True)
-    comp = subprocess.run([iverilog, "-g2012", "-o", str(workdir / "lib.vvp")] + [str(m) for m in models],
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    comp = tech.run_tool([iverilog, "-g2012", "-o", str(workdir / "lib.vvp")] + [str(m) for m in models], 300,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if comp.returncode != 0:
         raise VerilogError(f"iverilog rejects the library: {comp.stderr.strip()[:300]}")

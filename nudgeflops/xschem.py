@@ -8,7 +8,7 @@ checked against a fresh drawing by the tests.
 """
 from __future__ import annotations
 
-import fcntl
+import os
 import subprocess
 from pathlib import Path
 
@@ -23,7 +23,6 @@ PIN_AT = {"nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
 # Magic's sky130A tech extracts a standard-cell nfet narrower than this as
 # sky130_fd_pr__special_nfet_01v8 (the kit's own netlists name their 0.36 um nfets so too)
 SPECIAL_NFET_BELOW_UM = 0.42
-LOCK = Path("/tmp/nudgeflops-xschem.lock")
 PIN_SYM = {"input": "devices/ipin.sym", "output": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
 
@@ -83,14 +82,16 @@ def netlist(sch: Path, outdir: Path) -> Path:
     outdir.mkdir(parents=True, exist_ok=True)
     cell = sch.stem
     out = outdir / f"{cell}.spice"
-    # xschem rewrites ~/.xschem/recent_files as it exits: of 12 started at once, 3 exited with
-    # status 1 and no message. One xschem at a time on the machine (a netlist takes 0.2 s).
-    with open(LOCK, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        proc = subprocess.run([xschem, "--rcfile", str(tech.xschemrc()), "-n", "-s", "-q", "-x",
-                               "-o", str(outdir.resolve()), "--tcl", "set lvs_netlist 1; set top_subckt 1",
-                               "-N", out.name, str(sch.resolve())],
-                              capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    # xschem keeps ~/.xschem (recent_files, rewritten as it exits: of 12 started at once on one
+    # HOME, 3 exited with status 1 and no message). Each run gets a HOME of its own in its run
+    # folder, so runs never share that file and the user's HOME (empty in CI) is never read.
+    home = outdir / "home"
+    home.mkdir(parents=True, exist_ok=True)
+    proc = tech.run_tool([xschem, "--rcfile", str(tech.xschemrc()), "-n", "-s", "-q", "-x",
+                          "-o", str(outdir.resolve()), "--tcl", "set lvs_netlist 1; set top_subckt 1",
+                          "-N", out.name, str(sch.resolve())], 120,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                         env=dict(os.environ, HOME=str(home.resolve())))
     if proc.returncode != 0 or not out.is_file():
         raise RuntimeError(f"xschem could not netlist {sch}: {proc.stderr.strip()[-300:]}")
     return out

@@ -23,3 +23,52 @@ def pytest_report_header(config):
     tools = ", ".join(f"{t}={'yes' if shutil.which(t) else 'MISSING'}"
                       for t in ("magic", "netgen", "ngspice", "klayout", "xschem", "iverilog"))
     return f"PDK_ROOT={os.environ.get('PDK_ROOT')}; {tools}"
+
+
+# --- wall time per test file (README's timing table: python -m nudgeflops timing) -------------
+# A session fixture's work (every cell built and checked, the Liberty characterized) counts to the
+# file of the first test that asks for it.
+_STAGE_SECONDS: dict[str, float] = {}
+_SESSION_START = [0.0]
+
+
+def pytest_sessionstart(session):
+    import time
+    _SESSION_START[0] = time.time()
+
+
+def pytest_runtest_logreport(report):
+    stage = report.nodeid.split("::")[0]
+    _STAGE_SECONDS[stage] = _STAGE_SECONDS.get(stage, 0.0) + report.duration
+
+
+# --- nothing is skipped: a gap lives in reports/unmet.md, never in a skipped or xfailed test -------
+GAPS = ("skipped", "xfailed", "xpassed")
+
+
+def _gaps(session) -> dict[str, int]:
+    reporter = session.config.pluginmanager.get_plugin("terminalreporter")
+    stats = reporter.stats if reporter else {}
+    return {k: len(stats.get(k, [])) for k in GAPS if stats.get(k)}
+
+
+def pytest_sessionfinish(session, exitstatus):
+    import json
+    import time
+    from nudgeflops import files, flow
+    gaps = _gaps(session)
+    if gaps:   # the run fails, whatever else passed
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+    if not _STAGE_SECONDS or os.environ.get("NUDGE_NO_TIMING"):
+        return
+    data = {k: round(v, 1) for k, v in sorted(_STAGE_SECONDS.items())}
+    data["(whole session)"] = round(time.time() - _SESSION_START[0], 1)
+    files.write_atomic(flow.BUILD / "timing" / "pytest_files.json", json.dumps(data, indent=1))
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    gaps = _gaps(terminalreporter)
+    if gaps:
+        terminalreporter.write_line(
+            "FAILED: tests were " + ", ".join(f"{k} ({n})" for k, n in gaps.items()) +
+            ": no test may be skipped or xfailed; a figure not yet met goes in reports/unmet.md", red=True)

@@ -1,9 +1,15 @@
 """The checks can fail: damaged copies built in build/damage/ from the sources."""
 import pytest
 
-from nudgeflops import damage, spec
+from nudgeflops import damage, flow, spec
 
 CELL = "nudge_sc__clkinv_1"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def undamaged_cells_built():
+    """The damaged copies are compared with the undamaged cells, built first (as the suite does)."""
+    flow.build_all([CELL, flow.TAP])
 
 
 def test_li1_spacing_below_rule_fails_both_drc_tools():
@@ -41,6 +47,6 @@ def test_tap_without_ntap_contacts_fails_its_dc_test():
     cell = spec.load("nudge_sc__tap_1")
     bad = damage.contact_removed(cell.layout(), "nsubdiffcont", every=True)
     net, ext = damage.extract_pex(bad)
-    r = spice.tap_dc(net, ext, bad.name, spice.CORNERS["tt"], cell.spec["test"], damage.DAMAGE / "sim" / bad.name)
+    r = spice.tap_dc(net, ext, bad.name, spice.CORNERS["tt"], cell.spec["test"], damage.run_folder(bad.name) / "sim")
     assert r["vpb_drop_mv"] > cell.spec["test"]["max_drop_mv"], r
     assert r["vnb_rise_mv"] <= cell.spec["test"]["max_drop_mv"], r   # the p-tap is untouched

@@ -65,7 +65,7 @@ def test_model_has_specify_and_setuphold(cell):
 
 
 @pytest.mark.parametrize("cell", FLAGGING)
-def test_inner_node_cut_fails_lvs_and_flag_test(cell):
+def test_inner_node_cut_fails_lvs_and_flag_test(results, cell):
     """A copy (build/damage, never committed) with the stated inner node cut: LVS and the flag
     test (tt) must both fail."""
     node = spec.load(cell).spec["flag"]["cut_node"]

@@ -1,11 +1,6 @@
 """The flip-flop benches proven on the kit's sky130_fd_sc_hd__dfxtp_1 at tt, against the kit's
 Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib, 0.1 ns slews and 5 fF)."""
-import shutil
-
 import pytest
-
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("ngspice")),
-                                reason="needs magic and ngspice")
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 

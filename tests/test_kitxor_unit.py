@@ -1,11 +1,6 @@
 """kitxor finds a planted copy of a kit cell (as drawn and mirrored) and not a nudged one."""
-import os
-
 import klayout.db as db
-import pytest
 
-pytestmark = pytest.mark.skipif(not os.environ.get("PDK_ROOT"),
-                                reason="PDK_ROOT is unset: the sky130A kit GDS is needed")
 
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 

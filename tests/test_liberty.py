@@ -74,8 +74,8 @@ def test_interpolation_exact_on_grid(lib_files):
             assert liberty.interpolate(table, i1[i], i2[j]) == pytest.approx(vals[i][j], rel=1e-9)
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
 def test_opensta_reads_library(lib_files, tmp_path):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
     kit_lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" \
         / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     ours = lib_files["tt"]
