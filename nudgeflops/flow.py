@@ -135,7 +135,8 @@ def generate_all(jobs: int | None = None) -> None:
     if len(routed) > 1:
         with ProcessPoolExecutor(max_workers=min(len(routed), jobs or tech.cores())) as pool:
             for name, secs in zip(routed, pool.map(_route, routed)):
-                record_time(name, "route", secs)
+                if secs > 1.0:   # routed, not read from the router's cache (milliseconds)
+                    record_time(name, "route", secs)
     for cell in cells:
         generate(cell)
 

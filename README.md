@@ -143,6 +143,10 @@ The routed layout is cached by the hash of the recipe and the generator's code.
    ext2spice rthresh 0`, thresholds set after `ext2spice lvs`, which resets them). **R is not
    extracted** in this release. ngspice 45 with `combined/sky130.lib.spice` at tt (1.80 V, 25 C)
    and ss (1.60 V, 100 C):
+   - the vector and flag benches tie every node to ground through 1 TOhm (`.option rshunt`,
+     spice.RSHUNT_OHM; 1.8 pA at VDD): a node left floating by an open, as the damage suite makes
+     them, then solves and is judged by its wrong values, where ngspice stopped on a singular
+     matrix before;
    - flip-flops: 64 seeded random D values, one per 2.5 ns clock, D set 0.8 ns before each rising
      edge, Q (and ERR) sampled 1 ns after it, compared with the Verilog model in iverilog;
    - clock inverters: 64 seeded random vectors (100 ps slew, 5 fF load, one per 2 ns), the output
@@ -248,40 +252,66 @@ arcs cell by cell; the engine on the kit's dfxtp_1 is within 15 % of the kit's L
 
 ## Timing
 
-**CI is over its 60-minute limit on two cores now.** A fresh clone with
-`taskset -c 0,1 bash .ci/run` (commit e5ea734, the flops characterized for Liberty in the test
-suite for the first time) passed every test up to the Liberty tests at 50 min and was still
-characterizing after 100 min: the Liberty regeneration alone (4 flops x 2 corners x 3 benches,
-inverters and tie) takes about 45 min of wall time on two busy cores. The same run on six cores
-(`taskset -c 2-7`, commit cd75719) took CI9_MIN min. What was cut this stop, each output-preserving:
-flag sweeps in one interactive ngspice (about 1/7 of their time), the router 1.6x faster
-(byte-identical layouts), flopbench's step caps (dfxtp_1's benches 300 -> 60 CPU-s), the
-damaged cells' vector tests first run 16 cycles. What is left to do: the setup/hold search
-(about 25 CPU-min: 31 transients of 12 flop copies per cell and corner), the KLayout deck run
-once per layout (about 7 s each, 50 runs), the comb cells' 49-copy decks (ngspice's set-up
-grows with the square of the instances).
+What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
+`d=$(mktemp -d) && git clone . $d && cd $d && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
+(two cores; the limit is 60 minutes there). Every figure is a wall time.
 
-Seconds per stage per cell in that 2-core clone (`python -m nudgeflops timing`): wall times of
-stages that run side by side and queue for the two simulator slots, so a figure includes its
-wait. `flag`: the flag sweep (tt+ss); `sim`: the vector or DC test (tt+ss); `liberty`: the
-characterization benches of the cell (the last corner characterized when the run was read):
+| whole run, fresh clone, empty HOME | measured |
+|---|---|
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 191 tests | **1193 s (19.9 min)** |
+| the same commit's predecessor (2007482, 178 tests) on 2 cores | 1185 s (19.8 min) |
 
-| cell | drc_array | drc_tapped | extract | flag | gds | generate | lef | liberty | lvs | sim | xschem |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| nudge_sc__clkinv_1 | 47.68 | 52.53 | 7.56 | 0 | 2.25 | 0 | 1.47 | 235.16 | 0.13 | 760.6 | 0.28 |
-| nudge_sc__clkinv_2 | 65 | 43.95 | 6.77 | 0 | 3.86 | 0 | 3.44 | 452.88 | 0.06 | 760.85 | 0.23 |
-| nudge_sc__clkinv_4 | 48.7 | 46.72 | 7.56 | 0 | 3.81 | 0 | 3.28 | 505.29 | 0.16 | 747.96 | 0.18 |
-| nudge_sc__conb_1 | 65.96 | 40.56 | 3.73 | 0 | 3.82 | 0 | 3.41 | 48.49 | 0.1 | 33.02 | 0.18 |
-| nudge_sc__dff_1 | 60.26 | 56.82 | 6.23 | 0 | 3.89 | 0.02 | 3.43 | 358.11 | 0.12 | 305.06 | 0.4 |
-| nudge_sc__dffcn_1 | 74.49 | 42.07 | 3.91 | 317.35 | 3.87 | 0.03 | 3.5 | 436.46 | 0.13 | 445.2 | 0.53 |
-| nudge_sc__dffsl_1 | 74.85 | 42.47 | 7.94 | 74.5 | 2.23 | 0.02 | 1.56 | 919.54 | 0.04 | 1188.3 | 0.47 |
-| nudge_sc__dfftd_1 | 64.93 | 53.22 | 7.9 | 205.11 | 2.21 | 0.02 | 3.77 | 207.58 | 0.02 | 673.31 | 0.36 |
-| nudge_sc__fill_4 | 42.01 | 19.52 | 2.44 | 0 | 2.43 | 0 | 1.2 | 8.33 | 0.1 | 136.78 | 0.13 |
-| nudge_sc__fill_8 | 40.02 | 33.01 | 2.21 | 0 | 2.57 | 0 | 1.49 | 7.04 | 0.06 | 355.5 | 0.13 |
-| nudge_sc__tap_1 | 30.69 | 13.94 | 2.08 | 0 | 2.85 | 0 | 1.2 | 0 | 0 | 422.46 | 0.07 |
+Per pytest stage in that 2-core run (a session fixture's work counts to the first file that
+asks for it: test_cells builds and checks every cell, test_liberty characterizes the library;
+`python -m nudgeflops timing` prints both tables from build/timing):
+
+| test file (pytest stage) | seconds |
+|---|---|
+| tests/test_cells.py: every cell built (the flops routed side by side), DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 251.8 |
+| tests/test_ci_rules.py | 12.6 |
+| tests/test_damage.py | 12.3 |
+| tests/test_damage_suite.py: 100 damage cases side by side | 136.4 |
+| tests/test_errors.py | 1.4 |
+| tests/test_flags.py | 37.8 |
+| tests/test_flopbench_kit.py: dfxtp_1 at tt | 36.1 |
+| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 689.6 |
+| tests/test_views.py, test_xor.py, test_kitxor_unit.py, test_blocks.py | 1.5 |
+| the pytest session | 1180.3 |
+
+Seconds per stage per cell in the same run: wall times of stages that run side by side and
+queue for the two simulator slots, so a figure includes its wait (`liberty`: the sum over the
+cell's characterization decks and benches, tt and ss, each waiting for a slot; `flag`: the flag
+sweep, tt+ss; `sim`: the vector or DC test, tt+ss):
+
+| cell | drc_array | drc_tapped | extract | flag | gds | lef | liberty | lvs | sim | xschem |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nudge_sc__clkinv_1 | 6.12 | 4.56 | 0.67 | 0 | 0.28 | 0.41 | 303.1 | 0.02 | 8.26 | 0.07 |
+| nudge_sc__clkinv_2 | 5.92 | 4.52 | 0.66 | 0 | 0.31 | 0.37 | 537.04 | 0.02 | 8.1 | 0.05 |
+| nudge_sc__clkinv_4 | 6.87 | 5.01 | 0.62 | 0 | 0.35 | 0.38 | 388.72 | 0.02 | 8.61 | 0.07 |
+| nudge_sc__conb_1 | 6.76 | 4.96 | 0.66 | 0 | 0.3 | 0.37 | 32.16 | 0.02 | 8.34 | 0.07 |
+| nudge_sc__dff_1 | 7.5 | 5.03 | 0.66 | 0 | 0.31 | 0.34 | 119.12 | 0.02 | 9.18 | 0.07 |
+| nudge_sc__dffcn_1 | 10.79 | 5.13 | 0.71 | 33.83 | 0.38 | 0.28 | 476.42 | 0.02 | 19.06 | 0.07 |
+| nudge_sc__dffsl_1 | 8.74 | 4.79 | 0.94 | 27.64 | 0.41 | 0.36 | 270.77 | 0.02 | 15.32 | 0.12 |
+| nudge_sc__dfftd_1 | 9.26 | 5.74 | 0.95 | 20.06 | 0.38 | 0.41 | 299.62 | 0.03 | 15.48 | 0.07 |
+| nudge_sc__fill_4 | 6.74 | 5.45 | 0.75 | 0 | 0.44 | 0.42 | 7.62 | 0.03 | 8.31 | 0.07 |
+| nudge_sc__fill_8 | 6.47 | 5.11 | 0.78 | 0 | 0.46 | 0.41 | 7.26 | 0.02 | 7.93 | 0.07 |
+| nudge_sc__tap_1 | 6.03 | 4.59 | 0.61 | 0 | 0.49 | 0.35 | 0 | 0 | 7.52 | 0.07 |
+
+Where the simulator time goes (NUDGE_SPICE_PROFILE, one line per ngspice run: 1650 CPU-s in a
+6-core run): the Liberty characterization 1185 s (tt and ss about equal), the dfxtp_1 benches
+145 s, the flops' flag sweeps and flag vectors 120 s, the re-simulation checks 35 s, the damage
+suite's simulations about 60 s. Magic and KLayout (DRC of 22 placements, 100 damage cases) take
+most of the rest.
+
+An earlier, uncommitted note said CI was over its limit on two cores; the committed predecessor
+passes in 19.8 min on two otherwise idle cores (above). The simulator slots are shared by every
+checkout on the machine (`/tmp/nudgeflops-spice-slots`), so a CI run beside other simulations
+waits for theirs: time it on an idle machine, or give it slots of its own (`NUDGE_SPICE_LOCKS`).
+Process pools were sized by the machine's cores (`os.cpu_count()`, 8) whatever `taskset`
+allowed; they are now sized by `tech.cores()` (the affinity mask), as the simulator slots were.
 
 On this 8-core machine `make` from a clean build/ takes about 10 min (the flops' routing about
-2.5 min of it), `python -m nudgeflops.liberty` from an empty cache about 7-12 min, and `make
+2.5 min of it), `python -m nudgeflops.liberty` from an empty cache about 5 min, and `make
 compare` (every flop and dfxtp_1 at tt and ss, side by side) about 5 min.
 
 ## Versions
