@@ -258,10 +258,11 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 191 tests | **1193 s (19.9 min)** |
-| the same commit's predecessor (2007482, 178 tests) on 2 cores | 1185 s (19.8 min) |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 191 tests, two runs in a row | **1181 s (19.7 min)**, 1023 s (17.1 min) |
+| the same on all 8 cores of this machine (no taskset), 191 tests | 484 s (8.1 min) |
+| the predecessor, commit 2007482 (178 tests), on 2 cores | 1185 s (19.8 min) |
 
-Per pytest stage in that 2-core run (a session fixture's work counts to the first file that
+Per pytest stage in a 2-core run (a session fixture's work counts to the first file that
 asks for it: test_cells builds and checks every cell, test_liberty characterizes the library;
 `python -m nudgeflops timing` prints both tables from build/timing):
 
