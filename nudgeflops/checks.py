@@ -21,7 +21,7 @@ from . import files, flow, klayout_drc, lvs, magic, spec, spice, tech, verilog
 RESULTS = flow.BUILD / "results"
 
 
-def _cached_json(stage: str, name: str, key: str, fn) -> tuple[dict, float]:
+def cached_json(stage: str, name: str, key: str, fn) -> tuple[dict, float]:
     path = flow.BUILD / "cache" / stage / f"{name}.json"
     if path.is_file():
         data = json.loads(path.read_text())
@@ -34,16 +34,19 @@ def _cached_json(stage: str, name: str, key: str, fn) -> tuple[dict, float]:
     return value, seconds
 
 
+def both_drc(top: str, work: Path, search: list[Path]) -> tuple[dict[str, int], dict[str, int]]:
+    """Magic full DRC of ``top`` and the kit's KLayout deck on Magic's GDS of it, in ``work``:
+    ({Magic rule message: boxes}, {KLayout category: items})."""
+    magic_errors = magic.drc(top, work, search)
+    gds = magic.write_gds(top, work, search, work / f"{top}.gds")
+    return magic_errors, dict(klayout_drc.run(gds, top, work / f"{top}.lyrdb"))
+
+
 def placement_drc(name: str, placement: Path) -> dict:
-    """Magic full DRC and the KLayout deck on one placement (tapped or array), in the cell's
-    own run folder."""
-    top = placement.stem
-    work = flow.cell_dir(name) / "drc"
-    magic_errors = magic.drc(top, work, flow.search_path())
-    gds = magic.write_gds(top, work, flow.search_path(), work / f"{top}.gds")
-    kl = klayout_drc.run(gds, top, work / f"{top}.lyrdb")
+    """Both DRC tools on one placement (tapped or array), in the cell's own run folder."""
+    magic_errors, kl = both_drc(placement.stem, flow.cell_dir(name) / "drc", flow.search_path())
     return {"magic": sum(magic_errors.values()), "magic_rules": magic_errors,
-            "klayout": sum(kl.values()), "klayout_rules": dict(kl)}
+            "klayout": sum(kl.values()), "klayout_rules": kl}
 
 
 def _drc_key(placement: Path) -> str:
@@ -195,19 +198,19 @@ def check_cell(name: str) -> dict:
     times: dict[str, float] = {}
     for kind, maker in (("tapped", flow.placement_tapped), ("array", flow.placement_array)):
         placement = maker(name)
-        result[f"drc_{kind}"], times[f"drc_{kind}"] = _cached_json(
+        result[f"drc_{kind}"], times[f"drc_{kind}"] = cached_json(
             f"drc_{kind}", name, _drc_key(placement), lambda: placement_drc(name, placement))
     if cell.has_devices:
         def run_lvs() -> dict:
             r = lvs.run(paths["lvs_spice"], name, paths["sch_spice"], name, flow.cell_dir(name) / "lvs.out")
             return {"match": r.match, "summary": r.summary}
-        result["lvs"], times["lvs"] = _cached_json("lvs", name, flow._hash(paths["lvs_spice"], paths["sch_spice"]), run_lvs)
+        result["lvs"], times["lvs"] = cached_json("lvs", name, flow._hash(paths["lvs_spice"], paths["sch_spice"]), run_lvs)
     else:
         result["lvs"] = {"match": None, "summary": "no devices: ignored by netgen (ignore class), "
                                                    "joins proven by the DC test"}
     sim_key = flow._hash(paths["pex_spice"], cell.folder / "spec.yaml", cell.verilog,
                          (Path(spice.__file__)).read_text())
-    result["sim"], times["sim"] = _cached_json("sim", name, sim_key, lambda: simulate(cell, paths))
+    result["sim"], times["sim"] = cached_json("sim", name, sim_key, lambda: simulate(cell, paths))
     if "flag" in cell.spec:
         flag_key = flow._hash(paths["pex_spice"], cell.folder / "spec.yaml",
                               (Path(__file__).parent / "flagbench.py").read_text())
@@ -215,7 +218,7 @@ def check_cell(name: str) -> dict:
         def sweeps() -> dict:
             return {c: flag_sweep(cell, paths["pex_spice"], name, c, flow.cell_dir(name) / "flag" / c)
                     for c in ("tt", "ss")}
-        result["flag"], times["flag"] = _cached_json("flag", name, flag_key, sweeps)
+        result["flag"], times["flag"] = cached_json("flag", name, flag_key, sweeps)
     for stage, seconds in times.items():
         flow.record_time(name, stage, seconds)
     result["pass"] = verdict(result)

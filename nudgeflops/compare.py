@@ -4,16 +4,14 @@ Writes reports/compare_dfxtp_1.md; figures are cached by the hash of netlist and
 from __future__ import annotations
 
 import hashlib
-import json
 import re
 from pathlib import Path
 
-from . import files, flopbench, flow, spec
+from . import checks, flopbench, flow, spec
 from .spice import CORNERS
 
 KIT = flopbench.KIT_CELL
 REPORT = spec.ROOT / "reports" / "compare_dfxtp_1.md"
-CACHE = flow.BUILD / "cache" / "compare"
 
 
 def _key(netlist: Path, corner: str) -> str:
@@ -24,14 +22,12 @@ def _key(netlist: Path, corner: str) -> str:
 
 
 def figures(name: str, netlist: Path, corner: str) -> dict:
-    key = _key(netlist, corner)
-    path = CACHE / f"{name}_{corner}.json"
-    if path.is_file() and json.loads(path.read_text()).get("key") == key:
-        return json.loads(path.read_text())["value"]
-    print(f"  measuring {name} at {corner}", flush=True)
-    value = flopbench.all_figures(netlist, name, CORNERS[corner], flow.BUILD / "compare" / name / corner)
-    files.write_atomic(path, json.dumps({"key": key, "value": value}, indent=1))
-    return value
+    """The benches' figures, cached in build/cache/compare/<name>_<corner>.json by netlist and
+    bench code (checks.cached_json, as every check's result)."""
+    def measure() -> dict:
+        print(f"  measuring {name} at {corner}", flush=True)
+        return flopbench.all_figures(netlist, name, CORNERS[corner], flow.BUILD / "compare" / name / corner)
+    return checks.cached_json("compare", f"{name}_{corner}", _key(netlist, corner), measure)[0]
 
 
 def transistors(netlist: Path) -> int:

@@ -12,7 +12,7 @@ from __future__ import annotations
 import copy
 from pathlib import Path
 
-from . import files, flow, klayout_drc, layout as lay_mod, lvs, magic, spec, tech
+from . import files, flow, layout as lay_mod, lvs, magic, spec, tech
 
 DAMAGE = flow.BUILD / "damage"
 
@@ -145,10 +145,9 @@ def tapped_drc(layout: lay_mod.Layout) -> dict:
     folder = run_folder(layout.name)
     lay_mod.parent_mag(top, [(flow.TAP, 0, 0, False, tw), (layout.name, tw, 0, False, layout.width),
                              (flow.TAP, tw + layout.width, 0, False, tw)], folder / "mag")
-    errors = magic.drc(top, folder / "drc", _search(layout))
-    gds = magic.write_gds(top, folder / "drc", _search(layout), folder / "drc" / f"{top}.gds")
-    kl = klayout_drc.run(gds, top, folder / "drc" / f"{top}.lyrdb")
-    return {"magic": errors, "klayout": dict(kl)}
+    from . import checks
+    errors, kl = checks.both_drc(top, folder / "drc", _search(layout))
+    return {"magic": errors, "klayout": kl}
 
 
 def lvs_against_source(layout: lay_mod.Layout, source: spec.Cell) -> lvs.LvsResult:
@@ -297,6 +296,11 @@ def verdict(rows: list[dict]) -> dict[str, list[dict]]:
     caught by every check named for it (``missed``)."""
     return {"errors": [r for r in rows if r.get("error")],
             "missed": [r for r in rows if r["checks"] and not all(r["checks"].values())]}
+
+
+def row_of(rows: list[dict], cell: str, kind: str, detail: str) -> dict:
+    """The suite's row of one case."""
+    return next(r for r in rows if (r["cell"], r["damage"], r["detail"]) == (cell, kind, detail))
 
 
 REPORT_BUILT = DAMAGE / "damage.md"

@@ -36,7 +36,7 @@ KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 STEP_PS = 20
 TRAN_OPTIONS = ".option trtol=1\n"
 T1 = 300.0           # ps: 50 % of the first (state-setting) rising clock edge
-WORKERS = spice.cores()
+WORKERS = tech.cores()
 
 
 # --- the kit cell ----------------------------------------------------------------------------

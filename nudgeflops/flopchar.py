@@ -31,12 +31,11 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import magic, spec, spice
+from . import files, magic, spec, spice, tech
 
 CLK_SLEWS_NS = (0.01, 0.0531329, 0.1224745, 0.6507428, 1.5)     # the kit's indices, 5 of 7
 LOAD_MIN_PF, LOAD_MAX_PF, N_LOADS = 0.0005, 0.16, 5              # geometric, as the kit's
@@ -142,10 +141,7 @@ def _cached(netlist: Path, deck: str, plan: dict, fn) -> dict:
     if path.is_file():
         return json.loads(path.read_text())
     result = fn()
-    CACHE.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(json.dumps(result, sort_keys=True))
-    tmp.replace(path)
+    files.write_atomic(path, json.dumps(result, sort_keys=True))
     return result
 
 
@@ -698,7 +694,7 @@ def run_all(names: list[str], corner_names: list[str], netlists: dict[str, Path]
     from .flow import record_time
     out: dict = {}
     seconds: dict[str, float] = {}
-    with ProcessPoolExecutor(max_workers=workers or spice.cores()) as pool:
+    with ProcessPoolExecutor(max_workers=workers or tech.cores()) as pool:
         futures = {pool.submit(_job, j): j for j in jobs}
         for k, fut in enumerate(as_completed(futures), 1):
             b, n, c, _ = futures[fut]

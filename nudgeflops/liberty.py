@@ -41,7 +41,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import flopchar, flow, magic, spec, spice, tech
+from . import files, flopchar, flow, magic, spec, spice, tech
 
 LIB_NAME = "nudge_sc"
 LIB_DIR = spec.ROOT / "lib"
@@ -248,10 +248,7 @@ def _run_job(job: Job) -> dict[str, float]:
     name = re.sub(r"[^\w.+-]+", "_", job.key.replace("->", "_"))
     log = spice.run(job.deck, job.workdir / name, name)   # a run folder per deck
     m = spice.measures(log)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(json.dumps(m, sort_keys=True))
-    tmp.replace(path)
+    files.write_atomic(path, json.dumps(m, sort_keys=True))
     m["_seconds"] = time.perf_counter() - t0   # not cached: a cached deck took no time
     return m
 
@@ -260,7 +257,7 @@ def default_workers() -> int:
     """One deck a core. (Half the cores once: ngspice ran every batch deck on two OpenMP threads
     of its own, and four decks at once on four cores took 168 s each against 13 s alone;
     spice.run now asks for one thread.)"""
-    return spice.cores()
+    return tech.cores()
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None, quiet: bool = False) -> list[dict[str, float]]:

@@ -57,10 +57,9 @@ def instance(netlist: Path, cell: str, nets: dict[str, str]) -> str:
 # files while it runs, so that parallel cells, sweeps, corners (and checkouts) never start more
 # simulators than the machine has cores (each can take 0.3-1 GB: 48 at once were killed for
 # memory on a 24 GB machine).
-cores = tech.cores
 
 
-SLOTS = int(os.environ.get("NUDGE_SPICE_SLOTS", 0)) or cores()
+SLOTS = int(os.environ.get("NUDGE_SPICE_SLOTS", 0)) or tech.cores()
 LOCKS = Path(os.environ.get("NUDGE_SPICE_LOCKS", "/tmp/nudgeflops-spice-slots"))
 _FATAL = re.compile(r"(?m)^\s*Error|singular matrix|timestep too small", re.I)
 

@@ -34,7 +34,7 @@ import pickle
 from pathlib import Path
 from dataclasses import dataclass
 
-from . import route, tech
+from . import files, route, tech
 from .cellgen import GENERATORS, RecipeError, _Vertical, _snap
 from .layout import Layout, Rect
 
@@ -211,10 +211,7 @@ def stick(name: str, lanes: list[str], inputs: list[str], outputs: list[str], wn
         except Exception:   # a stale or broken cache entry is simply made again
             pass
     lay = _generate(name, lanes, inputs, outputs, wn_um, wp_um, circuit, row_pitch_um, spread_um)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_bytes(pickle.dumps(lay))
-    tmp.replace(path)
+    files.write_atomic(path, pickle.dumps(lay))
     return lay
 
 

@@ -14,6 +14,14 @@ def results():
 
 
 @pytest.fixture(scope="session")
+def damage_rows():
+    """The damage suite, run once a session (every case side by side); the tests that judge a
+    case read its row here instead of building and simulating the same damaged copy again."""
+    from nudgeflops import damage
+    return damage.run_suite()
+
+
+@pytest.fixture(scope="session")
 def cells():
     from nudgeflops import spec
     return spec.all_cells()
@@ -46,18 +54,21 @@ def pytest_runtest_logreport(report):
 GAPS = ("skipped", "xfailed", "xpassed")
 
 
-def _gaps(session) -> dict[str, int]:
-    reporter = session.config.pluginmanager.get_plugin("terminalreporter")
-    stats = reporter.stats if reporter else {}
-    return {k: len(stats.get(k, [])) for k in GAPS if stats.get(k)}
+def gaps_of(stats: dict) -> dict[str, int]:
+    """Tests pytest counted as skipped, xfailed or xpassed (its terminal reporter's stats)."""
+    return {k: len(stats[k]) for k in GAPS if stats.get(k)}
+
+
+def _stats(config) -> dict:
+    reporter = config.pluginmanager.get_plugin("terminalreporter")
+    return reporter.stats if reporter else {}
 
 
 def pytest_sessionfinish(session, exitstatus):
     import json
     import time
     from nudgeflops import files, flow
-    gaps = _gaps(session)
-    if gaps:   # the run fails, whatever else passed
+    if gaps_of(_stats(session.config)):   # the run fails, whatever else passed
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
     if not _STAGE_SECONDS or os.environ.get("NUDGE_NO_TIMING"):
         return
@@ -67,7 +78,7 @@ def pytest_sessionfinish(session, exitstatus):
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
-    gaps = _gaps(terminalreporter)
+    gaps = gaps_of(terminalreporter.stats)
     if gaps:
         terminalreporter.write_line(
             "FAILED: tests were " + ", ".join(f"{k} ({n})" for k, n in gaps.items()) +

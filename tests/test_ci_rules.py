@@ -86,9 +86,10 @@ def test_broken_simulator_in_a_damage_case_is_an_error_not_a_catch(tap_built, mo
     assert "ERROR" in damage.write_report([row], damage.run_folder("broken_sim_report") / "damage.md").read_text()
 
 
-def test_same_damage_with_the_real_simulator_is_caught(tap_built):
-    """Just inside: the same case with ngspice as installed is caught by its DC test."""
-    row = damage.guarded_case(*TAP_CASE)
+def test_same_damage_with_the_real_simulator_is_caught(damage_rows):
+    """Just inside: the same case with ngspice as installed (the damage suite's row) is caught
+    by its DC test."""
+    row = damage.row_of(damage_rows, *TAP_CASE)
     assert row.get("error") is None and row["checks"] == {"DC test": True}, row
 
 
@@ -100,21 +101,52 @@ def test_hung_tool_guard_stops_the_run_with_a_clear_message(tmp_path, monkeypatc
 
 
 # --- nothing skipped -------------------------------------------------------------------------------
-def _pytest(case: str):
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(CASES / "skip_gate" / case)],
+# The gate (tests/conftest.py) is driven here with the counts pytest's terminal reporter keeps, so
+# that no test of the project is ever skipped or xfailed, not even to prove the gate.
+class _Reporter:
+    def __init__(self, stats: dict):
+        self.stats = stats
+        self.lines: list[str] = []
+
+    def write_line(self, line: str, **_markup) -> None:
+        self.lines.append(line)
+
+
+def _finish(stats: dict, monkeypatch) -> tuple[int, list[str]]:
+    """The gate's two hooks at the end of a session whose reporter counted ``stats``."""
+    import types
+
+    import conftest
+    monkeypatch.setenv("NUDGE_NO_TIMING", "1")   # this fake session writes no timing table
+    reporter = _Reporter(stats)
+    config = types.SimpleNamespace(pluginmanager=types.SimpleNamespace(get_plugin=lambda name: reporter))
+    session = types.SimpleNamespace(config=config, exitstatus=pytest.ExitCode.OK)
+    conftest.pytest_terminal_summary(reporter, session.exitstatus, config)
+    conftest.pytest_sessionfinish(session, session.exitstatus)
+    return session.exitstatus, reporter.lines
+
+
+def test_a_skipped_or_xfailed_test_fails_the_run(monkeypatch):
+    status, lines = _finish({"passed": ["t1"], "skipped": ["t2"], "xfailed": ["t3"]}, monkeypatch)
+    assert status == pytest.ExitCode.TESTS_FAILED
+    out = "\n".join(lines)
+    assert "no test may be skipped or xfailed" in out
+    assert "skipped (1)" in out and "xfailed (1)" in out
+
+
+def test_an_xpassed_test_fails_the_run(monkeypatch):
+    status, lines = _finish({"passed": ["t1"], "xpassed": ["t2"]}, monkeypatch)
+    assert status == pytest.ExitCode.TESTS_FAILED and "xpassed (1)" in "\n".join(lines)
+
+
+def test_a_run_without_gaps_passes_the_gate(monkeypatch):
+    status, lines = _finish({"passed": ["t1", "t2"]}, monkeypatch)
+    assert status == pytest.ExitCode.OK and not lines
+    # and a real pytest run of a clean file, under the same conftest, exits 0
+    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           str(CASES / "skip_gate" / "case_clean.py")],
                           cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, NUDGE_NO_TIMING="1"),
                           stdin=subprocess.DEVNULL)
-
-
-def test_a_skipped_or_xfailed_test_fails_the_run():
-    proc = _pytest("case_gaps.py")
-    assert proc.returncode == 1, proc.stdout
-    assert "no test may be skipped or xfailed" in proc.stdout
-    assert "skipped (1)" in proc.stdout and "xfailed (1)" in proc.stdout
-
-
-def test_a_run_without_gaps_passes_the_gate():
-    proc = _pytest("case_clean.py")
     assert proc.returncode == 0, proc.stdout
 
 

@@ -1,16 +1,10 @@
 """Every damage kind, on every cell where it applies, is caught by the checks named for it. The
 suite writes build/damage/damage.md; the committed reports/damage.md must equal it."""
-import pytest
-
 from nudgeflops import damage
 
 
-@pytest.fixture(scope="module")
-def rows():
-    return damage.run_suite()
-
-
-def test_every_damage_is_caught(rows):
+def test_every_damage_is_caught(damage_rows):
+    rows = damage_rows
     v = damage.verdict(rows)
     assert not v["errors"], v["errors"]   # a case that did not run is never a catch
     assert not v["missed"], v["missed"]
@@ -18,7 +12,7 @@ def test_every_damage_is_caught(rows):
     assert {"spacing", "contact", "swap", "inner_cut", "lef_pin", "liberty"} <= kinds_applied
 
 
-def test_committed_report_is_current(rows):
+def test_committed_report_is_current(damage_rows):
     built = damage.REPORT_BUILT.read_text()
     assert damage.REPORT.read_text() == built, \
         "reports/damage.md differs from build/damage/damage.md: copy it (python -m nudgeflops damage)"

@@ -65,10 +65,10 @@ def test_model_has_specify_and_setuphold(cell):
 
 
 @pytest.mark.parametrize("cell", FLAGGING)
-def test_inner_node_cut_fails_lvs_and_flag_test(results, cell):
+def test_inner_node_cut_fails_lvs_and_flag_test(damage_rows, cell):
     """A copy (build/damage, never committed) with the stated inner node cut: LVS and the flag
-    test (tt) must both fail."""
+    test (tt) must both fail (the damage suite's row for that cut)."""
     node = spec.load(cell).spec["flag"]["cut_node"]
-    row = damage.case(cell, "inner_cut", node)
+    row = damage.row_of(damage_rows, cell, "inner_cut", node)
     assert row["checks"].get("LVS") is True, row
     assert row["checks"].get("flag test") is True, row
