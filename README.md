@@ -258,28 +258,29 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 191 tests, two runs in a row | **1181 s (19.7 min)**, 1023 s (17.1 min) |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 192 tests, the current commit | **937 s (15.6 min)** |
+| the same before the review's de-duplication (191 tests), three runs in a row | 1181 s, 1023 s, 984 s |
 | the same on all 8 cores of this machine (no taskset), 191 tests | 484 s (8.1 min) |
 | the predecessor, commit 2007482 (178 tests), on 2 cores | 1185 s (19.8 min) |
 
-Per pytest stage in a 2-core run (a session fixture's work counts to the first file that
-asks for it: test_cells builds and checks every cell, test_liberty characterizes the library;
-`python -m nudgeflops timing` prints both tables from build/timing):
+Per pytest stage in the 937 s run (a session fixture's work counts to the first file that asks
+for it: test_cells builds and checks every cell, test_ci_rules runs the damage suite (its tap
+case is read there), test_liberty characterizes the library; `python -m nudgeflops timing` prints
+both tables from build/timing):
 
 | test file (pytest stage) | seconds |
 |---|---|
-| tests/test_cells.py: every cell built (the flops routed side by side), DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 251.8 |
-| tests/test_ci_rules.py | 12.6 |
-| tests/test_damage.py | 12.3 |
-| tests/test_damage_suite.py: 100 damage cases side by side | 136.4 |
-| tests/test_errors.py | 1.4 |
-| tests/test_flags.py | 37.8 |
-| tests/test_flopbench_kit.py: dfxtp_1 at tt | 36.1 |
-| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 689.6 |
-| tests/test_views.py, test_xor.py, test_kitxor_unit.py, test_blocks.py | 1.5 |
-| the pytest session | 1180.3 |
+| tests/test_cells.py: every cell built (the flops routed side by side), DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 176.9 |
+| tests/test_ci_rules.py: the damage suite (100 cases side by side), a tap case with a crashing and a hanging ngspice | 112.9 |
+| tests/test_damage.py | 10.0 |
+| tests/test_damage_suite.py, tests/test_flags.py (read the suite's rows) | 0.1 |
+| tests/test_errors.py | 1.2 |
+| tests/test_flopbench_kit.py: dfxtp_1 at tt | 34.1 |
+| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 591.1 |
+| tests/test_views.py, test_xor.py, test_kitxor_unit.py, test_blocks.py | 1.4 |
+| the pytest session | 928.3 |
 
-Seconds per stage per cell in the same run: wall times of stages that run side by side and
+Seconds per stage per cell in a 2-core run: wall times of stages that run side by side and
 queue for the two simulator slots, so a figure includes its wait (`liberty`: the sum over the
 cell's characterization decks and benches, tt and ss, each waiting for a slot; `flag`: the flag
 sweep, tt+ss; `sim`: the vector or DC test, tt+ss):
