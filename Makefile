@@ -42,9 +42,11 @@ pins: lib
 	$(PY) -m nudgeflops pins
 
 # every block in blocks/ placed and routed with ORFS (sky130hd) into build/blocks/, then signed off
-# (Magic DRC, the kit's KLayout deck, netgen LVS); results in build/blocks/<block>/results.json
+# (Magic DRC, the kit's KLayout deck, netgen LVS, STA at tt and ss); results in
+# build/blocks/<block>/results.json (cached by content), tables in blocks/*README.md
 blocks: lib
 	$(PY) -m nudgeflops -j $(JOBS) block
+	$(PY) -m nudgeflops block-report
 
 schematics: $(VENV)/stamp
 	$(PY) -m nudgeflops schematics

@@ -18,20 +18,30 @@ objects/ there) and then signs the result off with the kit's own tools:
 6. netgen LVS of Magic's extraction against the routed netlist, our cells read from their xschem
    netlists (as in each cell's own LVS) and the kit's cells from sky130_fd_sc_hd.spice, with the
    kit's set-up and our additions (nudgeflops/lvs.py).
+7. STA at tt and ss (nudgeflops/sta.py): OpenRCX's SPEF with each corner's RC rules, OpenSTA with
+   the corner's Liberty; setup and hold slack, limits, power.
+8. What the flow used, read back (6_final.sdc, the SDC OpenSTA wrote, the Liberty and RC files the
+   tools name in their logs), against blocks/<block>/spec.yaml (nudgeflops/blockspec.py).
 
-Results go to build/blocks/<block>/results.json; nothing here writes outside build/.
+A block passes with 0 routing violations, 0 Magic and 0 KLayout errors, a unique LVS match, both
+corners passing STA and no difference from its spec. Results go to
+build/blocks/<block>/results.json, keyed by the hash of every input (``run_cached``); nothing here
+writes outside build/.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import re
+import shutil
 import subprocess
 import time
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import klayout_drc, lvs, magic, spec, tech
+from . import blockspec, files, klayout_drc, lvs, magic, spec, sta, tech
 
 ROOT = spec.ROOT
 BLOCKS = ROOT / "blocks"
@@ -76,6 +86,10 @@ def orfs(block: str, work: Path, cores: int) -> dict:
     missing = [p for p in _additional_gds(config) if not p.is_file()]
     if missing:
         raise BlockError(f"{block}: cell GDS missing ({missing[0]}): run `make lib` first")
+    # ORFS's make skips a step whose outputs look newer than its inputs: every run starts from an
+    # empty folder, so that only what this run wrote is read
+    for kind in ("results", "logs", "reports", "objects"):
+        shutil.rmtree(work / kind, ignore_errors=True)
     times = {}
     for step in ORFS_STEPS:
         t0 = time.perf_counter()
@@ -83,7 +97,7 @@ def orfs(block: str, work: Path, cores: int) -> dict:
         proc = _sh(["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={config}",
                     f"NUM_CORES={cores}", step], work, log)
         times[step] = round(time.perf_counter() - t0, 1)
-        _log(f"  orfs {step}: {times[step]} s" + ("" if proc.returncode == 0 else f" FAILED, see {log}"))
+        _log(f"  {block}: orfs {step}: {times[step]} s" + ("" if proc.returncode == 0 else f" FAILED, see {log}"))
         if proc.returncode != 0:
             raise BlockError(f"{block}: ORFS step {step} failed (exit {proc.returncode}); see {log}")
     return times
@@ -112,14 +126,29 @@ def result_dir(work: Path, block: str, kind: str = "results") -> Path:
 
 
 def route_violations(work: Path, block: str) -> dict:
-    """Violations left by the detailed router (its last iteration, and its DRC report)."""
+    """Violations left by the detailed router (its last iteration, and its DRC report), and the
+    routed wirelength per layer. A missing log, or one without a violation count or wirelength,
+    is an error (the router did not finish), never 0 violations."""
     log = result_dir(work, block, "logs") / "5_2_route.log"
-    text = log.read_text() if log.is_file() else ""
+    if not log.is_file():
+        raise BlockError(f"{block}: no detailed-route log {log}")
+    return read_route_log(log.read_text(), result_dir(work, block, "reports") / "5_route_drc.rpt", block)
+
+
+def read_route_log(text: str, rpt: Path, block: str = "block") -> dict:
     counts = re.findall(r"Number of violations\s*=\s*(\d+)", text)
-    rpt = result_dir(work, block, "reports") / "5_route_drc.rpt"
+    layers = {m[0]: int(m[1]) for m in re.findall(r"Total wire length on LAYER (\S+) = (\d+) um", text)}
+    total = re.findall(r"Total wire length = (\d+) um", text)
+    if not counts or not total:
+        raise BlockError(f"{block}: the detailed router's log has no violation count or wirelength (did it finish?)")
     items = len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M)) if rpt.is_file() else 0
-    return {"final_iteration": int(counts[-1]) if counts else None, "report_items": items,
-            "by_iteration": [int(c) for c in counts]}
+    return {"final_iteration": int(counts[-1]), "report_items": items,
+            "by_iteration": [int(c) for c in counts], "wirelength_um": int(total[-1]),
+            "wirelength_by_layer_um": layers}
+
+
+def route_clean(violations: dict) -> bool:
+    return violations["final_iteration"] == 0 and violations["report_items"] == 0
 
 
 # --- 2. OpenROAD on the final database ------------------------------------------------------
@@ -131,6 +160,9 @@ set core [$block getCoreArea]
 set dbu [$block getDefUnits]
 puts "NUDGE|die|[expr double([$die xMin])/$dbu] [expr double([$die yMin])/$dbu] [expr double([$die xMax])/$dbu] [expr double([$die yMax])/$dbu]"
 puts "NUDGE|core|[expr double([$core xMin])/$dbu] [expr double([$core yMin])/$dbu] [expr double([$core xMax])/$dbu] [expr double([$core yMax])/$dbu]"
+foreach bterm [$block getBTerms] {{
+    puts "NUDGE|port|[$bterm getName]|[$bterm getIoType]|[$bterm getSigType]"
+}}
 foreach inst [$block getInsts] {{
     set m [$inst getMaster]
     puts "NUDGE|inst|[$m getName]|[$m getType]|[expr double([$m getWidth]) * [$m getHeight] / $dbu / $dbu]|[$inst getName]"
@@ -152,11 +184,15 @@ def export(work: Path, block: str, out: Path) -> dict:
     masters: Counter = Counter()
     kinds: Counter = Counter()
     mtype, marea = {}, {}
+    ports: dict[str, list[str]] = {"inputs": [], "outputs": []}
     for line in log.read_text().splitlines():
         if not line.startswith("NUDGE|"):
             continue
         parts = line.split("|")
-        if parts[1] == "die":
+        if parts[1] == "port":
+            if parts[4] == "SIGNAL":
+                ports["inputs" if parts[3] == "INPUT" else "outputs"].append(parts[2])
+        elif parts[1] == "die":
             die = [float(v) for v in parts[2].split()]
         elif parts[1] == "core":
             core = [float(v) for v in parts[2].split()]
@@ -172,7 +208,8 @@ def export(work: Path, block: str, out: Path) -> dict:
             "core_area_um2": round((core[2] - core[0]) * (core[3] - core[1]), 2),
             "cell_area_um2": {k: round(sum(marea[m] * n for m, n in masters.items() if _kind(m, mtype[m]) == k), 2)
                               for k in sorted({_kind(m, mtype[m]) for m in masters})},
-            "masters": dict(sorted(masters.items())), "kinds": dict(sorted(kinds.items()))}
+            "masters": dict(sorted(masters.items())), "kinds": dict(sorted(kinds.items())),
+            "ports": {k: sorted(v) for k, v in ports.items()}}
 
 
 def _kind(master: str, mtype: str) -> str:
@@ -298,14 +335,17 @@ lvs "$lay {top}" "$sch {top}" {setup} {report.resolve()}
 
 
 # --- the whole run --------------------------------------------------------------------------
-def run(block: str, cores: int | None = None, skip_flow: bool = False) -> dict:
+def run(block: str, cores: int | None = None, skip_flow: bool = False, key: str | None = None) -> dict:
     """Place and route ``block`` with ORFS into build/blocks/<block>/ and sign it off; returns
-    paths and results (also written to build/blocks/<block>/results.json)."""
+    paths and results, also written to build/blocks/<block>/results.json with ``key`` (the hash of
+    the inputs, see run_cached; none after a sign-off of an earlier flow run)."""
     if block not in names():
         raise spec.SpecError(f"no block {block!r}; known: {', '.join(names()) or 'none'}")
-    cores = cores or os.cpu_count() or 1
+    data = blockspec.load(block)
+    cores = cores or tech.cores()
     work = BUILD / block
     work.mkdir(parents=True, exist_ok=True)
+    (work / "results.json").unlink(missing_ok=True)   # no verdict of an earlier run survives this one
     res: dict = {"block": block, "cores": cores, "seconds": {}}
     t_all = time.perf_counter()
     _log(f"{block}: ORFS ({PLATFORM}, NUM_CORES={cores}) in {work}")
@@ -313,7 +353,8 @@ def run(block: str, cores: int | None = None, skip_flow: bool = False) -> dict:
         res["seconds"]["orfs"] = orfs(block, work, cores)
     res["orfs_substeps_s"] = orfs_substeps(work, block)
     res["route_violations"] = route_violations(work, block)
-    _log(f"  routing violations: {res['route_violations']}")
+    _log(f"  {block}: routing violations after each iteration {res['route_violations']['by_iteration']}, "
+         f"{res['route_violations']['report_items']} in the report; wirelength {res['route_violations']['wirelength_um']} um")
     so = work / "signoff"
 
     def timed(name, fn):
@@ -324,29 +365,111 @@ def run(block: str, cores: int | None = None, skip_flow: bool = False) -> dict:
 
     ex = timed("export", lambda: export(work, block, so))
     res.update({k: ex[k] for k in ("die_um", "core_um", "die_area_um2", "core_area_um2", "cell_area_um2",
-                                   "kinds", "masters")})
-    _log(f"  die {ex['die_um']} um ({ex['die_area_um2']} um2), core {ex['core_um']}; cells: {ex['kinds']}")
+                                   "kinds", "masters", "ports")})
+    _log(f"  {block}: die {ex['die_um']} um ({ex['die_area_um2']} um2), core {ex['core_um']}; cells: {ex['kinds']}")
     final_gds = result_dir(work, block) / "6_final.gds"
     gds = so / f"{block}.gds"
     res["pins_copied"] = timed("pins", lambda: signoff_gds(final_gds, gds, block))
     drc = timed("magic_drc", lambda: magic_drc(gds, block, so / "magic"))
     res["magic_drc"] = {"total": sum(drc.values()), "rules": drc}
-    _log(f"  Magic DRC: {res['magic_drc']['total']} ({res['seconds']['magic_drc']} s) {drc or ''}")
+    _log(f"  {block}: Magic DRC {res['magic_drc']['total']} ({res['seconds']['magic_drc']} s) {drc or ''}")
     kl = timed("klayout_drc", lambda: klayout_drc.run(gds, block, so / "klayout" / f"{block}.lyrdb", threads=cores))
     res["klayout_drc"] = {"total": sum(kl.values()), "rules": dict(kl)}
-    _log(f"  KLayout DRC: {res['klayout_drc']['total']} ({res['seconds']['klayout_drc']} s) {dict(kl) or ''}")
+    _log(f"  {block}: KLayout DRC {res['klayout_drc']['total']} ({res['seconds']['klayout_drc']} s) {dict(kl) or ''}")
     ext = timed("extract", lambda: magic_extract(gds, block, so / "magic", so / f"{block}.ext.spice"))
-    cells = [c.name for c in spec.all_cells()]
-    spices = [ROOT / "build" / "cells" / c / "xschem" / f"{c}.spice" for c in cells]
-    result = timed("lvs", lambda: netgen_lvs(ext, block, ex["verilog"], spices, so / "netgen" / f"{block}.lvs.txt"))
+    result = timed("lvs", lambda: netgen_lvs(ext, block, ex["verilog"], cell_spices(), so / "netgen" / f"{block}.lvs.txt"))
     res["lvs"] = {"match": result.match, "summary": result.summary, "report": str(result.report)}
-    _log(f"  LVS: {'match' if result.match else 'MISMATCH'}: {result.summary} ({res['seconds']['lvs']} s)")
+    _log(f"  {block}: LVS {'match' if result.match else 'MISMATCH'}: {result.summary} ({res['seconds']['lvs']} s)")
+    final = result_dir(work, block)
+    res["sta"] = timed("sta", lambda: sta.run_all(block, data, final / "6_final.v", final / "6_final.sdc",
+                                                  final / "6_final.odb", so / "sta"))
+    for corner, r in res["sta"].items():
+        _log(f"  {block}: STA {corner}: setup slack {r['setup_slack_ns']:.3f} ns, hold slack {r['hold_slack_ns']:.3f} ns, "
+             f"{r['limit_violations']} limit violations, {r['unannotated_drivers']} unannotated drivers")
+    res["spec_diffs"] = spec_diffs(block, data, res)
+    for d in res["spec_diffs"]:
+        _log(f"  {block}: differs from spec.yaml: {d}")
     res["paths"] = {"work": str(work), "final_gds": str(final_gds), "signoff_gds": str(gds),
-                    "odb": str(result_dir(work, block) / "6_final.odb"), "pwr_verilog": str(ex["verilog"]),
+                    "odb": str(final / "6_final.odb"), "pwr_verilog": str(ex["verilog"]),
+                    "verilog": str(final / "6_final.v"), "final_sdc": str(final / "6_final.sdc"),
                     "extraction": str(ext)}
     res["seconds"]["total"] = round(time.perf_counter() - t_all, 1)
-    res["pass"] = (res["route_violations"]["final_iteration"] == 0 and res["magic_drc"]["total"] == 0
-                   and res["klayout_drc"]["total"] == 0 and result.match)
-    (work / "results.json").write_text(json.dumps(res, indent=1))
+    res["pass"] = (route_clean(res["route_violations"]) and res["magic_drc"]["total"] == 0
+                   and res["klayout_drc"]["total"] == 0 and result.match
+                   and all(r["pass"] for r in res["sta"].values()) and not res["spec_diffs"])
+    res["key"] = key
+    files.write_atomic(work / "results.json", json.dumps(res, indent=1))
     _log(f"{block}: {'PASS' if res['pass'] else 'FAIL'} in {res['seconds']['total']} s; {work / 'results.json'}")
     return res
+
+
+def cell_spices() -> list[Path]:
+    """Our cells' xschem netlists, the LVS reference of every cell of ours in a block."""
+    return [ROOT / "build" / "cells" / c.name / "xschem" / f"{c.name}.spice" for c in spec.all_cells()]
+
+
+def spec_diffs(block: str, data: dict, res: dict) -> list[str]:
+    """What the flow used against the spec: the SDC ORFS ended with, the SDC OpenSTA wrote at each
+    corner (clock propagated), and each corner's Liberty and RC files as the tools name them."""
+    final_sdc = result_dir(BUILD / block, block) / "6_final.sdc"
+    diffs = [f"6_final.sdc: {d}" for d in blockspec.compare(data, blockspec.read_sdc(final_sdc.read_text()),
+                                                             res["ports"])]
+    for corner, r in res["sta"].items():
+        used = blockspec.read_sdc(Path(r["used_sdc"]).read_text())
+        diffs += [f"STA {corner} SDC: {d}" for d in blockspec.compare(data, used, res["ports"], require_propagated=True)]
+    diffs += blockspec.compare_corners(data, {c: {"liberty": r["liberty"], "rc": r["rc"]} for c, r in res["sta"].items()})
+    return diffs
+
+
+# --- cached by content, several blocks at once ------------------------------------------------
+def input_key(block: str) -> str:
+    """Hash of everything a block's run reads: its folder, the shared settings, the library views
+    and cell netlists, the code of the flow and sign-off, the kit files and the ORFS platform it
+    names. The same key means the same run (every tool is run single-seeded and deterministic)."""
+    h = hashlib.sha256()
+    code = Path(__file__).parent
+    paths = sorted((BLOCKS / block).iterdir()) + [BLOCKS / "nudge_sc.mk"]
+    paths += [code / f for f in ("blocks.py", "blockspec.py", "sta.py", "klayout_drc.py", "lvs.py", "magic.py")]
+    paths += sorted((ROOT / "lib").glob("nudge_sc*")) + _additional_gds((BLOCKS / block / "config.mk").resolve())
+    paths += cell_spices()
+    data = blockspec.load(block)
+    for pair in data["signoff"].values():
+        paths += [blockspec.rc_file(pair)] + blockspec.liberty_files(pair)
+    for p in paths:
+        if p.is_file():
+            h.update(p.name.encode() + b"\0" + p.read_bytes() + b"\0")
+    h.update(str(flow_home().resolve()).encode())
+    for name in ("Makefile", "platforms/sky130hd/config.mk"):
+        h.update((flow_home() / name).read_bytes())
+    return h.hexdigest()[:20]
+
+
+def run_cached(block: str, cores: int | None = None) -> dict:
+    """``run`` unless build/blocks/<block>/results.json holds the result of the same inputs."""
+    path = BUILD / block / "results.json"
+    key = input_key(block)
+    if path.is_file():
+        old = json.loads(path.read_text())
+        if old.get("key") == key:
+            _log(f"{block}: unchanged since its last run ({'PASS' if old['pass'] else 'FAIL'}), {path}")
+            return old
+    return run(block, cores, key=key)
+
+
+def plan(n_blocks: int, cores: int) -> tuple[int, int]:
+    """(blocks at once, NUM_CORES each): two cores a block, so that every run, here or on a 2-core
+    CI machine, routes with the same thread count."""
+    at_once = max(1, min(n_blocks, cores // 2))
+    return at_once, max(1, cores // at_once)
+
+
+def run_all(todo: list[str] | None = None, cores: int | None = None) -> dict[str, dict]:
+    """Every block (or ``todo``), several at once; {block: results}. A block whose tool failed
+    raises after the others finished."""
+    todo = todo or names()
+    cores = cores or tech.cores()
+    at_once, each = plan(len(todo), cores)
+    _log(f"blocks: {', '.join(todo)}: {at_once} at once, NUM_CORES={each} each")
+    with ThreadPoolExecutor(at_once) as pool:
+        futures = {b: pool.submit(run_cached, b, each) for b in todo}
+    return {b: f.result() for b, f in futures.items()}

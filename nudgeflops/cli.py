@@ -12,7 +12,10 @@
   window CELL           (design time) measure a flagging flop's ERR and capture edges per
                         direction and corner, and propose its spec.yaml window, guard and capture
   block [BLOCK...]      place and route blocks/<block> with ORFS into build/blocks/<block>, then sign
-                        it off: Magic DRC, KLayout deck, netgen LVS (default: every block)
+                        it off: Magic DRC, KLayout deck, netgen LVS, STA at tt and ss on OpenRCX's
+                        SPEF (default: every block); cached by content
+  sdc [BLOCK...]        write blocks/<block>/constraint.sdc from blocks/<block>/spec.yaml
+  block-report          blocks/<block>/README.md and blocks/README.md's table from the blocks' runs
   pins                  OpenROAD pin access of every cell on sky130hd tracks (a test placement of
                         each, R0 and MX, beside kit cells), each access point checked on the LEF;
                         writes reports/pin_access.md; non-zero exit if a signal pin has fewer than 3
@@ -155,8 +158,29 @@ def cmd_window(args) -> int:
 def cmd_block(args) -> int:
     from . import blocks
     todo = args.cells or blocks.names()
-    results = [blocks.run(b, cores=args.jobs, skip_flow=args.signoff_only) for b in todo]
+    if args.signoff_only:
+        results = [blocks.run(b, cores=args.jobs, skip_flow=True) for b in todo]
+    else:
+        results = list(blocks.run_all(todo, cores=args.jobs).values())
     return 0 if all(r["pass"] for r in results) else 1
+
+
+def cmd_block_report(args) -> int:
+    """blocks/<block>/README.md and the side-by-side table of blocks/README.md from the runs."""
+    from . import blockreport
+    for f in blockreport.write_all():
+        print(f"  wrote {f}")
+    return 0
+
+
+def cmd_sdc(args) -> int:
+    """blocks/<block>/constraint.sdc written from blocks/<block>/spec.yaml."""
+    from . import blocks, blockspec, files
+    for b in args.cells or blocks.names():
+        path = blockspec.sdc_path(b)
+        changed = files.write_if_changed(path, blockspec.sdc_text(blockspec.load(b)))
+        print(f"  {path.relative_to(blockspec.spec.ROOT)}: {'written' if changed else 'unchanged'}")
+    return 0
 
 
 def cmd_damage(args) -> int:
@@ -206,9 +230,9 @@ def main(argv: list[str] | None = None) -> int:
     for name, fn in (("build", cmd_build), ("check", cmd_check), ("xor", cmd_xor),
                      ("report", cmd_report), ("schematics", cmd_schematics), ("lib-check", cmd_lib_check),
                      ("timing", cmd_timing), ("compare", cmd_compare), ("compact", cmd_compact), ("window", cmd_window),
-                     ("block", cmd_block), ("damage", cmd_damage), ("pins", cmd_pins)):
+                     ("block", cmd_block), ("sdc", cmd_sdc), ("block-report", cmd_block_report), ("damage", cmd_damage), ("pins", cmd_pins)):
         p = sub.add_parser(name)
-        if name not in ("report", "lib-check", "timing", "compare", "damage", "pins"):
+        if name not in ("report", "lib-check", "timing", "compare", "damage", "pins", "block-report"):
             p.add_argument("cells", nargs="*")
         if name == "block":
             p.add_argument("--signoff-only", action="store_true",
@@ -224,7 +248,7 @@ def main(argv: list[str] | None = None) -> int:
     except Exception as exc:   # one clear line for the errors a user can fix
         from . import spec
         known = (tech.SetupError, spec.SpecError)
-        if isinstance(exc, tech.ToolHung) or exc.__class__.__name__ == "BlockError":
+        if isinstance(exc, tech.ToolHung) or exc.__class__.__name__ in ("BlockError", "StaError"):
             print(f"nudgeflops: {exc}", file=sys.stderr)
             return 1
         if isinstance(exc, known) or exc.__class__.__name__ in ("RecipeError",):

@@ -22,6 +22,15 @@ def damage_rows():
 
 
 @pytest.fixture(scope="session")
+def block_runs():
+    """Every block placed, routed and signed off once a session (cached by the hash of its
+    inputs in build/blocks/), several at once on the cores this run may use."""
+    from nudgeflops import blocks, flow
+    flow.build_all()   # the cells' GDS and netlists the blocks read
+    return blocks.run_all()
+
+
+@pytest.fixture(scope="session")
 def cells():
     from nudgeflops import spec
     return spec.all_cells()

@@ -1,5 +1,6 @@
-# counter4_kit: counter4 on the kit's sky130_fd_sc_hd__dfxtp_1, the router's reference for counter4
-# (same logic, die, tap, fill and tie; no FLAG, the kit's flop has none). Run from
+# counter4_kit: the plain counter on the kit's sky130_fd_sc_hd__dfxtp_1 with the kit's tap, fill and
+# tie (NUDGE_LIBRARY = kit: our library is not read), the reference for counter4, counter4_td and
+# counter4_dff: same logic, die and flow (no FLAG, the kit's flop has none). Run from
 # build/blocks/counter4_kit (python -m nudgeflops block counter4_kit, or
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<abs>/blocks/counter4_kit/config.mk NUM_CORES=4).
 # The library's settings, shared by every block, are in blocks/nudge_sc.mk.
@@ -16,4 +17,5 @@ export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 10 10.88 70 59.84
 export PLACE_DENSITY = 0.45
 
+NUDGE_LIBRARY = kit
 include $(NUDGE_BLOCK_DIR)/../nudge_sc.mk

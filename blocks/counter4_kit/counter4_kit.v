@@ -1,6 +1,7 @@
-// counter4_kit: counter4 (blocks/counter4) with the kit's sky130_fd_sc_hd__dfxtp_1 as its four state
-// flops, the router's reference for the same counter on our flops: same next-state logic, same die,
-// same taps, fills and tie. The kit's flop has no ERR, so there is no FLAG.
+// counter4_kit: the plain counter (synchronous 4-bit up counter, synchronous reset and enable) on
+// the kit's sky130_fd_sc_hd__dfxtp_1, with the kit's tap and fill: the reference for the same
+// counter on our flops (counter4, counter4_td, counter4_dff): same next-state logic, die and flow.
+// The kit's flop has no ERR, so there is no FLAG.
 module counter4_kit (
     input  wire       clk,
     input  wire       rst,    // synchronous, active high

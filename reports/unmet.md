@@ -7,16 +7,16 @@ end. No release is cut while it holds a row.
 
 | what | target | measured | owner |
 |---|---|---|---|
-| the counter signs off in CI on each routable flop | counter4, counter4_td, counter4_dff, counter4_kit routed, DRC 0 (Magic, KLayout), LVS unique, STA clean at tt and ss, in `make test` | no block runs in `make test`; counter4 (dffsl_1) and counter4_kit (the kit's dfxtp_1) sign off by hand (`make blocks`: 0 route violations, DRC 0 in both tools, LVS unique; no STA step yet) | issue 14 |
 | a block on the canary flop signs off | blocks/counter4_cn: dffcn_1 (now at most 59 sites, so it fits between two sky130hd taps) with FLAG, 0 route violations, DRC 0, LVS unique, STA at tt and ss, in `make test` | no such block | issue 20 |
 | a block that uses every cell, placed, routed and signed off | blocks/allcells: DRC 0, LVS unique, 0 route violations, STA at tt and ss | no such block | issue 21 |
 | the sizing loop | evaluate() from the layout; `python -m nudgeflops size CELL` cuts CLK pin capacitance below each flop's start and passes the flag test | no sizing loop | issue 15, issue 16 |
 | parasitic R in the benches | extraction with R and C (extresist) for characterization and the compare report | C only for every bench (README, "How each check is done" 4) | README (How each check is done) |
 | no silent failure of a flagging flop | for every D arrival (2 ps steps at boundaries), Q right at the strobe or ERR high, at tt and ss, D and CLK slews and loads at the Liberty extremes | not checked; counterexamples seen: dfftd_1 ss falling D at -72 ps, dffcn_1 ss rising D at +140 ps, dffcn_1 tt 300 ps D slew at -130..-60 ps | issue 17 |
 | every Liberty entry checked by an independent bench | within 10 % of an independent bench at tt and ss | only CLK->Q / A->Y re-simulated by the same benches; 5 defect kinds found (smallest-point transitions 15-63 % high, dffsl_1 CLK->ERR fall_transition, dffsl_1 CLK->Q after a flagged late D 12-26 % slow, dffsl_1 hold, min_pulse_width for one D value) | issue 18 |
-| every gate fails just past its limit | a case one step past each gate's limit (5 nm under a rule, 11 % high and low, ...) fails, one just inside passes | gross damage only (a spacing 50 nm under the rule, a delay halved) | issue 19 |
+| every gate fails just past its limit | a case one step past each gate's limit (5 nm under a rule, 11 % high and low, ...) fails, one just inside passes | the blocks' sign-off gates have theirs (blocks/README.md: DRC 5 nm under m1.2 in both tools, LVS, spec 1 ps, slack 1 ps, limits, SPEF, router); the cells' checks: gross damage only (a spacing 50 nm under the rule, a delay halved) | issue 19 |
+| the blocks' figures checked by an independent bench | setup and hold slack and clock power of the routed counters (blocks/README.md) re-derived by a simulation of the extracted block that shares no code with OpenSTA, within 10 % | OpenSTA's figures only (the gates of their sign-off are checked one step past each limit) | issue 22 |
 | the flag proof in the routed counter | FLAG low for a relaxed clock, high in the predicted cycles for a squeezed one, gate level with SDF and transistor level on the extraction | not built | issue 22 |
 | the flag costs no timing | each flagging flop's clk-to-Q within 10 % of dff_1's, setup within 25 ps, at tt and ss | tt clk-to-Q rise/fall: dffsl_1 570/526 ps, dffcn_1 490/369 ps against dff_1 396/327 ps; dffcn_1 setup fall 806 ps against dff_1 43 ps | issue 23 |
 | ss Liberty from the kit's reference models | ss figures from libs.tech/ngspice's models, which the kit's Liberty agrees with | combined/sky130.lib.spice at ss: dfxtp_1 clk-to-Q 8-18 % faster than the kit's Liberty, so our ss figures are optimistic by about that much | README (Liberty) |
 | phase 2: temperature and voltage corners | the flops' Liberty, flag windows and checks swept over temperature (-40 .. 100 C) and supply (1.60 .. 1.95 V), ff among them | tt (1.80 V, 25 C) and ss (1.60 V, 100 C) only | README (Phase 2) |
-| phase 2: more drives and cells | the flops at a stronger drive (_2, _4), and the cells the mission names later | every flop at _1 only | README (Phase 2) |
+| phase 2: more drives and cells | the flops at a stronger drive (_2, _4), a clock buffer of ours for CTS, and the cells the mission names later | every flop at _1 only; no clock buffer of ours, so CTS puts the kit's clkbuf_4 in every block (3 per counter; TritonCTS builds with buffers only, we have inverters) | README (Phase 2) |
