@@ -428,7 +428,8 @@ def input_key(block: str) -> str:
     names. The same key means the same run (every tool is run single-seeded and deterministic)."""
     h = hashlib.sha256()
     code = Path(__file__).parent
-    paths = sorted((BLOCKS / block).iterdir()) + [BLOCKS / "nudge_sc.mk"]
+    # the block's folder but its README (written from the results)
+    paths = sorted(p for p in (BLOCKS / block).iterdir() if p.name != "README.md") + [BLOCKS / "nudge_sc.mk"]
     paths += [code / f for f in ("blocks.py", "blockspec.py", "sta.py", "klayout_drc.py", "lvs.py", "magic.py")]
     paths += sorted((ROOT / "lib").glob("nudge_sc*")) + _additional_gds((BLOCKS / block / "config.mk").resolve())
     paths += cell_spices()
@@ -467,6 +468,12 @@ def run_all(todo: list[str] | None = None, cores: int | None = None) -> dict[str
     """Every block (or ``todo``), several at once; {block: results}. A block whose tool failed
     raises after the others finished."""
     todo = todo or names()
+    unknown = [b for b in todo if b not in names()]
+    if unknown:
+        raise spec.SpecError(f"no block {', '.join(unknown)}; known: {', '.join(names()) or 'none'}")
+    flow_home()
+    for b in todo:          # a wrong spec is one error before any flow starts
+        blockspec.load(b)
     cores = cores or tech.cores()
     at_once, each = plan(len(todo), cores)
     _log(f"blocks: {', '.join(todo)}: {at_once} at once, NUM_CORES={each} each")

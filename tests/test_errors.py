@@ -69,3 +69,11 @@ def test_recipe_with_a_wrong_key():
 
 def test_unknown_cell():
     one_line_error(run_cli(["check", "nudge_sc__nonesuch_1"]), "no cell 'nudge_sc__nonesuch_1'")
+
+
+def test_unknown_block():
+    one_line_error(run_cli(["block", "nokit_counter"]), "no block nokit_counter", "counter4")
+
+
+def test_flow_home_wrong(tmp_path):
+    one_line_error(run_cli(["block", "counter4"], FLOW_HOME=str(tmp_path)), "FLOW_HOME")

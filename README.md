@@ -213,6 +213,21 @@ reports/pin_access.md holds what OpenROAD makes of them (below, check 9).
    spacing fails where one at the spacing passes; an OpenROAD that writes nothing is an error,
    not a verdict. The generator reads its tracks from the kit's tracks.info, the check from the
    platform's make_tracks.tcl: a test holds them equal.
+10. **Blocks** (`nudgeflops/blocks.py`, `sta.py`, `blockspec.py`, `tests/test_blocks.py`,
+   blocks/README.md): the four counters (on dffsl_1, dfftd_1, dff_1 and the kit's dfxtp_1) through
+   ORFS `finish` (two cores a block), then Magic full DRC 0, the KLayout deck 0 (block pins copied
+   onto the drawing layer), netgen LVS of Magic's extraction against `write_verilog
+   -include_pwr_gnd` (unique match), router violations 0, and OpenSTA on the routed netlist with
+   OpenRCX's SPEF at tt (kit tt Liberty and ours, nom RC) and ss (ss Liberty, max RC): setup and
+   hold slack >= 0, no max slew, capacitance or fanout violation (OpenSTA's check and ours, exact,
+   against the spec's limits), every net annotated. Each block's spec.yaml states its clock,
+   I/O delays, derates, limits and corner-RC pairs; `constraint.sdc` is written from it, and what
+   the flow used (6_final.sdc, the SDC OpenSTA writes at each corner, the Liberty files OpenSTA
+   lists, the RC rules OpenRCX names) must equal it. One step past each gate fails: a met1
+   rectangle 0.135 um from a routed wire (both DRC tools; at 0.140 um both are clean), two flops'
+   D nets swapped (LVS), a period 1 ps off the spec, a clock uncertainty 1 ps over the setup or
+   hold slack, a limit one step under the block's largest value, a SPEF missing a net, a router
+   violation left.
 
 Every stage is cached under build/cache by the hash of its inputs and of the code that writes its
 scripts; an unchanged cell is not re-run. Cells are built and checked in parallel over the cores.
@@ -294,27 +309,32 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 202 tests, commit e1f384b (pins for a router) | **1080 s (18.0 min)** |
-| the same on the next commit (review, 496c89d), 202 tests | 1043 s (17.4 min) |
-| the predecessor, commit c25334b (192 tests), on 2 cores | 937 s (15.6 min) |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 227 tests, commit 1c19bb4 (the four counters signed off in `make test`) | **1282 s (21.4 min)** |
+| the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
+| its review, 496c89d, 202 tests | 1043 s (17.4 min) |
 
-Per pytest stage in the 1080 s run (a session fixture's work counts to the first file that asks
-for it: test_cells builds and checks every cell, the flops routed side by side, test_ci_rules
-runs the damage suite, test_liberty characterizes the library; `python -m nudgeflops timing`
-prints both tables from build/timing):
+Per pytest stage in the 1282 s run (a session fixture's work counts to the first file that asks
+for it: test_blocks builds every cell, then places, routes and signs off the four counters;
+test_cells checks every cell, test_ci_rules runs the damage suite, test_liberty characterizes
+the library; `python -m nudgeflops timing` prints both tables from build/timing):
 
 | test file (pytest stage) | seconds |
 |---|---|
-| tests/test_cells.py: every cell built (the flops routed side by side), DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 161.4 |
-| tests/test_ci_rules.py: the damage suite (100 cases side by side), a tap case with a crashing and a hanging ngspice | 161.2 |
-| tests/test_damage.py | 18.6 |
-| tests/test_damage_suite.py, tests/test_flags.py (read the suite's rows) | 0.3 |
-| tests/test_errors.py | 2.2 |
-| tests/test_flopbench_kit.py: dfxtp_1 at tt | 40.7 |
-| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 615.2 |
-| tests/test_pin_access.py: OpenROAD pin access of the library and the kit's cells (R0 and MX side by side), a pin cut to 3 and to 2 access points, dff_1 before its pin lane | 69.4 |
-| tests/test_views.py, test_xor.py, test_kitxor_unit.py, test_blocks.py | 1.5 |
-| the pytest session | 1071.2 |
+| tests/test_blocks.py: every cell built (the flops routed side by side), the four counters through ORFS and sign-off one at a time with NUM_CORES=2 (counter4 59 s, counter4_td 54 s, counter4_dff 64 s, counter4_kit 52 s), the just-past-limit copies | 262.3 |
+| tests/test_cells.py: DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 145.6 |
+| tests/test_ci_rules.py: the damage suite (100 cases side by side), a tap case with a crashing and a hanging ngspice | 143.1 |
+| tests/test_damage.py | 12.3 |
+| tests/test_damage_suite.py, tests/test_flags.py (read the suite's rows) | 0.1 |
+| tests/test_errors.py | 1.3 |
+| tests/test_flopbench_kit.py: dfxtp_1 at tt | 32.7 |
+| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 604.4 |
+| tests/test_pin_access.py: OpenROAD pin access of the library and the kit's cells (R0 and MX side by side), a pin cut to 3 and to 2 access points, dff_1 before its pin lane | 68.9 |
+| tests/test_views.py, test_xor.py, test_kitxor_unit.py | 1.3 |
+| the pytest session | 1272.8 |
+
+Each block's steps on 2 cores (ORFS synth, floorplan, place, cts, route, finish; then Magic DRC,
+KLayout DRC, Magic extraction, netgen, OpenRCX and OpenSTA at both corners) are in its README;
+Magic's hierarchical extraction (6-11 s) is the slowest sign-off step.
 
 Seconds per stage per cell in that 2-core run: wall times of stages that run side by side and
 queue for the two simulator slots, so a figure includes its wait (`liberty`: the sum over the
@@ -322,19 +342,19 @@ cell's characterization decks and benches, tt and ss, each waiting for a slot; `
 sweep, tt+ss; `sim`: the vector or DC test, tt+ss; `route`: the stick router, recorded when it
 took over a second):
 
-| cell | drc_array | drc_tapped | extract | flag | gds | lef | liberty | lvs | route | sim | xschem |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| nudge_sc__clkinv_1 | 4.95 | 4.65 | 0.63 | 0 | 0.36 | 0.28 | 32.31 | 0.02 | 0 | 8.27 | 0.08 |
-| nudge_sc__clkinv_2 | 5.08 | 4.34 | 0.65 | 0 | 0.33 | 0.31 | 67.73 | 0.03 | 0 | 7.28 | 0.07 |
-| nudge_sc__clkinv_4 | 5.51 | 4.38 | 0.61 | 0 | 0.28 | 0.28 | 209.93 | 0.02 | 0 | 8.37 | 0.07 |
-| nudge_sc__conb_1 | 5.39 | 4.45 | 0.64 | 0 | 0.33 | 0.31 | 349.02 | 0.02 | 0 | 8.04 | 0.07 |
-| nudge_sc__dff_1 | 5.71 | 4.05 | 0.61 | 0 | 0.32 | 0.32 | 147.3 | 0.02 | 0 | 8.5 | 0.07 |
-| nudge_sc__dffcn_1 | 7.43 | 4.1 | 0.67 | 26.63 | 0.42 | 0.31 | 534.98 | 0.03 | 7.11 | 16.09 | 0.12 |
-| nudge_sc__dffsl_1 | 6.39 | 4.23 | 0.75 | 20.94 | 0.29 | 0.39 | 261 | 0.02 | 1.97 | 13.38 | 0.07 |
-| nudge_sc__dfftd_1 | 6.25 | 3.97 | 0.66 | 16.28 | 0.32 | 0.31 | 180.58 | 0.02 | 0 | 12.68 | 0.07 |
-| nudge_sc__fill_4 | 4.82 | 4.02 | 0.65 | 0 | 0.33 | 0.32 | 194.57 | 0.02 | 0 | 7.78 | 0.07 |
-| nudge_sc__fill_8 | 5.08 | 4.12 | 0.63 | 0 | 0.32 | 0.34 | 8.41 | 0.02 | 0 | 7.32 | 0.07 |
-| nudge_sc__tap_1 | 4.59 | 3.85 | 0.66 | 0 | 0.31 | 0.32 | 0 | 0 | 0 | 7.29 | 0.07 |
+| cell | drc_array | drc_tapped | extract | flag | gds | generate | lef | liberty | lvs | route | sim | xschem |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nudge_sc__clkinv_1 | 4.89 | 4 | 0.59 | 0 | 0.3 | 0 | 0.29 | 189.13 | 0.02 | 0 | 7.51 | 0.07 |
+| nudge_sc__clkinv_2 | 4.89 | 3.95 | 0.61 | 0 | 0.3 | 0 | 0.29 | 414.15 | 0.02 | 0 | 7.51 | 0.04 |
+| nudge_sc__clkinv_4 | 4.83 | 3.93 | 0.6 | 0 | 0.3 | 0 | 0.3 | 154.94 | 0.02 | 0 | 7.75 | 0.07 |
+| nudge_sc__conb_1 | 4.83 | 3.87 | 0.6 | 0 | 0.3 | 0 | 0.3 | 308.52 | 0.02 | 0 | 7.69 | 0.07 |
+| nudge_sc__dff_1 | 5.7 | 3.98 | 0.63 | 0 | 0.3 | 0 | 0.29 | 97.44 | 0.02 | 0 | 8.23 | 0.07 |
+| nudge_sc__dffcn_1 | 7.31 | 4.05 | 0.63 | 26.25 | 0.3 | 0 | 0.3 | 559.32 | 0.03 | 6.84 | 16.09 | 0.12 |
+| nudge_sc__dffsl_1 | 6.64 | 3.93 | 0.62 | 20.59 | 0.3 | 0 | 0.3 | 248.37 | 0.02 | 1.92 | 13.58 | 0.07 |
+| nudge_sc__dfftd_1 | 5.97 | 3.81 | 0.63 | 16.08 | 0.32 | 0 | 0.3 | 165.73 | 0.02 | 0 | 13.32 | 0.07 |
+| nudge_sc__fill_4 | 4.86 | 4.04 | 0.61 | 0 | 0.3 | 0 | 0.3 | 37.2 | 0.02 | 0 | 7.45 | 0.07 |
+| nudge_sc__fill_8 | 5.05 | 3.98 | 0.58 | 0 | 0.29 | 0 | 0.29 | 8.47 | 0.02 | 0 | 7.6 | 0.08 |
+| nudge_sc__tap_1 | 5.62 | 4.14 | 0.64 | 0 | 0.27 | 0 | 0.3 | 0 | 0 | 0 | 8.98 | 0.07 |
 
 Where the simulator time goes (NUDGE_SPICE_PROFILE, one line per ngspice run: 1650 CPU-s in a
 6-core run): the Liberty characterization 1185 s (tt and ss about equal), the dfxtp_1 benches
@@ -351,8 +371,9 @@ allowed; they are now sized by `tech.cores()` (the affinity mask), as the simula
 
 On this 8-core machine `make` with the flops' routing done takes about 6 min (the Liberty
 characterization most of it; `make pins` about 15 s); the flops route in seconds from an empty
-cache now that every recipe states each lane's room. Placing and routing the blocks is not in
-`make test` yet (`make blocks`, about a minute a block on 2 cores, blocks/README.md).
+cache now that every recipe states each lane's room. `make blocks` places, routes and signs off
+the four counters (four at once on 8 cores, about 65 s in all; a minute a block on 2 cores) and
+writes their READMEs.
 
 ## Phase 2
 
