@@ -356,6 +356,7 @@ def run(block: str, cores: int | None = None, skip_flow: bool = False, key: str 
     _log(f"  {block}: routing violations after each iteration {res['route_violations']['by_iteration']}, "
          f"{res['route_violations']['report_items']} in the report; wirelength {res['route_violations']['wirelength_um']} um")
     so = work / "signoff"
+    shutil.rmtree(so, ignore_errors=True)   # every sign-off output below is this run's
 
     def timed(name, fn):
         t0 = time.perf_counter()
