@@ -309,7 +309,8 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 227 tests, commit 1c19bb4 (the four counters signed off in `make test`) | **1282 s (21.4 min)** |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 229 tests, commit d5bcab7 (the counters' final sign-off) | **1357 s (22.6 min)** |
+| the same, 227 tests, commit 1c19bb4 (the four counters signed off in `make test`; the tables below) | 1282 s (21.4 min) |
 | the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
 | its review, 496c89d, 202 tests | 1043 s (17.4 min) |
 
