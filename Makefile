@@ -3,11 +3,12 @@ PYTHON    ?= python3
 VENV      := .venv
 PY        := $(VENV)/bin/python
 JOBS      ?= $(shell nproc)
+BENCH_CORE ?= 0
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all lib liberty check report compare pins test clean schematics xor timing blocks
+.PHONY: all lib liberty check report compare pins test clean schematics xor timing blocks bench-size
 
 all: lib liberty report compare pins
 
@@ -47,6 +48,11 @@ pins: lib
 blocks: lib
 	$(PY) -m nudgeflops -j $(JOBS) block
 	$(PY) -m nudgeflops block-report
+
+# the sizing loop's evaluation, timed: 8 seeded random candidates of dffsl_1 on one core (a
+# benchmark, not a test): seconds per stage and evaluations per minute
+bench-size: lib
+	taskset -c $(BENCH_CORE) $(PY) -m nudgeflops bench-size nudge_sc__dffsl_1 --count 8 --seed 1
 
 schematics: $(VENV)/stamp
 	$(PY) -m nudgeflops schematics

@@ -21,6 +21,13 @@
                         writes reports/pin_access.md; non-zero exit if a signal pin has fewer than 3
   damage                the damage suite (damaged copies must fail their checks); writes
                         build/damage/damage.md and copies it to reports/damage.md
+  evaluate CELL [--widths FILE] [--through STAGE]
+                        one evaluation of a sizing candidate from its layout (nudgeflops/sizing.py):
+                        DRC, pin access, extraction, one ngspice run; the result as JSON (default
+                        widths: the cell's sizing.yaml; FILE: a YAML widths_um: {device: W um})
+  bench-size [CELL] [--count N] [--seed S]
+                        evaluate N seeded random candidates (default nudge_sc__dffsl_1, 8, 1) from
+                        scratch and print the seconds per stage and evaluations per minute
   compact CELL          (design time) the least room before each lane of a stick recipe that
                         still routes, written into the cell's layout.yaml as +um tokens
 
@@ -209,6 +216,34 @@ def cmd_pins(args) -> int:
     return 0 if result["pass"] else 1
 
 
+def cmd_evaluate(args) -> int:
+    import yaml
+
+    from . import sizing, spec
+    cell = spec.load(args.cell)
+    widths = cell.sizing() if cell.sized else {}
+    if args.widths:
+        try:
+            data = yaml.safe_load(open(args.widths))
+        except (OSError, yaml.YAMLError) as exc:
+            raise spec.SpecError(f"{args.widths}: {exc.__class__.__name__}: {exc}") from None
+        if not isinstance(data, dict) or not isinstance(data.get("widths_um"), dict):
+            raise spec.SpecError(f"{args.widths}: expected a mapping widths_um: {{device: W um}}")
+        widths = {**widths, **data["widths_um"]}
+    res = sizing.evaluate(args.cell, widths, through=args.through, cache=not args.no_cache)
+    print(json.dumps(res, indent=1, sort_keys=True))
+    return 0 if res["status"] == "ok" else 1
+
+
+def cmd_bench_size(args) -> int:
+    from . import sizing
+    print(f"bench-size: {args.count} candidates of {args.cell} on {tech.cores()} core(s)", flush=True)
+    result = sizing.bench(args.cell, args.count, args.seed, progress=lambda s: print(s, flush=True))
+    print()
+    print(sizing.bench_text(result))
+    return 0
+
+
 def cmd_lib_check(args) -> int:
     from . import flow, spec, views
     cells = spec.all_cells()
@@ -238,6 +273,17 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--signoff-only", action="store_true",
                            help="sign off the routed result already in build/blocks/<block> (no ORFS run)")
         p.set_defaults(func=fn)
+    p = sub.add_parser("evaluate")
+    p.add_argument("cell")
+    p.add_argument("--widths", help="YAML file: widths_um: {device: W um} over the cell's sizing.yaml")
+    p.add_argument("--through", choices=["generate", "drc", "pins", "extract", "simulate"], default=None)
+    p.add_argument("--no-cache", action="store_true", help="evaluate even if the candidate was evaluated before")
+    p.set_defaults(func=cmd_evaluate)
+    p = sub.add_parser("bench-size")
+    p.add_argument("cell", nargs="?", default="nudge_sc__dffsl_1")
+    p.add_argument("--count", type=int, default=8)
+    p.add_argument("--seed", type=int, default=1)
+    p.set_defaults(func=cmd_bench_size)
     args = parser.parse_args(argv)
     try:
         # every command needs the kit and Magic; say so before any work starts

@@ -353,10 +353,11 @@ def census(mac: Macro, pin: str, plat: Platform | None = None) -> dict[str, floa
 
 
 def run(lef_text: str | None = None, cells: list[str] | None = None, tag: str = "library",
-        reference: bool = True, progress=print, cache: bool = True) -> dict:
+        reference: bool = True, progress=print, cache: bool = True, work: Path | None = None) -> dict:
     """The check on a library LEF (default: lib/nudge_sc.lef) for ``cells`` (default: every cell
     with signal pins), and the kit's REFERENCE cells beside them unless ``reference`` is False;
-    cached by content in build/pin_access/cache (``cache`` False: run whatever is there). Returns {"cells": {cell: {pin: {orient:
+    cached by content in build/pin_access/cache (``cache`` False: run whatever is there); ``work``:
+    the run folder (default build/pin_access/<tag>). Returns {"cells": {cell: {pin: {orient:
     {"openroad": n, "reached": n, "tracks_um": [...], "points_nm": [...], "why": {...}}}}},
     "census": {cell: {pin: census()}}, "reference": [...], "pass": bool, "failing": [...]};
     "points_nm" lists the access points that passed our check (the master's frame)."""
@@ -374,10 +375,10 @@ def run(lef_text: str | None = None, cells: list[str] | None = None, tag: str = 
     out: dict = {"cells": {}, "census": {}, "reference": [c for c in everything if c not in ours]}
 
     def one(orient: str) -> dict:
-        work = BUILD / tag / orient          # the run folder of this orientation
-        if work.exists():
-            shutil.rmtree(work)
-        return openroad_points(lef_text, everything, orient, work)
+        folder = (work or BUILD / tag) / orient          # the run folder of this orientation
+        if folder.exists():
+            shutil.rmtree(folder)
+        return openroad_points(lef_text, everything, orient, folder)
 
     # the two orientations are two OpenROAD runs of one thread each, side by side
     with ThreadPoolExecutor(max_workers=min(len(ORIENTATIONS), tech.cores())) as pool:

@@ -17,7 +17,7 @@ def _fmt(v, digits=3) -> str:
 
 
 def _devices(cell: spec.Cell) -> str:
-    devs = xschem.parse_circuit(cell.spec.get("circuit") or {})
+    devs = cell.devices()
     if not devs:
         return "none"
     return ", ".join(f"{d['name']} {d['kind']} W {d['W']:g} / L {d['L']:g}" for d in devs)

@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # NUDGEFLOPS_CELLS points the tools at another cells folder (the tests' bad inputs use it)
 CELLS = Path(os.environ.get("NUDGEFLOPS_CELLS", ROOT / "cells"))
 
-SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class", "flag", "liberty"}
+SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class", "flag", "liberty",
+             "sizing"}
+SIZING_KEYS = {"setup_bound_ps"}
 SPEC_REQUIRED = {"cell", "kind", "pins", "test"}
 KINDS = {"logic", "tie", "tap", "fill", "flop"}
 PIN_DIRS = {"input", "output", "power", "ground"}
@@ -80,40 +82,122 @@ class Cell:
 
     @property
     def sizing_file(self) -> Path:
+        """The sizing `make` builds (the sizing loop writes it)."""
         return self.folder / "sizing.yaml"
 
-    def sizing(self) -> dict[str, float]:
-        """Device widths (um) chosen by the sizing loop (cells/<cell>/sizing.yaml), if any."""
-        if not self.sizing_file.is_file():
-            return {}
-        data = _load_yaml(self.sizing_file)
+    @property
+    def sizing_start_file(self) -> Path:
+        """The sizing the cell was drawn and routed with: the loop starts from it, and its widths
+        are the envelope every candidate is drawn inside (nudgeflops/stick.py)."""
+        return self.folder / "sizing_start.yaml"
+
+    @property
+    def sized(self) -> bool:
+        return self.sizing_start_file.is_file()
+
+    def sizing(self, start: bool = False) -> dict[str, float]:
+        """Every device's W (um) from sizing.yaml (``start``: sizing_start.yaml), checked: each
+        device of the circuit once, on the 5 nm grid, nfet >= 0.36 um, pfet >= 0.42 um."""
+        path = self.sizing_start_file if start else self.sizing_file
+        data = _load_yaml(path)
         widths = data.get("widths_um")
-        if not isinstance(widths, dict):
-            raise SpecError(f"{self.sizing_file}: expected a mapping widths_um: {{device: W}}")
-        names = set((self.spec.get("circuit") or {}))
-        for dev, w in widths.items():
-            if dev not in names:
-                raise SpecError(f"{self.sizing_file}: device {dev!r} is not in the circuit")
-            if not isinstance(w, (int, float)):
-                raise SpecError(f"{self.sizing_file}: {dev}: W must be a number (um)")
-        return {d: float(w) for d, w in widths.items()}
+        if not isinstance(widths, dict) or set(data) - {"widths_um"}:
+            raise SpecError(f"{path}: expected one mapping widths_um: {{device: W um}}")
+        devs = {d["name"]: d for d in self._circuit()}
+        return check_widths(path, devs, widths, complete=True)
+
+    def _circuit(self) -> list[dict]:
+        from . import xschem
+        try:
+            return xschem.parse_circuit(self.spec.get("circuit") or {})
+        except ValueError as exc:
+            raise SpecError(f"{self.folder / 'spec.yaml'}: circuit: {exc}") from None
 
     def devices(self, widths: dict[str, float] | None = None) -> list[dict]:
-        """The circuit's devices with the sizing applied (``widths`` overrides sizing.yaml)."""
-        from . import xschem
-        devs = xschem.parse_circuit(self.spec.get("circuit") or {})
-        sized = self.sizing() if widths is None else widths
+        """The circuit's devices, each W from the sizing in use (sizing.yaml) where the cell has
+        sizing files, with ``widths`` (um, device -> W) over it."""
+        devs = self._circuit()
+        by_name = {d["name"]: d for d in devs}
+        sized = self.sizing() if self.sized else {}
+        if widths:
+            sized = {**sized, **check_widths("widths", by_name, widths, complete=False)}
         for d in devs:
+            if self.sized and d["W"] is not None:
+                raise SpecError(f"{self.folder / 'spec.yaml'}: circuit: {d['name']} states a W, but the cell's "
+                                f"widths live in {self.sizing_file.name} (one place)")
             if d["name"] in sized:
                 d["W"] = sized[d["name"]]
+            if d["W"] is None:
+                raise SpecError(f"{self.folder / 'spec.yaml'}: circuit: {d['name']} has no W and the cell "
+                                f"has no {self.sizing_start_file.name}")
         return devs
+
+    def envelope(self) -> list[dict] | None:
+        """The devices at the starting sizing (the widths the cell is routed at), or None for a
+        cell without sizing files."""
+        return self.devices(self.sizing(start=True)) if self.sized else None
 
     def layout(self, widths: dict[str, float] | None = None):
         gen = cellgen.GENERATORS[self.recipe["generator"]]
         params = dict(self.recipe.get("params", {}) or {})
-        if "circuit" in inspect.signature(gen).parameters:
+        accepts = inspect.signature(gen).parameters
+        if "circuit" in accepts:
             params["circuit"] = self.devices(widths)
+        if "envelope" in accepts and self.sized:
+            params["envelope"] = self.envelope()
         return gen(self.name, **params)
+
+
+GRID_UM = 0.005
+
+
+def w_min_um(kind: str) -> float:
+    """The least W of a logic device (tech.rules; nfet 0.36-0.42 um is the kit's
+    special_nfet_01v8, as Magic extracts it)."""
+    from . import tech
+    rl = tech.rules()
+    return tech.to_um(rl.nfet_w_min if kind == "nfet" else rl.pfet_w_min)
+
+
+# Seen here: Magic's sky130A extraction names a 0.415 um standard-cell nfet
+# sky130_fd_pr__nfet_01v8 (its test is `w>=0.42`), whose models start at 0.42 um, so ngspice finds
+# no model for it ("could not find a valid modelname"); 0.41 um is extracted as special_nfet_01v8,
+# as every W from 0.36 um up. On the 5 nm grid 0.415 um is the one such width.
+NFET_GAP_UM = (0.41, 0.42)
+
+
+def not_drawable(kind: str, w_um: float) -> str:
+    """Why a W cannot be used ('' if it can): an nfet strictly between NFET_GAP_UM."""
+    lo, hi = NFET_GAP_UM
+    if kind == "nfet" and lo + 1e-9 < w_um < hi - 1e-9:
+        return (f"nfet W {w_um:g} um: Magic extracts it as sky130_fd_pr__nfet_01v8, which has no model "
+                f"below {hi:g} um (an nfet is at most {lo:g} um, as special_nfet_01v8, or at least {hi:g} um)")
+    return ""
+
+
+def check_widths(where, devices: dict[str, dict], widths: dict, complete: bool) -> dict[str, float]:
+    """Device widths (um) checked against the circuit: known devices, numbers on the 5 nm grid,
+    at least each type's minimum; ``complete``: every device given."""
+    out = {}
+    for dev, w in widths.items():
+        if dev not in devices:
+            raise SpecError(f"{where}: device {dev!r} is not in the circuit")
+        if isinstance(w, bool) or not isinstance(w, (int, float)):
+            raise SpecError(f"{where}: {dev}: W must be a number (um), not {w!r}")
+        if abs(w / GRID_UM - round(w / GRID_UM)) > 1e-6:
+            raise SpecError(f"{where}: {dev}: W {w} um is off the {GRID_UM} um grid")
+        kind = devices[dev]["kind"]
+        if w < w_min_um(kind) - 1e-9:
+            raise SpecError(f"{where}: {dev}: {kind} W {w} um is below {w_min_um(kind)} um")
+        why = not_drawable(kind, float(w))
+        if why:
+            raise SpecError(f"{where}: {dev}: {why}")
+        out[dev] = round(float(w), 3)
+    if complete:
+        missing = sorted(set(devices) - set(out))
+        if missing:
+            raise SpecError(f"{where}: no W for {', '.join(missing)}")
+    return out
 
 
 def _load_yaml(path: Path) -> dict:
@@ -202,6 +286,15 @@ def check_liberty(path: Path, lib) -> None:
         raise SpecError(f"{path}: liberty: latch must be {{name, data_in, enable}}")
 
 
+def check_sizing(path: Path, sizing) -> None:
+    """The sizing section of a flop: what the sizing loop holds a candidate to."""
+    if not isinstance(sizing, dict) or set(sizing) != SIZING_KEYS:
+        raise SpecError(f"{path}: sizing: expected the keys {', '.join(sorted(SIZING_KEYS))}")
+    bound = sizing["setup_bound_ps"]
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)):
+        raise SpecError(f"{path}: sizing: setup_bound_ps must be a number (ps)")
+
+
 def check_recipe(path: Path, recipe: dict) -> None:
     unknown = set(recipe) - {"generator", "params"}
     if unknown:
@@ -209,7 +302,7 @@ def check_recipe(path: Path, recipe: dict) -> None:
     gen = cellgen.GENERATORS.get(recipe.get("generator"))
     if gen is None:
         raise SpecError(f"{path}: generator must be one of {sorted(cellgen.GENERATORS)}")
-    allowed = set(inspect.signature(gen).parameters) - {"name", "circuit"}
+    allowed = set(inspect.signature(gen).parameters) - {"name", "circuit", "envelope"}
     for key in recipe.get("params", {}) or {}:
         if key not in allowed:
             raise SpecError(f"{path}: params: unknown key {key!r} for generator {recipe['generator']} "
@@ -227,6 +320,8 @@ def load(name: str, cells_dir: Path = CELLS) -> Cell:
         check_flag(spec_path, spec["flag"])
     if "liberty" in spec:
         check_liberty(spec_path, spec["liberty"])
+    if "sizing" in spec:
+        check_sizing(spec_path, spec["sizing"])
     check_recipe(recipe_path, recipe)
     return Cell(name, folder, spec, recipe)
 

@@ -38,6 +38,8 @@ met1 is OBS in the LEF). After routing, each access is checked on what was drawn
 """
 from __future__ import annotations
 
+import copy
+import dataclasses
 import hashlib
 import math
 import re
@@ -48,7 +50,7 @@ from dataclasses import dataclass
 
 from . import files, route, tech
 from .cellgen import GENERATORS, RecipeError, _Vertical, _snap
-from .layout import Layout, Rect
+from .layout import CONTACT_OF, Layout, Rect
 
 RAILS = ("VGND", "VPWR")
 ANCHORS = ("c", "p")      # lanes placed against each other: contact lanes and pin lanes
@@ -137,9 +139,11 @@ def devices(lanes: list[Lane]) -> list[tuple[str, str, str, str, int]]:
     return found
 
 
-def assign_widths(lanes: list[Lane], circuit: list[dict] | None, wn: int, wp: int, name: str) -> None:
-    """Each gate's W from the circuit device it is (type, gate and the two diffusion nets)."""
+def assign_widths(lanes: list[Lane], circuit: list[dict] | None, wn: int, wp: int, name: str) -> dict[str, tuple[int, str]]:
+    """Each gate's W from the circuit device it is (type, gate and the two diffusion nets);
+    returns where each device sits: {device: (lane, "n" or "p")}."""
     free = list(circuit or [])
+    where = {}
     for kind, a, g, b, i in devices(lanes):
         side = "wn" if kind == "nfet" else "wp"
         if circuit is None:
@@ -152,8 +156,43 @@ def assign_widths(lanes: list[Lane], circuit: list[dict] | None, wn: int, wp: in
         if abs(match["L"] - 0.15) > 1e-9:
             raise RecipeError(f"{name}: {match['name']}: logic devices have L 0.15 um")
         setattr(lanes[i], side, _snap(match["W"]))
+        where[match["name"]] = (i, side[1])
     if free:
         raise RecipeError(f"{name}: circuit device(s) {', '.join(d['name'] for d in free)} are on no lane")
+    return where
+
+
+def ties(plan: list[Lane], where: dict[str, tuple[int, str]]) -> list[list[str]]:
+    """Devices that must keep one W in a placed plan: two gates of one side that share a contact
+    column with less room between them than a step of the diffusion takes (poly.7: 0.25 um of
+    diffusion past a gate where it steps, place()) share their diffusion's height. Groups of two
+    or more, each sorted, in the order of their first device."""
+    rl = tech.rules()
+    step = rl.gate_l + rl.poly_diff_space + rl.diff_past_gate
+    at = {v: k for k, v in where.items()}
+    parent = {d: d for d in where}
+
+    def root(d: str) -> str:
+        while parent[d] != d:
+            d = parent[d]
+        return d
+
+    for i, lane in enumerate(plan):
+        if lane.kind != "c":
+            continue
+        for side in "np":
+            a, b = at.get((i - 1, side)), at.get((i + 1, side))
+            if a and b and plan[i + 1].x - plan[i - 1].x < step:
+                parent[root(b)] = root(a)
+    groups: dict[str, list[str]] = {}
+    for d in where:
+        groups.setdefault(root(d), []).append(d)
+    return [sorted(g, key=_device_order) for g in groups.values() if len(g) > 1]
+
+
+def _device_order(name: str) -> tuple:
+    m = re.match(r"([A-Za-z]+)(\d+)$", name)
+    return (m.group(1), int(m.group(2))) if m else (name, 0)
 
 
 def place(lanes: list[Lane], name: str) -> tuple[int, int]:
@@ -238,10 +277,19 @@ def _crosses(lane: Lane) -> bool:
 
 def stick(name: str, lanes: list[str], inputs: list[str], outputs: list[str], wn_um: float = 0.42,
           wp_um: float = 0.6, circuit: list[dict] | None = None, row_pitch_um: float = 0.085,
-          spread_um: float = 0.0, access: dict[str, list[float]] | None = None) -> Layout:
+          spread_um: float = 0.0, access: dict[str, list[float]] | None = None,
+          envelope: list[dict] | None = None) -> Layout:
     """The cell's layout; routing takes seconds to minutes, so a result is kept in
     build/cache/stick by the hash of every input and of the generator's code. ``access``: the
-    met1 tracks (y, um) on which P&R reaches each port (default DEFAULT_ACCESS_UM)."""
+    met1 tracks (y, um) on which P&R reaches each port (default DEFAULT_ACCESS_UM).
+    ``envelope``: the circuit at the widths to route at (the cell's starting sizing); the
+    cell is then routed once at those and ``circuit``'s widths are drawn inside (_resized), so
+    a sizing candidate costs no routing."""
+    if envelope is not None and circuit is not None:
+        routed = stick(name, lanes, inputs, outputs, wn_um, wp_um, envelope, row_pitch_um, spread_um, access)
+        if [(d["name"], d["W"]) for d in circuit] == [(d["name"], d["W"]) for d in envelope]:
+            return routed
+        return _resized(routed, name, circuit)
     access = {str(k): [float(y) for y in v] for k, v in (access or {}).items()}
     key = _cache_key(name, lanes, inputs, outputs, wn_um, wp_um, circuit, row_pitch_um, spread_um, access)
     path = CACHE / f"{name}-{key}.pickle"
@@ -283,11 +331,7 @@ def _generate(name: str, lanes: list[str], inputs: list[str], outputs: list[str]
     plan = parse(lanes, name)
     validate(plan, name)
     assign_widths(plan, circuit, _snap(wn_um), _snap(wp_um), name)
-    for lane in plan:
-        for side, w, wmin in (("n", "wn", rl.nfet_w_min), ("p", "wp", rl.pfet_w_min)):
-            if lane.gate(side) and getattr(lane, w) < wmin:
-                raise RecipeError(f"{name}: {side}fet W {tech.to_um(getattr(lane, w))} um is below "
-                                  f"{tech.to_um(wmin)} um")
+    _check_w_min(plan, name)
     unknown = set(access) - set(inputs) - set(outputs)
     if unknown:
         raise RecipeError(f"{name}: access: {sorted(unknown)[0]!r} is not a port")
@@ -332,7 +376,39 @@ def _attempt(name: str, plan: list[Lane], inputs: list[str], outputs: list[str],
     geo = _Geometry(lay, plan, name)
     geo.route(inputs, outputs, pitch, tracks)
     lay.meta["extras_um"] = [tech.to_um(lane.extra) for lane in plan]
+    lay.meta["plan"] = [dataclasses.asdict(lane) for lane in plan]
+    lay.meta["device_shapes"] = geo.drawn
     return lay
+
+
+def _resized(routed: Layout, name: str, circuit: list[dict]) -> Layout:
+    """The routed envelope with the candidate's widths drawn in: the same lanes, routing, pins
+    and labels; each device's diffusion, channel and contacts at its own W (_Geometry's
+    ``outer``). A width above the envelope's is drawn as asked: whether it still keeps every
+    rule to the routing is the DRC's to say."""
+    lay = copy.deepcopy(routed)
+    for layer, shape in lay.meta["device_shapes"]:
+        lay.rects[layer].remove(shape)
+    outer = [Lane(**d) for d in lay.meta["plan"]]
+    plan = copy.deepcopy(outer)
+    for lane in plan:
+        lane.wn = lane.wp = 0
+    assign_widths(plan, circuit, 0, 0, name)
+    _check_w_min(plan, name)
+    geo = _Geometry(lay, plan, name, outer=outer)
+    lay.meta["device_shapes"] = geo.drawn
+    lay.meta["plan"] = [dataclasses.asdict(lane) for lane in plan]
+    lay.meta["envelope"] = [dataclasses.asdict(lane) for lane in outer]
+    return lay
+
+
+def _check_w_min(plan: list[Lane], name: str) -> None:
+    rl = tech.rules()
+    for lane in plan:
+        for side, w, wmin in (("n", "wn", rl.nfet_w_min), ("p", "wp", rl.pfet_w_min)):
+            if lane.gate(side) and getattr(lane, w) < wmin:
+                raise RecipeError(f"{name}: {side}fet W {tech.to_um(getattr(lane, w))} um is below "
+                                  f"{tech.to_um(wmin)} um")
 
 
 def compact(name: str, lanes: list[str], inputs: list[str], outputs: list[str], circuit: list[dict] | None,
@@ -376,11 +452,30 @@ class _Contested(RecipeError):
         self.xs = xs
 
 
-class _Geometry:
-    """Diffusion, gates and contact columns of a placed plan; then the routing problem."""
+def _cut_rows(y1: int, y2: int) -> list[int]:
+    """Lower edges of the contacts (licon) a column holds between y1 and y2, centred, as many
+    as fit at the licon pitch (Layout.contact_column's rule)."""
+    rl = tech.rules()
+    size, pitch = rl.licon, rl.licon + rl.licon_space
+    count = (y2 - y1 - size) // pitch + 1
+    if count < 1:
+        raise RecipeError(f"no room for a contact between y {tech.to_um(y1)} and {tech.to_um(y2)} um")
+    y0 = y1 + (y2 - y1 - (size + (count - 1) * pitch)) // 2
+    return [y0 + i * pitch for i in range(count)]
 
-    def __init__(self, lay: Layout, plan: list[Lane], name: str):
+
+class _Geometry:
+    """Diffusion, gates and contact columns of a placed plan; then the routing problem.
+
+    ``outer``: the envelope (the same lanes at the widths the cell was routed at) when the plan
+    draws a candidate's widths inside a routed cell: each gate's poly then reaches as far as the
+    envelope's did and each contact column's li1 covers the envelope's column too, so every
+    routed shape still lands on what it was routed to; diffusion, channels and contacts follow
+    the plan's own widths."""
+
+    def __init__(self, lay: Layout, plan: list[Lane], name: str, outer: list[Lane] | None = None):
         self.lay, self.plan, self.name = lay, plan, name
+        outer = outer or plan
         rl = self.rl = tech.rules()
         v = _Vertical()
         self.yn0, self.yp1 = v.n_bottom, v.p_top
@@ -390,6 +485,13 @@ class _Geometry:
         self.fixed: list[tuple[str, route.Rect, str | None]] = []
         self.keepout: list[tuple[str, route.Rect, str | None]] = []   # room P&R lands in, not drawn (None: every net)
         self.pins: list[route.Pin] = []
+        self.drawn: list[tuple[str, object]] = []   # what depends on the widths (redrawn for a candidate)
+
+        def draw(layer: str, *r: int):
+            shape = lay.rect(layer, *r)
+            self.drawn.append((layer, shape))
+            return shape
+
         for lane in plan:
             if lane.wn and self.yn0 + lane.wn > v.n_top_max:
                 raise RecipeError(f"{name}: nfet W {tech.to_um(lane.wn)} um does not fit under the nwell")
@@ -411,12 +513,14 @@ class _Geometry:
                             else:
                                 x1 = min(x1, plan[j].x - half_l - rl.poly_diff_space)
                 y0, y1 = self.side_span(side, w)
-                lay.rect(layer, x0, y0, x1, y1)
+                draw(layer, x0, y0, x1, y1)
                 self.fixed.append((layer, (x0, y0, x1, y1), None))
-                lay.rect(dev, lane.x - half_l, y0, lane.x + half_l, y1)
-                cap0, cap1 = y0 - rl.poly_endcap, y1 + rl.poly_endcap
-                lay.rect("poly", lane.x - half_l, cap0, lane.x + half_l, y0)
-                lay.rect("poly", lane.x - half_l, y1, lane.x + half_l, cap1)
+                draw(dev, lane.x - half_l, y0, lane.x + half_l, y1)
+                # the poly past the channel reaches the envelope's end cap too
+                o0, o1 = self.side_span(side, outer[i].wn if side == "n" else outer[i].wp)
+                cap0, cap1 = min(y0, o0) - rl.poly_endcap, max(y1, o1) + rl.poly_endcap
+                draw("poly", lane.x - half_l, cap0, lane.x + half_l, y0)
+                draw("poly", lane.x - half_l, y1, lane.x + half_l, cap1)
                 gate_net = lane.gate(side)
                 poly = (lane.x - half_l, cap0, lane.x + half_l, cap1)
                 self.fixed.append(("poly", poly, gate_net))
@@ -432,6 +536,15 @@ class _Geometry:
                 if lane.n in self.pin_lanes:
                     raise RecipeError(f"{name}: two pin lanes for {lane.n}")
                 self.pin_lanes[lane.n] = lane.x
+
+        def cut_span(lanes: list[Lane], i: int, side: str) -> tuple[int, int] | None:
+            widths = [getattr(lanes[j], "w" + side) for j in (i - 1, i + 1)
+                      if 0 <= j < len(lanes) and lanes[j].gate(side)]
+            if not widths:
+                return None
+            y0, y1 = self.side_span(side, min(widths))
+            return y0 + e1, y1 - e1
+
         for i, lane in enumerate(plan):
             if lane.kind != "c":
                 continue
@@ -439,25 +552,35 @@ class _Geometry:
                 net = lane.contact(side)
                 if net is None:
                     continue
-                widths = [getattr(plan[j], "w" + side) for j in (i - 1, i + 1)
-                          if 0 <= j < len(plan) and plan[j].gate(side)]
-                if not widths:
+                span = cut_span(plan, i, side)
+                if span is None:
                     raise RecipeError(f"{name}: lane {i}: the {side} contact {net} has no gate beside it")
-                y0, y1 = self.side_span(side, min(widths))
-                cuts = lay.contact_column(layer, lane.x - half_c, y0 + e1, y1 - e1)
-                top = max(c.y2 for c in cuts) + li5
-                bot = min(c.y1 for c in cuts) - li5
+                rows = _cut_rows(*span)
+                if outer is not plan:
+                    # the envelope's contacts where the candidate's diffusion still holds them
+                    # (its li1 and so its LEF stay the envelope's), else the column's own
+                    env = _cut_rows(*cut_span(outer, i, side))
+                    if len(env) >= len(rows) and env[0] >= span[0] and env[-1] + rl.licon <= span[1]:
+                        rows = env
+                    env_li = (env[0] - li5, env[-1] + rl.licon + li5)
+                else:
+                    env_li = (rows[0] - li5, rows[-1] + rl.licon + li5)
+                for y in rows:
+                    draw(CONTACT_OF[layer], lane.x - half_c, y, lane.x - half_c + rl.licon, y + rl.licon)
+                # the li1 covers the envelope's column too, as it was routed
+                bot = min(rows[0] - li5, env_li[0])
+                top = max(rows[-1] + rl.licon + li5, env_li[1])
                 col = (lane.x - half_c, bot, lane.x + half_c, top)
                 if net == "VGND" and side == "n":
                     strap = (col[0], -hl, col[2], col[3])
-                    lay.rect("locali", *strap)
+                    draw("locali", *strap)
                     self.fixed.append(("li", strap, net))
                 elif net == "VPWR" and side == "p":
                     strap = (col[0], col[1], col[2], h + hl)
-                    lay.rect("locali", *strap)
+                    draw("locali", *strap)
                     self.fixed.append(("li", strap, net))
                 else:
-                    lay.rect("locali", *col)
+                    draw("locali", *col)
                     self.fixed.append(("li", col, net))
                     self.pins.append(route.Pin(net, "li", col))
                     self.column_at[(i, side)] = col
@@ -467,7 +590,7 @@ class _Geometry:
             if _crosses(lane) and (i, "n") in self.column_at and (i, "p") in self.column_at:
                 n_col, p_col = self.column_at[(i, "n")], self.column_at[(i, "p")]
                 full = (n_col[0], n_col[1], n_col[2], p_col[3])
-                lay.rect("locali", *full)
+                draw("locali", *full)
                 self.fixed.append(("li", full, lane.n))
                 self.pins = [q for q in self.pins if not (q.net == lane.n and q.rect in (n_col, p_col))]
                 self.pins.append(route.Pin(lane.n, "li", full))

@@ -27,14 +27,20 @@ PIN_SYM = {"input": "devices/ipin.sym", "output": "devices/opin.sym", "inout": "
 
 
 def parse_circuit(lines: dict[str, str]) -> list[dict]:
+    """``name: type drain gate source bulk [W_um [L_um]]``; a device without W (W None) takes it
+    from the cell's sizing file (spec.Cell.devices)."""
     devices = []
     for name, text in lines.items():
-        parts = text.split()
-        if len(parts) not in (6, 7) or parts[0] not in SYMBOL:
-            raise ValueError(f"device {name}: expected 'nfet|pfet drain gate source bulk W_um [L_um]', got {text!r}")
-        kind, d, g, s, b, w = parts[:6]
-        length = float(parts[6]) if len(parts) == 7 else 0.15
-        devices.append({"name": name, "kind": kind, "D": d, "G": g, "S": s, "B": b, "W": float(w), "L": length})
+        parts = str(text).split()
+        if len(parts) not in (5, 6, 7) or parts[0] not in SYMBOL:
+            raise ValueError(f"device {name}: expected 'nfet|pfet drain gate source bulk [W_um [L_um]]', got {text!r}")
+        kind, d, g, s, b = parts[:5]
+        try:
+            w = float(parts[5]) if len(parts) >= 6 else None
+            length = float(parts[6]) if len(parts) == 7 else 0.15
+        except ValueError:
+            raise ValueError(f"device {name}: W and L are numbers in um, got {text!r}") from None
+        devices.append({"name": name, "kind": kind, "D": d, "G": g, "S": s, "B": b, "W": w, "L": length})
     return devices
 
 

@@ -60,7 +60,7 @@ def test_lef_classes_and_signal_pins_on_li1():
 
 def test_devices_are_the_kits_and_nfet_width_rule():
     for cell in spec.all_cells():
-        for dev in xschem.parse_circuit(cell.spec.get("circuit") or {}):
+        for dev in cell.devices():
             assert dev["W"] >= (0.36 if dev["kind"] == "nfet" else 0.42), (cell.name, dev)
     # Magic's sky130A.tech names a standard-cell nfet narrower than 0.42 um
     # sky130_fd_pr__special_nfet_01v8 (its `device msubcircuit ... scnfet ... w<0.42` line), and so

@@ -4,3 +4,8 @@ spec.yaml with an unknown key (`colour`), and of its layout.yaml with a misspelt
 `pin_access/nudge_sc__dff_1.before.lef`: nudge_sc__dff_1's MACRO as lib/nudge_sc.lef held it before
 its CLK got a pin lane (commit c25334b; CLK was two li1 islands joined by met1 that the LEF makes
 OBS, and OpenROAD found no access point on it): tests/test_pin_access.py shows the check fails it.
+
+`fake_ngspice/noconverge/ngspice`: a simulator that stops with ngspice's "Timestep too small" and
+exit 1; `fake_magic/noextract/magic`: a Magic whose extraction scripts fail (every other script
+runs in the real Magic). tests/test_sizing.py shows that the sizing loop's evaluation returns
+either as an error of the candidate, with the message and the log, and goes on.
