@@ -132,8 +132,9 @@ def cmd_compact(args) -> int:
             raise spec.SpecError(f"{n}: compact works on stick recipes only")
         params = dict(cell.recipe["params"])
         t0 = time.perf_counter()
+        # the room the cell routes with at the widths `make` routes it at (a flop's starting sizing)
         lanes = stick.compact(n, params.pop("lanes"), params.pop("inputs"), params.pop("outputs"),
-                              cell.devices(), **params)
+                              cell.envelope() or cell.devices(), **params)
         path = cell.folder / "layout.yaml"
         lines, k = path.read_text().splitlines(), 0
         for i, line in enumerate(lines):   # rewrite each lane line, keeping its comment

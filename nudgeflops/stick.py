@@ -19,8 +19,12 @@ Placement (x): consecutive lanes keep the least distance the rules allow: a diff
 (difftap.3), 0.34 um between two contact columns (li.3), and 0.25 um of diffusion past a gate
 (poly.7) where the diffusion steps between two gates of different width. Vertical: the n
 diffusion sits on the bottom of the row and the p diffusion hangs from the top, each gate with
-its own W (from the cell's circuit, so that layout and schematic carry the same sizes), the
+its own W (from the cell's sizing, so that layout and schematic carry the same sizes), the
 contact columns as many contacts as the narrower neighbouring gate holds.
+
+Sizing (``envelope``): a flop is placed and routed once, at its starting sizing, and any other
+sizing is drawn inside that routing (_resized): the same lanes and routed shapes, each device's
+diffusion, channel and contacts at its own W. A sizing candidate so costs no routing.
 
 Routing: the gates' poly, the contact columns' li1 and the pin strips are the pins of
 nudgeflops.route; poly contacts, li1, mcon and met1 are placed by the router, met1 on the

@@ -77,3 +77,18 @@ def test_unknown_block():
 
 def test_flow_home_wrong(tmp_path):
     one_line_error(run_cli(["block", "counter4"], FLOW_HOME=str(tmp_path)), "FLOW_HOME")
+
+
+def test_evaluate_an_unknown_cell_or_a_cell_without_sizing():
+    one_line_error(run_cli(["evaluate", "nudge_sc__nonesuch_1"]), "no cell 'nudge_sc__nonesuch_1'")
+    one_line_error(run_cli(["evaluate", "nudge_sc__clkinv_1"]), "only the flops are sized")
+
+
+def test_evaluate_with_a_bad_widths_file(tmp_path):
+    bad = tmp_path / "widths.yaml"
+    bad.write_text("widths_um:\n  MX1: 0.5\n")
+    one_line_error(run_cli(["evaluate", "nudge_sc__dff_1", "--widths", str(bad)]), "no device MX1")
+    bad.write_text("MN1: 0.5\n")
+    one_line_error(run_cli(["evaluate", "nudge_sc__dff_1", "--widths", str(bad)]), "widths_um")
+    one_line_error(run_cli(["evaluate", "nudge_sc__dff_1", "--widths", str(tmp_path / "none.yaml")]),
+                   "none.yaml", "FileNotFoundError")

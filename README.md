@@ -14,7 +14,8 @@ make          # creates .venv from requirements.txt, builds every cell and view,
               # cells/*/README.md and reports/ (pin access, the flops beside dfxtp_1)
 make test     # every check (pytest): DRC, LVS, simulation, pin access, XOR against the kit,
               # damaged copies, committed views equal to regenerated ones, bad-input errors,
-              # and the four counters placed, routed and signed off (DRC, LVS, STA at tt and ss)
+              # the four counters placed, routed and signed off (DRC, LVS, STA at tt and ss),
+              # and the sizing loop's evaluation of a candidate (each gate one step past its limit)
 ```
 
 `.ci/run` (what CI runs on a fresh clone) installs everything it uses itself: the Debian
@@ -405,29 +406,31 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 229 tests, commit d5bcab7 (the counters' final sign-off) | **1357 s (22.6 min)** |
-| the same, 227 tests, commit 1c19bb4 (the four counters signed off in `make test`; the tables below) | 1282 s (21.4 min) |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 257 tests, commit b8215b2 (the sizing loop's evaluation in `make test`; the tables below) | **1516 s (25.3 min)** |
+| the same, 229 tests, commit d5bcab7 (the counters' final sign-off) | 1357 s (22.6 min) |
+| the same, 227 tests, commit 1c19bb4 (the four counters signed off in `make test`) | 1282 s (21.4 min) |
 | the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
 | its review, 496c89d, 202 tests | 1043 s (17.4 min) |
 
-Per pytest stage in the 1282 s run (a session fixture's work counts to the first file that asks
+Per pytest stage in the 1516 s run (a session fixture's work counts to the first file that asks
 for it: test_blocks builds every cell, then places, routes and signs off the four counters;
 test_cells checks every cell, test_ci_rules runs the damage suite, test_liberty characterizes
 the library; `python -m nudgeflops timing` prints both tables from build/timing):
 
 | test file (pytest stage) | seconds |
 |---|---|
-| tests/test_blocks.py: every cell built (the flops routed side by side), the four counters through ORFS and sign-off one at a time with NUM_CORES=2 (counter4 59 s, counter4_td 54 s, counter4_dff 64 s, counter4_kit 52 s), the just-past-limit copies | 262.3 |
-| tests/test_cells.py: DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 145.6 |
-| tests/test_ci_rules.py: the damage suite (100 cases side by side), a tap case with a crashing and a hanging ngspice | 143.1 |
-| tests/test_damage.py | 12.3 |
-| tests/test_damage_suite.py, tests/test_flags.py (read the suite's rows) | 0.1 |
-| tests/test_errors.py | 1.3 |
-| tests/test_flopbench_kit.py: dfxtp_1 at tt | 32.7 |
-| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 604.4 |
-| tests/test_pin_access.py: OpenROAD pin access of the library and the kit's cells (R0 and MX side by side), a pin cut to 3 and to 2 access points, dff_1 before its pin lane | 68.9 |
-| tests/test_views.py, test_xor.py, test_kitxor_unit.py | 1.3 |
-| the pytest session | 1272.8 |
+| tests/test_blocks.py: every cell built (the flops routed side by side), the four counters through ORFS and sign-off one at a time with NUM_CORES=2, the just-past-limit copies | 292.7 |
+| tests/test_cells.py: DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 151.7 |
+| tests/test_ci_rules.py: the damage suite (100 cases side by side), a tap case with a crashing and a hanging ngspice | 134.4 |
+| tests/test_damage.py | 13.7 |
+| tests/test_damage_suite.py, tests/test_flags.py (read the suite's rows) | 0.2 |
+| tests/test_errors.py | 2 |
+| tests/test_flopbench_kit.py: dfxtp_1 at tt | 36.2 |
+| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 616.3 |
+| tests/test_pin_access.py: OpenROAD pin access of the library and the kit's cells (R0 and MX side by side), a pin cut to 3 and to 2 access points, dff_1 before its pin lane | 73.8 |
+| tests/test_sizing.py: evaluate() on each flop's start (4 x one ngspice run), the setup check 5 ps either side, MP2 widened by bisection with Magic's DRC, ERR's LEF cut to 3 and 2, the tools that fail | 183.6 |
+| tests/test_views.py, test_xor.py, test_kitxor_unit.py | 1.8 |
+| the pytest session | 1507.2 |
 
 Each block's steps on 2 cores (ORFS synth, floorplan, place, cts, route, finish; then Magic DRC,
 KLayout DRC, Magic extraction, netgen, OpenRCX and OpenSTA at both corners) are in its README;
@@ -441,17 +444,17 @@ took over a second):
 
 | cell | drc_array | drc_tapped | extract | flag | gds | generate | lef | liberty | lvs | route | sim | xschem |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nudge_sc__clkinv_1 | 4.89 | 4 | 0.59 | 0 | 0.3 | 0 | 0.29 | 189.13 | 0.02 | 0 | 7.51 | 0.07 |
-| nudge_sc__clkinv_2 | 4.89 | 3.95 | 0.61 | 0 | 0.3 | 0 | 0.29 | 414.15 | 0.02 | 0 | 7.51 | 0.04 |
-| nudge_sc__clkinv_4 | 4.83 | 3.93 | 0.6 | 0 | 0.3 | 0 | 0.3 | 154.94 | 0.02 | 0 | 7.75 | 0.07 |
-| nudge_sc__conb_1 | 4.83 | 3.87 | 0.6 | 0 | 0.3 | 0 | 0.3 | 308.52 | 0.02 | 0 | 7.69 | 0.07 |
-| nudge_sc__dff_1 | 5.7 | 3.98 | 0.63 | 0 | 0.3 | 0 | 0.29 | 97.44 | 0.02 | 0 | 8.23 | 0.07 |
-| nudge_sc__dffcn_1 | 7.31 | 4.05 | 0.63 | 26.25 | 0.3 | 0 | 0.3 | 559.32 | 0.03 | 6.84 | 16.09 | 0.12 |
-| nudge_sc__dffsl_1 | 6.64 | 3.93 | 0.62 | 20.59 | 0.3 | 0 | 0.3 | 248.37 | 0.02 | 1.92 | 13.58 | 0.07 |
-| nudge_sc__dfftd_1 | 5.97 | 3.81 | 0.63 | 16.08 | 0.32 | 0 | 0.3 | 165.73 | 0.02 | 0 | 13.32 | 0.07 |
-| nudge_sc__fill_4 | 4.86 | 4.04 | 0.61 | 0 | 0.3 | 0 | 0.3 | 37.2 | 0.02 | 0 | 7.45 | 0.07 |
-| nudge_sc__fill_8 | 5.05 | 3.98 | 0.58 | 0 | 0.29 | 0 | 0.29 | 8.47 | 0.02 | 0 | 7.6 | 0.08 |
-| nudge_sc__tap_1 | 5.62 | 4.14 | 0.64 | 0 | 0.27 | 0 | 0.3 | 0 | 0 | 0 | 8.98 | 0.07 |
+| nudge_sc__clkinv_1 | 5.57 | 4.6 | 0.63 | 0 | 0.3 | 0 | 0.29 | 140.96 | 0.02 | 0 | 7.81 | 0.07 |
+| nudge_sc__clkinv_2 | 5.49 | 5.49 | 0.72 | 0 | 0.46 | 0 | 0.43 | 137.14 | 0.02 | 0 | 7.43 | 0.07 |
+| nudge_sc__clkinv_4 | 4.99 | 4.07 | 0.56 | 0 | 0.44 | 0 | 0.35 | 136.38 | 0.02 | 0 | 7.99 | 0.07 |
+| nudge_sc__conb_1 | 4.92 | 3.96 | 0.58 | 0 | 0.29 | 0 | 0.29 | 113.23 | 0.02 | 0 | 7.46 | 0.07 |
+| nudge_sc__dff_1 | 6.62 | 4.15 | 0.68 | 0 | 0.29 | 0.04 | 0.32 | 119.09 | 0.02 | 0 | 9.28 | 0.07 |
+| nudge_sc__dffcn_1 | 7.26 | 4.29 | 0.64 | 28.45 | 0.31 | 0.02 | 0.46 | 486.36 | 0.02 | 7.25 | 17.32 | 0.07 |
+| nudge_sc__dffsl_1 | 6.61 | 4.31 | 0.6 | 21.09 | 0.3 | 0.01 | 0.3 | 302.42 | 0.02 | 2.02 | 13.59 | 0.07 |
+| nudge_sc__dfftd_1 | 6.24 | 3.98 | 0.67 | 16.72 | 0.33 | 0.01 | 0.33 | 229.78 | 0.02 | 0 | 13.26 | 0.07 |
+| nudge_sc__fill_4 | 4.98 | 3.96 | 0.62 | 0 | 0.31 | 0 | 0.32 | 119.13 | 0.02 | 0 | 7.66 | 0.07 |
+| nudge_sc__fill_8 | 5.19 | 4.31 | 0.6 | 0 | 0.35 | 0 | 0.33 | 8.85 | 0.02 | 0 | 8.23 | 0.07 |
+| nudge_sc__tap_1 | 4.88 | 4.57 | 0.63 | 0 | 0.31 | 0 | 0.31 | 0 | 0 | 0 | 7.79 | 0.07 |
 
 Where the simulator time goes (NUDGE_SPICE_PROFILE, one line per ngspice run: 1650 CPU-s in a
 6-core run): the Liberty characterization 1185 s (tt and ss about equal), the dfxtp_1 benches
