@@ -97,14 +97,12 @@ class Layout:
     def contact_column(self, base: str, x: int, y1: int, y2: int) -> list[Rect]:
         """Contacts (licon) of ``base`` stacked in a column between y1 and y2, centred, as many
         as fit at the licon pitch; the base layer must already cover them with its enclosure."""
-        rl = tech.rules()
-        size, pitch = rl.licon, rl.licon + rl.licon_space
-        count = (y2 - y1 - size) // pitch + 1
-        if count < 1:
-            raise ValueError(f"{self.name}: no room for a contact between y {y1} and {y2}")
-        y0 = y1 + (y2 - y1 - (size + (count - 1) * pitch)) // 2
-        return [self.rect(CONTACT_OF[base], x, y0 + i * pitch, x + size, y0 + i * pitch + size)
-                for i in range(count)]
+        size = tech.rules().licon
+        try:
+            rows = contact_rows(y1, y2)
+        except ValueError as exc:
+            raise ValueError(f"{self.name}: {exc}") from None
+        return [self.rect(CONTACT_OF[base], x, y, x + size, y + size) for y in rows]
 
     def label(self, name: str, layer: str, r: Rect) -> None:
         """Name an inner net (extraction then calls it so: decks and LVS reports read as the
@@ -192,6 +190,18 @@ class Layout:
         # reading it); changed: replaced whole
         files.write_if_changed(path, self.mag_text())
         return path
+
+
+def contact_rows(y1: int, y2: int) -> list[int]:
+    """Lower edges of the contacts (licon) a column holds between y1 and y2: as many as fit at
+    the licon pitch, centred."""
+    rl = tech.rules()
+    size, pitch = rl.licon, rl.licon + rl.licon_space
+    count = (y2 - y1 - size) // pitch + 1
+    if count < 1:
+        raise ValueError(f"no room for a contact between y {y1} and {y2}")
+    y0 = y1 + (y2 - y1 - (size + (count - 1) * pitch)) // 2
+    return [y0 + i * pitch for i in range(count)]
 
 
 def parent_mag(name: str, placements: list[tuple[str, int, int, bool, int]], folder: Path) -> Path:

@@ -54,7 +54,7 @@ from dataclasses import dataclass
 
 from . import files, route, tech
 from .cellgen import GENERATORS, RecipeError, _Vertical, _snap
-from .layout import CONTACT_OF, Layout, Rect
+from .layout import CONTACT_OF, Layout, Rect, contact_rows
 
 RAILS = ("VGND", "VPWR")
 ANCHORS = ("c", "p")      # lanes placed against each other: contact lanes and pin lanes
@@ -457,15 +457,11 @@ class _Contested(RecipeError):
 
 
 def _cut_rows(y1: int, y2: int) -> list[int]:
-    """Lower edges of the contacts (licon) a column holds between y1 and y2, centred, as many
-    as fit at the licon pitch (Layout.contact_column's rule)."""
-    rl = tech.rules()
-    size, pitch = rl.licon, rl.licon + rl.licon_space
-    count = (y2 - y1 - size) // pitch + 1
-    if count < 1:
-        raise RecipeError(f"no room for a contact between y {tech.to_um(y1)} and {tech.to_um(y2)} um")
-    y0 = y1 + (y2 - y1 - (size + (count - 1) * pitch)) // 2
-    return [y0 + i * pitch for i in range(count)]
+    """layout.contact_rows, a column without room a recipe error."""
+    try:
+        return contact_rows(y1, y2)
+    except ValueError:
+        raise RecipeError(f"no room for a contact between y {tech.to_um(y1)} and {tech.to_um(y2)} um") from None
 
 
 class _Geometry:
