@@ -218,27 +218,21 @@ def compare(data: dict, used: dict, ports: dict[str, list[str]] | None = None,
     inputs = ports["inputs"] if ports else None
     outputs = ports["outputs"] if ports else None
     data_inputs = [p for p in inputs if p != c["port"]] if inputs is not None else None
+    # delays are kept per sense (rise/fall, min/max), transitions and loads once a port
     for kind, want, expect in (("input_delay", io["input_delay_ns"], data_inputs),
-                               ("output_delay", io["output_delay_ns"], outputs)):
-        table = used[kind]
-        if expect is not None and sorted(table) != sorted(expect):
-            diffs.append(f"{kind} on {sorted(table)} instead of {sorted(expect)}")
-        if not table:
-            diffs.append(f"no {kind}")
-        for p, senses in table.items():
-            for sense, v in senses.items():
-                if not same(v, want):
-                    diffs.append(f"{kind} {sense} of {p}: {v} instead of {want}")
-    for kind, want, expect in (("input_transition", io["input_transition_ns"], inputs),
+                               ("output_delay", io["output_delay_ns"], outputs),
+                               ("input_transition", io["input_transition_ns"], inputs),
                                ("load", io["output_load_pf"], outputs)):
         table = used[kind]
         if expect is not None and sorted(table) != sorted(expect):
             diffs.append(f"{kind} on {sorted(table)} instead of {sorted(expect)}")
         if not table:
             diffs.append(f"no {kind}")
-        for p, v in table.items():
-            if not same(v, want):
-                diffs.append(f"{kind} of {p}: {v} instead of {want}")
+        for p, got_v in table.items():
+            for sense, v in (got_v.items() if isinstance(got_v, dict) else [(None, got_v)]):
+                if not same(v, want):
+                    what = f"{kind} {sense}" if sense is not None else kind
+                    diffs.append(f"{what} of {p}: {v} instead of {want}")
     want_derates = {} if data["derates"] == "none" else {k: float(v) for k, v in data["derates"].items()}
     got_derates = used["derates"]
     if set(got_derates) != set(want_derates) or any(not same(got_derates[k], v) for k, v in want_derates.items()):

@@ -42,8 +42,6 @@ SETUP_PERIOD_PS = 2500.0  # clock B: the references' D changes RELAXED_PS before
 RELAXED_PS = 2000.0
 PUSHOUT = 0.10
 STEP_CAP_PS = 10
-FIGURES = ("clk_to_q_rise_ps", "clk_to_q_fall_ps", "clk_cap_rise_ff", "clk_cap_fall_ff",
-           "energy_idle_fj", "energy_toggle_fj")
 
 
 def _ramp() -> float:

@@ -74,10 +74,9 @@ def bounds(name: str) -> dict[str, tuple[float, float]]:
 def ties(name: str) -> list[list[str]]:
     """Groups of devices that must keep one W in the routed plan (stick.ties)."""
     cell = _cell(name)
-    routed = cell.layout(cell.sizing(start=True))
-    plan = [stick.Lane(**d) for d in routed.meta["plan"]]
-    where = stick.assign_widths(plan, cell.devices(cell.sizing(start=True)), 0, 0, name)
-    return stick.ties(plan, where)
+    envelope = cell.envelope()
+    plan = [stick.Lane(**d) for d in cell.layout(cell.sizing(start=True)).meta["plan"]]
+    return stick.ties(plan, stick.assign_widths(plan, envelope, 0, 0, name))
 
 
 def snap(w_um: float) -> float:
@@ -91,9 +90,17 @@ def _result(name: str, widths: dict[str, float], **kw) -> dict:
     return out
 
 
-def _tapped(name: str, lay, folder: Path) -> str:
+def pin_lef(cell: spec.Cell, lef_text: str) -> str:
+    """What the pin check reads of a candidate's LEF (Magic's): signal pins on li1 only, as the
+    library's LEF (views.pins_on_layer), and no antenna areas: pin access reads the geometry
+    only, and every width changes those areas, so the check's cache (by the LEF's content) holds
+    for every candidate whose li1 and met1 are the envelope's."""
+    text = views.pins_on_layer(lef_text, cell.name, [p for p, _ in cell.signal_pins])
+    return re.sub(r"(?m)^[ \t]*ANTENNA\w+[^;\n]*;[ \t]*\n", "", text)
+
+
+def _tapped(name: str, lay, tap, folder: Path) -> str:
     """tap | candidate | tap written into folder (every .mag Magic reads comes from there)."""
-    tap = spec.load(flow.TAP).layout()
     tap.write(folder)
     lay.write(folder)
     return parent_mag(f"tapped__{name}", [(flow.TAP, 0, 0, False, tap.width), (name, tap.width, 0, False, lay.width),
@@ -141,11 +148,10 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
                        seconds={"generate": time.perf_counter() - t0})
     if edit is not None:
         edit(lay)
-    mag_text = lay.mag_text()
+    tap = spec.load(flow.TAP).layout()
     bound = float(cell.spec["sizing"]["setup_bound_ps"])
-    h = hashlib.sha256(mag_text.encode())
-    h.update(repr((CODE_VERSION, corner, bound, through, str(tech.spice_models()),
-                   spec.load(flow.TAP).layout().mag_text())).encode())
+    h = hashlib.sha256(lay.mag_text().encode())
+    h.update(repr((CODE_VERSION, corner, bound, through, str(tech.spice_models()), tap.mag_text())).encode())
     key = h.hexdigest()[:20]
     kept = BUILD / name / "cache" / f"{key}.json"
     if edit is not None and getattr(edit, "lef", None):
@@ -160,7 +166,7 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
         shutil.rmtree(run)
     mags = run / "mag"
     mags.mkdir(parents=True)
-    top = _tapped(name, lay, mags)
+    top = _tapped(name, lay, tap, mags)
     seconds["generate"] = time.perf_counter() - t0
     res = _result(name, snapped, key=key, seconds=seconds, sites=lay.sites,
                   area_um2=round(tech.to_um(lay.width) * tech.to_um(lay.height), 4), run=str(run),
@@ -198,10 +204,7 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
     t0 = time.perf_counter()
     try:
         lef = magic.write_lef(name, run / "lef", [mags], run / f"{name}.lef")
-        lef_text = views.pins_on_layer(lef.read_text(), name, [p for p, _ in cell.signal_pins])
-        # pin access reads the geometry only; the antenna areas, which every width changes, are
-        # left out so that the check's cache (by the LEF's content) holds for the envelope
-        lef_text = re.sub(r"(?m)^[ \t]*ANTENNA\w+[^;\n]*;[ \t]*\n", "", lef_text)
+        lef_text = pin_lef(cell, lef.read_text())
         if edit is not None and getattr(edit, "lef", None):
             lef_text = edit.lef(lef_text)
         access = pinaccess.run(lef_text, [name], tag=f"sizing-{name}", reference=False,

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import yaml
 
-from . import cellgen, stick  # noqa: F401  (stick registers its generator)
+from . import cellgen, stick, xschem  # noqa: F401  (stick registers its generator)
 
 ROOT = Path(__file__).resolve().parent.parent
 # NUDGEFLOPS_CELLS points the tools at another cells folder (the tests' bad inputs use it)
@@ -107,7 +107,6 @@ class Cell:
         return check_widths(path, devs, widths, complete=True)
 
     def _circuit(self) -> list[dict]:
-        from . import xschem
         try:
             return xschem.parse_circuit(self.spec.get("circuit") or {})
         except ValueError as exc:
@@ -163,7 +162,7 @@ def w_min_um(kind: str) -> float:
 # sky130_fd_pr__nfet_01v8 (its test is `w>=0.42`), whose models start at 0.42 um, so ngspice finds
 # no model for it ("could not find a valid modelname"); 0.41 um is extracted as special_nfet_01v8,
 # as every W from 0.36 um up. On the 5 nm grid 0.415 um is the one such width.
-NFET_GAP_UM = (0.41, 0.42)
+NFET_GAP_UM = (xschem.SPECIAL_NFET_BELOW_UM - 0.01, xschem.SPECIAL_NFET_BELOW_UM)
 
 
 def not_drawable(kind: str, w_um: float) -> str:

@@ -67,8 +67,7 @@ def test_schematic_and_layout_take_w_from_the_sizing_in_use(tmp_path):
     lay = cell.layout()
     plan = [stick.Lane(**d) for d in lay.meta["plan"]]
     where = stick.assign_widths([stick.Lane(**d) for d in lay.meta["plan"]], cell.devices(), 0, 0, name)
-    lane, side = where["MN1"]
-    assert plan[lane].wn * 0.005 == pytest.approx(0.38) and plan[where["MP1"][0]].wp * 0.005 == pytest.approx(0.5)
+    assert plan[where["MN1"][0]].wn * 0.005 == pytest.approx(0.38) and plan[where["MP1"][0]].wp * 0.005 == pytest.approx(0.5)
     # the routing is the envelope's (the starting sizing's): only devices moved
     start = spec.load(name).layout()
     assert lay.sites == start.sites and lay.meta["routed"] == start.meta["routed"]
@@ -239,8 +238,7 @@ def test_a_pin_cut_below_3_access_points_is_rejected_by_the_pin_check(starts):
     start = starts[name]
     assert min(start["pins"][pin].values()) > pinaccess.MIN_ACCESS
     run = Path(sizing.evaluate(name, sizing.start(name), through="pins", cache=False)["run"])   # its LEF
-    text = views.pins_on_layer((run / f"{name}.lef").read_text(), name, [p for p, _ in spec.load(name).signal_pins])
-    text = re.sub(r"(?m)^[ \t]*ANTENNA\w+[^;\n]*;[ \t]*\n", "", text)
+    text = sizing.pin_lef(spec.load(name), (run / f"{name}.lef").read_text())
     for count in (3, 2):
         cut, _ = pinaccess.cut_to(text, name, pin, count, progress=lambda m: None)
         res = sizing.evaluate(name, sizing.start(name), through="pins", edit=_LefCut(cut))
