@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all lib liberty check report compare pins test clean schematics xor timing blocks bench-size
+.PHONY: all lib liberty check report compare pins test clean schematics xor timing blocks bench-size size
 
 all: lib liberty report compare pins
 
@@ -53,6 +53,15 @@ blocks: lib
 # benchmark, not a test): seconds per stage and evaluations per minute
 bench-size: lib
 	taskset -c $(BENCH_CORE) $(PY) -m nudgeflops bench-size nudge_sc__dffsl_1 --count 8 --seed 1
+
+# the sizing loop: TRIALS evaluations of CELL (trial 0 its sizing_start.yaml), Optuna's TPE seeded
+# with SEED; writes cells/$(CELL)/sizing.yaml (what `make` then builds), reports/sizing/$(CELL).csv
+# and .png. Ctrl-C keeps every finished trial: the same command resumes.
+TRIALS ?= 200
+SEED   ?= 1
+size: lib
+	@test -n "$(CELL)" || { echo "make size CELL=<flop> [TRIALS=$(TRIALS)] [SEED=$(SEED)]" >&2; exit 2; }
+	$(PY) -m nudgeflops -j $(JOBS) size $(CELL) --trials $(TRIALS) --seed $(SEED)
 
 schematics: $(VENV)/stamp
 	$(PY) -m nudgeflops schematics

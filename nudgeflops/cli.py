@@ -23,8 +23,16 @@
                         build/damage/damage.md and copies it to reports/damage.md
   evaluate CELL [--widths FILE] [--through STAGE]
                         one evaluation of a sizing candidate from its layout (nudgeflops/sizing.py):
-                        DRC, pin access, extraction, one ngspice run; the result as JSON (default
+                        DRC, pin access, extraction, one ngspice run, the flag test of a flagging
+                        flop at tt; the result as JSON (default
                         widths: the cell's sizing.yaml; FILE: a YAML widths_um: {device: W um})
+  size CELL [--trials N] [--seed S] [--out DIR] [--report-dir DIR] [--no-cache]
+                        the sizing loop (nudgeflops/sizeloop.py): a seeded search (Optuna's TPE) over
+                        the flop's widths from its sizing_start.yaml, each trial one evaluate(),
+                        minimising CLK pin capacitance (and energy per clock) within the bounds of its
+                        spec.yaml; writes the chosen sizing.yaml (default: the cell's folder), the
+                        history reports/sizing/CELL.csv and its plot CELL.png. Ctrl-C keeps every
+                        finished trial; the same command resumes (exit 130 when interrupted)
   bench-size [CELL] [--count N] [--seed S]
                         evaluate N seeded random candidates (default nudge_sc__dffsl_1, 8, 1) from
                         scratch and print the seconds per stage and evaluations per minute
@@ -236,6 +244,14 @@ def cmd_evaluate(args) -> int:
     return 0 if res["status"] == "ok" else 1
 
 
+def cmd_size(args) -> int:
+    from . import sizeloop, spec
+    if not spec.load(args.cell).sized:
+        raise spec.SpecError(f"{args.cell} has no sizing_start.yaml: only the flops are sized")
+    return sizeloop.main_size(args.cell, args.trials, args.seed, args.out, args.report_dir, args.jobs,
+                              not args.no_cache)
+
+
 def cmd_bench_size(args) -> int:
     from . import sizing
     print(f"bench-size: {args.count} candidates of {args.cell} on {tech.cores()} core(s)", flush=True)
@@ -277,9 +293,17 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("evaluate")
     p.add_argument("cell")
     p.add_argument("--widths", help="YAML file: widths_um: {device: W um} over the cell's sizing.yaml")
-    p.add_argument("--through", choices=["generate", "drc", "pins", "extract", "simulate"], default=None)
+    p.add_argument("--through", choices=["generate", "drc", "pins", "extract", "simulate", "flag"], default=None)
     p.add_argument("--no-cache", action="store_true", help="evaluate even if the candidate was evaluated before")
     p.set_defaults(func=cmd_evaluate)
+    p = sub.add_parser("size")
+    p.add_argument("cell")
+    p.add_argument("--trials", type=int, default=200, help="evaluations, trial 0 (the start) included")
+    p.add_argument("--seed", type=int, default=1)
+    p.add_argument("--out", help="folder of the chosen sizing.yaml (default: the cell's folder)")
+    p.add_argument("--report-dir", help="folder of CELL.csv and CELL.png (default: reports/sizing)")
+    p.add_argument("--no-cache", action="store_true", help="evaluate every candidate afresh and keep none")
+    p.set_defaults(func=cmd_size)
     p = sub.add_parser("bench-size")
     p.add_argument("cell", nargs="?", default="nudge_sc__dffsl_1")
     p.add_argument("--count", type=int, default=8)

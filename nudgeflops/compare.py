@@ -1,5 +1,7 @@
 """Every flop of the library beside sky130_fd_sc_hd__dfxtp_1, measured by the same benches
 (nudgeflops/flopbench.py) on netlists extracted by the same Magic flow (with C), at tt and ss.
+A flop whose sizing.yaml differs from its sizing_start.yaml (the sizing loop chose it) has a
+second row, "<cell> (start)": the same cell drawn at its starting sizing (flow.build_start).
 Writes reports/compare_dfxtp_1.md; figures are cached by the hash of netlist and bench code."""
 from __future__ import annotations
 
@@ -21,13 +23,23 @@ def _key(netlist: Path, corner: str) -> str:
     return h.hexdigest()[:20]
 
 
-def figures(name: str, netlist: Path, corner: str) -> dict:
-    """The benches' figures, cached in build/cache/compare/<name>_<corner>.json by netlist and
+START = " (start)"   # the label of a sized flop's row at its starting sizing
+
+
+def subckt(label: str) -> str:
+    """The .subckt a row's label names (a start row measures the cell itself, drawn at its start)."""
+    return label[:-len(START)] if label.endswith(START) else label
+
+
+def figures(label: str, netlist: Path, corner: str) -> dict:
+    """The benches' figures, cached in build/cache/compare/<label>_<corner>.json by netlist and
     bench code (checks.cached_json, as every check's result)."""
+    tag = label.replace(START, "_start")
+
     def measure() -> dict:
-        print(f"  measuring {name} at {corner}", flush=True)
-        return flopbench.all_figures(netlist, name, CORNERS[corner], flow.BUILD / "compare" / name / corner)
-    return checks.cached_json("compare", f"{name}_{corner}", _key(netlist, corner), measure)[0]
+        print(f"  measuring {label} at {corner}", flush=True)
+        return flopbench.all_figures(netlist, subckt(label), CORNERS[corner], flow.BUILD / "compare" / tag / corner)
+    return checks.cached_json("compare", f"{tag}_{corner}", _key(netlist, corner), measure)[0]
 
 
 def transistors(netlist: Path) -> int:
@@ -35,13 +47,16 @@ def transistors(netlist: Path) -> int:
 
 
 def cells() -> list[tuple[str, Path, float, int]]:
-    """(name, netlist with C, width um, sites) of each flop and the kit's dfxtp_1."""
+    """(label, netlist with C, width um, sites) of each flop, each sized flop at its start where
+    the loop moved it, and the kit's dfxtp_1."""
     out = []
     for cell in spec.all_cells():
         if cell.kind == "flop":
             paths = flow.build_cell(cell.name)
             lay = cell.layout()
             out.append((cell.name, paths["pex_spice"], lay.width * 0.005, lay.sites))
+            if cell.sized and cell.sizing() != cell.sizing(start=True):
+                out.append((cell.name + START, flow.build_start(cell.name)["pex_spice"], lay.width * 0.005, lay.sites))
     kit_net = flopbench.kit_cell_netlist(KIT)
     w = int(re.search(r"FIXED_BBOX 0 0 (\d+)", (flopbench.kit_mag_dir() / f"{KIT}.mag").read_text()).group(1))
     out.append((KIT, kit_net, w * 0.005, w // 92))
@@ -83,15 +98,18 @@ def write_report() -> Path:
              "D-to-CLK time at which clock-to-Q grows by 10%. CLK cap: charge drawn from the CLK source "
              "over its ramp / VDD, D held. Energy: from VPWR per cycle at a 2 ns period, averaged over "
              "8 cycles, D held or toggling every cycle (the 5 fF load's charge included). Leakage: "
-             "VPWR current x VDD at .op with gmin 1e-15, CLK low.", ""]
+             "VPWR current x VDD at .op with gmin 1e-15, CLK low. A row \"<cell> (start)\": the flop at "
+             "its sizing_start.yaml, before the sizing loop chose its sizing.yaml (cells/<cell>/sizing.yaml, "
+             "reports/sizing/<cell>.csv); same routing, same sites.", ""]
     for corner in ("tt", "ss"):
         lines += table(corner, rows)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines))
     kit_row = [r for r in rows if r[0] == KIT]
     for row in rows:
-        if row[0] != KIT:
-            _write_cell_section(row[0], table("tt", [row] + kit_row) + table("ss", [row] + kit_row))
+        if row[0] != KIT and not row[0].endswith(START):
+            own = [row] + [r for r in rows if r[0] == row[0] + START] + kit_row
+            _write_cell_section(row[0], table("tt", own) + table("ss", own))
     return REPORT
 
 
@@ -102,8 +120,9 @@ def _write_cell_section(name: str, lines: list[str]) -> None:
     """The cell's rows beside dfxtp_1 in its README (benches and conditions: reports/compare_dfxtp_1.md)."""
     readme = spec.load(name).folder / "README.md"
     body = readme.read_text()
-    block = "\n".join([BEGIN, "", "Beside the kit's dfxtp_1, same extraction and benches "
-                        "(conditions in reports/compare_dfxtp_1.md):", ""] + lines + [END])
+    block = "\n".join([BEGIN, "", "Beside the kit's dfxtp_1 (and the cell at its starting sizing, where the "
+                        "sizing loop moved it), same extraction and benches (conditions in "
+                        "reports/compare_dfxtp_1.md):", ""] + lines + [END])
     if BEGIN in body:
         head, rest = body.split(BEGIN, 1)
         body = head + block + rest.split(END, 1)[1]

@@ -118,6 +118,26 @@ def build_cell(name: str) -> dict[str, Path]:
     return out
 
 
+def start_paths(name: str) -> dict[str, Path]:
+    d = cell_dir(name) / "start"
+    return {"mag": d / "mag" / f"{name}.mag", "pex_spice": d / f"{name}.pex.spice"}
+
+
+def build_start(name: str) -> dict[str, Path]:
+    """A sized flop drawn at its starting sizing (sizing_start.yaml) inside the same routing, and
+    extracted with C as build_cell extracts the cell: the compare report's reference for a cell
+    whose sizing.yaml the loop changed. Its own run folder, build/cells/<name>/start/."""
+    cell = spec.load(name)
+    out = start_paths(name)
+    out["mag"].parent.mkdir(parents=True, exist_ok=True)
+    cell.layout(cell.sizing(start=True)).write(out["mag"].parent)
+    record_time(name, "extract_start", cached(
+        "extract_start", name, _hash(out["mag"]), [out["pex_spice"]],
+        lambda: magic.extract(name, out["pex_spice"].parent / "magic", [out["mag"].parent], out["pex_spice"],
+                              parasitics=True)))
+    return out
+
+
 def _route(name: str) -> float:
     """A worker's share of generate_all: route one cell (the result lands in the router's cache,
     a file per cell and recipe, written atomically); seconds spent."""

@@ -17,7 +17,12 @@
    capacitance rise and fall, energy per cycle with D idle and toggling (the quantities and
    conventions of reports/compare_dfxtp_1.md) and the setup check at the cell's stated bound
    (spec.yaml ``sizing: setup_bound_ps``), one pass/fail copy per D direction.
-6. area: the cell's sites x 0.46 um x 2.72 um.
+6. flag (the flagging flops): the flag test at the corner, the sweep of D arrivals of
+   nudgeflops/flagbench.py judged against the window, guard and capture point the cell's
+   spec.yaml states (checks.flag_sweep, as `make check` runs it): the stated window must hold.
+7. area: the cell's sites x 0.46 um x 2.72 um.
+
+What the loop does with the figures (bounds, objective) is nudgeflops/sizeloop.py's.
 
 A candidate the rules reject (a layout that cannot be drawn, DRC, pin access) is "rejected"; a
 tool that fails on it (Magic cannot extract, ngspice does not converge, crashes or hangs) is an
@@ -37,16 +42,16 @@ import shutil
 import time
 from pathlib import Path
 
-from . import files, flow, magic, pinaccess, sizebench, spec, spice, stick, tech, views
+from . import checks, files, flow, magic, pinaccess, sizebench, spec, spice, stick, tech, views
 from .cellgen import RecipeError
 from .layout import parent_mag
 
-STAGES = ("generate", "drc", "pins", "extract", "simulate")
+STAGES = ("generate", "drc", "pins", "extract", "simulate", "flag")
 BUILD = flow.BUILD / "sizing"
 _CODE = Path(__file__).parent
 CODE_VERSION = hashlib.sha256(b"".join((_CODE / f).read_bytes() for f in (
     "sizing.py", "sizebench.py", "magic.py", "pinaccess.py", "or_access_points.py", "views.py",
-    "spice.py"))).hexdigest()
+    "spice.py", "flagbench.py", "checks.py"))).hexdigest()
 
 
 def _cell(name: str) -> spec.Cell:
@@ -151,7 +156,8 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
     tap = spec.load(flow.TAP).layout()
     bound = float(cell.spec["sizing"]["setup_bound_ps"])
     h = hashlib.sha256(lay.mag_text().encode())
-    h.update(repr((CODE_VERSION, corner, bound, through, str(tech.spice_models()), tap.mag_text())).encode())
+    h.update(repr((CODE_VERSION, corner, bound, through, str(tech.spice_models()), tap.mag_text(),
+                   json.dumps(cell.spec.get("flag"), sort_keys=True))).encode())
     key = h.hexdigest()[:20]
     kept = BUILD / name / "cache" / f"{key}.json"
     if edit is not None and getattr(edit, "lef", None):
@@ -247,6 +253,17 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
     figures["area_um2"] = res["area_um2"]
     res["figures"] = figures
     res["setup_pass"] = all(v["pass"] for v in figures["setup"].values())
+    if through == "simulate" or "flag" not in cell.spec:
+        return done()
+    # 6. the flag test at the corner (the stated window, guard and capture point)
+    t0 = time.perf_counter()
+    try:
+        verdict = checks.flag_sweep(cell, netlist, name, corner, run / "flag")
+    except (spice.SimError, tech.ToolHung) as exc:
+        seconds["flag"] = time.perf_counter() - t0
+        return failed("flag", exc, run / "flag")
+    seconds["flag"] = time.perf_counter() - t0
+    res["flag"] = {k: verdict[k] for k in ("pass", "n_wrong", "wrong", "inside", "outside", "flagged_ps")}
     return done()
 
 

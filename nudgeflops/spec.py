@@ -19,7 +19,8 @@ CELLS = Path(os.environ.get("NUDGEFLOPS_CELLS", ROOT / "cells"))
 
 SPEC_KEYS = {"cell", "kind", "description", "function", "pins", "circuit", "test", "lef_class", "flag", "liberty",
              "sizing"}
-SIZING_KEYS = {"setup_bound_ps"}
+# what the sizing loop holds a candidate to (bounds) and what it minimises (nudgeflops/sizeloop.py)
+SIZING_KEYS = {"setup_bound_ps", "clk_to_q_bound_ps", "area_bound_um2", "energy_weight"}
 SPEC_REQUIRED = {"cell", "kind", "pins", "test"}
 KINDS = {"logic", "tie", "tap", "fill", "flop"}
 PIN_DIRS = {"input", "output", "power", "ground"}
@@ -289,9 +290,12 @@ def check_sizing(path: Path, sizing) -> None:
     """The sizing section of a flop: what the sizing loop holds a candidate to."""
     if not isinstance(sizing, dict) or set(sizing) != SIZING_KEYS:
         raise SpecError(f"{path}: sizing: expected the keys {', '.join(sorted(SIZING_KEYS))}")
-    bound = sizing["setup_bound_ps"]
-    if isinstance(bound, bool) or not isinstance(bound, (int, float)):
-        raise SpecError(f"{path}: sizing: setup_bound_ps must be a number (ps)")
+    for key in sorted(SIZING_KEYS):
+        value = sizing[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SpecError(f"{path}: sizing: {key} must be a number")
+        if key != "setup_bound_ps" and value < 0 or key in ("clk_to_q_bound_ps", "area_bound_um2") and value == 0:
+            raise SpecError(f"{path}: sizing: {key} must be {'at least 0' if key == 'energy_weight' else 'above 0'}")
 
 
 def check_recipe(path: Path, recipe: dict) -> None:

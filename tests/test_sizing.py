@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from nudgeflops import flow, pinaccess, sizebench, sizing, spec, stick, views
+from nudgeflops import compare, flow, pinaccess, sizebench, sizing, spec, stick, views
 
 CASES = Path(__file__).parent / "cases"
 SIZED = [c.name for c in spec.all_cells() if c.sized]
@@ -124,7 +124,13 @@ def test_evaluate_on_the_start_agrees_with_the_compare_report_within_2_percent(s
     res = starts[cell]
     assert res["status"] == "ok", res
     assert res["setup_pass"], res["figures"]["setup"]
-    row = _report_row(cell)
+    if "flag" in spec.load(cell).spec:   # the flag test at tt, the window the spec states
+        assert res["flag"]["pass"] and res["flag"]["n_wrong"] == 0, res["flag"]
+    else:
+        assert "flag" not in res and "flag" not in res["seconds"]
+    # the report's row of the cell at its start: "<cell> (start)" once the loop has moved it
+    moved = spec.load(cell).sizing() != sizing.start(cell)
+    row = _report_row(cell + compare.START if moved else cell)
     for key, want in row.items():
         got = res["figures"][key]
         assert got == pytest.approx(want, rel=0.02), (cell, key, got, want)
