@@ -41,7 +41,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import files, sizing, spec, tech
+from . import files, flow, sizing, spec, tech
 
 BATCH = 8      # trials proposed at once and evaluated side by side; fixed, so the cores never change a result
 STARTUP = 8    # TPE's seeded random trials before it models the history: the first batch (the start + 7)
@@ -175,7 +175,7 @@ def size(name: str, trials: int, seed: int, out: Path | None = None, report_dir:
     start = sizing.start(name)
     order = list(start)
     cell.layout()                      # routed here, once, before any worker draws inside it
-    spec.load("nudge_sc__tap_1").layout()
+    spec.load(flow.TAP).layout()
     space = units(name)
     dists = _distributions(space)
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTUP, multivariate=True)
@@ -190,6 +190,7 @@ def size(name: str, trials: int, seed: int, out: Path | None = None, report_dir:
              f"{workers} worker(s), batches of {BATCH}")
     pool = ProcessPoolExecutor(max_workers=workers)
     asked, cands, futures = [], [], []
+    interrupted = False
     try:
         while len(history) < trials:
             asked = [study.ask(dists) for _ in range(min(BATCH, trials - len(history)))]
@@ -215,6 +216,7 @@ def size(name: str, trials: int, seed: int, out: Path | None = None, report_dir:
                 progress(_line(rec, best_or_none(history), trials))
             write_history(name, history, report_dir / f"{name}.csv")
     except KeyboardInterrupt:
+        interrupted = True
         pool.shutdown(wait=False, cancel_futures=True)
         # the trials of this batch that finished (evaluate() kept each in its cache as it ended),
         # written with the others; the sampler is not told (the rerun replays it in trial order)
@@ -233,7 +235,9 @@ def size(name: str, trials: int, seed: int, out: Path | None = None, report_dir:
         progress(f"interrupted: {len(history)} trials finished, each kept in {sizing.BUILD / name / 'cache'} "
                  f"(the history: {report_dir / (name + '.csv')}); the same command resumes from there")
         raise
-    pool.shutdown()
+    finally:   # on an error too: no worker outlives the loop
+        if not interrupted:
+            pool.shutdown(wait=True, cancel_futures=True)
     chosen = best(history)
     command = f"python -m nudgeflops size {name} --trials {trials} --seed {seed}"
     files.write_atomic(out / "sizing.yaml", sizing_text(name, chosen, history[0], command))

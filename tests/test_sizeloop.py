@@ -185,22 +185,24 @@ def test_a_history_file_that_is_cut_or_garbled_is_an_error(tmp_path):
 LOOP_CELL, LOOP_TRIALS, LOOP_SEED = "nudge_sc__dff_1", 10, 7   # a batch of 8 (the start + 7 random), then 2 of TPE
 
 
-def _cache_files(name: str) -> set[Path]:
-    return set((sizing.BUILD / name / "cache").glob("*.json"))
-
-
-def test_ctrl_c_loses_no_finished_trial_and_the_rerun_resumes_and_repeats(tmp_path):
+def test_ctrl_c_loses_no_finished_trial_and_the_rerun_resumes_and_repeats(tmp_path, monkeypatch):
+    """The loop's evaluations are kept in a cache folder of this test's own (sizing.BUILD set for
+    the run, in the command's process and so in its workers), empty at the start: what the rerun
+    reads back is what the interrupted run finished."""
     name = LOOP_CELL
-    before = _cache_files(name)
-    cmd = [sys.executable, "-m", "nudgeflops", "-j", "2", "size", name, "--trials", str(LOOP_TRIALS),
-           "--seed", str(LOOP_SEED), "--out", str(tmp_path / "a"), "--report-dir", str(tmp_path / "a")]
-    proc = subprocess.Popen(cmd, cwd=spec.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                            start_new_session=True)
+    build = tmp_path / "sizing"
+    cache = build / name / "cache"
+    args = ["-j", "2", "size", name, "--trials", str(LOOP_TRIALS), "--seed", str(LOOP_SEED),
+            "--out", str(tmp_path / "a"), "--report-dir", str(tmp_path / "a")]
+    run = (f"import sys; from pathlib import Path; from nudgeflops import cli, sizing; "
+           f"sizing.BUILD = Path({str(build)!r}); sys.exit(cli.main({args!r}))")
+    proc = subprocess.Popen([sys.executable, "-c", run], cwd=spec.ROOT, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, start_new_session=True)
     polls = 0
-    while not (_cache_files(name) - before) and proc.poll() is None and polls < 3000:   # at most 10 min
+    while not list(cache.glob("*.json")) and proc.poll() is None and polls < 3000:   # at most 10 min
         time.sleep(0.2)
         polls += 1
-    assert proc.poll() is None and _cache_files(name) - before, "no trial finished before the loop ended"
+    assert proc.poll() is None and list(cache.glob("*.json")), "no trial finished before the loop ended"
     os.killpg(proc.pid, signal.SIGINT)     # Ctrl-C in a terminal: the whole foreground group
     text, _ = proc.communicate(timeout=600)
     assert proc.returncode == 130, text
@@ -210,7 +212,11 @@ def test_ctrl_c_loses_no_finished_trial_and_the_rerun_resumes_and_repeats(tmp_pa
     assert rows and all(r["status"] in ("ok", "rejected") for r in rows), rows
     finished = {int(r["trial"]) for r in rows}
 
+    kept = {p.name for p in cache.glob("*.json")}
+    assert len(kept) >= len(finished)
+
     # the same command again: the finished trials come from the cache, the rest are evaluated
+    monkeypatch.setattr(sizing, "BUILD", build)
     lines = []
     resumed = sizeloop.size(name, LOOP_TRIALS, LOOP_SEED, out=tmp_path / "b", report_dir=tmp_path / "b", jobs=2,
                             progress=lines.append)
@@ -220,11 +226,15 @@ def test_ctrl_c_loses_no_finished_trial_and_the_rerun_resumes_and_repeats(tmp_pa
     assert len(resumed["trials"]) == LOOP_TRIALS and [r["trial"] for r in resumed["trials"]] == list(range(LOOP_TRIALS))
     for r in rows:   # what the interrupted run wrote of a trial is what the resumed run has
         rec = resumed["trials"][int(r["trial"])]
-        assert r["objective"] == f"{rec['verdict']['objective']:.5f}"
+        assert [r[k] for k in sizeloop.FIGURES] == [f"{rec['result']['figures'][k]:.4f}" for k in sizeloop.FIGURES]
+        # its objective needs the start's figures: written once trial 0 had finished too
+        assert r["objective"] in ("", f"{rec['verdict']['objective']:.5f}"), r
 
     # from scratch (nothing read from the cache, nothing kept): the same sizing and history
     fresh = sizeloop.size(name, LOOP_TRIALS, LOOP_SEED, out=tmp_path / "c", report_dir=tmp_path / "c", jobs=2,
                           cache=False, progress=lambda s: None)
+    assert {p.name for p in cache.glob("*.json")} == {f"{rec['result']['key']}.json" for rec in resumed["trials"]
+                                                      if rec["result"]["status"] != "error"}
     assert not any(rec["result"]["cached"] for rec in fresh["trials"])
     assert (tmp_path / "c" / "sizing.yaml").read_text() == (tmp_path / "b" / "sizing.yaml").read_text()
     assert (tmp_path / "c" / f"{name}.csv").read_text() == (tmp_path / "b" / f"{name}.csv").read_text()

@@ -9,14 +9,19 @@ bands) so they can be placed in its rows.
 ## Two commands
 
 ```
-make          # creates .venv from requirements.txt, builds every cell and view, runs the checks,
-              # writes lib/nudge_sc.lef, lib/nudge_sc.v, the Liberty files, the results tables in
-              # cells/*/README.md and reports/ (pin access, the flops beside dfxtp_1)
+make          # creates .venv from requirements.txt, builds every cell and view (each flop at its
+              # cells/<cell>/sizing.yaml), runs the checks, writes lib/nudge_sc.lef, lib/nudge_sc.v,
+              # the Liberty files, the results tables in cells/*/README.md and reports/ (pin
+              # access, the flops beside dfxtp_1)
 make test     # every check (pytest): DRC, LVS, simulation, pin access, XOR against the kit,
               # damaged copies, committed views equal to regenerated ones, bad-input errors,
               # the four counters placed, routed and signed off (DRC, LVS, STA at tt and ss),
-              # and the sizing loop's evaluation of a candidate (each gate one step past its limit)
+              # the sizing loop's evaluation of a candidate (each gate one step past its limit)
+              # and the loop itself (interrupted, resumed, repeated; the committed sizings measured)
 ```
+
+`make size CELL=<flop> [TRIALS=200] [SEED=1]` runs the sizing loop (below) and writes the chosen
+`cells/<flop>/sizing.yaml`, which `make` then builds.
 
 `.ci/run` (what CI runs on a fresh clone) installs everything it uses itself: the Debian
 packages it calls (`make`, `git`, `python3-venv`, with `apt-get install -y` when one is missing),
@@ -54,14 +59,14 @@ with a `ToolHung` message that no check ever reads as a verdict.
 
 | folder | what |
 |---|---|
-| `nudgeflops/` | the package: `tech` (rules and tracks read from the kit), `layout` (.mag primitives and the row template), `cellgen` (generators of the simple cells), `stick` and `route` (the flops' stick generator and its router), `magic` (batch driver), `klayout_drc`, `xschem`, `lvs` (netgen), `spice` (benches), `flopbench` (clk-to-Q, setup/hold, CLK cap, energy, leakage), `flagbench` (the flag sweep and window measurement), `compare` (beside dfxtp_1), `liberty` (characterization of the simple cells, Liberty writing and reading, the re-simulation check), `flopchar` (the flops' timing, setup/hold, pulse-width and leakage benches in interactive ngspice sessions), `lefcheck`, `pinaccess` (OpenROAD's pin access on sky130hd tracks, with `or_access_points`, run inside OpenROAD), `verilog` (iverilog), `kitxor`, `flow` (per-cell pipeline, cache), `checks`, `damage`, `views`, `report`, `blocks` (ORFS and the blocks' sign-off), `blockspec` (a block's spec.yaml, the SDC written from it, the flow's constraints read back), `sta` (OpenRCX and OpenSTA per corner), `blockdamage` (the blocks' just-past-limit copies), `blockreport` (the blocks' READMEs), `sizebench` (the sizing loop's one-deck bench), `sizing` (evaluate(): one candidate sizing from its layout), `cli` |
-| `cells/<cell>/` | `spec.yaml` (pins, function, circuit, test and limits), `layout.yaml` (generator and parameters), `sizing.yaml` and `sizing_start.yaml` (a flop's widths: the sizing built, the sizing it was drawn and routed with), `schematic/<cell>.sch/.sym`, `<cell>.v` (model with specify), `README.md` (results) |
+| `nudgeflops/` | the package: `tech` (rules and tracks read from the kit), `layout` (.mag primitives and the row template), `cellgen` (generators of the simple cells), `stick` and `route` (the flops' stick generator and its router), `magic` (batch driver), `klayout_drc`, `xschem`, `lvs` (netgen), `spice` (benches), `flopbench` (clk-to-Q, setup/hold, CLK cap, energy, leakage), `flagbench` (the flag sweep and window measurement), `compare` (beside dfxtp_1), `liberty` (characterization of the simple cells, Liberty writing and reading, the re-simulation check), `flopchar` (the flops' timing, setup/hold, pulse-width and leakage benches in interactive ngspice sessions), `lefcheck`, `pinaccess` (OpenROAD's pin access on sky130hd tracks, with `or_access_points`, run inside OpenROAD), `verilog` (iverilog), `kitxor`, `flow` (per-cell pipeline, cache), `checks`, `damage`, `views`, `report`, `blocks` (ORFS and the blocks' sign-off), `blockspec` (a block's spec.yaml, the SDC written from it, the flow's constraints read back), `sta` (OpenRCX and OpenSTA per corner), `blockdamage` (the blocks' just-past-limit copies), `blockreport` (the blocks' READMEs), `sizebench` (the sizing loop's one-deck bench), `sizing` (evaluate(): one candidate sizing from its layout), `sizeloop` (the sizing loop: the search, its bounds and objective, history and plot), `cli` |
+| `cells/<cell>/` | `spec.yaml` (pins, function, circuit, test and limits, a flop's sizing bounds), `layout.yaml` (generator and parameters), `sizing.yaml` and `sizing_start.yaml` (a flop's widths: the sizing built, written by the sizing loop, and the sizing it was drawn and routed with), `schematic/<cell>.sch/.sym`, `<cell>.v` (model with specify), `README.md` (results) |
 | `lib/` | `nudge_sc.lef`, `nudge_sc.v`, `nudge_sc__tt_025C_1v80.lib`, `nudge_sc__ss_100C_1v60.lib` (regenerated by `make`, compared byte for byte in the tests) |
-| `reports/` | `unmet.md` (the one list of what is not met yet), `pin_access.md` (OpenROAD's access points per pin, ours beside the kit's), `compare_dfxtp_1.md` (flops beside the kit's dfxtp_1), `engine_vs_kit.md` (the characterization engine on dfxtp_1 against the kit's Liberty), `damage.md` (the damage suite, as `python -m nudgeflops damage` writes it; the tests compare it with their run) |
+| `reports/` | `unmet.md` (the one list of what is not met yet), `pin_access.md` (OpenROAD's access points per pin, ours beside the kit's), `compare_dfxtp_1.md` (flops beside the kit's dfxtp_1), `engine_vs_kit.md` (the characterization engine on dfxtp_1 against the kit's Liberty), `damage.md` (the damage suite, as `python -m nudgeflops damage` writes it; the tests compare it with their run), `sizing/<cell>.csv` and `.png` (every trial of the sizing loop that chose the cell's sizing.yaml) |
 | `tests/` | pytest; `tests/cases/` holds bad inputs the project wrote |
 | `blocks/<block>/` | the counters: Verilog, config.mk (ORFS), spec.yaml (the sign-off spec), constraint.sdc (written from it), README.md (results); `make blocks` and `make test` place, route and sign them off into build/blocks/ (blocks/README.md) |
 
-Command line: `python -m nudgeflops {build,check,xor,report,schematics,lib-check,timing,compare,damage,pins,compact,window,block,sdc,block-report} [CELL...]`, `python -m nudgeflops evaluate CELL`, `python -m nudgeflops bench-size [CELL]` (`python -m nudgeflops -h` says what each does).
+Command line: `python -m nudgeflops {build,check,xor,report,schematics,lib-check,timing,compare,damage,pins,compact,window,block,sdc,block-report} [CELL...]`, `python -m nudgeflops evaluate CELL`, `python -m nudgeflops size CELL`, `python -m nudgeflops bench-size [CELL]` (`python -m nudgeflops -h` says what each does).
 
 ## The row template (nudgeflops/tech.py, nudgeflops/layout.py)
 
@@ -184,7 +189,10 @@ reports/unmet.md).
 5. one ngspice run of `nudgeflops/sizebench.py`: clock-to-Q rise and fall, CLK pin capacitance
    rise and fall, energy per cycle with D idle and toggling, and the setup check at the stated
    bound, a pass/fail copy per D direction against a relaxed copy (clock-to-Q within 10 %);
-6. area: sites x 0.46 um x 2.72 um.
+6. flag (dffsl_1, dfftd_1, dffcn_1): the flag test at the corner, the same sweep and verdict as
+   `make check` (`checks.flag_sweep`: ERR high inside the window spec.yaml states less its guard,
+   low outside it beyond the guard, Q right either side of the capture point);
+7. area: sites x 0.46 um x 2.72 um.
 
 It returns `status` "ok" (the figures), "rejected" (the stage and why: the rules refuse the
 candidate) or "error" (a tool failed on it: Magic could not extract, ngspice did not converge,
@@ -235,8 +243,66 @@ runs (two runs of about 2.1 s: pin access 1 s, starting and reading LEFs the res
 to the one neighbour cell saved nothing). A LEF checked before costs 0.3 s (Magic's LEF): the
 same 8 again gave 9.0 s an evaluation, 6.6 a minute. The one ngspice run is most of the rest.
 
-No optimisation library is used yet: this part evaluates; the loop that searches (issue 16) will
-pick one.
+The bench above predates stage 6: a dffsl_1 evaluation with its flag test measured 24.4 s on an
+otherwise idle core (flag 10.7 s of it), `python -m nudgeflops evaluate nudge_sc__dffsl_1` on 2e7762d.
+
+## The sizing loop, part 2: the search (nudgeflops/sizeloop.py)
+
+`python -m nudgeflops size CELL [--trials N] [--seed S]` (`make size CELL=...`, default 200 trials,
+seed 1) searches a flop's widths and writes the sizing it chooses as `cells/<cell>/sizing.yaml`,
+the history of every trial as `reports/sizing/<cell>.csv` and a plot of it as
+`reports/sizing/<cell>.png`.
+
+**What it minimises and what bounds it** come from the cell's spec.yaml `sizing:` section:
+the objective is the CLK pin capacitance (the mean of rise and fall) over the start's, plus
+`energy_weight` (0.25 for every flop) times the energy per clock with D idle over the start's;
+a candidate is infeasible when the worse of clock-to-Q rise and fall exceeds
+`clk_to_q_bound_ps` (each flop's start plus 10 %: dff_1 435, dffsl_1 625, dfftd_1 430, dffcn_1
+540 ps), when the setup check at `setup_bound_ps` fails for either D direction, when its area
+exceeds `area_bound_um2` (the cell's sites: it holds for every candidate, since none changes the
+cell's width, a row of reports/unmet.md), or, for a flagging flop, when the flag test at tt fails
+(evaluate()'s stage 6: the window the spec states must still hold). All at tt: the chosen sizing
+is then checked at tt and ss by `make test` as every cell is.
+
+**The search** is Optuna's TPE sampler (optuna 5.1.0, pinned in requirements.txt), seeded, with
+the bounds given to it as constraints (`Trial.set_constraint`) so it models where the feasible
+candidates lie. Each free choice is an integer index into the drawable widths of a device (or of
+a group of ties, `sizing.ties`) on the 5 nm grid, from its type's least W up to its start
+(0.415 um nfets left out). Trial 0 is the starting sizing (enqueued), the reference of the
+objective and the fallback if nothing beats it; the next 7 are the sampler's seeded random
+draws, then TPE. Why Optuna: an ask/tell interface, so the loop evaluates candidates in its own
+pool and tells the results in a fixed order (the determinism below), integer and constrained
+parameters, a seed, and a budget counted in trials. scipy.optimize was the other candidate: its
+differential evolution spends a population (by default 15 x the 18-40 free widths) per
+generation, more than the whole budget, and its local methods (Nelder-Mead, Powell) take
+continuous variables one point at a time, neither the 5 nm grid nor a pool. No hand-written
+search: nothing here shows that one would do better.
+
+**Parallel and deterministic.** The sampler proposes 8 trials at a time (`BATCH`, fixed), they
+are evaluated side by side in a process pool as large as the cores the process may use (each in
+its own run folder, evaluate()'s), and the results are told to the sampler in trial order: the
+cores and the order in which workers finish change nothing, so the same seed and trial count give
+the same sizing.yaml and the same history (a test runs the loop twice, once with every candidate
+evaluated afresh, and compares both files byte for byte). A trial whose tools fail (Magic cannot
+extract, ngspice does not converge) is written to the history as an error with its reason and
+told to the sampler as failed; the loop goes on (a test, with a Magic and an ngspice that fail
+their second run: tests/cases/fake_magic/extract_fails_at, tests/cases/fake_ngspice/fails_at). A
+start that does not evaluate stops the loop with one line: there is nothing to measure against.
+
+**Ctrl-C loses no finished trial.** evaluate() keeps each finished evaluation in its cache
+(`build/sizing/<cell>/cache/`) as it ends; on Ctrl-C the loop writes the history of every
+finished trial, says so and exits with 130, and the same command replays the sampler and reads
+the finished trials back (a test interrupts the loop with SIGINT to its process group, as a
+terminal does, once a trial has finished, then resumes it). `--no-cache` evaluates every
+candidate afresh.
+
+**Progress** on the terminal, a line a trial: its figures, its objective, whether it meets the
+bounds (else which bound it misses) and the best trial so far.
+
+**Not built: a Dask cluster.** Issue 16 asked for the same code to run on a Dask distributed
+cluster given a scheduler address. The project writes no server, and it grows by cells, drives,
+corners and views rather than by machinery (the mission), so the pool is the cores of one
+machine.
 
 ## How each check is done
 

@@ -9,7 +9,7 @@ end. No release is cut while it holds a row.
 |---|---|---|---|
 | a block on the canary flop signs off | blocks/counter4_cn: dffcn_1 (now at most 59 sites, so it fits between two sky130hd taps) with FLAG, 0 route violations, DRC 0, LVS unique, STA at tt and ss, in `make test` | no such block | issue 20 |
 | a block that uses every cell, placed, routed and signed off | blocks/allcells: DRC 0, LVS unique, 0 route violations, STA at tt and ss | no such block | issue 21 |
-| the sizing loop | `python -m nudgeflops size CELL` searches the widths with evaluate() and cuts CLK pin capacitance below each flop's start while the flag test passes | evaluate() from the layout is built (nudgeflops/sizing.py: 13.2 s an evaluation on one core, `make bench-size`); no search yet | issue 16 |
+| every flop sized by the loop | each flop's sizing.yaml chosen by `python -m nudgeflops size` (CLK pin capacitance below its start, within its spec.yaml bounds, the flag test passing) | nudge_sc__dff_1 and nudge_sc__dffsl_1 sized (README, "The sizing loop, part 2"); nudge_sc__dfftd_1 and nudge_sc__dffcn_1 still at their sizing_start.yaml (dfftd_1 carries counter4_td, whose ss setup slack is 0.059 ns; dffcn_1's layout is issue 20's) | README (The sizing loop, part 2) |
 | a sizing that changes a cell's width | area as a lever of the loop: a candidate's lanes placed and routed again (once per lane plan, cached) where its widths need more or less room | one plan per cell: every candidate is drawn inside the routing of its starting sizing and keeps its starting sites; a device above its starting W is drawn as asked and DRC judges it | README (The sizing loop, part 1) |
 | parasitic R in the benches | extraction with R and C (extresist) for characterization and the compare report | C only for every bench (README, "How each check is done" 4) | README (How each check is done) |
 | no silent failure of a flagging flop | for every D arrival (2 ps steps at boundaries), Q right at the strobe or ERR high, at tt and ss, D and CLK slews and loads at the Liberty extremes | not checked; counterexamples seen: dfftd_1 ss falling D at -72 ps, dffcn_1 ss rising D at +140 ps, dffcn_1 tt 300 ps D slew at -130..-60 ps | issue 17 |
