@@ -13,7 +13,7 @@ beats it. What a trial is judged on (``judge``):
 - bounds (a candidate above any is infeasible): the worse of clock-to-Q rise and fall at most
   ``clk_to_q_bound_ps``; the setup check at ``setup_bound_ps`` passing for rising and for
   falling D; the area at most ``area_bound_um2``; for a flagging flop, the flag test at tt
-  (the window, guard and capture point its spec.yaml states) passing.
+  and at ss (the window, guard and capture point its spec.yaml states for each) passing.
 
 A trial whose tools fail (status "error": extraction or simulation did not finish) or whose
 layout the rules reject is written to the history with its reason and told to the sampler as
@@ -46,7 +46,6 @@ from . import files, flow, sizing, spec, tech
 BATCH = 8      # trials proposed at once and evaluated side by side; fixed, so the cores never change a result
 STARTUP = 8    # TPE's seeded random trials before it models the history: the first batch (the start + 7)
 REPORTS = spec.ROOT / "reports" / "sizing"
-TERMS = ("clk_to_q", "setup_rise", "setup_fall", "area", "flag")
 FIGURES = ("clk_cap_rise_ff", "clk_cap_fall_ff", "clk_to_q_rise_ps", "clk_to_q_fall_ps", "energy_idle_fj",
            "energy_toggle_fj", "area_um2")
 
@@ -59,12 +58,13 @@ class LoopError(RuntimeError):
 # --- what a trial is judged on -------------------------------------------------------------------------
 def limits(name: str) -> dict:
     """The bounds and the objective's weight from the cell's spec.yaml ``sizing:``, and whether the
-    flag test is one of the bounds (a flagging flop)."""
+    flag test is one of the bounds (a flagging flop) and at which corners."""
     cell = spec.load(name)
     s = cell.spec.get("sizing")
     if not s:
         raise spec.SpecError(f"{cell.folder / 'spec.yaml'}: no sizing section")
-    return {**{k: float(v) for k, v in s.items()}, "flagging": "flag" in cell.spec}
+    corners = sorted(cell.spec["flag"]["corners"]) if "flag" in cell.spec else []
+    return {**{k: float(v) for k, v in s.items()}, "flagging": bool(corners), "flag_corners": corners}
 
 
 def _figure(res: dict, key: str) -> float:
@@ -106,13 +106,16 @@ def judge(res: dict, lim: dict, ref: dict) -> dict:
         flag = res.get("flag")
         if not isinstance(flag, dict) or not isinstance(flag.get("pass"), bool):
             raise LoopError(f"trial {res.get('key', '?')}: a flagging flop's evaluation without its flag test")
+        if sorted(flag.get("corners") or {}) != lim["flag_corners"]:
+            raise LoopError(f"trial {res.get('key', '?')}: its flag test covers {sorted(flag.get('corners') or {})}, "
+                            f"the spec states {lim['flag_corners']}")
         excess["flag"] = 0.0 if flag["pass"] else float(max(1, flag.get("n_wrong", 1)))
     bad = {t: v for t, v in excess.items() if v > 1e-9}
     words = {"clk_to_q": lambda v: f"clk-to-Q {worst_clk_to_q_ps(res):.1f} ps > {lim['clk_to_q_bound_ps']:g} ps",
              "setup_rise": lambda v: f"setup (rising D) fails at {lim['setup_bound_ps']:g} ps",
              "setup_fall": lambda v: f"setup (falling D) fails at {lim['setup_bound_ps']:g} ps",
              "area": lambda v: f"area {_figure(res, 'area_um2'):.4f} um2 > {lim['area_bound_um2']:g} um2",
-             "flag": lambda v: f"flag test at tt: {int(v)} wrong ({'; '.join((res['flag'].get('wrong') or [])[:2])})"}
+             "flag": lambda v: f"flag test: {int(v)} wrong ({'; '.join((res['flag'].get('wrong') or [])[:2])})"}
     objective = cap_ff(res) / cap_ff(ref) + lim["energy_weight"] * _figure(res, "energy_idle_fj") / _figure(ref, "energy_idle_fj")
     return {"feasible": not bad, "objective": objective, "violations": excess,
             "reason": "; ".join(words[t](v) for t, v in bad.items())}

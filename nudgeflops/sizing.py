@@ -17,9 +17,12 @@
    capacitance rise and fall, energy per cycle with D idle and toggling (the quantities and
    conventions of reports/compare_dfxtp_1.md) and the setup check at the cell's stated bound
    (spec.yaml ``sizing: setup_bound_ps``), one pass/fail copy per D direction.
-6. flag (the flagging flops): the flag test at the corner, the sweep of D arrivals of
-   nudgeflops/flagbench.py judged against the window, guard and capture point the cell's
-   spec.yaml states (checks.flag_sweep, as `make check` runs it): the stated window must hold.
+6. flag (the flagging flops): the flag test at every corner the cell's spec.yaml states a
+   window for (tt and ss), the sweep of D arrivals of nudgeflops/flagbench.py judged against
+   that corner's window, guard and capture point (checks.flag_sweep, as `make check` runs it):
+   the stated windows must hold. Both corners, because a sizing judged at tt alone moved
+   dffsl_1's ss window past its stated end (falling D flagged up to 1600 ps after the edge
+   against 1370 + 155 ps of guard), which `make check` then failed.
 7. area: the cell's sites x 0.46 um x 2.72 um.
 
 What the loop does with the figures (bounds, objective) is nudgeflops/sizeloop.py's.
@@ -255,16 +258,30 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
     res["setup_pass"] = all(v["pass"] for v in figures["setup"].values())
     if through == "simulate" or "flag" not in cell.spec:
         return done()
-    # 6. the flag test at the corner (the stated window, guard and capture point)
+    # 6. the flag test at every corner the spec states a window for
     t0 = time.perf_counter()
+    verdicts = {}
     try:
-        verdict = checks.flag_sweep(cell, netlist, name, corner, run / "flag")
+        for c in cell.spec["flag"]["corners"]:
+            verdicts[c] = checks.flag_sweep(cell, netlist, name, c, run / "flag" / c)
     except (spice.SimError, tech.ToolHung) as exc:
         seconds["flag"] = time.perf_counter() - t0
         return failed("flag", exc, run / "flag")
     seconds["flag"] = time.perf_counter() - t0
-    res["flag"] = {k: verdict[k] for k in ("pass", "n_wrong", "wrong", "inside", "outside", "flagged_ps")}
+    res["flag"] = flag_summary(verdicts)
     return done()
+
+
+def flag_summary(verdicts: dict[str, dict]) -> dict:
+    """The flag stage's verdict from each corner's (flagbench.judge): it passes when every corner
+    passes; the wrong arrivals named with their corner."""
+    if not verdicts:
+        raise ValueError("a flag test without a corner")
+    return {"pass": all(v["pass"] is True for v in verdicts.values()),
+            "n_wrong": sum(v["n_wrong"] for v in verdicts.values()),
+            "wrong": [f"{c} {w}" for c, v in verdicts.items() for w in v["wrong"]][:12],
+            "corners": {c: {k: v[k] for k in ("pass", "n_wrong", "inside", "outside", "flagged_ps")}
+                        for c, v in verdicts.items()}}
 
 
 # --- the benchmark (`make bench-size`) ---------------------------------------------------------------

@@ -33,7 +33,7 @@ SIZED = ["nudge_sc__dff_1", "nudge_sc__dffsl_1"]   # the cells the loop has chos
 
 # --- judge(): one step past each bound fails, at the bound passes ---------------------------------------
 LIM = {"setup_bound_ps": 50.0, "clk_to_q_bound_ps": 600.0, "area_bound_um2": 43.792, "energy_weight": 0.25,
-       "flagging": True}
+       "flagging": True, "flag_corners": ["ss", "tt"]}
 
 
 def _res(rise=500.0, fall=450.0, setup_rise=True, setup_fall=True, area=43.792, flag=True,
@@ -42,7 +42,8 @@ def _res(rise=500.0, fall=450.0, setup_rise=True, setup_fall=True, area=43.792, 
             "key": "k", "figures": {"clk_to_q_rise_ps": rise, "clk_to_q_fall_ps": fall, "clk_cap_rise_ff": cap[0],
                                     "clk_cap_fall_ff": cap[1], "energy_idle_fj": energy, "energy_toggle_fj": 2 * energy,
                                     "area_um2": area, "setup": {"rise": {"pass": setup_rise}, "fall": {"pass": setup_fall}}},
-            "flag": {"pass": flag, "n_wrong": 0 if flag else 3, "wrong": [] if flag else ["rise 100 ps: ERR low inside the window"]}}
+            "flag": {"pass": flag, "n_wrong": 0 if flag else 3, "wrong": [] if flag else ["ss rise 100 ps: ERR low inside the window"],
+                     "corners": {"tt": {"pass": True}, "ss": {"pass": flag}}}}
 
 
 REF = _res()
@@ -83,9 +84,51 @@ def test_area_one_step_past_its_bound_fails_and_at_it_passes():
 def test_the_flag_test_failing_alone_fails_a_flagging_flop_and_is_no_term_of_a_plain_one():
     v = sizeloop.judge(_res(flag=False), LIM, REF)
     assert not v["feasible"] and [k for k, x in v["violations"].items() if x > 0] == ["flag"]
-    assert "flag test at tt: 3 wrong" in v["reason"]
-    plain = {**LIM, "flagging": False}
+    assert "flag test: 3 wrong (ss rise 100 ps: ERR low inside the window)" in v["reason"]
+    plain = {**LIM, "flagging": False, "flag_corners": []}
     assert "flag" not in sizeloop.judge(_res(flag=False), plain, REF)["violations"]
+
+
+def _corner(ok: bool, n: int = 0) -> dict:
+    return {"pass": ok, "n_wrong": n, "wrong": [f"fall {1550 + 50 * k} ps: ERR high outside the window" for k in range(n)],
+            "inside": 22, "outside": 14, "flagged_ps": {"rise": [100, 1250], "fall": [0, 1600]}}
+
+
+@pytest.mark.parametrize("tt, ss", [(True, False), (False, True)])
+def test_the_flag_stage_fails_when_one_corner_alone_fails(tt, ss):
+    """evaluate()'s flag stage over tt and ss (sizing.flag_summary): one corner failing and the
+    other passing fails the stage, named with the corner; both passing passes."""
+    s = sizing.flag_summary({"tt": _corner(tt, 0 if tt else 2), "ss": _corner(ss, 0 if ss else 2)})
+    bad = "tt" if not tt else "ss"
+    assert s["pass"] is False and s["n_wrong"] == 2 and all(w.startswith(f"{bad} fall") for w in s["wrong"])
+    assert sizing.flag_summary({"tt": _corner(True), "ss": _corner(True)})["pass"] is True
+    with pytest.raises(ValueError):
+        sizing.flag_summary({})
+
+
+def test_a_flag_test_that_misses_a_corner_of_the_spec_is_an_error():
+    r = _res()
+    del r["flag"]["corners"]["ss"]
+    with pytest.raises(sizeloop.LoopError, match=r"covers \['tt'\], the spec states \['ss', 'tt'\]"):
+        sizeloop.judge(r, LIM, REF)
+
+
+def test_the_sizing_judged_at_tt_alone_fails_the_flag_test_at_ss_alone():
+    """The real case behind the flag test at both corners: the loop's choice when it judged tt
+    only (tests/cases/sizing/). Its ss window ends past the stated one; tt holds; every other
+    bound is met, so the flag term alone makes it infeasible."""
+    import yaml
+    name = "nudge_sc__dffsl_1"
+    widths = yaml.safe_load((CASES / "sizing" / f"{name}_judged_at_tt_only.yaml").read_text())["widths_um"]
+    res = sizing.evaluate(name, widths)
+    assert res["status"] == "ok", res
+    corners = res["flag"]["corners"]
+    assert corners["tt"]["pass"] is True and corners["ss"]["pass"] is False, corners
+    assert corners["ss"]["flagged_ps"]["fall"][1] > 1370 + 155
+    start = sizing.evaluate(name, sizing.start(name))
+    v = sizeloop.judge(res, sizeloop.limits(name), start)
+    assert not v["feasible"] and [k for k, x in v["violations"].items() if x > 0] == ["flag"], v
+    assert "ss fall" in v["reason"]
 
 
 def test_missing_or_garbled_figures_are_errors_never_a_pass():
