@@ -15,9 +15,9 @@ C {devices/iopin.sym} 40 200 0 0 {name=p6 lab=VPB}
 C {devices/iopin.sym} 40 240 0 0 {name=p7 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN1
 L=0.15
-W=0.42
+W=0.36
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 30 0 1 {name=l_MN1_D lab=ckb}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 220 90 0 1 {name=l_MN1_S lab=VGND}
 C {devices/lab_pin.sym} 220 60 0 1 {name=l_MN1_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 60 0 0 {name=MP1
 L=0.15
-W=0.6
+W=0.42
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -37,9 +37,9 @@ C {devices/lab_pin.sym} 420 90 0 1 {name=l_MP1_D lab=ckb}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l_MP1_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MN2
 L=0.15
-W=0.42
+W=0.375
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 30 0 1 {name=l_MN2_D lab=ck}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 620 90 0 1 {name=l_MN2_S lab=VGND}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l_MN2_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 60 0 0 {name=MP2
 L=0.15
-W=0.6
+W=0.505
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -59,9 +59,9 @@ C {devices/lab_pin.sym} 820 90 0 1 {name=l_MP2_D lab=ck}
 C {devices/lab_pin.sym} 820 60 0 1 {name=l_MP2_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MN3
 L=0.15
-W=0.42
+W=0.385
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l_MN3_D lab=m1}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1020 90 0 1 {name=l_MN3_S lab=D}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l_MN3_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 60 0 0 {name=MP3
 L=0.15
-W=0.6
+W=0.54
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -81,9 +81,9 @@ C {devices/lab_pin.sym} 1220 90 0 1 {name=l_MP3_D lab=m1}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l_MP3_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MN4
 L=0.15
-W=0.42
+W=0.38
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 230 0 1 {name=l_MN4_D lab=m3}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 220 290 0 1 {name=l_MN4_S lab=m1}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l_MN4_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 260 0 0 {name=MP4
 L=0.15
-W=0.6
+W=0.535
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 620 290 0 1 {name=l_MN5_S lab=VGND}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l_MN5_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 260 0 0 {name=MP5
 L=0.15
-W=0.6
+W=0.53
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1020 290 0 1 {name=l_MN6_S lab=VGND}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l_MN6_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 260 0 0 {name=MP6
 L=0.15
-W=0.6
+W=0.53
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -147,9 +147,9 @@ C {devices/lab_pin.sym} 1220 290 0 1 {name=l_MP6_D lab=m3}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l_MP6_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MN7
 L=0.15
-W=0.42
+W=0.41
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 430 0 1 {name=l_MN7_D lab=s1}
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 220 490 0 1 {name=l_MN7_S lab=m2}
 C {devices/lab_pin.sym} 220 460 0 1 {name=l_MN7_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 460 0 0 {name=MP7
 L=0.15
-W=0.6
+W=0.5
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -169,9 +169,9 @@ C {devices/lab_pin.sym} 420 490 0 1 {name=l_MP7_D lab=s1}
 C {devices/lab_pin.sym} 420 460 0 1 {name=l_MP7_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 460 0 0 {name=MN8
 L=0.15
-W=0.42
+W=0.36
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 430 0 1 {name=l_MN8_D lab=s3}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 620 490 0 1 {name=l_MN8_S lab=s1}
 C {devices/lab_pin.sym} 620 460 0 1 {name=l_MN8_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 460 0 0 {name=MP8
 L=0.15
-W=0.6
+W=0.58
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -191,9 +191,9 @@ C {devices/lab_pin.sym} 820 490 0 1 {name=l_MP8_D lab=s3}
 C {devices/lab_pin.sym} 820 460 0 1 {name=l_MP8_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=MN9
 L=0.15
-W=0.42
+W=0.38
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l_MN9_D lab=s2}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1020 490 0 1 {name=l_MN9_S lab=VGND}
 C {devices/lab_pin.sym} 1020 460 0 1 {name=l_MN9_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 460 0 0 {name=MP9
 L=0.15
-W=0.6
+W=0.45
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -213,9 +213,9 @@ C {devices/lab_pin.sym} 1220 490 0 1 {name=l_MP9_D lab=s2}
 C {devices/lab_pin.sym} 1220 460 0 1 {name=l_MP9_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MN10
 L=0.15
-W=0.42
+W=0.38
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 630 0 1 {name=l_MN10_D lab=s3}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 220 690 0 1 {name=l_MN10_S lab=VGND}
 C {devices/lab_pin.sym} 220 660 0 1 {name=l_MN10_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 660 0 0 {name=MP10
 L=0.15
-W=0.6
+W=0.45
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -235,9 +235,9 @@ C {devices/lab_pin.sym} 420 690 0 1 {name=l_MP10_D lab=s3}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l_MP10_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 660 0 0 {name=MN11
 L=0.15
-W=0.42
+W=0.41
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 630 0 1 {name=l_MN11_D lab=Q}
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 620 690 0 1 {name=l_MN11_S lab=VGND}
 C {devices/lab_pin.sym} 620 660 0 1 {name=l_MN11_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 660 0 0 {name=MP11
 L=0.15
-W=0.6
+W=0.565
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X

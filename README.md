@@ -189,9 +189,10 @@ reports/unmet.md).
 5. one ngspice run of `nudgeflops/sizebench.py`: clock-to-Q rise and fall, CLK pin capacitance
    rise and fall, energy per cycle with D idle and toggling, and the setup check at the stated
    bound, a pass/fail copy per D direction against a relaxed copy (clock-to-Q within 10 %);
-6. flag (dffsl_1, dfftd_1, dffcn_1): the flag test at the corner, the same sweep and verdict as
-   `make check` (`checks.flag_sweep`: ERR high inside the window spec.yaml states less its guard,
-   low outside it beyond the guard, Q right either side of the capture point);
+6. flag (dffsl_1, dfftd_1, dffcn_1): the flag test at tt and at ss, the same sweep and verdict
+   as `make check` (`checks.flag_sweep`: ERR high inside the window spec.yaml states for the
+   corner less its guard, low outside it beyond the guard, Q right either side of the capture
+   point); it passes when both corners pass;
 7. area: sites x 0.46 um x 2.72 um.
 
 It returns `status` "ok" (the figures), "rejected" (the stage and why: the rules refuse the
@@ -260,9 +261,14 @@ a candidate is infeasible when the worse of clock-to-Q rise and fall exceeds
 `clk_to_q_bound_ps` (each flop's start plus 10 %: dff_1 435, dffsl_1 625, dfftd_1 430, dffcn_1
 540 ps), when the setup check at `setup_bound_ps` fails for either D direction, when its area
 exceeds `area_bound_um2` (the cell's sites: it holds for every candidate, since none changes the
-cell's width, a row of reports/unmet.md), or, for a flagging flop, when the flag test at tt fails
-(evaluate()'s stage 6: the window the spec states must still hold). All at tt: the chosen sizing
-is then checked at tt and ss by `make test` as every cell is.
+cell's width, a row of reports/unmet.md), or, for a flagging flop, when the flag test fails at tt
+or at ss (evaluate()'s stage 6: the windows the spec states must hold). Issue 16 asked for the
+flag test at tt; judged so, the loop chose a dffsl_1 (trial 89 of `size nudge_sc__dffsl_1
+--trials 200 --seed 1` on a60a9a2) whose ss window ended past the stated one (falling D flagged
+up to 1600 ps after the edge, against 1370 ps plus 155 ps of guard) and `make check` failed it
+at ss; that sizing is kept in tests/cases/sizing/ and a test finds the flag term alone failing
+it. The other figures are judged at tt; the chosen sizing is then checked at tt and ss by
+`make test`, as every cell is.
 
 **The search** is Optuna's TPE sampler (optuna 5.1.0, pinned in requirements.txt), seeded, with
 the bounds given to it as constraints (`Trial.set_constraint`) so it models where the feasible
@@ -298,6 +304,27 @@ candidate afresh.
 
 **Progress** on the terminal, a line a trial: its figures, its objective, whether it meets the
 bounds (else which bound it misses) and the best trial so far.
+
+**The committed sizings** (`python -m nudgeflops size CELL --trials 200 --seed 1` on 1f4f08b, 8
+workers on this 8-core machine; evaluate()'s figures at tt, the history in reports/sizing/):
+
+| cell | chosen | CLK cap rise / fall fF | clk-to-Q rise / fall ps | energy/clock D idle fJ | trials meeting the bounds | wall time |
+|---|---|---|---|---|---|---|
+| nudge_sc__dff_1, start | trial 0 | 1.834 / 1.693 | 396 / 327 | 50.5 | | |
+| nudge_sc__dff_1, sized | trial 40 | 1.631 / 1.476 (-11.1 / -12.8 %) | 405 / 330 (bound 435) | 47.9 | 200 of 200 | 359 s |
+| nudge_sc__dffsl_1, start | trial 0 | 1.728 / 1.629 | 570 / 527 | 67.6 | | |
+| nudge_sc__dffsl_1, sized | trial 195 | 1.539 / 1.433 (-10.9 / -12.0 %) | 563 / 531 (bound 625) | 64.7 | 129 of 200 | 1588 s |
+
+dff_1's history came out byte for byte the same from two runs, one on a60a9a2 and one on 1f4f08b
+with every candidate evaluated afresh (a changed evaluate() gives new cache keys). CLK
+capacitance has a floor near 1.63 / 1.47 fF in dff_1: every device at its least W gives 1.637 /
+1.477 fF (and clock-to-Q rise 438 ps, over the bound), so what CLK's pin, its li1 and the
+smallest clock inverter's gates hold is most of what remains. In dffsl_1 the flag test at ss
+binds: 71 of the 200 trials fail it there and nowhere at tt (66 with ERR high for falling D at
+1550 ps or later, 7 with ERR low for rising D at 1200 ps; 2 of them over the clock-to-Q bound as
+well): the shadow latch closes at other times for the two directions once the clock inverters
+shrink. The figures of both cells beside dfxtp_1 and beside their start, from the
+independent benches of flopbench.py at tt and ss, are in reports/compare_dfxtp_1.md.
 
 **Not built: a Dask cluster.** Issue 16 asked for the same code to run on a Dask distributed
 cluster given a scheduler address. The project writes no server, and it grows by cells, drives,
@@ -551,5 +578,6 @@ reports/unmet.md until they are built.
 ## Versions
 
 Python packages are pinned in requirements.txt (klayout 0.30.12 from PyPI for the XOR check,
-PyYAML, pytest). Tools as on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45,
+PyYAML, pytest, numpy for the router, optuna 5.1.0 for the sizing loop's search and matplotlib
+3.11.2 for its plot, each with its dependencies). Tools as on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45,
 xschem, Icarus Verilog 13, OpenROAD 26Q2 with OpenROAD-flow-scripts (pin access, blocks).

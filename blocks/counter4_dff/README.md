@@ -33,15 +33,15 @@ Files: `counter4_dff.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk
 | routed wirelength | 500 um (met1 189, met2 216, met3 66, met4 27) |
 | detailed route: violations after each iteration | 6, 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
-| setup slack tt / ss | 6.900 ns / 6.092 ns |
-| hold slack tt / ss | 0.458 ns / 0.817 ns |
-| power at tt (report_power): clock tree / flops / total | 20.16 / 22.16 / 46.21 uW |
+| setup slack tt / ss | 6.872 ns / 5.990 ns |
+| hold slack tt / ss | 0.463 ns / 0.858 ns |
+| power at tt (report_power): clock tree / flops / total | 19.88 / 21.01 / 44.77 uW |
 | FLAG | no FLAG (no flagging flop) |
 
 Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.3 | 6.1 | 7.2 | 6.9 | 8.9 | 8.4 | 0.2 | 0.0 | 1.2 | 4.0 | 10.1 | 0.6 | 1.0 | 59.0 |
+| 7.6 | 10.4 | 13.4 | 10.9 | 14.1 | 13.3 | 0.2 | 0.2 | 2.6 | 6.4 | 15.9 | 1.0 | 1.7 | 97.6 |
 
 <!-- end of results -->

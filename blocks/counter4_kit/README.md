@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.9 | 5.6 | 7.0 | 6.2 | 8.4 | 8.1 | 0.2 | 0.0 | 1.1 | 3.9 | 6.3 | 0.6 | 1.1 | 52.5 |
+| 6.4 | 8.7 | 11.2 | 12.0 | 13.3 | 13.7 | 0.3 | 0.2 | 2.1 | 6.8 | 7.5 | 0.9 | 1.8 | 85.0 |
 
 <!-- end of results -->

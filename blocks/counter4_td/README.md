@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.3 | 6.7 | 8.5 | 6.7 | 10.3 | 9.0 | 0.2 | 0.0 | 1.8 | 4.1 | 10.7 | 0.6 | 1.2 | 64.2 |
+| 6.4 | 7.9 | 11.0 | 11.2 | 14.8 | 12.9 | 0.2 | 0.2 | 2.1 | 7.0 | 13.4 | 0.8 | 1.6 | 89.5 |
 
 <!-- end of results -->

@@ -9,7 +9,7 @@ Baseline master-slave D flip-flop, rising edge: CLK buffered locally (ckb = !CLK
 | figure | value |
 |---|---|
 | size | 20 sites, 9.20 x 2.72 um = 25.024 um2 |
-| devices | MN1 nfet W 0.42 / L 0.15, MP1 pfet W 0.6 / L 0.15, MN2 nfet W 0.42 / L 0.15, MP2 pfet W 0.6 / L 0.15, MN3 nfet W 0.42 / L 0.15, MP3 pfet W 0.6 / L 0.15, MN4 nfet W 0.42 / L 0.15, MP4 pfet W 0.6 / L 0.15, MN5 nfet W 0.42 / L 0.15, MP5 pfet W 0.6 / L 0.15, MN6 nfet W 0.42 / L 0.15, MP6 pfet W 0.6 / L 0.15, MN7 nfet W 0.42 / L 0.15, MP7 pfet W 0.6 / L 0.15, MN8 nfet W 0.42 / L 0.15, MP8 pfet W 0.6 / L 0.15, MN9 nfet W 0.42 / L 0.15, MP9 pfet W 0.6 / L 0.15, MN10 nfet W 0.42 / L 0.15, MP10 pfet W 0.6 / L 0.15, MN11 nfet W 0.42 / L 0.15, MP11 pfet W 0.6 / L 0.15 |
+| devices | MN1 nfet W 0.36 / L 0.15, MP1 pfet W 0.42 / L 0.15, MN2 nfet W 0.375 / L 0.15, MP2 pfet W 0.505 / L 0.15, MN3 nfet W 0.385 / L 0.15, MP3 pfet W 0.54 / L 0.15, MN4 nfet W 0.38 / L 0.15, MP4 pfet W 0.535 / L 0.15, MN5 nfet W 0.42 / L 0.15, MP5 pfet W 0.53 / L 0.15, MN6 nfet W 0.42 / L 0.15, MP6 pfet W 0.53 / L 0.15, MN7 nfet W 0.41 / L 0.15, MP7 pfet W 0.5 / L 0.15, MN8 nfet W 0.36 / L 0.15, MP8 pfet W 0.58 / L 0.15, MN9 nfet W 0.38 / L 0.15, MP9 pfet W 0.45 / L 0.15, MN10 nfet W 0.38 / L 0.15, MP10 pfet W 0.45 / L 0.15, MN11 nfet W 0.41 / L 0.15, MP11 pfet W 0.565 / L 0.15 |
 | Magic DRC full, between taps / abutment array | 0 / 0 |
 | KLayout sky130A_mr.drc (feol, beol, offgrid), between taps / array | 0 / 0 |
 | netgen LVS | Circuits match uniquely. |
@@ -27,23 +27,36 @@ Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.sp
 
 <!-- compare:begin (written by `make`) -->
 
-Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/compare_dfxtp_1.md):
+Beside the kit's dfxtp_1 (and the cell at its starting sizing, where the sizing loop moved it), same extraction and benches (conditions in reports/compare_dfxtp_1.md):
 
 ### tt (1.80 V, 25 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dff_1 | 25.02 (20) | 22 | 396 / 327 | -49 / 43 | 92 / -8 | 1.84 / 1.69 | 50.3 / 87.9 | 0.0156 / 0.0131 |
+| nudge_sc__dff_1 | 25.02 (20) | 22 | 405 / 330 | -49 / 50 | 91 / -8 | 1.63 / 1.48 | 47.8 / 83.4 | 0.0178 / 0.0161 |
+| nudge_sc__dff_1 (start) | 25.02 (20) | 22 | 396 / 327 | -49 / 43 | 92 / -8 | 1.84 / 1.69 | 50.3 / 87.9 | 0.0156 / 0.0131 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 333 / 335 | 68 / 119 | -33 / -44 | 1.80 / 1.64 | 41.5 / 88.3 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dff_1 | 25.02 (20) | 22 | 638 / 532 | -69 / 64 | 149 / -8 | 1.71 / 1.63 | 40.4 / 70.6 | 0.0286 / 0.0217 |
+| nudge_sc__dff_1 | 25.02 (20) | 22 | 701 / 592 | -92 / 66 | 170 / -8 | 1.45 / 1.39 | 38.1 / 66.6 | 0.0287 / 0.0229 |
+| nudge_sc__dff_1 (start) | 25.02 (20) | 22 | 638 / 532 | -69 / 64 | 149 / -8 | 1.71 / 1.63 | 40.4 / 70.6 | 0.0286 / 0.0217 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 214 | -70 / -58 | 1.66 / 1.57 | 33.1 / 69.7 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->
+
+## Sizing
+
+`sizing.yaml` is the sizing loop's choice: `python -m nudgeflops size nudge_sc__dff_1 --trials 200
+--seed 1` on 1f4f08b, trial 40 of 200 (every trial in reports/sizing/nudge_sc__dff_1.csv, plotted in
+reports/sizing/nudge_sc__dff_1.png). It starts from `sizing_start.yaml` (every nfet 0.42 um, every
+pfet 0.6 um: the widths the cell is routed at) and holds clock-to-Q at tt within 435 ps and the
+setup check at 75 ps (spec.yaml `sizing:`). In the compare rows above (flopbench.py), at tt: CLK
+pin capacitance 1.84 / 1.69 -> 1.63 / 1.48 fF (rise / fall), below dfxtp_1's 1.80 / 1.64 fF;
+energy per clock with D idle 50.3 -> 47.8 fJ; clock-to-Q 396 / 327 -> 405 / 330 ps. At ss, which
+the loop does not bound: clock-to-Q 638 / 532 -> 701 / 592 ps, hold for rising D 149 -> 170 ps.
 
 ## Pins for a router
 

@@ -34,7 +34,7 @@ Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every 
 
 <!-- compare:begin (written by `make`) -->
 
-Beside the kit's dfxtp_1, same extraction and benches (conditions in reports/compare_dfxtp_1.md):
+Beside the kit's dfxtp_1 (and the cell at its starting sizing, where the sizing loop moved it), same extraction and benches (conditions in reports/compare_dfxtp_1.md):
 
 ### tt (1.80 V, 25 C)
 
