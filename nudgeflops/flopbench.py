@@ -238,27 +238,36 @@ def _widened(netlist, cell, corner, workdir, k, xs, tcqs, limit, clk_slew_ps, lo
 def setup_hold(netlist: Path, cell: str, corner: Corner, workdir: Path, clk_slew_ps: float = 100,
                load_ff: float = 5, d_slew_ps: float = 100,
                window_ps: tuple[float, float] = (-400.0, 700.0), points: int = 12,
-               rounds: int = 2, after_ps: float = 1200) -> dict:
+               rounds: int = 2, capture_rounds: int = 3, after_ps: float = 1200) -> dict:
     """Setup and hold for D rising and falling (ps): the D-to-CLK time at which clock-to-Q
     pushes out by 10 % over its relaxed value. Each round is four decks run side by side (one
     per constraint), each sweeping ``points`` copies evenly over the bracket found by the round
     before (first: window_ps); the answer is interpolated linearly in clock-to-Q between the
-    last failing and first passing copy (or is the passing one if the failing copy ended
-    wrong). The bracket shrinks by points+1 per round: 1100 ps / 13 / 13 = 6.5 ps at 12 x 2."""
+    last failing and first passing copy. The bracket shrinks by points+1 per round: 1100 ps /
+    13 / 13 = 6.5 ps at 12 x 2. Where the failing copy ended wrong (D not captured at all, so
+    there is no clock-to-Q to interpolate in: the flop fails abruptly, before its clock-to-Q has
+    grown by 10 %), the answer is the passing copy, and that constraint gets rounds up to
+    ``capture_rounds`` in all (1100 / 13^3 = 0.5 ps): after two, the passing copy stood up to
+    6.5 ps above where capture fails (sized dffsl_1, falling D: 23.1 ps reported, 18 ps still
+    captured with clock-to-Q 5 % over the relaxed one, 16 ps not captured)."""
     brackets = {k: window_ps for k in KINDS}
     ends: dict[str, tuple[float | None, float | None]] = {}   # clock-to-Q at each bracket end
     result: dict[str, float] = {}
-    for r in range(rounds):
+    for r in range(max(rounds, capture_rounds)):
+        # past ``rounds``, only the constraints whose boundary is a capture failure go on
+        todo = list(KINDS) if r < rounds else [k for k in KINDS if ends[k][0] is None]
+        if not todo:
+            break
         grids = {}
-        for k, (lo, hi) in brackets.items():
+        for k, (lo, hi) in ((k, brackets[k]) for k in todo):
             if r == 0:   # the window's ends included
                 grids[k] = [lo + (hi - lo) * i / (points - 1) for i in range(points)]
             else:        # strictly inside the bracket, whose ends were simulated already
                 grids[k] = [lo + (hi - lo) * (i + 1) / (points + 1) for i in range(points)]
         jobs = [(constraint_deck(netlist, cell, corner, k, grids[k], clk_slew_ps, load_ff, d_slew_ps,
                                  after_ps),
-                 workdir / k, f"{k}_{r + 1}_{corner.name}") for k in KINDS]   # a run folder each
-        for k, log in zip(KINDS, run_many(jobs)):
+                 workdir / k, f"{k}_{r + 1}_{corner.name}") for k in todo]   # a run folder each
+        for k, log in zip(todo, run_many(jobs)):
             xs, q_end = grids[k], 1 - KINDS[k][0]
             ref, tcqs = _sweep_results(log, len(xs), q_end, corner.vdd)
             if r > 0:   # the bracket's ends are known from the round before

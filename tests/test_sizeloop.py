@@ -282,9 +282,9 @@ def test_ctrl_c_loses_no_finished_trial_and_the_rerun_resumes_and_repeats(tmp_pa
     assert (tmp_path / "c" / "sizing.yaml").read_text() == (tmp_path / "b" / "sizing.yaml").read_text()
     assert (tmp_path / "c" / f"{name}.csv").read_text() == (tmp_path / "b" / f"{name}.csv").read_text()
     # the seed matters: another draws other candidates
-    other = sizeloop.size(name, 3, LOOP_SEED + 1, out=tmp_path / "d", report_dir=tmp_path / "d", jobs=2,
+    other = sizeloop.size(name, 2, LOOP_SEED + 1, out=tmp_path / "d", report_dir=tmp_path / "d", jobs=2,
                           progress=lambda s: None)
-    assert [r["widths_um"] for r in other["trials"][1:]] != [r["widths_um"] for r in fresh["trials"][1:3]]
+    assert other["trials"][1]["widths_um"] != fresh["trials"][1]["widths_um"]
     # what it chose is the least objective that meets the bounds, and the start (trial 0) meets them
     assert fresh["trials"][0]["widths_um"] == sizing.start(name) and fresh["trials"][0]["verdict"]["feasible"]
     objectives = [r["verdict"]["objective"] for r in fresh["trials"] if r["verdict"]["feasible"]]

@@ -60,16 +60,17 @@ def test_schematic_and_layout_take_w_from_the_sizing_in_use(tmp_path):
     (folder / "sizing.yaml").write_text(re.sub(r"(?m)^  MP1: .*$", "  MP1: 0.5", re.sub(r"(?m)^  MN1: .*$", "  MN1: 0.38", text)))
     cell = spec.load(name, cells_dir=tmp_path)
     devs = {d["name"]: d for d in cell.devices()}
-    assert devs["MN1"]["W"] == 0.38 and devs["MP1"]["W"] == 0.5 and devs["MN2"]["W"] == 0.42
+    mn2 = spec.load(name).sizing()["MN2"]      # untouched: the committed sizing's
+    assert devs["MN1"]["W"] == 0.38 and devs["MP1"]["W"] == 0.5 and devs["MN2"]["W"] == mn2
     sch, _sym = views.schematic_texts(cell)
     assert "name=MN1\nL=0.15\nW=0.38\nnf=1 mult=1\nmodel=special_nfet_01v8" in sch
-    assert "name=MP1\nL=0.15\nW=0.5\n" in sch and "name=MN2\nL=0.15\nW=0.42\n" in sch
+    assert "name=MP1\nL=0.15\nW=0.5\n" in sch and f"name=MN2\nL=0.15\nW={mn2:g}\n" in sch
     lay = cell.layout()
     plan = [stick.Lane(**d) for d in lay.meta["plan"]]
     where = stick.assign_widths([stick.Lane(**d) for d in lay.meta["plan"]], cell.devices(), 0, 0, name)
     assert plan[where["MN1"][0]].wn * 0.005 == pytest.approx(0.38) and plan[where["MP1"][0]].wp * 0.005 == pytest.approx(0.5)
     # the routing is the envelope's (the starting sizing's): only devices moved
-    start = spec.load(name).layout()
+    start = spec.load(name).layout(sizing.start(name))
     assert lay.sites == start.sites and lay.meta["routed"] == start.meta["routed"]
     assert lay.meta["envelope"] == start.meta["plan"]
 
@@ -93,7 +94,8 @@ def test_a_bad_sizing_file_is_one_clear_error(tmp_path, line, message):
     with pytest.raises(spec.SpecError, match=re.escape(message)):
         spec.load(name, cells_dir=tmp_path).devices()
     # just inside: the nearest good widths load
-    (folder / "sizing.yaml").write_text((spec.CELLS / name / "sizing.yaml").read_text().replace("MN1: 0.42", "MN1: 0.41"))
+    good = re.sub(r"(?m)^  MN1: .*$", "  MN1: 0.41", (spec.CELLS / name / "sizing.yaml").read_text())
+    (folder / "sizing.yaml").write_text(good)
     assert {d["name"]: d["W"] for d in spec.load(name, cells_dir=tmp_path).devices()}["MN1"] == 0.41
 
 

@@ -208,8 +208,16 @@ models load once: 7 s on one core against 20 s for the five runs of flopbench.py
 deck or measuring code with flopbench.py, which writes reports/compare_dfxtp_1.md. A test holds
 evaluate() on each flop's starting sizing to the committed report within 2 % for clock-to-Q,
 CLK capacitance and energy (measured over the four flops: at most 0.22 % apart for clock-to-Q,
-0.35 % for CLK capacitance, which the report rounds to 0.01 fF, and 0.42 % for energy), and its setup copy passes 5 ps above the report's setup and fails 5 ps below, rise and
-fall (dffsl_1). The CLK charge needs ngspice's step capped at 10 ps (20 ps read the fall 1.5 %
+0.35 % for CLK capacitance, which the report rounds to 0.01 fF, and 0.42 % for energy), and its
+setup copy passes 5 ps above the report's setup and fails 5 ps below, rise and fall (dffsl_1;
+since the loop, the sized dffsl_1 and its own report row). That check found the report's setup
+coarse where a flop fails to capture abruptly (before its clock-to-Q has grown by 10 %):
+flopbench's two rounds left the answer on the passing copy, up to 6.5 ps high (the sized
+dffsl_1's falling D: 23.1 ps reported, captured at 18 ps, not at 16 ps by sizebench). Such a
+boundary now gets a third round (0.5 ps): the report's setup and hold moved by up to 6 ps
+(at tt: the sized dffsl_1's setup for falling D 23 -> 18 ps; the hold for falling D of dff_1,
+dffsl_1 and dffcn_1, starts included, -8 -> -11 to -14 ps); dfftd_1's and dfxtp_1's boundaries
+were interpolated already and did not move. The CLK charge needs ngspice's step capped at 10 ps (20 ps read the fall 1.5 %
 low).
 
 **Each gate one step past its limit** (tests/test_sizing.py): MP2 of dffsl_1 widened above the

@@ -33,16 +33,16 @@ Beside the kit's dfxtp_1 (and the cell at its starting sizing, where the sizing 
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dff_1 | 25.02 (20) | 22 | 405 / 330 | -49 / 50 | 91 / -8 | 1.63 / 1.48 | 47.8 / 83.4 | 0.0178 / 0.0161 |
-| nudge_sc__dff_1 (start) | 25.02 (20) | 22 | 396 / 327 | -49 / 43 | 92 / -8 | 1.84 / 1.69 | 50.3 / 87.9 | 0.0156 / 0.0131 |
+| nudge_sc__dff_1 | 25.02 (20) | 22 | 405 / 330 | -49 / 50 | 91 / -13 | 1.63 / 1.48 | 47.8 / 83.4 | 0.0178 / 0.0161 |
+| nudge_sc__dff_1 (start) | 25.02 (20) | 22 | 396 / 327 | -49 / 43 | 92 / -11 | 1.84 / 1.69 | 50.3 / 87.9 | 0.0156 / 0.0131 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 333 / 335 | 68 / 119 | -33 / -44 | 1.80 / 1.64 | 41.5 / 88.3 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dff_1 | 25.02 (20) | 22 | 701 / 592 | -92 / 66 | 170 / -8 | 1.45 / 1.39 | 38.1 / 66.6 | 0.0287 / 0.0229 |
-| nudge_sc__dff_1 (start) | 25.02 (20) | 22 | 638 / 532 | -69 / 64 | 149 / -8 | 1.71 / 1.63 | 40.4 / 70.6 | 0.0286 / 0.0217 |
+| nudge_sc__dff_1 | 25.02 (20) | 22 | 701 / 592 | -92 / 66 | 170 / -12 | 1.45 / 1.39 | 38.1 / 66.6 | 0.0287 / 0.0229 |
+| nudge_sc__dff_1 (start) | 25.02 (20) | 22 | 638 / 532 | -69 / 64 | 149 / -11 | 1.71 / 1.63 | 40.4 / 70.6 | 0.0286 / 0.0217 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 214 | -70 / -58 | 1.66 / 1.57 | 33.1 / 69.7 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->

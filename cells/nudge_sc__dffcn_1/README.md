@@ -40,14 +40,14 @@ Beside the kit's dfxtp_1 (and the cell at its starting sizing, where the sizing 
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dffcn_1 | 65.06 (52) | 52 | 490 / 369 | -20 / 806 | 109 / -8 | 1.78 / 1.68 | 69.5 / 215.2 | 0.0451 / 0.0375 |
+| nudge_sc__dffcn_1 | 65.06 (52) | 52 | 490 / 369 | -20 / 806 | 109 / -14 | 1.78 / 1.68 | 69.5 / 215.2 | 0.0451 / 0.0375 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 333 / 335 | 68 / 119 | -33 / -44 | 1.80 / 1.64 | 41.5 / 88.3 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dffcn_1 | 65.06 (52) | 52 | 783 / 792 | -15 / 153 | 184 / -15 | 1.69 / 1.63 | 55.1 / 173.1 | 0.0754 / 0.0685 |
+| nudge_sc__dffcn_1 | 65.06 (52) | 52 | 783 / 792 | -15 / 153 | 184 / -18 | 1.69 / 1.63 | 55.1 / 173.1 | 0.0754 / 0.0685 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 214 | -70 / -58 | 1.66 / 1.57 | 33.1 / 69.7 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->

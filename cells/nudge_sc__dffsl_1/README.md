@@ -40,16 +40,16 @@ Beside the kit's dfxtp_1 (and the cell at its starting sizing, where the sizing 
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dffsl_1 | 43.79 (35) | 36 | 563 / 531 | -85 / 23 | 108 / -8 | 1.54 / 1.43 | 64.6 / 154.9 | 0.0356 / 0.0269 |
-| nudge_sc__dffsl_1 (start) | 43.79 (35) | 36 | 570 / 526 | -77 / 23 | 102 / -8 | 1.73 / 1.63 | 67.6 / 165.0 | 0.0286 / 0.0209 |
+| nudge_sc__dffsl_1 | 43.79 (35) | 36 | 563 / 531 | -87 / 18 | 102 / -13 | 1.54 / 1.43 | 64.6 / 154.9 | 0.0356 / 0.0269 |
+| nudge_sc__dffsl_1 (start) | 43.79 (35) | 36 | 570 / 526 | -78 / 20 | 102 / -12 | 1.73 / 1.63 | 67.6 / 165.0 | 0.0286 / 0.0209 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 333 / 335 | 68 / 119 | -33 / -44 | 1.80 / 1.64 | 41.5 / 88.3 | 0.0165 / 0.0139 |
 
 ### ss (1.60 V, 100 C)
 
 | cell | area um2 (sites) | transistors | clk-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | CLK cap rise / fall fF | energy/cycle D idle / toggling fJ | leakage Q=0 / Q=1 nW |
 |---|---|---|---|---|---|---|---|---|
-| nudge_sc__dffsl_1 | 43.79 (35) | 36 | 906 / 952 | -146 / 38 | 198 / -15 | 1.40 / 1.36 | 50.5 / 109.8 | 0.0538 / 0.0432 |
-| nudge_sc__dffsl_1 (start) | 43.79 (35) | 36 | 818 / 858 | -113 / 38 | 166 / -15 | 1.64 / 1.57 | 53.7 / 119.9 | 0.0522 / 0.0423 |
+| nudge_sc__dffsl_1 | 43.79 (35) | 36 | 906 / 952 | -149 / 32 | 198 / -17 | 1.40 / 1.36 | 50.5 / 109.8 | 0.0538 / 0.0432 |
+| nudge_sc__dffsl_1 (start) | 43.79 (35) | 36 | 818 / 858 | -113 / 33 | 166 / -17 | 1.64 / 1.57 | 53.7 / 119.9 | 0.0522 / 0.0423 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 (16) | 24 | 534 / 548 | 136 / 214 | -70 / -58 | 1.66 / 1.57 | 33.1 / 69.7 | 0.0264 / 0.0292 |
 
 <!-- compare:end -->
