@@ -507,37 +507,42 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 257 tests, commit b8215b2 (the sizing loop's evaluation in `make test`; the tables below) | **1516 s (25.3 min)** |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 290 tests, commit 9de75e7 (the sizing loop in `make test`, the sized dff_1 and dffsl_1) | **2332 s (38.9 min)** |
+| the same, 257 tests, commit b8215b2 (the sizing loop's evaluation in `make test`; the per-cell table below) | 1516 s (25.3 min) |
 | the same, 229 tests, commit d5bcab7 (the counters' final sign-off) | 1357 s (22.6 min) |
 | the same, 227 tests, commit 1c19bb4 (the four counters signed off in `make test`) | 1282 s (21.4 min) |
 | the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
 | its review, 496c89d, 202 tests | 1043 s (17.4 min) |
 
-Per pytest stage in the 1516 s run (a session fixture's work counts to the first file that asks
-for it: test_blocks builds every cell, then places, routes and signs off the four counters;
-test_cells checks every cell, test_ci_rules runs the damage suite, test_liberty characterizes
-the library; `python -m nudgeflops timing` prints both tables from build/timing):
+Per pytest stage in the 2332 s and the 1516 s runs (a session fixture's work counts to the first
+file that asks for it: test_blocks builds every cell, then places, routes and signs off the four
+counters; test_cells checks every cell, test_ci_rules runs the damage suite, test_liberty
+characterizes the library; `python -m nudgeflops timing` prints both tables from build/timing).
+The files that 9de75e7 did not change took 1.2 to 1.4 times as long as on b8215b2 (test_liberty
+770 s against 616 s for the same work): the machine ran slower that day, as the review of
+84d57e9 had also seen.
 
-| test file (pytest stage) | seconds |
-|---|---|
-| tests/test_blocks.py: every cell built (the flops routed side by side), the four counters through ORFS and sign-off one at a time with NUM_CORES=2, the just-past-limit copies | 292.7 |
-| tests/test_cells.py: DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 151.7 |
-| tests/test_ci_rules.py: the damage suite (100 cases side by side), a tap case with a crashing and a hanging ngspice | 134.4 |
-| tests/test_damage.py | 13.7 |
-| tests/test_damage_suite.py, tests/test_flags.py (read the suite's rows) | 0.2 |
-| tests/test_errors.py | 2 |
-| tests/test_flopbench_kit.py: dfxtp_1 at tt | 36.2 |
-| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 616.3 |
-| tests/test_pin_access.py: OpenROAD pin access of the library and the kit's cells (R0 and MX side by side), a pin cut to 3 and to 2 access points, dff_1 before its pin lane | 73.8 |
-| tests/test_sizing.py: evaluate() on each flop's start (4 x one ngspice run), the setup check 5 ps either side, MP2 widened by bisection with Magic's DRC, ERR's LEF cut to 3 and 2, the tools that fail | 183.6 |
-| tests/test_views.py, test_xor.py, test_kitxor_unit.py | 1.8 |
-| the pytest session | 1507.2 |
+| test file (pytest stage) | seconds, 9de75e7 | seconds, b8215b2 |
+|---|---|---|
+| tests/test_blocks.py: every cell built (the flops routed side by side), the four counters through ORFS and sign-off one at a time with NUM_CORES=2, the just-past-limit copies | 368.6 | 292.7 |
+| tests/test_cells.py: DRC x2 tools x2 placements, LVS, vectors, flag vectors and sweeps at tt and ss | 209.3 | 151.7 |
+| tests/test_ci_rules.py: the damage suite (100 cases side by side), a tap case with a crashing and a hanging ngspice | 200.9 | 134.4 |
+| tests/test_damage.py | 15.7 | 13.7 |
+| tests/test_damage_suite.py, tests/test_flags.py (read the suite's rows) | 0.1 | 0.2 |
+| tests/test_errors.py | 3.3 | 2 |
+| tests/test_flopbench_kit.py: dfxtp_1 at tt | 42.2 | 36.2 |
+| tests/test_liberty.py: every cell at tt and ss from an empty cache, re-simulations, OpenSTA, the engine on dfxtp_1 | 769.5 | 616.3 |
+| tests/test_pin_access.py: OpenROAD pin access of the library and the kit's cells (R0 and MX side by side), a pin cut to 3 and to 2 access points, dff_1 before its pin lane | 95.8 | 73.8 |
+| tests/test_sizeloop.py: the loop on dff_1 interrupted, resumed and repeated from scratch (10 trials, 2 workers), a Magic and an ngspice that fail one trial (3 trials, 1 worker), the tt-only dffsl_1 sizing, evaluate() of each sized cell and its start | 308.6 | - |
+| tests/test_sizing.py: evaluate() on each flop's start (one ngspice run, and the flag test at tt and ss since 9de75e7), the setup check 5 ps either side, MP2 widened by bisection with Magic's DRC, ERR's LEF cut to 3 and 2, the tools that fail | 292.6 | 183.6 |
+| tests/test_views.py, test_xor.py, test_kitxor_unit.py | 1.7 | 1.8 |
+| the pytest session | 2309.7 | 1507.2 |
 
 Each block's steps on 2 cores (ORFS synth, floorplan, place, cts, route, finish; then Magic DRC,
 KLayout DRC, Magic extraction, netgen, OpenRCX and OpenSTA at both corners) are in its README;
 Magic's hierarchical extraction (6-11 s) is the slowest sign-off step.
 
-Seconds per stage per cell in that 2-core run: wall times of stages that run side by side and
+Seconds per stage per cell in the 1516 s run: wall times of stages that run side by side and
 queue for the two simulator slots, so a figure includes its wait (`liberty`: the sum over the
 cell's characterization decks and benches, tt and ss, each waiting for a slot; `flag`: the flag
 sweep, tt+ss; `sim`: the vector or DC test, tt+ss; `route`: the stick router, recorded when it
