@@ -24,7 +24,7 @@
   evaluate CELL [--widths FILE] [--through STAGE]
                         one evaluation of a sizing candidate from its layout (nudgeflops/sizing.py):
                         DRC, pin access, extraction, one ngspice run, the flag test of a flagging
-                        flop at tt; the result as JSON (default
+                        flop at tt and ss; the result as JSON (default
                         widths: the cell's sizing.yaml; FILE: a YAML widths_um: {device: W um})
   size CELL [--trials N] [--seed S] [--out DIR] [--report-dir DIR] [--no-cache]
                         the sizing loop (nudgeflops/sizeloop.py): a seeded search (Optuna's TPE) over
@@ -245,9 +245,7 @@ def cmd_evaluate(args) -> int:
 
 
 def cmd_size(args) -> int:
-    from . import sizeloop, spec
-    if not spec.load(args.cell).sized:
-        raise spec.SpecError(f"{args.cell} has no sizing_start.yaml: only the flops are sized")
+    from . import sizeloop
     return sizeloop.main_size(args.cell, args.trials, args.seed, args.out, args.report_dir, args.jobs,
                               not args.no_cache)
 

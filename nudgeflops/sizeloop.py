@@ -59,10 +59,8 @@ class LoopError(RuntimeError):
 def limits(name: str) -> dict:
     """The bounds and the objective's weight from the cell's spec.yaml ``sizing:``, and whether the
     flag test is one of the bounds (a flagging flop) and at which corners."""
-    cell = spec.load(name)
-    s = cell.spec.get("sizing")
-    if not s:
-        raise spec.SpecError(f"{cell.folder / 'spec.yaml'}: no sizing section")
+    cell = sizing._cell(name)   # a cell without sizing files or without a sizing section: one error
+    s = cell.spec["sizing"]
     corners = sorted(cell.spec["flag"]["corners"]) if "flag" in cell.spec else []
     return {**{k: float(v) for k, v in s.items()}, "flagging": bool(corners), "flag_corners": corners}
 
@@ -130,23 +128,6 @@ def best(trials: list[dict]) -> dict:
 
 
 # --- the search space ----------------------------------------------------------------------------------
-def units(name: str) -> list[tuple[str, list[str], list[float]]]:
-    """(parameter name, devices, widths) per free choice: each group of ties (one W) and every
-    other device, its widths the drawable 5 nm steps from its type's least W up to its start."""
-    b = sizing.bounds(name)
-    kinds = {d["name"]: d["kind"] for d in spec.load(name).devices()}
-    groups = sizing.ties(name)
-    tied = {d for g in groups for d in g}
-    out = []
-    for group in groups + [[d] for d in b if d not in tied]:
-        lo, hi = max(b[d][0] for d in group), min(b[d][1] for d in group)
-        steps = int(round((hi - lo) / spec.GRID_UM))
-        grid = [w for w in (sizing.snap(lo + spec.GRID_UM * k) for k in range(steps + 1))
-                if not spec.not_drawable(kinds[group[0]], w)]
-        out.append(("=".join(group), group, grid))
-    return out
-
-
 def _distributions(space) -> dict:
     import optuna
     return {p: optuna.distributions.IntDistribution(0, len(grid) - 1) for p, _devs, grid in space}
@@ -179,7 +160,7 @@ def size(name: str, trials: int, seed: int, out: Path | None = None, report_dir:
     order = list(start)
     cell.layout()                      # routed here, once, before any worker draws inside it
     spec.load(flow.TAP).layout()
-    space = units(name)
+    space = sizing.choices(name)
     dists = _distributions(space)
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTUP, multivariate=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
@@ -303,16 +284,17 @@ def sizing_text(name: str, chosen: dict, start: dict, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def columns(name: str) -> list[str]:
+def columns(devices: list[str]) -> list[str]:
     return (["trial", "status", "stage", "feasible", "objective", *FIGURES, "setup_rise", "setup_fall", "flag",
-             "reason"] + [f"W_{d}_um" for d in sizing.start(name)])
+             "reason"] + [f"W_{d}_um" for d in devices])
 
 
 def write_history(name: str, history: list[dict], path: Path) -> Path:
     """Every trial so far, one row each, in trial order (written whole: a reader never sees half)."""
+    devices = list(sizing.start(name))
     buf = io.StringIO()
     w = csv.writer(buf, lineterminator="\n")
-    w.writerow(columns(name))
+    w.writerow(columns(devices))
     for rec in history:
         res, v = rec["result"], rec["verdict"]
         f = res.get("figures") or {}
@@ -324,7 +306,7 @@ def write_history(name: str, history: list[dict], path: Path) -> Path:
         row += ["" if d not in setup else ("pass" if setup[d]["pass"] else "fail") for d in ("rise", "fall")]
         row += ["" if not isinstance(flag, dict) else ("pass" if flag["pass"] else "fail")]
         row += [v["reason"]]
-        row += [f"{rec['widths_um'][d]:g}" for d in sizing.start(name)]
+        row += [f"{rec['widths_um'][d]:g}" for d in devices]
         w.writerow(row)
     return files.write_atomic(path, buf.getvalue())
 

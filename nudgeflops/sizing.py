@@ -285,26 +285,38 @@ def flag_summary(verdicts: dict[str, dict]) -> dict:
 
 
 # --- the benchmark (`make bench-size`) ---------------------------------------------------------------
-def random_candidates(name: str, count: int, seed: int) -> list[dict[str, float]]:
-    """``count`` candidates drawn uniformly from the drawable widths inside the bounds on the
-    5 nm grid (spec.not_drawable), each group of ties at one W, from a seeded generator."""
-    rng = random.Random(seed)
+def choices(name: str) -> list[tuple[str, list[str], list[float]]]:
+    """(name, devices, widths) per free choice of a candidate: each group of ties (one W) and
+    every other device, its widths the drawable 5 nm steps (spec.not_drawable) from its type's
+    least W up to its start (``bounds``). The random candidates and the sizing loop
+    (nudgeflops/sizeloop.py) draw from these."""
     b = bounds(name)
     kinds = {d["name"]: d["kind"] for d in _cell(name).devices()}
     groups = ties(name)
     tied = {d for g in groups for d in g}
-    units = groups + [[d] for d in b if d not in tied]
+    out = []
+    for group in groups + [[d] for d in b if d not in tied]:
+        lo, hi = max(b[d][0] for d in group), min(b[d][1] for d in group)
+        steps = int(round((hi - lo) / spec.GRID_UM))
+        grid = [w for w in (snap(lo + spec.GRID_UM * k) for k in range(steps + 1))
+                if not spec.not_drawable(kinds[group[0]], w)]
+        out.append(("=".join(group), group, grid))
+    return out
+
+
+def random_candidates(name: str, count: int, seed: int) -> list[dict[str, float]]:
+    """``count`` candidates drawn uniformly from ``choices`` (each group of ties at one W), from a
+    seeded generator."""
+    rng = random.Random(seed)
+    space = choices(name)
+    order = list(bounds(name))
     out = []
     for _ in range(count):
         cand = {}
-        for group in units:
-            lo = max(b[d][0] for d in group)
-            hi = min(b[d][1] for d in group)
-            kind = kinds[group[0]]
-            grid = [snap(lo + spec.GRID_UM * k) for k in range(int(round((hi - lo) / spec.GRID_UM)) + 1)]
-            w = rng.choice([g for g in grid if not spec.not_drawable(kind, g)])
+        for _name, group, grid in space:
+            w = rng.choice(grid)
             cand.update({d: w for d in group})
-        out.append({d: cand[d] for d in b})
+        out.append({d: cand[d] for d in order})
     return out
 
 

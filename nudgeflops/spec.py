@@ -294,8 +294,10 @@ def check_sizing(path: Path, sizing) -> None:
         value = sizing[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SpecError(f"{path}: sizing: {key} must be a number")
-        if key != "setup_bound_ps" and value < 0 or key in ("clk_to_q_bound_ps", "area_bound_um2") and value == 0:
-            raise SpecError(f"{path}: sizing: {key} must be {'at least 0' if key == 'energy_weight' else 'above 0'}")
+        if key == "energy_weight" and value < 0:
+            raise SpecError(f"{path}: sizing: {key} must be at least 0")
+        if key in ("clk_to_q_bound_ps", "area_bound_um2") and value <= 0:
+            raise SpecError(f"{path}: sizing: {key} must be above 0")
 
 
 def check_recipe(path: Path, recipe: dict) -> None:

@@ -178,7 +178,7 @@ def test_the_best_trial_is_the_least_feasible_objective_in_either_order():
 
 def test_the_search_space_keeps_ties_and_drawable_widths_up_to_the_start():
     name = "nudge_sc__dffsl_1"
-    space = sizeloop.units(name)
+    space = sizing.choices(name)
     start = sizing.start(name)
     covered = [d for _p, devs, _g in space for d in devs]
     assert sorted(covered) == sorted(start) and len(covered) == len(set(covered))

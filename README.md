@@ -213,9 +213,10 @@ setup copy passes 5 ps above the report's setup and fails 5 ps below, rise and f
 since the loop, the sized dffsl_1 and its own report row). That check found the report's setup
 coarse where a flop fails to capture abruptly (before its clock-to-Q has grown by 10 %):
 flopbench's two rounds left the answer on the passing copy, up to 6.5 ps high (the sized
-dffsl_1's falling D: 23.1 ps reported, captured at 18 ps, not at 16 ps by sizebench). Such a
+dffsl_1's falling D: 23.1 ps reported; `sizebench.run` on its extraction at a bound of 8, 10, ...,
+18 ps, on f949ae3, captured at 18 ps and not at 16 ps). Such a
 boundary now gets a third round (0.5 ps): the report's setup and hold moved by up to 6 ps
-(at tt: the sized dffsl_1's setup for falling D 23 -> 18 ps; the hold for falling D of dff_1,
+(`python -m nudgeflops compare` on 9de75e7 against f949ae3; at tt: the sized dffsl_1's setup for falling D 23 -> 18 ps; the hold for falling D of dff_1,
 dffsl_1 and dffcn_1, starts included, -8 -> -11 to -14 ps); dfftd_1's and dfxtp_1's boundaries
 were interpolated already and did not move. The CLK charge needs ngspice's step capped at 10 ps (20 ps read the fall 1.5 %
 low).
@@ -280,7 +281,7 @@ it. The other figures are judged at tt; the chosen sizing is then checked at tt 
 
 **The search** is Optuna's TPE sampler (optuna 5.1.0, pinned in requirements.txt), seeded, with
 the bounds given to it as constraints (`Trial.set_constraint`) so it models where the feasible
-candidates lie. Each free choice is an integer index into the drawable widths of a device (or of
+candidates lie. Each free choice (`sizing.choices`, which the benchmark's random candidates draw from too) is an integer index into the drawable widths of a device (or of
 a group of ties, `sizing.ties`) on the 5 nm grid, from its type's least W up to its start
 (0.415 um nfets left out). Trial 0 is the starting sizing (enqueued), the reference of the
 objective and the fallback if nothing beats it; the next 7 are the sampler's seeded random
@@ -326,13 +327,15 @@ workers on this 8-core machine; evaluate()'s figures at tt, the history in repor
 dff_1's history came out byte for byte the same from two runs, one on a60a9a2 and one on 1f4f08b
 with every candidate evaluated afresh (a changed evaluate() gives new cache keys). CLK
 capacitance has a floor near 1.63 / 1.47 fF in dff_1: every device at its least W gives 1.637 /
-1.477 fF (and clock-to-Q rise 438 ps, over the bound), so what CLK's pin, its li1 and the
+1.477 fF (and clock-to-Q rise 438 ps, over the bound; `python -m nudgeflops evaluate
+nudge_sc__dff_1 --widths FILE --no-cache`, every nfet 0.36 and every pfet 0.42 um, on c6d2473), so what CLK's pin, its li1 and the
 smallest clock inverter's gates hold is most of what remains. In dffsl_1 the flag test at ss
 binds: 71 of the 200 trials fail it there and nowhere at tt (66 with ERR high for falling D at
 1550 ps or later, 7 with ERR low for rising D at 1200 ps; 2 of them over the clock-to-Q bound as
 well): the shadow latch closes at other times for the two directions once the clock inverters
 shrink. The figures of both cells beside dfxtp_1 and beside their start, from the
-independent benches of flopbench.py at tt and ss, are in reports/compare_dfxtp_1.md.
+independent benches of flopbench.py at tt and ss, are in reports/compare_dfxtp_1.md (`python -m
+nudgeflops compare` on 9de75e7).
 
 **Not built: a Dask cluster.** Issue 16 asked for the same code to run on a Dask distributed
 cluster given a scheduler address. The project writes no server, and it grows by cells, drives,

@@ -53,7 +53,7 @@ Beside the kit's dfxtp_1 (and the cell at its starting sizing, where the sizing 
 --seed 1` on 1f4f08b, trial 40 of 200 (every trial in reports/sizing/nudge_sc__dff_1.csv, plotted in
 reports/sizing/nudge_sc__dff_1.png). It starts from `sizing_start.yaml` (every nfet 0.42 um, every
 pfet 0.6 um: the widths the cell is routed at) and holds clock-to-Q at tt within 435 ps and the
-setup check at 75 ps (spec.yaml `sizing:`). In the compare rows above (flopbench.py), at tt: CLK
+setup check at 75 ps (spec.yaml `sizing:`). In the compare rows above (flopbench.py, `python -m nudgeflops compare` on 9de75e7), at tt: CLK
 pin capacitance 1.84 / 1.69 -> 1.63 / 1.48 fF (rise / fall), below dfxtp_1's 1.80 / 1.64 fF;
 energy per clock with D idle 50.3 -> 47.8 fJ; clock-to-Q 396 / 327 -> 405 / 330 ps. At ss, which
 the loop does not bound: clock-to-Q 638 / 532 -> 701 / 592 ps, hold for rising D 149 -> 170 ps.

@@ -62,7 +62,7 @@ plotted in reports/sizing/nudge_sc__dffsl_1.png). It starts from `sizing_start.y
 0.42 um, every pfet 0.6 um: the widths the cell is routed at) and holds clock-to-Q at tt within
 625 ps, the setup check at 50 ps and the flag test at tt and ss with the windows stated above
 (spec.yaml `sizing:` and `flag:`); 71 of the 200 trials failed the flag test at ss. In the compare
-rows above (flopbench.py), at tt: CLK pin capacitance 1.73 / 1.63 -> 1.54 / 1.43 fF (rise / fall),
+rows above (flopbench.py, `python -m nudgeflops compare` on 9de75e7), at tt: CLK pin capacitance 1.73 / 1.63 -> 1.54 / 1.43 fF (rise / fall),
 below dfxtp_1's 1.80 / 1.64 fF; energy per clock with D idle 67.6 -> 64.6 fJ; clock-to-Q 570 / 526
 -> 563 / 531 ps. At ss, which the loop does not bound but for the flag test: clock-to-Q 818 / 858
 -> 906 / 952 ps, hold for rising D 166 -> 198 ps.
