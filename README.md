@@ -510,7 +510,8 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 290 tests, commit 9de75e7 (the sizing loop in `make test`, the sized dff_1 and dffsl_1) | **2332 s (38.9 min)** |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 290 tests, commit c1f0d41 (the review of the sizing loop) | **2117 s (35.3 min)** |
+| the same, 290 tests, commit 9de75e7 (the sizing loop in `make test`, the sized dff_1 and dffsl_1; the per-file table below) | 2332 s (38.9 min) |
 | the same, 257 tests, commit b8215b2 (the sizing loop's evaluation in `make test`; the per-cell table below) | 1516 s (25.3 min) |
 | the same, 229 tests, commit d5bcab7 (the counters' final sign-off) | 1357 s (22.6 min) |
 | the same, 227 tests, commit 1c19bb4 (the four counters signed off in `make test`) | 1282 s (21.4 min) |
