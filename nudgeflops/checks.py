@@ -96,16 +96,10 @@ def flag_stimulus(cell: spec.Cell, corner: str) -> tuple[dict[str, list[tuple[in
 
 
 def flag_sweep(cell: spec.Cell, netlist: Path, subckt: str, corner: str, work: Path) -> dict:
-    """The flag test at one corner: the sweep of arrivals and its verdict (flagbench.judge)."""
+    """The flag test at one corner (flagbench.run_test): the grid, every limit of the rules and
+    every edge located to the spec's resolution, judged by flagbench.judge."""
     from . import flagbench
-    flag = cell.spec["flag"]
-    c = flag["corners"][corner]
-    results = flagbench.sweep(netlist, subckt, spice.CORNERS[corner], work, flagbench.arrivals(flag, corner),
-                              flag["period_ps"], flag["high_ps"], flag["strobe_ps"], flag["slew_ps"],
-                              flag["load_ff"])
-    verdict = flagbench.judge(results, tuple(c["window_ps"]), c["guard_ps"], c["capture_ps"])
-    verdict["results"] = results
-    return verdict
+    return flagbench.run_test(netlist, subckt, spice.CORNERS[corner], work, cell.spec["flag"])
 
 
 def _prefix(drives: dict, strobes: list, n: int) -> tuple[dict, list]:

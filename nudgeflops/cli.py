@@ -9,8 +9,10 @@
   lib-check             the committed lib/ files equal what build writes
   timing                seconds per stage per cell, as a Markdown table
   compare               reports/compare_dfxtp_1.md: every flop beside the kit's dfxtp_1
-  window CELL           (design time) measure a flagging flop's ERR and capture edges per
-                        direction and corner, and propose its spec.yaml window, guard and capture
+  window CELL [--start] (design time) measure a flagging flop's ERR and capture edges per
+                        direction and corner (each located to 5 ps, ERR and Q read as logic levels
+                        as the flag test reads them) and propose its spec.yaml window, guard and
+                        capture; --start: a sized flop at its sizing_start.yaml
   block [BLOCK...]      place and route blocks/<block> with ORFS into build/blocks/<block>, then sign
                         it off: Magic DRC, KLayout deck, netgen LVS, STA at tt and ss on OpenRCX's
                         SPEF (default: every block); cached by content
@@ -161,12 +163,18 @@ def cmd_window(args) -> int:
         cell = spec.load(n)
         if "flag" not in cell.spec:
             raise spec.SpecError(f"{n}: no flag section in its spec.yaml")
-        paths = flow.build_cell(n)
+        if args.start and not cell.sized:
+            raise spec.SpecError(f"{n}: --start: the cell has no {cell.sizing_start_file.name}")
+        paths = flow.build_start(n) if args.start else flow.build_cell(n)
         for corner in ("tt", "ss"):
             edges = flagbench.measure_window(paths["pex_spice"], n, spice.CORNERS[corner],
-                                             flow.cell_dir(n) / "window" / corner, cell.spec["flag"])
-            print(f"{n} {corner}: rising D flagged {edges['rise']['err']}, taken up to {edges['rise']['last_new']}; "
-                  f"falling D flagged {edges['fall']['err']}, taken up to {edges['fall']['last_new']}")
+                                             paths["pex_spice"].parent.parent / "window" / corner
+                                             if args.start else flow.cell_dir(n) / "window" / corner,
+                                             cell.spec["flag"])
+            print(f"{n}{' (start)' if args.start else ''} {corner}:")
+            for d in ("rise", "fall"):
+                e = edges[d]
+                print(f"  {d} D: ERR low/high {e['on']} .. high/low {e['off']} ps; Q new/old {e['capture']} ps")
             print(f"  propose: {flagbench.propose(edges)}")
     return 0
 
@@ -284,6 +292,9 @@ def main(argv: list[str] | None = None) -> int:
         p = sub.add_parser(name)
         if name not in ("report", "lib-check", "timing", "compare", "damage", "pins", "block-report"):
             p.add_argument("cells", nargs="*")
+        if name == "window":
+            p.add_argument("--start", action="store_true",
+                           help="measure a sized flop at its sizing_start.yaml (the window the sizing loop holds)")
         if name == "block":
             p.add_argument("--signoff-only", action="store_true",
                            help="sign off the routed result already in build/blocks/<block> (no ORFS run)")

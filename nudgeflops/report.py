@@ -58,21 +58,24 @@ def _test_rows(cell: spec.Cell, sim: dict) -> list[str]:
 
 
 def flag_rows(cell: spec.Cell, flag_result: dict) -> list[str]:
-    """The flag sweep per corner: the stated window and what the sweep saw."""
+    """The flag test per corner: the stated window and what the test saw (flagbench.run_test)."""
     flag = cell.spec["flag"]
-    out = [f"Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every arrival "
-           f"from {flag['sweep_ps'][0]} to {flag['sweep_ps'][1]} ps after the rising CLK edge, "
-           f"period {flag['period_ps']} ps, high {flag['high_ps']} ps, {flag['slew_ps']} ps slews, "
-           f"{flag['load_ff']} fF on Q and ERR, both read {flag['strobe_ps']} ps after the edge. "
+    out = [f"Flag test (nudgeflops/flagbench.py): a D transition of each direction at every arrival "
+           f"of the corner's grid from {flag['sweep_ps'][0]} to {flag['sweep_ps'][1]} ps after the rising CLK "
+           f"edge and at each limit of the rules (window start and end less and beyond the guard, capture "
+           f"point either side of it), then every edge of ERR and Q located by bisection to "
+           f"{flag['resolution_ps']} ps; period {flag['period_ps']} ps, high {flag['high_ps']} ps, "
+           f"{flag['slew_ps']} ps slews, {flag['load_ff']} fF on Q and ERR, both read {flag['strobe_ps']} ps "
+           f"after the edge (low <= 20 %, high >= 80 % of VDD). "
            f"ERR valid: {' '.join(flag['valid'].split())}", "",
-           "| corner | window stated (ps) | guard (ps) | step (ps) | ERR rose for rising D / falling D (ps) "
-           "| arrivals inside / outside | wrong | verdict |", "|---|---|---|---|---|---|---|---|"]
+           "| corner | window stated (ps) | guard (ps) | step (ps) | ERR high for rising D / falling D (ps) "
+           "| arrivals simulated, inside / outside | wrong | verdict |", "|---|---|---|---|---|---|---|---|"]
     for corner in ("tt", "ss"):
         c, r = flag["corners"][corner], flag_result[corner]
         seen = r["flagged_ps"]
         fmt = lambda v: f"{v[0]:g} .. {v[1]:g}" if v else "never"
         out.append(f"| {corner} | {c['window_ps'][0]} .. {c['window_ps'][1]} | {c['guard_ps']} | {c['step_ps']} "
-                   f"| {fmt(seen['rise'])} / {fmt(seen['fall'])} | {r['inside']} / {r['outside']} "
+                   f"| {fmt(seen['rise'])} / {fmt(seen['fall'])} | {r['points']}, {r['inside']} / {r['outside']} "
                    f"| {r['n_wrong']} | {'PASS' if r['pass'] else 'FAIL'} |")
     return out
 

@@ -36,7 +36,7 @@ TEST_KEYS = {
     "flag_vectors": {"kind", "cycles", "seed", "early_ps"},
 }
 FLAG_KEYS = {"valid", "clears", "period_ps", "high_ps", "strobe_ps", "slew_ps", "load_ff", "sweep_ps", "corners",
-             "cut_node"}
+             "cut_node", "resolution_ps"}
 LIBERTY_KEYS = {"latch", "err_function", "err_from_d", "err_clear"}
 FLAG_CORNER_KEYS = {"window_ps", "guard_ps", "capture_ps", "step_ps", "model"}
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
@@ -266,6 +266,9 @@ def check_flag(path: Path, flag) -> None:
             raise SpecError(f"{where}: guard_ps {c['guard_ps']} exceeds 15% of the {width} ps window")
         if c["step_ps"] > 0.10 * width:
             raise SpecError(f"{where}: step_ps {c['step_ps']} exceeds 10% of the {width} ps window")
+        res = flag["resolution_ps"]
+        if not isinstance(res, (int, float)) or isinstance(res, bool) or not 0 < res <= c["step_ps"]:
+            raise SpecError(f"{where}: resolution_ps must be a number above 0 and at most step_ps {c['step_ps']}")
 
 
 def check_liberty(path: Path, lib) -> None:
