@@ -207,7 +207,8 @@ def check_cell(name: str) -> dict:
     result["sim"], times["sim"] = cached_json("sim", name, sim_key, lambda: simulate(cell, paths))
     if "flag" in cell.spec:
         flag_key = flow._hash(paths["pex_spice"], cell.folder / "spec.yaml",
-                              (Path(__file__).parent / "flagbench.py").read_text())
+                              (Path(__file__).parent / "flagbench.py").read_text(),
+                              (Path(spice.__file__)).read_text())   # spice.level reads ERR and Q
 
         def sweeps() -> dict:
             return {c: flag_sweep(cell, paths["pex_spice"], name, c, flow.cell_dir(name) / "flag" / c)

@@ -20,7 +20,7 @@ import math
 from pathlib import Path
 
 from . import magic
-from .spice import Corner, SimError, header, measures
+from .spice import Corner, SimError, header, level
 
 T0_PS = 1000.0   # first rising edge (captures the old value); the edge under test follows a period later
 
@@ -36,20 +36,8 @@ COPIES = 8   # flop copies in the session's circuit; each transient moves their 
 # square of the instances; eight copies load in a few seconds and run the sweep in turns)
 
 
-# ERR and Q are read at the strobe as logic levels: low at or below 20 % of VDD, high at or above
-# 80 % (the slew thresholds of the kit's Liberty: between them an edge is still under way). A value
-# between the two is no logic level; a rule that asks for one counts it as wrong (an ERR of 0.83 V
-# at ss, VDD 1.6 V, was read as "high" by a VDD/2 threshold, issue 42).
-LOW_FRAC, HIGH_FRAC = 0.20, 0.80
-
-
-def level(volts: float, vdd: float) -> int | None:
-    """1, 0, or None for a value that is neither level."""
-    if volts <= LOW_FRAC * vdd:
-        return 0
-    if volts >= HIGH_FRAC * vdd:
-        return 1
-    return None
+# ERR and Q are read at the strobe as logic levels (spice.level: low at or below 20 % of VDD,
+# high at or above 80 %); a rule that asks for a level counts a value between as wrong.
 
 
 class Sweeper:

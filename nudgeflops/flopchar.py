@@ -39,7 +39,7 @@ from . import files, magic, spec, spice, tech
 
 CLK_SLEWS_NS = (0.01, 0.0531329, 0.1224745, 0.6507428, 1.5)     # the kit's indices, 5 of 7
 LOAD_MIN_PF, LOAD_MAX_PF, N_LOADS = 0.0005, 0.16, 5              # geometric, as the kit's
-# The canary's ERR arcs: its flag window (510 ps wide at tt) is narrower than a 1.5 ns D ramp
+# The canary's ERR arcs: its flag window (469 ps wide at tt) is narrower than a 1.5 ns D ramp
 # (2.5 ns rail to rail), which it does not flag at any arrival; its ERR tables stop at 0.65 ns.
 CANARY_ERR_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428)
 CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)                           # the kit's vio_3_3_1 indices

@@ -18,9 +18,10 @@
    conventions of reports/compare_dfxtp_1.md) and the setup check at the cell's stated bound
    (spec.yaml ``sizing: setup_bound_ps``), one pass/fail copy per D direction.
 6. flag (the flagging flops): the flag test at every corner the cell's spec.yaml states a
-   window for (tt and ss), the sweep of D arrivals of nudgeflops/flagbench.py judged against
-   that corner's window, guard and capture point (checks.flag_sweep, as `make check` runs it):
-   the stated windows must hold. Both corners, because a sizing judged at tt alone moved
+   window for (tt and ss), nudgeflops/flagbench.py's grid of D arrivals, each limit of its rules
+   and each edge of ERR and Q located to the spec's resolution, judged against that corner's
+   window, guard and capture point (checks.flag_sweep, as `make check` runs it): the stated
+   windows must hold between the grid's points too. Both corners, because a sizing judged at tt alone moved
    dffsl_1's ss window past its stated end (falling D flagged up to 1600 ps after the edge
    against 1370 + 155 ps of guard), which `make check` then failed.
 7. area: the cell's sites x 0.46 um x 2.72 um.

@@ -181,11 +181,28 @@ RSHUNT = f".option rshunt={RSHUNT_OHM:g}\n"
 VECTOR_STEP_PS = 200
 
 
+# An output is read at a strobe as a logic level: low at or below 20 % of VDD, high at or above
+# 80 % (the slew thresholds of the kit's Liberty: between them an edge is still under way). A value
+# between the two is no logic level, never a bit: a VDD/2 reading once took an ERR of 0.83 V at
+# ss (VDD 1.6 V) for a flag (issue 42). The flag test and the vector tests read so.
+LOW_FRAC, HIGH_FRAC = 0.20, 0.80
+
+
+def level(volts: float, vdd: float) -> int | None:
+    """1, 0, or None for a value that is neither level."""
+    if volts <= LOW_FRAC * vdd:
+        return 0
+    if volts >= HIGH_FRAC * vdd:
+        return 1
+    return None
+
+
 def sampled_transient(netlist: Path, cell: str, corner: Corner, workdir: Path, name: str,
                       drives: dict[str, list[tuple[float, int]]], outputs: list[str],
                       strobes_ps: list[float], slew_ps: float, load_ff: float) -> list[dict[str, int]]:
     """Inputs driven by PWL sources from (time_ps, bit) changes, outputs loaded with load_ff and
-    read at each strobe as logic values (above / below VDD/2)."""
+    read at each strobe as logic levels (``level``: 1, 0, or None for a value between 20 % and
+    80 % of VDD, which equals no model value, so it is a mismatch)."""
     nets = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
     nets.update({p: p.lower() for p in list(drives) + outputs})
     stop = max(strobes_ps) + 100
@@ -209,7 +226,7 @@ wrdata {data} {' '.join(f'v({o.lower()})' for o in outputs)}
         for k, o in enumerate(outputs):
             col = [[r[2 * k], r[2 * k + 1]] for r in rows]
             v = _interp(col, t * 1e-12)
-            sample[o] = 1 if v > corner.vdd / 2 else 0
+            sample[o] = level(v, corner.vdd)
         samples.append(sample)
     return samples
 

@@ -229,3 +229,23 @@ def test_propose_covers_the_stretch_without_a_logic_level():
     c = {"window_ps": p["window_ps"], "guard_ps": p["guard_ps"], "capture_ps": p["capture_ps"], "step_ps": 50}
     v = flagbench.judged_sweep(s, {**flag, "corners": {"tt": c}}, "tt")
     assert v["pass"], v["wrong"]
+
+
+def test_an_island_of_err_between_two_grid_points_is_a_listed_miss():
+    """ERR high for falling D from 1210 to 1230 ps (outside the window beyond the guard, between
+    the grid's 1200 and 1250, both low) on a flop that is right everywhere else: no arrival the
+    test simulates lands on it, so it passes. A miss of the test, kept as a case
+    and listed in reports/unmet.md (the row "the flag test sees every arrival")."""
+    class Island(FakeSweeper):
+        def at(self, d, a):
+            r = super().at(d, a)
+            if d == "fall" and 1210 <= a <= 1230:
+                r.update(err=1, err_v=VDD)
+            return r
+    v = flagbench.judged_sweep(Island(), FLAG, "tt")
+    if v["pass"]:
+        from pathlib import Path
+        unmet = (Path(__file__).resolve().parent.parent / "reports" / "unmet.md").read_text()
+        assert "| the flag test sees every arrival |" in unmet
+    else:
+        assert any("fall 12" in w for w in v["wrong"]), v["wrong"]

@@ -113,22 +113,45 @@ def test_a_flag_test_that_misses_a_corner_of_the_spec_is_an_error():
         sizeloop.judge(r, LIM, REF)
 
 
-def test_the_sizing_judged_at_tt_alone_fails_the_flag_test_at_ss_alone():
-    """The real case behind the flag test at both corners: the loop's choice when it judged tt
-    only (tests/cases/sizing/). Its ss window ends past the stated one; tt holds; every other
-    bound is met, so the flag term alone makes it infeasible."""
+def test_the_sizing_judged_at_tt_alone_fails_the_flag_test_at_both_corners():
+    """The loop's choice when it judged tt only, on the 50 ps grid read at VDD/2 that the flag test
+    was before issue 42 (tests/cases/sizing/): that test passed it at tt and failed it at ss. With
+    the limits simulated and the edges located, its falling D is flagged past the window's end
+    plus the guard at both corners; every other bound is met, so the flag term alone makes it
+    infeasible."""
     import yaml
     name = "nudge_sc__dffsl_1"
     widths = yaml.safe_load((CASES / "sizing" / f"{name}_judged_at_tt_only.yaml").read_text())["widths_um"]
     res = sizing.evaluate(name, widths)
     assert res["status"] == "ok", res
     corners = res["flag"]["corners"]
-    assert corners["tt"]["pass"] is True and corners["ss"]["pass"] is False, corners
-    assert corners["ss"]["flagged_ps"]["fall"][1] > 1370 + 155
+    stated = spec.load(name).spec["flag"]["corners"]
+    for c in ("tt", "ss"):
+        assert corners[c]["pass"] is False, corners
+        assert corners[c]["flagged_ps"]["fall"][1] > stated[c]["window_ps"][1] + stated[c]["guard_ps"], corners[c]
     start = sizing.evaluate(name, sizing.start(name))
     v = sizeloop.judge(res, sizeloop.limits(name), start)
     assert not v["feasible"] and [k for k, x in v["violations"].items() if x > 0] == ["flag"], v
-    assert "ss fall" in v["reason"]
+    assert "tt fall" in v["reason"]
+
+
+def test_a_sizing_that_fails_the_flag_test_at_ss_alone_is_infeasible_for_that_alone():
+    """A trial of the loop (tests/cases/sizing/) whose flag test passes at tt and fails at ss
+    (rising D at ss not flagged before the window's end less its guard): the flag stage fails on
+    one corner, and the flag term alone makes it infeasible."""
+    import yaml
+    name = "nudge_sc__dffsl_1"
+    widths = yaml.safe_load((CASES / "sizing" / f"{name}_fails_at_ss_only.yaml").read_text())["widths_um"]
+    res = sizing.evaluate(name, widths)
+    assert res["status"] == "ok", res
+    corners = res["flag"]["corners"]
+    assert corners["tt"]["pass"] is True and corners["ss"]["pass"] is False, corners
+    stated = spec.load(name).spec["flag"]["corners"]["ss"]
+    assert corners["ss"]["flagged_ps"]["rise"][1] < stated["window_ps"][1] - stated["guard_ps"], corners["ss"]
+    start = sizing.evaluate(name, sizing.start(name))
+    v = sizeloop.judge(res, sizeloop.limits(name), start)
+    assert not v["feasible"] and [k for k, x in v["violations"].items() if x > 0] == ["flag"], v
+    assert "ss rise" in v["reason"] and "tt " not in v["reason"]
 
 
 def test_missing_or_garbled_figures_are_errors_never_a_pass():

@@ -16,7 +16,7 @@ C {devices/iopin.sym} 40 240 0 0 {name=p7 lab=VPB}
 C {devices/iopin.sym} 40 280 0 0 {name=p8 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN1
 L=0.15
-W=0.36
+W=0.385
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 90 0 1 {name=l_MN1_S lab=VGND}
 C {devices/lab_pin.sym} 220 60 0 1 {name=l_MN1_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 60 0 0 {name=MP1
 L=0.15
-W=0.44
+W=0.565
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 620 90 0 1 {name=l_MN2_S lab=VGND}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l_MN2_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 60 0 0 {name=MP2
 L=0.15
-W=0.51
+W=0.53
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 820 90 0 1 {name=l_MP2_D lab=ck}
 C {devices/lab_pin.sym} 820 60 0 1 {name=l_MP2_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MN3
 L=0.15
-W=0.385
+W=0.41
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1020 90 0 1 {name=l_MN3_S lab=D}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l_MN3_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 60 0 0 {name=MP3
 L=0.15
-W=0.585
+W=0.565
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1220 90 0 1 {name=l_MP3_D lab=m1}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l_MP3_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MN4
 L=0.15
-W=0.36
+W=0.41
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 220 290 0 1 {name=l_MN4_S lab=m1}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l_MN4_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 260 0 0 {name=MP4
 L=0.15
-W=0.445
+W=0.565
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 420 290 0 1 {name=l_MP4_D lab=m3}
 C {devices/lab_pin.sym} 420 260 0 1 {name=l_MP4_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MN5
 L=0.15
-W=0.39
+W=0.405
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 620 290 0 1 {name=l_MN5_S lab=VGND}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l_MN5_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 260 0 0 {name=MP5
 L=0.15
-W=0.585
+W=0.57
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 820 290 0 1 {name=l_MP5_D lab=m2}
 C {devices/lab_pin.sym} 820 260 0 1 {name=l_MP5_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MN6
 L=0.15
-W=0.39
+W=0.405
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 1020 290 0 1 {name=l_MN6_S lab=VGND}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l_MN6_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 260 0 0 {name=MP6
 L=0.15
-W=0.585
+W=0.57
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1220 290 0 1 {name=l_MP6_D lab=m3}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l_MP6_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MN7
 L=0.15
-W=0.405
+W=0.41
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 220 490 0 1 {name=l_MN7_S lab=m2}
 C {devices/lab_pin.sym} 220 460 0 1 {name=l_MN7_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 460 0 0 {name=MP7
 L=0.15
-W=0.48
+W=0.595
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 420 490 0 1 {name=l_MP7_D lab=s1}
 C {devices/lab_pin.sym} 420 460 0 1 {name=l_MP7_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 460 0 0 {name=MN8
 L=0.15
-W=0.405
+W=0.4
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 620 490 0 1 {name=l_MN8_S lab=s1}
 C {devices/lab_pin.sym} 620 460 0 1 {name=l_MN8_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 460 0 0 {name=MP8
 L=0.15
-W=0.465
+W=0.595
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -192,9 +192,9 @@ C {devices/lab_pin.sym} 820 490 0 1 {name=l_MP8_D lab=s3}
 C {devices/lab_pin.sym} 820 460 0 1 {name=l_MP8_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=MN9
 L=0.15
-W=0.395
+W=0.42
 nf=1 mult=1
-model=special_nfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l_MN9_D lab=s2}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 1020 490 0 1 {name=l_MN9_S lab=VGND}
 C {devices/lab_pin.sym} 1020 460 0 1 {name=l_MN9_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 460 0 0 {name=MP9
 L=0.15
-W=0.51
+W=0.545
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1220 490 0 1 {name=l_MP9_D lab=s2}
 C {devices/lab_pin.sym} 1220 460 0 1 {name=l_MP9_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MN10
 L=0.15
-W=0.36
+W=0.4
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 220 690 0 1 {name=l_MN10_S lab=VGND}
 C {devices/lab_pin.sym} 220 660 0 1 {name=l_MN10_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 660 0 0 {name=MP10
 L=0.15
-W=0.47
+W=0.56
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 420 690 0 1 {name=l_MP10_D lab=s3}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l_MP10_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 660 0 0 {name=MN11
 L=0.15
-W=0.4
+W=0.395
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 620 690 0 1 {name=l_MN11_S lab=VGND}
 C {devices/lab_pin.sym} 620 660 0 1 {name=l_MN11_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 660 0 0 {name=MP11
 L=0.15
-W=0.585
+W=0.53
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -258,9 +258,9 @@ C {devices/lab_pin.sym} 820 690 0 1 {name=l_MP11_D lab=Q}
 C {devices/lab_pin.sym} 820 660 0 1 {name=l_MP11_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 660 0 0 {name=MN12
 L=0.15
-W=0.365
+W=0.42
 nf=1 mult=1
-model=special_nfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l_MN12_D lab=h1}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1020 690 0 1 {name=l_MN12_S lab=D}
 C {devices/lab_pin.sym} 1020 660 0 1 {name=l_MN12_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 660 0 0 {name=MP12
 L=0.15
-W=0.565
+W=0.56
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -280,9 +280,9 @@ C {devices/lab_pin.sym} 1220 690 0 1 {name=l_MP12_D lab=h1}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l_MP12_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 860 0 0 {name=MN13
 L=0.15
-W=0.42
+W=0.41
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 830 0 1 {name=l_MN13_D lab=h3}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 220 890 0 1 {name=l_MN13_S lab=h1}
 C {devices/lab_pin.sym} 220 860 0 1 {name=l_MN13_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 860 0 0 {name=MP13
 L=0.15
-W=0.43
+W=0.515
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -302,9 +302,9 @@ C {devices/lab_pin.sym} 420 890 0 1 {name=l_MP13_D lab=h3}
 C {devices/lab_pin.sym} 420 860 0 1 {name=l_MP13_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 860 0 0 {name=MN14
 L=0.15
-W=0.42
+W=0.41
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 830 0 1 {name=l_MN14_D lab=h2}
@@ -313,7 +313,7 @@ C {devices/lab_pin.sym} 620 890 0 1 {name=l_MN14_S lab=VGND}
 C {devices/lab_pin.sym} 620 860 0 1 {name=l_MN14_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 860 0 0 {name=MP14
 L=0.15
-W=0.425
+W=0.46
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -324,9 +324,9 @@ C {devices/lab_pin.sym} 820 890 0 1 {name=l_MP14_D lab=h2}
 C {devices/lab_pin.sym} 820 860 0 1 {name=l_MP14_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 860 0 0 {name=MN15
 L=0.15
-W=0.42
+W=0.41
 nf=1 mult=1
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l_MN15_D lab=h3}
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 1020 890 0 1 {name=l_MN15_S lab=VGND}
 C {devices/lab_pin.sym} 1020 860 0 1 {name=l_MN15_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 860 0 0 {name=MP15
 L=0.15
-W=0.425
+W=0.46
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -346,9 +346,9 @@ C {devices/lab_pin.sym} 1220 890 0 1 {name=l_MP15_D lab=h3}
 C {devices/lab_pin.sym} 1220 860 0 1 {name=l_MP15_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=MN16
 L=0.15
-W=0.37
+W=0.42
 nf=1 mult=1
-model=special_nfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1030 0 1 {name=l_MN16_D lab=mx}
@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 220 1090 0 1 {name=l_MN16_S lab=Q}
 C {devices/lab_pin.sym} 220 1060 0 1 {name=l_MN16_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1060 0 0 {name=MP16
 L=0.15
-W=0.48
+W=0.595
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -368,7 +368,7 @@ C {devices/lab_pin.sym} 420 1090 0 1 {name=l_MP16_D lab=mx}
 C {devices/lab_pin.sym} 420 1060 0 1 {name=l_MP16_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1060 0 0 {name=MN17
 L=0.15
-W=0.375
+W=0.4
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 620 1090 0 1 {name=l_MN17_S lab=s1}
 C {devices/lab_pin.sym} 620 1060 0 1 {name=l_MN17_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1060 0 0 {name=MP17
 L=0.15
-W=0.555
+W=0.585
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} 820 1090 0 1 {name=l_MP17_D lab=mx}
 C {devices/lab_pin.sym} 820 1060 0 1 {name=l_MP17_B lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1060 0 0 {name=MN19
 L=0.15
-W=0.365
+W=0.395
 nf=1 mult=1
 model=special_nfet_01v8
 spiceprefix=X
@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} 1020 1090 0 1 {name=l_MN19_S lab=VGND}
 C {devices/lab_pin.sym} 1020 1060 0 1 {name=l_MN19_B lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1060 0 0 {name=MP19
 L=0.15
-W=0.42
+W=0.565
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X

@@ -1,9 +1,11 @@
 # A test input of the project's (tests/test_sizeloop.py): the sizing of nudge_sc__dffsl_1 that the
 # loop chose when it judged the flag test at tt alone (`python -m nudgeflops size nudge_sc__dffsl_1
 # --trials 200 --seed 1` on a60a9a2, trial 89). `make check` then failed it at ss: falling D was
-# flagged up to 1600 ps after the edge, past the stated window's end plus guard (1370 + 155 ps),
-# and the flag vectors at ss mismatched. evaluate() must now find its flag test failing at ss
-# and passing at tt, and the loop must call it infeasible for that alone.
+# flagged up to 1600 ps after the edge, past the window's end plus guard stated then (1370 + 155
+# ps), and the flag vectors at ss mismatched. The flag test of then (a 50 ps grid read at VDD/2)
+# passed it at tt; with each edge located (issue 42) its falling D is flagged to 1487.5 ps at tt,
+# past the window's end plus guard at tt as well. evaluate() must find its flag test failing at
+# both corners, and the loop must call it infeasible for that alone.
 widths_um:
   MN1: 0.36
   MP1: 0.42

@@ -12,6 +12,7 @@ end. No release is cut while it holds a row.
 | every flop sized by the loop | each flop's sizing.yaml chosen by `python -m nudgeflops size` (CLK pin capacitance below its start, within its spec.yaml bounds, the flag test passing) | nudge_sc__dff_1 and nudge_sc__dffsl_1 sized (README, "The sizing loop, part 2"); nudge_sc__dfftd_1 and nudge_sc__dffcn_1 still at their sizing_start.yaml (dfftd_1 carries counter4_td, whose ss setup slack is 0.059 ns; dffcn_1's layout is issue 20's) | README (The sizing loop, part 2) |
 | a sizing that changes a cell's width | area as a lever of the loop: a candidate's lanes placed and routed again (once per lane plan, cached) where its widths need more or less room | one plan per cell: every candidate is drawn inside the routing of its starting sizing and keeps its starting sites; a device above its starting W is drawn as asked and DRC judges it | README (The sizing loop, part 1) |
 | parasitic R in the benches | extraction with R and C (extresist) for characterization and the compare report | C only for every bench (README, "How each check is done" 4) | README (How each check is done) |
+| the flag test sees every arrival | ERR right at every D arrival, not only at the arrivals the test simulates | the spec's grid (50 ps; dffcn_1 tt 40 ps), every limit of the rules and every edge of ERR and Q located to 5 ps (issue 42); an island of ERR (or a gap in it) narrower than the grid step between two arrivals of the same level is not seen: tests/test_flagbench.py keeps such a case (20 ps of ERR high at 1210-1230 ps, which the test passes) | README (How each check is done 11) |
 | no silent failure of a flagging flop | for every D arrival (2 ps steps at boundaries), Q right at the strobe or ERR high, at tt and ss, D and CLK slews and loads at the Liberty extremes | not checked; counterexamples seen: dfftd_1 ss falling D at -72 ps, dffcn_1 ss rising D at +140 ps, dffcn_1 tt 300 ps D slew at -130..-60 ps | issue 17 |
 | every Liberty entry checked by an independent bench | within 10 % of an independent bench at tt and ss | only CLK->Q / A->Y re-simulated by the same benches; 5 defect kinds found (smallest-point transitions 15-63 % high, dffsl_1 CLK->ERR fall_transition, dffsl_1 CLK->Q after a flagged late D 12-26 % slow, dffsl_1 hold, min_pulse_width for one D value) | issue 18 |
 | every gate fails just past its limit | a case one step past each gate's limit (5 nm under a rule, 11 % high and low, ...) fails, one just inside passes | the blocks' sign-off gates have theirs (blocks/README.md: DRC 5 nm under m1.2 in both tools, LVS, spec 1 ps, slack 1 ps, limits, SPEF, router); the cells' checks: gross damage only (a spacing 50 nm under the rule, a delay halved) | issue 19 |
