@@ -884,7 +884,7 @@ MACRO nudge_sc__dffsl_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.969000 ;
+    ANTENNADIFFAREA 0.997050 ;
     PORT
       LAYER li1 ;
         RECT 2.890 1.275 3.060 2.310 ;
@@ -896,7 +896,7 @@ MACRO nudge_sc__dffsl_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.120000 ;
+    ANTENNAGATEAREA 0.142500 ;
     PORT
       LAYER li1 ;
         RECT 1.230 1.105 1.520 1.275 ;
@@ -910,7 +910,7 @@ MACRO nudge_sc__dffsl_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.613250 ;
+    ANTENNADIFFAREA 0.641750 ;
     PORT
       LAYER li1 ;
         RECT 14.160 1.275 14.330 2.310 ;
@@ -925,10 +925,10 @@ MACRO nudge_sc__dffsl_1
   PIN ERR
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.400350 ;
+    ANTENNADIFFAREA 0.489600 ;
     PORT
       LAYER li1 ;
-        RECT 15.560 1.275 15.730 2.400 ;
+        RECT 15.560 1.275 15.730 2.310 ;
         RECT 15.500 1.105 15.790 1.275 ;
         RECT 15.560 0.935 15.730 1.105 ;
         RECT 15.500 0.765 15.790 0.935 ;
@@ -947,7 +947,7 @@ MACRO nudge_sc__dffsl_1
       LAYER li1 ;
         RECT 0.370 0.320 0.540 2.310 ;
         RECT 0.710 1.615 0.880 1.690 ;
-        RECT 2.210 1.615 2.380 2.390 ;
+        RECT 2.210 1.615 2.380 2.310 ;
         RECT 0.710 1.445 2.380 1.615 ;
         RECT 0.710 0.855 0.880 1.445 ;
         RECT 2.210 0.320 2.380 1.445 ;
@@ -983,12 +983,12 @@ MACRO nudge_sc__dffsl_1
         RECT 9.640 1.360 9.810 1.690 ;
         RECT 8.780 0.765 8.950 1.135 ;
         RECT 9.640 0.425 9.810 1.135 ;
-        RECT 10.040 0.320 10.210 2.395 ;
+        RECT 10.040 0.320 10.210 2.310 ;
         RECT 10.380 1.360 10.550 1.690 ;
         RECT 10.380 0.765 10.550 1.135 ;
-        RECT 10.780 0.320 10.950 2.395 ;
+        RECT 10.780 0.320 10.950 2.310 ;
         RECT 11.180 1.105 11.350 1.690 ;
-        RECT 11.940 1.105 12.110 2.395 ;
+        RECT 11.940 1.105 12.110 2.310 ;
         RECT 12.280 1.365 12.450 2.295 ;
         RECT 11.180 0.935 12.110 1.105 ;
         RECT 11.180 0.855 11.350 0.935 ;

@@ -277,8 +277,18 @@ flag test at tt; judged so, the loop chose a dffsl_1 (trial 89 of `size nudge_sc
 --trials 200 --seed 1` on a60a9a2) whose ss window ended past the stated one (falling D flagged
 up to 1600 ps after the edge, against 1370 ps plus 155 ps of guard) and `make check` failed it
 at ss; that sizing is kept in tests/cases/sizing/ and a test finds the flag term alone failing
-it. The other figures are judged at tt; the chosen sizing is then checked at tt and ss by
-`make test`, as every cell is.
+it (with the edges located, issue 42, it fails at tt too: falling D flagged to 1487.5 ps). A
+trial of the run below that fails at ss alone is kept beside it, and a test finds the flag stage
+failing on that one corner and the flag term alone making it infeasible. The other figures are
+judged at tt; the chosen sizing is then checked at tt and ss by `make test`, as every cell is.
+
+**The loop chose again after issue 42.** The dffsl_1 it had chosen (trial 195 on 1f4f08b, CLK cap
+1.539 / 1.433 fF) passed the flag test of then, a 50 ps grid read at VDD/2, but flagged falling D
+up to 1484 ps at tt and left ERR at no logic level up to 1575 ps at ss, past the window's end
+plus the guard at both corners (then 1455 and 1525 ps; now 1440 and 1527 ps). With the flag test that simulates each limit and locates each
+edge to 5 ps, and dffsl_1's windows measured again at its starting sizing (spec.yaml comments),
+the loop was run again with the same seed and trial count; its choice cuts CLK capacitance by
+3-4 % where the old one claimed 11-12 %.
 
 **The search** is Optuna's TPE sampler (optuna 5.1.0, pinned in requirements.txt), seeded, with
 the bounds given to it as constraints (`Trial.set_constraint`) so it models where the feasible
@@ -315,28 +325,33 @@ candidate afresh.
 **Progress** on the terminal, a line a trial: its figures, its objective, whether it meets the
 bounds (else which bound it misses) and the best trial so far.
 
-**The committed sizings** (`python -m nudgeflops size CELL --trials 200 --seed 1` on 1f4f08b, 8
-workers on this 8-core machine; evaluate()'s figures at tt, the history in reports/sizing/):
+**The committed sizings** (`python -m nudgeflops size CELL --trials 200 --seed 1`, dff_1 on 1f4f08b,
+dffsl_1 on 313bdc0 (the work tree also held a docstring change of nudgeflops/sizing.py), 8 workers
+on this 8-core machine; evaluate()'s figures at tt, the history in reports/sizing/):
 
 | cell | chosen | CLK cap rise / fall fF | clk-to-Q rise / fall ps | energy/clock D idle fJ | trials meeting the bounds | wall time |
 |---|---|---|---|---|---|---|
 | nudge_sc__dff_1, start | trial 0 | 1.834 / 1.693 | 396 / 327 | 50.5 | | |
 | nudge_sc__dff_1, sized | trial 40 | 1.631 / 1.476 (-11.1 / -12.8 %) | 405 / 330 (bound 435) | 47.9 | 200 of 200 | 359 s |
 | nudge_sc__dffsl_1, start | trial 0 | 1.728 / 1.629 | 570 / 527 | 67.6 | | |
-| nudge_sc__dffsl_1, sized | trial 195 | 1.539 / 1.433 (-10.9 / -12.0 %) | 563 / 531 (bound 625) | 64.7 | 129 of 200 | 1588 s |
+| nudge_sc__dffsl_1, sized | trial 145 | 1.682 / 1.565 (-2.7 / -3.9 %) | 579 / 503 (bound 625) | 66.7 | 84 of 200 | 3170 s |
 
 dff_1's history came out byte for byte the same from two runs, one on a60a9a2 and one on 1f4f08b
 with every candidate evaluated afresh (a changed evaluate() gives new cache keys). CLK
 capacitance has a floor near 1.63 / 1.47 fF in dff_1: every device at its least W gives 1.637 /
 1.477 fF (and clock-to-Q rise 438 ps, over the bound; `python -m nudgeflops evaluate
 nudge_sc__dff_1 --widths FILE --no-cache`, every nfet 0.36 and every pfet 0.42 um, on c6d2473), so what CLK's pin, its li1 and the
-smallest clock inverter's gates hold is most of what remains. In dffsl_1 the flag test at ss
-binds: 71 of the 200 trials fail it there and nowhere at tt (66 with ERR high for falling D at
-1550 ps or later, 7 with ERR low for rising D at 1200 ps; 2 of them over the clock-to-Q bound as
-well): the shadow latch closes at other times for the two directions once the clock inverters
-shrink. The figures of both cells beside dfxtp_1 and beside their start, from the
-independent benches of flopbench.py at tt and ss, are in reports/compare_dfxtp_1.md (`python -m
-nudgeflops compare` on 9de75e7).
+smallest clock inverter's gates hold is most of what remains. In dffsl_1 the flag test binds:
+116 of the 200 trials fail it (93 at ss alone, 5 at tt alone, 18 at both; 1 of them over the
+clock-to-Q bound as well), and no trial fails another bound alone. Rising D at ss leaves ERR low
+or at no logic level before the window's end less the guard (1207 ps) in 64 of them, falling D
+at ss leaves ERR high or at no logic level past its end plus the guard (1527 ps) in 55, falling D
+at tt is flagged past 1440 ps in 23: the shadow latch closes at other times for the two
+directions once the clock inverters shrink, and the starting sizing itself meets the ss window
+with 5 ps to spare at both ends (the margin `window` leaves). The wall time includes a few
+minutes in which other evaluations shared the cores. The figures of both cells beside dfxtp_1
+and beside their start, from the independent benches of flopbench.py at tt and ss, are in
+reports/compare_dfxtp_1.md (`python -m nudgeflops compare` on db07f6b).
 
 **Not built: a Dask cluster.** Issue 16 asked for the same code to run on a Dask distributed
 cluster given a scheduler address. The project writes no server, and it grows by cells, drives,

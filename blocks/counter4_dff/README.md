@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 7.6 | 10.4 | 13.4 | 10.9 | 14.1 | 13.3 | 0.2 | 0.2 | 2.6 | 6.4 | 15.9 | 1.0 | 1.7 | 97.6 |
+| 8.8 | 12.2 | 15.5 | 17.1 | 20.0 | 18.6 | 0.3 | 0.2 | 3.2 | 10.6 | 29.4 | 1.1 | 2.9 | 139.9 |
 
 <!-- end of results -->

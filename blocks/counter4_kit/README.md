@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6.4 | 8.7 | 11.2 | 12.0 | 13.3 | 13.7 | 0.3 | 0.2 | 2.1 | 6.8 | 7.5 | 0.9 | 1.8 | 85.0 |
+| 8.8 | 12.0 | 12.8 | 14.7 | 16.0 | 13.4 | 0.2 | 0.0 | 2.4 | 6.9 | 13.0 | 0.8 | 2.1 | 103.1 |
 
 <!-- end of results -->

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6.4 | 7.9 | 11.0 | 11.2 | 14.8 | 12.9 | 0.2 | 0.2 | 2.1 | 7.0 | 13.4 | 0.8 | 1.6 | 89.5 |
+| 8.3 | 11.5 | 13.3 | 14.5 | 18.3 | 14.0 | 0.2 | 0.0 | 2.8 | 6.8 | 22.0 | 0.9 | 1.9 | 114.6 |
 
 <!-- end of results -->

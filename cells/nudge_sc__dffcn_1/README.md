@@ -21,12 +21,12 @@ Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.sp
 |---|---|---|---|
 | 201 cycles of random D, early or inside the window, vs the Verilog model (Q and ERR at the strobe, 1400 ps) | mismatches 0 | 0 (99 inside, 99 flagged) | 0 (99 inside, 99 flagged) |
 
-Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every arrival from -1450 to 400 ps after the rising CLK edge, period 3000 ps, high 1500 ps, 100 ps slews, 5 fF on Q and ERR, both read 1400 ps after the edge. ERR valid: ERR is valid while CLK is high: from the canary master's and the main master's closing at the rising edge (plus the XOR) to the falling edge. While CLK is low both masters follow their inputs and ERR pulses at each D transition for as long as the delay line takes.
+Flag test (nudgeflops/flagbench.py): a D transition of each direction at every arrival of the corner's grid from -1450 to 400 ps after the rising CLK edge and at each limit of the rules (window start and end less and beyond the guard, capture point either side of it), then every edge of ERR and Q located by bisection to 5 ps; period 3000 ps, high 1500 ps, 100 ps slews, 5 fF on Q and ERR, both read 1400 ps after the edge (low <= 20 %, high >= 80 % of VDD). ERR valid: ERR is valid while CLK is high: from the canary master's and the main master's closing at the rising edge (plus the XOR) to the falling edge. While CLK is low both masters follow their inputs and ERR pulses at each D transition for as long as the delay line takes.
 
-| corner | window stated (ps) | guard (ps) | step (ps) | ERR rose for rising D / falling D (ps) | arrivals inside / outside | wrong | verdict |
+| corner | window stated (ps) | guard (ps) | step (ps) | ERR high for rising D / falling D (ps) | arrivals simulated, inside / outside | wrong | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | -488 .. 22 | 73 | 40 | -410 .. 30 / -450 .. -50 | 9 / 31 | 0 | PASS |
-| ss | -948 .. 25 | 105 | 50 | -800 .. 50 / -900 .. -50 | 15 / 14 | 0 | PASS |
+| tt | -452 .. 17 | 48 | 40 | -410 .. 56.25 / -490 .. -23.125 | 112, 11 / 35 | 0 | PASS |
+| ss | -866 .. 22 | 68 | 50 | -803.125 .. 75 / -917 .. -40.25 | 99, 17 / 20 | 0 | PASS |
 
 <!-- results:end -->
 

@@ -23,12 +23,12 @@ Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.sp
 |---|---|---|---|
 | 201 cycles of random D, early or inside the window, vs the Verilog model (Q and ERR at the strobe, 1200 ps) | mismatches 0 | 0 (101 inside, 101 flagged) | 0 (101 inside, 101 flagged) |
 
-Flag sweep (nudgeflops/flagbench.py): a D transition of each direction at every arrival from -400 to 1400 ps after the rising CLK edge, period 2500 ps, high 1250 ps, 100 ps slews, 5 fF on Q and ERR, both read 1200 ps after the edge. ERR valid: ERR is valid while CLK is high, from the detector's delay after a transition to the falling edge; it is low while CLK is low (the master follows D again), but for a short glitch at each D transition while the master's node catches up.
+Flag test (nudgeflops/flagbench.py): a D transition of each direction at every arrival of the corner's grid from -400 to 1400 ps after the rising CLK edge and at each limit of the rules (window start and end less and beyond the guard, capture point either side of it), then every edge of ERR and Q located by bisection to 5 ps; period 2500 ps, high 1250 ps, 100 ps slews, 5 fF on Q and ERR, both read 1200 ps after the edge (low <= 20 %, high >= 80 % of VDD). ERR valid: ERR is valid while CLK is high, from the detector's delay after a transition to the falling edge; it is low while CLK is low (the master follows D again), but for a short glitch at each D transition while the master's node catches up.
 
-| corner | window stated (ps) | guard (ps) | step (ps) | ERR rose for rising D / falling D (ps) | arrivals inside / outside | wrong | verdict |
+| corner | window stated (ps) | guard (ps) | step (ps) | ERR high for rising D / falling D (ps) | arrivals simulated, inside / outside | wrong | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | 0 .. 1025 | 75 | 50 | 50 .. 1000 / 0 .. 1000 | 18 / 13 | 0 | PASS |
-| ss | 0 .. 930 | 100 | 50 | 50 .. 850 / -50 .. 950 | 15 / 14 | 0 | PASS |
+| tt | -9 .. 1019 | 87 | 50 | 25 .. 936.5 / -40.625 .. 984.375 | 104, 19 / 15 | 0 | PASS |
+| ss | -14 .. 920 | 135 | 50 | 37.5 .. 788.75 / -59.375 .. 881.25 | 111, 15 / 16 | 0 | PASS |
 
 <!-- results:end -->
 
