@@ -18,7 +18,7 @@ end. No release is cut while it holds a row.
 | every gate fails just past its limit | a case one step past each gate's limit (5 nm under a rule, 11 % high and low, ...) fails, one just inside passes | the blocks' sign-off gates have theirs (blocks/README.md: DRC 5 nm under m1.2 in both tools, LVS, spec 1 ps, slack 1 ps, limits, SPEF, router); the cells' checks: gross damage only (a spacing 50 nm under the rule, a delay halved) | issue 19 |
 | the blocks' figures checked by an independent bench | setup and hold slack and clock power of the routed counters (blocks/README.md) re-derived by a simulation of the extracted block that shares no code with OpenSTA, within 10 % | OpenSTA's figures only (the gates of their sign-off are checked one step past each limit) | issue 22 |
 | the flag proof in the routed counter | FLAG low for a relaxed clock, high in the predicted cycles for a squeezed one, gate level with SDF and transistor level on the extraction | not built | issue 22 |
-| the flag costs no timing | each flagging flop's clk-to-Q within 10 % of dff_1's, setup within 25 ps, at tt and ss | tt clk-to-Q rise/fall: dffsl_1 570/526 ps, dffcn_1 490/369 ps against dff_1 396/327 ps; dffcn_1 setup fall 806 ps against dff_1 43 ps | issue 23 |
+| the flag costs no timing | each flagging flop's clk-to-Q within 10 % of dff_1's, setup within 25 ps, at tt and ss | tt clk-to-Q rise/fall (reports/compare_dfxtp_1.md, `python -m nudgeflops compare` on db07f6b): dffsl_1 579/503 ps, dffcn_1 490/369 ps against dff_1 405/330 ps; dffcn_1 setup fall 806 ps against dff_1 50 ps | issue 23 |
 | ss Liberty from the kit's reference models | ss figures from libs.tech/ngspice's models, which the kit's Liberty agrees with | combined/sky130.lib.spice at ss: dfxtp_1 clk-to-Q 8-18 % faster than the kit's Liberty, so our ss figures are optimistic by about that much | README (Liberty) |
 | phase 2: temperature and voltage corners | the flops' Liberty, flag windows and checks swept over temperature (-40 .. 100 C) and supply (1.60 .. 1.95 V), ff among them | tt (1.80 V, 25 C) and ss (1.60 V, 100 C) only | README (Phase 2) |
 | phase 2: more drives and cells | the flops at a stronger drive (_2, _4), a clock buffer of ours for CTS, and the cells the mission names later | every flop at _1 only; no clock buffer of ours, so CTS puts the kit's clkbuf_4 in every block (3 per counter; TritonCTS builds with buffers only, we have inverters) | README (Phase 2) |
