@@ -177,7 +177,11 @@ def judged_sweep(sweeper, flag: dict, corner: str) -> dict:
     with every arrival simulated in ``results``."""
     c = flag["corners"][corner]
     lo, hi = flag["sweep_ps"]
-    first = sorted(set(arrivals(flag, corner)) | {round(x, 3) for x in limits(c) if lo <= x <= hi})
+    outside = [x for x in limits(c) if not lo <= x <= hi]
+    if outside:   # a rule whose limit is not simulated would go unjudged there: no verdict
+        raise SimError(f"{sweeper.cell} {corner}: the limits {outside} of the flag test's rules lie outside "
+                       f"its sweep range {lo} .. {hi} ps")
+    first = sorted(set(arrivals(flag, corner)) | {round(x, 3) for x in limits(c)})
     resolution = flag["resolution_ps"]
     results = sweeper.run([(d, a) for d in ("rise", "fall") for a in first])
     results = locate(sweeper, results, resolution, rounds_for(first, resolution))

@@ -266,6 +266,11 @@ def check_flag(path: Path, flag) -> None:
             raise SpecError(f"{where}: guard_ps {c['guard_ps']} exceeds 15% of the {width} ps window")
         if c["step_ps"] > 0.10 * width:
             raise SpecError(f"{where}: step_ps {c['step_ps']} exceeds 10% of the {width} ps window")
+        lo, hi = flag["sweep_ps"]
+        g, cap = c["guard_ps"], c["capture_ps"]
+        if not (lo <= min(start - g, cap - g) and max(end + g, cap + g) <= hi):
+            raise SpecError(f"{where}: sweep_ps {flag['sweep_ps']} must hold the window's ends and the capture "
+                            f"point less and plus the guard (the flag test simulates each)")
         res = flag["resolution_ps"]
         if not isinstance(res, (int, float)) or isinstance(res, bool) or not 0 < res <= c["step_ps"]:
             raise SpecError(f"{where}: resolution_ps must be a number above 0 and at most step_ps {c['step_ps']}")

@@ -249,3 +249,25 @@ def test_an_island_of_err_between_two_grid_points_is_a_listed_miss():
         assert "| the flag test sees every arrival |" in unmet
     else:
         assert any("fall 12" in w for w in v["wrong"]), v["wrong"]
+
+
+@pytest.mark.parametrize("sweep, ok", [([Q_LO, OUT_HI], True), ([Q_LO + 1, OUT_HI], False),
+                                       ([Q_LO, OUT_HI - 1], False)])
+def test_a_limit_outside_the_sweep_range_is_no_verdict_and_no_spec(sweep, ok):
+    """A rule whose limit lies outside the sweep range cannot be judged there: the test refuses to
+    run (never a pass), and spec.yaml's check refuses such a flag section; the range that holds
+    every limit, ends included, is accepted."""
+    from pathlib import Path
+    from nudgeflops import spec
+    flag = {**FLAG, "sweep_ps": sweep,
+            "corners": {"tt": {**FLAG["corners"]["tt"], "step_ps": 10}}}
+    full = {"valid": "v", "clears": "c", "period_ps": 2500, "high_ps": 1250, "strobe_ps": 1200,
+            "slew_ps": 100, "load_ff": 5, **flag}
+    if ok:
+        assert flagbench.judged_sweep(FakeSweeper(), flag, "tt")["n_wrong"] == 0
+        spec.check_flag(Path("spec.yaml"), full)
+    else:
+        with pytest.raises(SimError, match="outside its sweep range"):
+            flagbench.judged_sweep(FakeSweeper(), flag, "tt")
+        with pytest.raises(spec.SpecError, match="must hold the window's ends"):
+            spec.check_flag(Path("spec.yaml"), full)

@@ -457,7 +457,7 @@ machine.
    limits included), low at every arrival at or beyond the guard outside it, Q the new value at
    or before the capture point less the guard and the old one at or after it plus the guard; each
    edge of ERR located to the resolution and inside a guard band, each edge of Q inside the
-   capture point's; at least 8 arrivals inside and 8 outside. Until issue 42 the test read a 50 ps
+   capture point's; at least 8 arrivals inside and 8 outside. A limit outside the sweep range is refused, by spec.yaml's check and by the test (an error, never a verdict). Until issue 42 the test read a 50 ps
    grid at VDD/2: it passed a sized dffsl_1 whose falling D was flagged 30 ps past the guard at tt
    and a dffcn_1 that missed rising D for the first 40 ps inside the window at ss
    (tests/fixtures/c-flag-window, run by tests/test_flag_window_case.py). The windows were then
