@@ -19,7 +19,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import magic
+from . import magic, spec, spice
 from .spice import Corner, SimError, header, level
 
 T0_PS = 1000.0   # first rising edge (captures the old value); the edge under test follows a period later
@@ -48,7 +48,6 @@ class Sweeper:
 
     def __init__(self, netlist: Path, cell: str, corner: Corner, workdir: Path, period_ps: float,
                  high_ps: float, strobe_ps: float, slew_ps: float = 100, load_ff: float = 5):
-        from . import spice
         self.cell, self.corner, self.workdir = cell, corner, workdir
         self.strobe_ps = strobe_ps
         ports = magic.subckt_ports(netlist, cell)
@@ -79,7 +78,6 @@ class Sweeper:
     def run(self, points: list[tuple[str, float]]) -> list[dict]:
         """[{arrival_ps, direction, new, q, err, q_v, err_v}]: q and err the levels at the strobe
         (``level``: 1, 0 or None), q_v and err_v the volts."""
-        from . import spice
         vdd, out = self.corner.vdd, []
         for first in range(0, len(points), COPIES):
             turn = points[first:first + COPIES]
@@ -154,12 +152,9 @@ def rounds_for(arrivals_ps: list[float], resolution_ps: float) -> int:
 
 
 def limits(c: dict) -> list[float]:
-    """The arrivals where a rule of the verdict starts or ends: the window's start and end each
-    less and beyond the guard band, the capture point either side of it. Each is simulated, so
-    a rule is judged at its own limit and not only at the grid point before it."""
-    start, end = c["window_ps"]
-    g, cap = c["guard_ps"], c["capture_ps"]
-    return [start - g, start + g, end - g, end + g, cap - g, cap + g]
+    """The arrivals where a rule of the verdict starts or ends (spec.flag_limits). Each is
+    simulated, so a rule is judged at its own limit and not only at the grid point before it."""
+    return spec.flag_limits(c)
 
 
 def run_test(netlist: Path, cell: str, corner: Corner, workdir: Path, flag: dict) -> dict:

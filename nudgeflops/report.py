@@ -5,7 +5,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import flow, spec, xschem
+from . import flow, spec, spice, xschem
 
 BEGIN, END = "<!-- results:begin (written by `make`) -->", "<!-- results:end -->"
 
@@ -66,7 +66,7 @@ def flag_rows(cell: spec.Cell, flag_result: dict) -> list[str]:
            f"point either side of it), then every edge of ERR and Q located by bisection to "
            f"{flag['resolution_ps']} ps; period {flag['period_ps']} ps, high {flag['high_ps']} ps, "
            f"{flag['slew_ps']} ps slews, {flag['load_ff']} fF on Q and ERR, both read {flag['strobe_ps']} ps "
-           f"after the edge (low <= 20 %, high >= 80 % of VDD). "
+           f"after the edge (low <= {spice.LOW_FRAC * 100:g} %, high >= {spice.HIGH_FRAC * 100:g} % of VDD). "
            f"ERR valid: {' '.join(flag['valid'].split())}", "",
            "| corner | window stated (ps) | guard (ps) | step (ps) | ERR high for rising D / falling D (ps) "
            "| arrivals simulated, inside / outside | wrong | verdict |", "|---|---|---|---|---|---|---|---|"]

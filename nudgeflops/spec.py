@@ -243,6 +243,15 @@ def check_spec(path: Path, spec: dict) -> None:
         raise SpecError(f"{path}: test: missing key {sorted(missing)[0]!r}")
 
 
+def flag_limits(c: dict) -> list[float]:
+    """The arrivals where a rule of the flag test starts or ends, for one corner's statement: the
+    window's start and end each less and beyond the guard band, the capture point either side of
+    it (nudgeflops/flagbench.py simulates each; the sweep range must hold them)."""
+    start, end = c["window_ps"]
+    g, cap = c["guard_ps"], c["capture_ps"]
+    return [start - g, start + g, end - g, end + g, cap - g, cap + g]
+
+
 def check_flag(path: Path, flag) -> None:
     """The flag section of a flagging flop: the window per corner and the rules the issue sets
     on its test (guard band at most 15 % of the window on each side, steps at most 10 %)."""
@@ -267,8 +276,7 @@ def check_flag(path: Path, flag) -> None:
         if c["step_ps"] > 0.10 * width:
             raise SpecError(f"{where}: step_ps {c['step_ps']} exceeds 10% of the {width} ps window")
         lo, hi = flag["sweep_ps"]
-        g, cap = c["guard_ps"], c["capture_ps"]
-        if not (lo <= min(start - g, cap - g) and max(end + g, cap + g) <= hi):
+        if not all(lo <= x <= hi for x in flag_limits(c)):
             raise SpecError(f"{where}: sweep_ps {flag['sweep_ps']} must hold the window's ends and the capture "
                             f"point less and plus the guard (the flag test simulates each)")
         res = flag["resolution_ps"]
