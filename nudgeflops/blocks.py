@@ -141,7 +141,9 @@ def read_route_log(text: str, rpt: Path, block: str = "block") -> dict:
     total = re.findall(r"Total wire length = (\d+) um", text)
     if not counts or not total:
         raise BlockError(f"{block}: the detailed router's log has no violation count or wirelength (did it finish?)")
-    items = len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M)) if rpt.is_file() else 0
+    if not rpt.is_file():   # the router writes it on every run, empty when clean
+        raise BlockError(f"{block}: no detailed-route DRC report {rpt}")
+    items = len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M))
     return {"final_iteration": int(counts[-1]), "report_items": items,
             "by_iteration": [int(c) for c in counts], "wirelength_um": int(total[-1]),
             "wirelength_by_layer_um": layers}
@@ -174,6 +176,7 @@ def export(work: Path, block: str, out: Path) -> dict:
     odb = result_dir(work, block) / "6_final.odb"
     out.mkdir(parents=True, exist_ok=True)
     verilog = out / f"{block}.pwr.v"
+    verilog.unlink(missing_ok=True)   # only what this run writes is read
     tcl = out / "export.tcl"
     tcl.write_text(EXPORT_TCL.format(odb=odb, verilog=verilog))
     log = out / "export.log"
@@ -263,9 +266,8 @@ def signoff_gds(src: Path, dst: Path, top: str) -> dict:
 def magic_drc(gds: Path, top: str, workdir: Path) -> dict[str, int]:
     """Full DRC of the whole block, flattened so that every error is counted once wherever it
     lies in the hierarchy: {rule: error boxes}."""
-    script = f"""gds read {gds.resolve()}
-load {top}
-flatten {top}_flat
+    load = magic.load_tcl(top, before=f"gds read {gds.resolve()}\n")
+    script = f"""{load}flatten {top}_flat
 load {top}_flat
 select top cell
 drc euclidean on
@@ -278,6 +280,7 @@ foreach {{why boxes}} [drc listall why] {{
 puts "{magic.DRC_MARK}|done"
 """
     log = magic.run(script, workdir, f"drc_{top}", timeout_s=3600)
+    magic.check_load(log, top, workdir / f"drc_{top}.log")
     if f"{magic.DRC_MARK}|done" not in log:
         raise magic.MagicError(f"DRC of {top} did not finish; see {workdir}/drc_{top}.log")
     errors: dict[str, int] = {}
@@ -291,15 +294,14 @@ puts "{magic.DRC_MARK}|done"
 def magic_extract(gds: Path, top: str, workdir: Path, out: Path) -> Path:
     ext_dir = workdir / "ext"
     ext_dir.mkdir(parents=True, exist_ok=True)
-    script = f"""gds read {gds.resolve()}
-load {top}
-select top cell
-extract path {ext_dir.resolve()}
+    out.unlink(missing_ok=True)   # only what this run writes is read
+    load = magic.load_tcl(top, before=f"gds read {gds.resolve()}\n")
+    script = f"""{load}extract path {ext_dir.resolve()}
 extract all
 ext2spice lvs
 ext2spice -p {ext_dir.resolve()} -o {out.resolve()}
 """
-    magic.run(script, workdir, f"ext_{top}", timeout_s=3600)
+    magic.check_load(magic.run(script, workdir, f"ext_{top}", timeout_s=3600), top, workdir / f"ext_{top}.log")
     if not out.is_file():
         raise magic.MagicError(f"Magic extracted no netlist for {top}")
     return out
@@ -319,12 +321,16 @@ readnet verilog {verilog.resolve()} $sch
 lvs "$lay {top}" "$sch {top}" {setup} {report.resolve()}
 """)
     netgen = tech.require_tool("netgen")
+    for stale in (report, report.with_suffix(".log")):   # only what this run writes is read
+        stale.unlink(missing_ok=True)
     proc = tech.run_tool([netgen, "-batch", "source", str(tcl)], 1800, cwd=report.parent, capture_output=True,
                          text=True, stdin=subprocess.DEVNULL)
     report.with_suffix(".log").write_text(proc.stdout + proc.stderr)
     text = report.read_text() if report.is_file() else ""
     finals = re.findall(r"Final result:\s*(.*)", text)
-    final = finals[-1].strip() if finals else "no result"
+    if proc.returncode != 0 or not finals:   # no verdict is an error, never a mismatch or a match
+        raise lvs.LvsError(f"netgen gave no verdict on {top} (exit {proc.returncode}); see {report.with_suffix('.log')}")
+    final = finals[-1].strip()
     # the top-level comparison is the last one in the report
     top_part = text[text.rfind(f"Circuit 1 cell {top}") if f"Circuit 1 cell {top}" in text else 0:] if text else ""
     ok = "Circuits match uniquely" in final and "do not match" not in final \

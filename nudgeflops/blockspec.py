@@ -138,58 +138,173 @@ def sdc_path(block: str) -> Path:
 
 # --- reading back an SDC as OpenSTA/OpenROAD write it (write_sdc) ------------------------------
 _NUM = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+_NUMBER = re.compile(_NUM + r"$")
 
 
-def _ports(text: str) -> list[str]:
-    """Port names of [get_ports {a b}] / [get_ports a]."""
-    m = re.search(r"\[get_ports\s+\{([^}]*)\}\]|\[get_ports\s+([^\]]+)\]", text)
-    return (m.group(1) or m.group(2)).split() if m else []
+class SdcError(ValueError):
+    """An SDC line the reader cannot take: a command that is not SDC, or one it cannot parse.
+    Never read as a constraint met."""
+
+
+# The commands of SDC 2.1 (Synopsys Design Constraints, the command list of its manual) that the
+# spec does not state. Each one in a file is a difference from the spec (a timing exception, an
+# uncertainty, a case analysis ... changes what sign-off times), never passed over.
+SDC_OTHER = {
+    "create_generated_clock", "create_voltage_area", "current_instance", "group_path", "sdc_version",
+    "set_case_analysis", "set_clock_gating_check", "set_clock_groups", "set_clock_latency",
+    "set_clock_sense", "set_clock_transition", "set_clock_uncertainty", "set_data_check",
+    "set_disable_timing", "set_drive", "set_driving_cell", "set_false_path", "set_fanout_load",
+    "set_hierarchy_separator", "set_ideal_latency", "set_ideal_network", "set_ideal_transition",
+    "set_level_shifter_strategy", "set_level_shifter_threshold", "set_logic_dc", "set_logic_one",
+    "set_logic_zero", "set_max_area", "set_max_delay", "set_max_dynamic_power", "set_max_leakage_power",
+    "set_max_time_borrow", "set_min_capacitance", "set_min_delay", "set_min_porosity",
+    "set_min_pulse_width", "set_multicycle_path", "set_operating_conditions", "set_port_fanout_number",
+    "set_resistance", "set_sense", "set_units", "set_voltage", "set_wire_load_min_block_size",
+    "set_wire_load_mode", "set_wire_load_model", "set_wire_load_selection_group",
+}
+# the commands the spec states, with the options of the form the spec's SDC and write_sdc use
+# (option: takes a value); any other option makes the line a difference
+SDC_READ = {
+    "current_design": {},
+    "create_clock": {"-name": True, "-period": True},
+    "set_propagated_clock": {},
+    "set_input_delay": {"-clock": True, "-add_delay": False, "-max": False, "-min": False},
+    "set_output_delay": {"-clock": True, "-add_delay": False, "-max": False, "-min": False},
+    "set_input_transition": {},
+    "set_load": {"-pin_load": False},
+    "set_timing_derate": {"-early": False, "-late": False},
+    "set_max_transition": {},
+    "set_max_capacitance": {},
+    "set_max_fanout": {},
+}
+
+
+def _words(line: str) -> list[str]:
+    """Tcl words of one command: white space splits them outside [...] and {...}."""
+    words, cur, depth = [], "", []
+    for ch in line:
+        if ch in "[{":
+            depth.append(ch)
+        elif ch in "]}":
+            if not depth or {"[": "]", "{": "}"}[depth.pop()] != ch:
+                raise SdcError(f"unbalanced {ch!r} in: {line}")
+        if ch.isspace() and not depth:
+            if cur:
+                words.append(cur)
+            cur = ""
+        else:
+            cur += ch
+    if depth:
+        raise SdcError(f"unclosed {depth[-1]!r} in: {line}")
+    return words + ([cur] if cur else [])
+
+
+def _ports(word: str) -> list[str]:
+    """Port names of [get_ports {a b}] / [get_ports a]; other objects ([all_outputs], $var) are
+    kept as '(list)'."""
+    m = re.fullmatch(r"\[get_ports\s+\{([^}]*)\}\]|\[get_ports\s+([^\]]+)\]", word)
+    return (m.group(1) or m.group(2)).split() if m else ["(list)"]
+
+
+def _clock(word: str) -> str:
+    m = re.fullmatch(r"\[get_clocks\s+\{?([^}\]]+?)\}?\]", word)
+    return m.group(1).strip() if m else word
+
+
+def _number(word: str, line: str) -> float:
+    if not _NUMBER.match(word):
+        raise SdcError(f"not a number ({word!r}) in: {line}")
+    return float(word)
+
+
+def commands(text: str) -> list[str]:
+    """The commands of an SDC file, one a string (comments dropped, continued lines joined)."""
+    out, cur = [], ""
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not cur and (not line or line.startswith("#")):
+            continue
+        if line.endswith("\\"):
+            cur += line[:-1] + " "
+            continue
+        out.append((cur + line).strip())
+        cur = ""
+    if cur:
+        raise SdcError(f"the file ends inside a continued line: {cur}")
+    return [c for c in out if c]
 
 
 def read_sdc(text: str) -> dict:
     """The constraints an SDC holds, in the spec's terms. Reads what write_sdc writes (one command
     a line, values per port) and our own constraint.sdc (values on port lists): per port values are
-    kept per port so that a port with another value shows."""
-    out: dict = {"clocks": {}, "propagated": set(), "input_delay": {}, "output_delay": {},
-                 "input_transition": {}, "load": {}, "derates": {}, "limits": {}}
-    for raw in text.splitlines():
-        line = raw.split("#", 1)[0].strip()
-        if not line:
+    kept per port so that a port with another value shows. A command of SDC that the spec does not
+    state, or an option outside the spec's form, is kept in "other" (compare() lists each as a
+    difference); a command that is not SDC, or a line that does not parse, is an SdcError."""
+    out: dict = {"design": [], "clocks": {}, "propagated": set(), "input_delay": {}, "output_delay": {},
+                 "input_transition": {}, "load": {}, "derates": {}, "limits": {}, "delay_clocks": set(),
+                 "other": []}
+    for line in commands(text):
+        words = _words(line)
+        cmd, args = words[0], words[1:]
+        if cmd == "set" and len(args) == 2 and re.fullmatch(r"\w+", args[0]):
+            continue   # a Tcl variable of our own SDC (the data inputs' list), not a constraint
+        if cmd in SDC_OTHER:
+            out["other"].append(line)
             continue
-        cmd = line.split()[0]
-        if cmd == "create_clock":
-            name = re.search(r"-name\s+(\S+)", line).group(1)
-            period = float(re.search(r"-period\s+" + _NUM, line).group(1))
-            out["clocks"][name] = {"period_ns": period, "ports": _ports(line)}
-        elif cmd == "set_propagated_clock":
-            m = re.search(r"get_clocks\s+\{?([^}\]]+)\}?\]", line)
-            out["propagated"].update(m.group(1).split() if m else ["(all)"])
-        elif cmd in ("set_input_delay", "set_output_delay"):
-            value = float(re.search(r"^\S+\s+" + _NUM, line).group(1))
-            kind = "input_delay" if cmd == "set_input_delay" else "output_delay"
-            sense = "max" if "-max" in line.split() else "min" if "-min" in line.split() else "both"
-            for p in _ports(line) or ["(list)"]:
-                out[kind].setdefault(p, {})[sense] = value
-        elif cmd == "set_input_transition":
-            value = float(re.search(r"^\S+\s+" + _NUM, line).group(1))
-            for p in _ports(line) or ["(list)"]:
-                out["input_transition"][p] = value
-        elif cmd == "set_load":
-            value = float(re.search(_NUM + r"\s+\[", line).group(1))
-            for p in _ports(line) or ["(list)"]:
-                out["load"][p] = value
-        elif cmd == "set_timing_derate":
-            m = re.search(r"-(early|late)\s+" + _NUM + r"\s*$", line)
-            if not m or len(line.split()) != 3:   # any other form (per cell, per net, data only)
-                out["derates"].setdefault("other", []).append(line)
+        if cmd not in SDC_READ:
+            raise SdcError(f"not an SDC command: {line}")
+        options, values, k = {}, [], 0
+        while k < len(args):
+            w = args[k]
+            if re.fullmatch(r"-[a-z_]+", w):
+                takes = SDC_READ[cmd].get(w)
+                if takes is None:
+                    options = None
+                    break
+                options[w] = args[k + 1] if takes and k + 1 < len(args) else True
+                k += 2 if takes else 1
             else:
-                out["derates"][m.group(1)] = float(m.group(2))
-        elif cmd in ("set_max_transition", "set_max_capacitance", "set_max_fanout"):
-            value = float(re.search(r"^\S+\s+" + _NUM, line).group(1))
-            if "[current_design]" not in line:
-                out["limits"].setdefault("other", []).append(line)
+                values.append(w)
+                k += 1
+        if options is None:
+            out["other"].append(line)
+            continue
+        try:
+            if cmd == "current_design":
+                (name,) = values
+                out["design"].append(name)
+            elif cmd == "create_clock":
+                (port,) = values
+                out["clocks"][options["-name"]] = {"period_ns": _number(options["-period"], line),
+                                                   "ports": _ports(port)}
+            elif cmd == "set_propagated_clock":
+                (clocks,) = values
+                m = re.fullmatch(r"\[get_clocks\s+\{?([^}\]]+)\}?\]", clocks)
+                out["propagated"].update(m.group(1).split() if m else ["(all)"])
+            elif cmd in ("set_input_delay", "set_output_delay"):
+                value, port = values
+                kind = "input_delay" if cmd == "set_input_delay" else "output_delay"
+                sense = "max" if "-max" in options else "min" if "-min" in options else "both"
+                out["delay_clocks"].add(_clock(options["-clock"]))
+                for p in _ports(port):
+                    out[kind].setdefault(p, {})[sense] = _number(value, line)
+            elif cmd in ("set_input_transition", "set_load"):
+                value, port = values
+                for p in _ports(port):
+                    out["input_transition" if cmd == "set_input_transition" else "load"][p] = _number(value, line)
+            elif cmd == "set_timing_derate":
+                (value,) = values
+                if len(options) != 1:
+                    raise ValueError
+                out["derates"][next(iter(options))[1:]] = _number(value, line)
             else:
-                out["limits"][cmd[4:]] = value
+                value, where = values
+                if where != "[current_design]":   # a limit on some pins or clocks only
+                    out["other"].append(line)
+                else:
+                    out["limits"][cmd[4:]] = _number(value, line)
+        except (ValueError, KeyError):
+            raise SdcError(f"cannot read: {line}") from None
     return out
 
 
@@ -199,8 +314,12 @@ def compare(data: dict, used: dict, ports: dict[str, list[str]] | None = None,
     agree). ``ports``: {"inputs": [...], "outputs": [...]} of the routed block, to check that every
     port carries its value (write_sdc writes one line a port). ``require_propagated``: the SDC of
     sign-off STA, which times the routed clock tree."""
-    diffs = []
+    diffs = [f"not in the spec: {line}" for line in used["other"]]
     c, io = data["clock"], data["io"]
+    if any(d != data["block"] for d in used["design"]):
+        diffs.append(f"current_design {used['design']} instead of {data['block']}")
+    if used["delay_clocks"] - {c["name"]}:
+        diffs.append(f"I/O delays on clock(s) {sorted(used['delay_clocks'])} instead of {c['name']}")
 
     def same(a, b) -> bool:
         return a is not None and b is not None and abs(a - b) <= EXACT

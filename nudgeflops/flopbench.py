@@ -17,13 +17,14 @@ Conventions of every bench:
 """
 from __future__ import annotations
 
+import hashlib
 import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import magic, tech
+from . import files, magic, tech
 from .flow import BUILD
 from . import spice
 from .spice import CORNERS, Corner, SimError, header, measures
@@ -46,15 +47,21 @@ def kit_mag_dir() -> Path:
 
 def kit_cell_netlist(cell: str = KIT_CELL) -> Path:
     """Extract a kit cell from its .mag with every parasitic capacitance (C, no R) into
-    build/kit/<cell>/; skipped when the netlist is newer than the kit's .mag."""
+    build/kit/<cell>/; skipped when the netlist was extracted from the same .mag by the same
+    extraction code (a key of both beside it), never on file times alone."""
     mag = kit_mag_dir() / f"{cell}.mag"
     if not mag.is_file():
         raise SimError(f"the kit has no {mag}")
     workdir = BUILD / "kit" / cell
     out = workdir / f"{cell}.pex.spice"
-    if out.is_file() and out.stat().st_mtime > mag.stat().st_mtime:
+    stamp = workdir / f"{cell}.pex.key"
+    key = hashlib.sha256(mag.read_bytes() + b"\0" + Path(magic.__file__).read_bytes()).hexdigest()
+    if out.is_file() and stamp.is_file() and stamp.read_text() == key:
         return out
-    return magic.extract(cell, workdir, [kit_mag_dir()], out, parasitics=True)
+    stamp.unlink(missing_ok=True)
+    magic.extract(cell, workdir, [kit_mag_dir()], out, parasitics=True)
+    files.write_atomic(stamp, key)
+    return out
 
 
 # --- running ngspice -------------------------------------------------------------------------

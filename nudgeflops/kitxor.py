@@ -99,11 +99,18 @@ def _equal(ours: _Cell, kit: _Cell) -> bool:
 def compare(our_gds: Path, our_cells: list[str]) -> dict[str, list[str]]:
     """Map each of our cells to the kit cells it equals (empty list = distinct)."""
     kit = _kit(tech.hd_gds())
+    # an empty side compares equal to nothing: no kit cells read, or a cell of ours without
+    # shapes, is an error, never "distinct"
+    if not any(all(not r.is_empty() for r in kc.groups.values()) for kc in kit.values()):
+        raise ValueError(f"{tech.hd_gds()}: no {KIT_PREFIX}* cell with diffusion, poly and met1 read")
     layout = db.Layout()
     layout.read(str(our_gds))
     result = {}
     for name in our_cells:
-        variants = [_read(layout, name).transformed(t) for t in VARIANTS]
+        ours = _read(layout, name)
+        if all(r.is_empty() for r in ours.groups.values()):
+            raise ValueError(f"{our_gds}: cell {name} has no diffusion, poly or met1 to compare")
+        variants = [ours.transformed(t) for t in VARIANTS]
         result[name] = sorted(k for k, kc in kit.items() if any(_equal(v, kc) for v in variants))
     return result
 

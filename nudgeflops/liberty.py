@@ -825,6 +825,8 @@ def parse_liberty(text: str) -> Group:
                     g.attrs[name] = a
             else:
                 raise CharError(f"Liberty parse error near token {pos}: {t}")
+        if kind != "<file>":   # the text ended inside a group: a cut file, never a whole one
+            raise CharError(f"the Liberty text ends inside group {kind}({', '.join(args)})")
         return g
 
     top = parse_block("<file>", [])

@@ -26,6 +26,10 @@ def run(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     setup = setup or setup_file(report.parent)
     report = report.resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
+    # netgen that stops before writing leaves an older report where this one goes: only what
+    # this run writes is read
+    for stale in (report, report.with_suffix(".log")):
+        stale.unlink(missing_ok=True)
     cmd = [netgen, "-batch", "lvs", f"{layout_spice.resolve()} {layout_cell}",
            f"{schematic_spice.resolve()} {schematic_cell}", str(setup), str(report)]
     proc = tech.run_tool(cmd, 600, capture_output=True, text=True, stdin=subprocess.DEVNULL,

@@ -12,6 +12,17 @@ from pathlib import Path
 from . import files, tech
 
 DRC_MARK = "NUDGE_DRC"
+LOAD_MARK = "NUDGE_LOAD"
+# What Magic prints (its .mag and GDS readers) when a cell it was asked to load, or one of its
+# subcells, is missing or was read only in part. Magic goes on in each case: a missing cell
+# becomes a new empty one, a line it cannot parse is skipped, a layer it does not know is
+# dropped. Any of them in a run is an error of the run, never a result about the cell. (None of
+# them is in any of the 2078 logs of a full build and test run at 501d783.)
+READ_FAULTS = re.compile(r"couldn't be read|contained format error|Creating new cell|Unrecognized layer"
+                         r"|Unknown layer|Skipping bad|was truncated|Bad coordinate|can't read|assuming \d+"
+                         r"|rror while reading|[Uu]nexpected (?:end|EOF)")
+# the bounding box Magic gives a cell with nothing in it (select top cell; box values)
+EMPTY_BOX = "0 0 1 1"
 
 
 class MagicError(RuntimeError):
@@ -37,13 +48,84 @@ def _paths(search: list[Path]) -> str:
     return "\n".join(f"addpath {p.resolve()}" for p in search)
 
 
+def load_tcl(cell: str, before: str = "") -> str:
+    """Tcl that loads ``cell`` (after ``before``, e.g. a `gds read`), selects it and prints its
+    bounding box and number of instances: check_load() reads them."""
+    return f"""{before}load {cell}
+box 0 0 0 0
+select top cell
+puts "{LOAD_MARK}|box|[box values]|[llength [cellname list childinst]]"
+"""
+
+
+def check_load(log: str, cell: str, where: Path) -> None:
+    """MagicError unless the run read every cell whole and ``cell`` holds something: Magic loads
+    a missing cell as a new empty one and runs on, so that its DRC is clean and its GDS, LEF and
+    netlist empty, which no check may take for the cell. The whole output is searched (Magic
+    writes these messages to stderr, the marks to stdout, so their order is not kept; and a
+    subcell may be read after the load, when it is first expanded)."""
+    faults = [ln.strip() for ln in log.splitlines() if READ_FAULTS.search(ln)]
+    if faults:
+        raise MagicError(f"Magic could not read {cell} whole ({faults[0]}); see {where}")
+    box = [ln for ln in log.splitlines() if ln.startswith(f"{LOAD_MARK}|box|")]
+    if not box:
+        raise MagicError(f"Magic printed no bounding box of {cell}; see {where}")
+    _, _, bbox, instances = box[0].split("|")
+    if bbox == EMPTY_BOX and instances == "0":
+        raise MagicError(f"{cell} is empty in Magic (no shapes, no instances): it did not load; see {where}")
+
+
+# --- the .mag files a run reads, checked line by line before Magic sees them -----------------
+# Magic skips some lines it cannot parse without a word (a `rect` with three numbers is dropped
+# silently: the cell then loads without that shape), so every line of every .mag a run reads
+# must be one of the forms Magic writes (its .mag writer, DBio.c), with the count of numbers
+# each form has, fields split by any white space as Magic's sscanf reads them. A line of another
+# form is an error of the run.
+_INT = r"-?\d+"
+_MAG_LINE = re.compile("|".join([
+    r"magic", r"tech \S+", rf"magscale \d+ \d+", rf"timestamp {_INT}", r"<< [\w.-]+ >>",
+    rf"rect {_INT} {_INT} {_INT} {_INT}", rf"box {_INT} {_INT} {_INT} {_INT}",
+    rf"checkpaint {_INT} {_INT} {_INT} {_INT}",
+    rf"transform {_INT} {_INT} {_INT} {_INT} {_INT} {_INT}", rf"array {_INT} {_INT} {_INT} {_INT} {_INT} {_INT}",
+    r"use \S+ \S+( \S+)?", r"string \S+( .*)?", rf"port {_INT}( \S+)*",
+    rf"rlabel \S+ (s )?{_INT} {_INT} {_INT} {_INT} {_INT} \S+",
+    rf"flabel \S+ (s )?{_INT} {_INT} {_INT} {_INT} {_INT} \S+ {_INT} {_INT} {_INT} {_INT} \S+",
+]))
+
+
+def mag_files(cell: str, search: list[Path]) -> list[Path]:
+    """The .mag of ``cell`` (first on the search path, as Magic takes it) and of every cell it
+    uses, each checked line by line; MagicError on a file not found or a line of no known form."""
+    found: dict[str, Path] = {}
+    todo = [(cell, None)]
+    while todo:
+        name, hint = todo.pop()
+        if name in found:
+            continue
+        places = ([Path(hint).parent] if hint else []) + list(search)
+        path = next((d / f"{name}.mag" for d in places if (d / f"{name}.mag").is_file()), None)
+        if path is None:
+            raise MagicError(f"no {name}.mag on the search path ({', '.join(str(d) for d in search)})")
+        found[name] = path
+        lines = path.read_text().splitlines()
+        if not lines or lines[0] != "magic":
+            raise MagicError(f"{path}: not a Magic cell file (its first line is not 'magic')")
+        for number, line in enumerate(lines, 1):
+            line = " ".join(line.split())   # Magic reads its fields with sscanf: any white space
+            if not _MAG_LINE.fullmatch(line):
+                raise MagicError(f"{path}:{number}: a line of no form Magic writes: {line!r}")
+            if line.startswith("use "):
+                words = line.split()
+                todo.append((words[1], words[3] if len(words) > 3 else None))
+    return list(found.values())
+
+
 def drc(cell: str, workdir: Path, search: list[Path]) -> dict[str, int]:
     """Full DRC (style drc(full), euclidean) of the whole cell, hierarchy included:
     {rule message: number of error boxes}."""
+    mag_files(cell, search)
     script = f"""{_paths(search)}
-load {cell}
-select top cell
-drc euclidean on
+{load_tcl(cell)}drc euclidean on
 drc style drc(full)
 drc check
 drc catchup
@@ -53,6 +135,7 @@ foreach {{why boxes}} [drc listall why] {{
 puts "{DRC_MARK}|done"
 """
     log = run(script, workdir, f"drc_{cell}")
+    check_load(log, cell, workdir / f"drc_{cell}.log")
     if f"{DRC_MARK}|done" not in log:
         raise MagicError(f"DRC of {cell} did not finish; see {workdir}/drc_{cell}.log")
     errors: dict[str, int] = {}
@@ -64,23 +147,25 @@ puts "{DRC_MARK}|done"
 
 
 def write_gds(cell: str, workdir: Path, search: list[Path], gds: Path) -> Path:
+    mag_files(cell, search)
+    gds.unlink(missing_ok=True)   # only what this run writes is read
     script = f"""{_paths(search)}
-load {cell}
-gds library {cell}
+{load_tcl(cell)}gds library {cell}
 gds write {gds.resolve()}
 """
-    run(script, workdir, f"gds_{cell}")
+    check_load(run(script, workdir, f"gds_{cell}"), cell, workdir / f"gds_{cell}.log")
     if not gds.is_file():
         raise MagicError(f"Magic wrote no GDS for {cell}")
     return gds
 
 
 def write_lef(cell: str, workdir: Path, search: list[Path], lef: Path) -> Path:
+    mag_files(cell, search)
+    lef.unlink(missing_ok=True)   # only what this run writes is read
     script = f"""{_paths(search)}
-load {cell}
-lef write {lef.resolve()}
+{load_tcl(cell)}lef write {lef.resolve()}
 """
-    run(script, workdir, f"lef_{cell}")
+    check_load(run(script, workdir, f"lef_{cell}"), cell, workdir / f"lef_{cell}.log")
     if not lef.is_file():
         raise MagicError(f"Magic wrote no LEF for {cell}")
     return lef
@@ -91,9 +176,11 @@ def extract(cell: str, workdir: Path, search: list[Path], out: Path, parasitics:
     """LVS netlist (parasitics False) or the netlist with every extracted capacitance
     (cthresh 0, set after ``ext2spice lvs``, which resets the thresholds). R is not extracted.
     Extraction files go to workdir; the netlist to ``out``."""
+    mag_files(cell, search)
     ext_dir = workdir / ("pex" if parasitics else "lvs")
     ext_dir.mkdir(parents=True, exist_ok=True)
     raw = ext_dir / f"{cell}.magic.spice"
+    raw.unlink(missing_ok=True)   # only what this run writes is read
     opts = "ext2spice cthresh 0\next2spice rthresh 0" if parasitics else ""
     top = cell
     flat = ""
@@ -101,14 +188,14 @@ def extract(cell: str, workdir: Path, search: list[Path], out: Path, parasitics:
         top = f"{cell}_flat"
         flat = f"flatten {top}\nload {top}\n"
     script = f"""{_paths(search)}
-load {cell}
-{flat}extract path {ext_dir.resolve()}
+{load_tcl(cell)}{flat}extract path {ext_dir.resolve()}
 extract all
 ext2spice lvs
 {opts}
 ext2spice -p {ext_dir.resolve()} -o {raw.resolve()}
 """
-    run(script, workdir, f"ext_{'pex' if parasitics else 'lvs'}_{cell}")
+    name = f"ext_{'pex' if parasitics else 'lvs'}_{cell}"
+    check_load(run(script, workdir, name), cell, workdir / f"{name}.log")
     if not raw.is_file():
         raise MagicError(f"Magic extracted no netlist for {cell}")
     # Magic's own file stays beside the netlist; readers only ever see the finished one

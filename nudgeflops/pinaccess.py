@@ -35,10 +35,10 @@ import json
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import files, spec, tech
+from . import files, lefread, spec, tech
 from .route import dist, overlaps   # rectangle geometry, any unit
 
 ROOT = spec.ROOT
@@ -120,51 +120,13 @@ def platform() -> Platform:
                     met1_y=(tracks["met1"][2], tracks["met1"][3]), met2_x=(tracks["met2"][0], tracks["met2"][1]))
 
 
-# --- LEF -----------------------------------------------------------------------------------------
-@dataclass
-class Macro:
-    name: str
-    width: int
-    height: int
-    pins: dict[str, dict[str, list[Rect]]] = field(default_factory=dict)   # pin -> layer -> rects
-    use: dict[str, str] = field(default_factory=dict)
-    obs: dict[str, list[Rect]] = field(default_factory=dict)
-
-    @property
-    def signal_pins(self) -> list[str]:
-        return [p for p, u in self.use.items() if u in ("SIGNAL", "CLOCK")]
-
-
-def _rects(body: str) -> dict[str, list[Rect]]:
-    out: dict[str, list[Rect]] = {}
-    layer = None
-    for line in body.splitlines():
-        m = re.match(r"\s*LAYER (\S+)\s*;", line)
-        if m:
-            layer = m.group(1)
-            continue
-        m = re.match(r"\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", line)
-        if m and layer:
-            out.setdefault(layer, []).append(tuple(_nm(v) for v in m.groups()))
-    return out
+# --- LEF ---------------------------------------------------------------------------------------
+Macro = lefread.Macro
 
 
 def macros(lef_text: str, names: list[str] | None = None) -> dict[str, Macro]:
-    out = {}
-    for name, body in re.findall(r"(?ms)^MACRO (\S+)\s*\n(.*?)^END \1\s*$", lef_text):
-        if names is not None and name not in names:
-            continue
-        w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body).groups()
-        mac = Macro(name, _nm(w), _nm(h))
-        for pin, pbody in re.findall(r"(?ms)^\s*PIN (\S+)\s*\n(.*?)^\s*END \1\s*$", body):
-            use = re.search(r"USE (\w+)", pbody)
-            mac.use[pin] = use.group(1) if use else "SIGNAL"
-            mac.pins[pin] = _rects(pbody)
-        obs = re.search(r"(?ms)^\s*OBS\s*\n(.*?)^\s*END\s*$", body)
-        if obs:
-            mac.obs = _rects(obs.group(1))
-        out[name] = mac
-    return out
+    """The macros of LEF text (lefread: KLayout's LEF reader), in nm."""
+    return lefread.read(lef_text, names)
 
 
 # --- 1. the test placement -------------------------------------------------------------------------

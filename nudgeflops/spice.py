@@ -116,6 +116,10 @@ def run(deck: str, workdir: Path, name: str, timeout_s: int = 1800, measures_may
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     files.write_if_changed(workdir / ".spiceinit", SPICEINIT)
+    # the files the deck writes (wrdata, write) are removed first: a run that stops before
+    # writing them leaves nothing of an earlier run to be read as its own
+    for out in re.findall(r"(?m)^\s*(?:wrdata|write)\s+(\S+)", deck):
+        (workdir / out).unlink(missing_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with slot(str(path)):
         proc = tech.run_tool([ngspice, "-b", path.name], timeout_s, cwd=workdir, capture_output=True, text=True,
@@ -126,6 +130,9 @@ def run(deck: str, workdir: Path, name: str, timeout_s: int = 1800, measures_may
            and not (measures_may_fail and "measure" in ln.lower())]
     if proc.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {path} (exit {proc.returncode}); see {workdir / (name + '.log')}")
+    if not re.search(r"(?m)^Circuit: ", log):   # ngspice -b names the circuit it read, every run
+        raise SimError(f"ngspice read no circuit from {path} (exit {proc.returncode}, nothing printed); "
+                       f"see {workdir / (name + '.log')}")
     return log
 
 

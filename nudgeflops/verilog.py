@@ -44,6 +44,7 @@ module tb;
 endmodule
 """)
     sim = workdir / "tb.vvp"
+    sim.unlink(missing_ok=True)   # only what this run compiles is run
     comp = tech.run_tool([iverilog, "-g2012", "-o", str(sim), str(tb), str(model)], 300,
                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if comp.returncode != 0:

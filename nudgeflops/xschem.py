@@ -91,6 +91,7 @@ def netlist(sch: Path, outdir: Path) -> Path:
     # xschem keeps ~/.xschem (recent_files, rewritten as it exits: of 12 started at once on one
     # HOME, 3 exited with status 1 and no message). Each run gets a HOME of its own in its run
     # folder, so runs never share that file and the user's HOME (empty in CI) is never read.
+    out.unlink(missing_ok=True)   # only what this run writes is read
     home = outdir / "home"
     home.mkdir(parents=True, exist_ok=True)
     proc = tech.run_tool([xschem, "--rcfile", str(tech.xschemrc()), "-n", "-s", "-q", "-x",

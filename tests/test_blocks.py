@@ -258,15 +258,19 @@ def test_a_net_missing_from_the_spef_fails(block_runs, tmp_path):
     assert res["unannotated_drivers"] >= 1 and not sta.verdict(res, blockspec.load('counter4')['limits'])
 
 
-def test_route_log_gate():
+def test_route_log_gate(tmp_path):
     """0 violations passes; 1 left after the last iteration, or one item in the router's report,
-    fails; a log the router did not finish is an error, never 0."""
+    fails; a log the router did not finish, or a missing report, is an error, never 0."""
     ok = "Number of violations = 12.\nNumber of violations = 0.\nTotal wire length = 458 um.\n"
-    v = blocks.read_route_log(ok, blocks.Path("/nonexistent"))
+    rpt = tmp_path / "5_route_drc.rpt"
+    rpt.write_text("")   # what the router writes when nothing is left
+    v = blocks.read_route_log(ok, rpt)
     assert v["by_iteration"] == [12, 0] and v["wirelength_um"] == 458 and blocks.route_clean(v)
-    assert not blocks.route_clean(blocks.read_route_log(ok.replace("= 0.", "= 1."), blocks.Path("/nonexistent")))
+    assert not blocks.route_clean(blocks.read_route_log(ok.replace("= 0.", "= 1."), rpt))
     with pytest.raises(blocks.BlockError):
-        blocks.read_route_log("Number of violations = 12.\n", blocks.Path("/nonexistent"))
+        blocks.read_route_log("Number of violations = 12.\n", rpt)
+    with pytest.raises(blocks.BlockError, match="no detailed-route DRC report"):
+        blocks.read_route_log(ok, tmp_path / "none.rpt")
 
 
 def test_route_report_items_fail(tmp_path):

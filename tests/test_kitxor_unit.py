@@ -41,3 +41,22 @@ def test_planted_copies_found_nudged_copy_distinct(tmp_path):
     assert KIT_CELL in found["nudge_sc__planted_1"]
     assert KIT_CELL in found["nudge_sc__planted_m"]
     assert found["nudge_sc__planted_moved"] == []
+
+
+
+def test_an_empty_cell_or_an_empty_kit_is_an_error_not_distinct(tmp_path, monkeypatch):
+    """A cell with no shapes in the compared layers equals no kit cell: an error, not 'distinct'.
+    A kit GDS that holds no kit cell leaves nothing to compare with: an error too."""
+    import pytest
+    from nudgeflops import kitxor, tech
+
+    planted = _planted_gds(tmp_path)   # made from the real kit, before the kit is swapped below
+    out = db.Layout()
+    out.create_cell("nudge_sc__empty_1")
+    empty = tmp_path / "empty.gds"
+    out.write(str(empty))
+    with pytest.raises(ValueError, match="nudge_sc__empty_1 has no diffusion"):
+        kitxor.compare(empty, ["nudge_sc__empty_1"])
+    monkeypatch.setattr(tech, "hd_gds", lambda: empty)
+    with pytest.raises(ValueError, match="no sky130_fd_sc_hd__"):
+        kitxor.compare(planted, ["nudge_sc__planted_1"])

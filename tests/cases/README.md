@@ -9,3 +9,7 @@ OBS, and OpenROAD found no access point on it): tests/test_pin_access.py shows t
 exit 1; `fake_magic/noextract/magic`: a Magic whose extraction scripts fail (every other script
 runs in the real Magic). tests/test_sizing.py shows that the sizing loop's evaluation returns
 either as an error of the candidate, with the message and the log, and goes on.
+
+`fake_silent/<tool>/<tool>` (magic, netgen, klayout, xschem, ngspice, openroad): a tool that exits 0
+and writes nothing. tests/test_garbled_inputs.py puts one on PATH beside the real outputs of an
+earlier run and shows the check is an error, never a verdict read from the older file (issue 43).
