@@ -400,3 +400,20 @@ def test_silent_simulator_in_a_damage_case_is_an_error_row(built, monkeypatch):
     row = damage.guarded_case("nudge_sc__tap_1", "contact", "nsubdiffcont")
     assert row["checks"] == {} and row["error"].startswith("SimError"), row
     assert damage.verdict([row])["errors"] == [row]
+
+
+# --- the Liberty reader, which the re-simulation check and the STA of the blocks' spec read ---
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_a_cut_or_garbled_liberty_is_an_error(corner):
+    from nudgeflops import liberty
+    text = liberty.lib_path(corner).read_text()
+    lib = liberty.parse_liberty(text)   # the control
+    assert {g.args[0] for g in lib.groups if g.kind == "cell"} == set(CELLS)
+    cell_at = [m.start() for m in re.finditer(r"(?m)^\s*cell\s*\(", text)]
+    cuts = {"at_a_cell": text[: cell_at[len(cell_at) // 2]],          # whole groups, the last ones missing
+            "in_a_statement": text[: len(text) // 2],
+            "a_brace_lost": text.replace("}", "", 1),
+            "an_attribute_garbled": text.replace(" : ", " ", 1)}
+    for name, cut in cuts.items():
+        with pytest.raises((liberty.CharError, IndexError)):
+            liberty.parse_liberty(cut)

@@ -515,7 +515,8 @@ machine.
    `;`, the file cut, the macro or a pin removed; each of the five SDC commands alone on every
    block's SDC, three options outside the spec's form, six lines that are not SDC or do not parse;
    each kind of simulation test (and the flag test) on a netlist missing, empty, without `.ends`,
-   with a device line cut; and magic, KLayout, netgen, xschem, ngspice and OpenROAD each replaced
+   with a device line cut; each committed Liberty cut before a cell, cut in a statement, with a
+   brace lost or an attribute garbled; and magic, KLayout, netgen, xschem, ngspice and OpenROAD each replaced
    by a program that exits 0 and writes nothing (`tests/cases/fake_silent/`), beside the real
    outputs of an earlier run, in the cells' checks, the blocks' sign-off steps and a damage case.
 
