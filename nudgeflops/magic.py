@@ -97,13 +97,12 @@ def mag_files(cell: str, search: list[Path]) -> list[Path]:
     """The .mag of ``cell`` (first on the search path, as Magic takes it) and of every cell it
     uses, each checked line by line; MagicError on a file not found or a line of no known form."""
     found: dict[str, Path] = {}
-    todo = [(cell, None)]
+    todo: list[tuple[str, list[Path]]] = [(cell, [])]
     while todo:
-        name, hint = todo.pop()
+        name, hints = todo.pop()
         if name in found:
             continue
-        places = ([Path(hint).parent] if hint else []) + list(search)
-        path = next((d / f"{name}.mag" for d in places if (d / f"{name}.mag").is_file()), None)
+        path = next((d / f"{name}.mag" for d in hints + list(search) if (d / f"{name}.mag").is_file()), None)
         if path is None:
             raise MagicError(f"no {name}.mag on the search path ({', '.join(str(d) for d in search)})")
         found[name] = path
@@ -116,7 +115,13 @@ def mag_files(cell: str, search: list[Path]) -> list[Path]:
                 raise MagicError(f"{path}:{number}: a line of no form Magic writes: {line!r}")
             if line.startswith("use "):
                 words = line.split()
-                todo.append((words[1], words[3] if len(words) > 3 else None))
+                # a `use` may name where its cell was: a folder (or file), absolute or relative to
+                # this file's folder; Magic looks there first, then on its search path
+                hints = []
+                if len(words) > 3:
+                    for h in (Path(words[3]), path.parent / words[3]):
+                        hints += [h, h.parent]
+                todo.append((words[1], hints))
     return list(found.values())
 
 
