@@ -600,6 +600,7 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 426 tests, commit bf91eff (issue 43's last code change), the machine otherwise idle | 3287 s (54.8 min), 426 passed |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 426 tests, commit 77a31bd (issue 43: tests/test_garbled_inputs.py, 109 s of it on 2 cores), the machine otherwise idle | **3709 s (61.8 min), 426 passed: over the 60-minute limit here** |
 | `.ci/run` on 2 cores, 349 tests, commit 931d8a3 (issue 42), its first 54 minutes sharing its two cores and the simulator slots with a left-over run of another clone (so not a measure of what CI costs) | 4490 s (74.8 min), 349 passed |
 | the same, 346 tests, commit 3cd31c4 (issue 42: the flag test that locates edges, dffsl_1 sized again), with a second test run on the machine's other 6 cores for its first 28 minutes | 3462 s (57.7 min), 346 passed |
@@ -611,7 +612,7 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 | the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
 | its review, 496c89d, 202 tests | 1043 s (17.4 min) |
 
-Issue 42's runs were not timed on an otherwise idle machine: the two below 77a31bd's ran beside other work. 77a31bd's run was the first on an idle machine since, and it took 3709 s: on this machine's two cores, CI is over its 60-minute limit (a row of reports/unmet.md). The landing CI of 501d783 reported 1933 s; its machine is not this one. Its slowest stages on 2 cores: the Liberty characterization (test_liberty's first test, 1063 s), the four counters (405 s), the cells' checks (254 s), the damage suite (242 s), the sizing loop's tests (198 + 166 + 87 s). Where they spent more than before: the flag test (grid, limits and edge search) in test_cells, test_sizing and test_sizeloop, and tests/test_flag_window_case.py (the case's two decks and the flag test on its extractions, about 3 minutes on 2 cores).
+Issue 42's runs were not timed on an otherwise idle machine: the two below 77a31bd's ran beside other work. 77a31bd's run was the first on an idle machine since, and it took 3709 s; bf91eff's, which runs the same tests, took 3287 s on the same idle machine. So on this machine's two cores CI sits at its 60-minute limit, over it once and 5 minutes under it once, with no margin (a row of reports/unmet.md). The landing CI of 501d783 reported 1933 s; its machine is not this one. Its slowest stages on 2 cores: the Liberty characterization (test_liberty's first test, 1063 s), the four counters (405 s), the cells' checks (254 s), the damage suite (242 s), the sizing loop's tests (198 + 166 + 87 s). Where they spent more than before: the flag test (grid, limits and edge search) in test_cells, test_sizing and test_sizeloop, and tests/test_flag_window_case.py (the case's two decks and the flag test on its extractions, about 3 minutes on 2 cores).
 
 Per pytest stage in the 2332 s and the 1516 s runs (a session fixture's work counts to the first
 file that asks for it: test_blocks builds every cell, then places, routes and signs off the four

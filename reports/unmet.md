@@ -22,5 +22,5 @@ end. No release is cut while it holds a row.
 | ss Liberty from the kit's reference models | ss figures from libs.tech/ngspice's models, which the kit's Liberty agrees with | combined/sky130.lib.spice at ss: dfxtp_1 clk-to-Q 8-18 % faster than the kit's Liberty, so our ss figures are optimistic by about that much | README (Liberty) |
 | phase 2: temperature and voltage corners | the flops' Liberty, flag windows and checks swept over temperature (-40 .. 100 C) and supply (1.60 .. 1.95 V), ff among them | tt (1.80 V, 25 C) and ss (1.60 V, 100 C) only | README (Phase 2) |
 | phase 2: more drives and cells | the flops at a stronger drive (_2, _4), a clock buffer of ours for CTS, and the cells the mission names later | every flop at _1 only; no clock buffer of ours, so CTS puts the kit's clkbuf_4 in every block (3 per counter; TritonCTS builds with buffers only, we have inverters) | README (Phase 2) |
-| CI within 60 minutes on 2 cores, shown with margin | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, an otherwise idle machine, well under 60 min | 3709 s (61.8 min) on 77a31bd (issue 43), 426 passed, on this machine's two cores with nothing else running: over the limit; the landing CI reported 1933 s on 501d783 on its own machine (README, Timing) | README (Timing) |
+| CI within 60 minutes on 2 cores, shown with margin | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, an otherwise idle machine, well under 60 min | 426 tests on this machine's two cores, nothing else running: 3709 s (61.8 min, over the limit) on 77a31bd, 3287 s (54.8 min) on bf91eff, the same tests; the landing CI reported 1933 s on 501d783 on its own machine (README, Timing) | README (Timing) |
 | faults live in tests, not in the package | every planted fault a patch that a test applies to a copy; no damage generator, fault switch or damage command in nudgeflops/ | nudgeflops/damage.py (spacing_cut, contact_removed, labels_swapped, inner_node_cut, _lef_pin_moved), liberty.halved, blockdamage.py (spacing_copy, swapped_netlist, sdc_with), pinaccess.with_obstructions and cut_to, sizing.evaluate's `edit=` hook, checks.simulate's `subckt=` and `prefix_cycles=`, `python -m nudgeflops damage` and NUDGE_ROUTE_DEBUG are in the package | issue 32 |
