@@ -267,28 +267,10 @@ def magic_drc(gds: Path, top: str, workdir: Path) -> dict[str, int]:
     """Full DRC of the whole block, flattened so that every error is counted once wherever it
     lies in the hierarchy: {rule: error boxes}."""
     load = magic.load_tcl(top, before=f"gds read {gds.resolve()}\n")
-    script = f"""{load}flatten {top}_flat
-load {top}_flat
-select top cell
-drc euclidean on
-drc style drc(full)
-drc check
-drc catchup
-foreach {{why boxes}} [drc listall why] {{
-    puts "{magic.DRC_MARK}|[llength $boxes]|$why"
-}}
-puts "{magic.DRC_MARK}|done"
-"""
+    script = f"{load}flatten {top}_flat\nload {top}_flat\nselect top cell\n{magic.DRC_TCL}"
     log = magic.run(script, workdir, f"drc_{top}", timeout_s=3600)
     magic.check_load(log, top, workdir / f"drc_{top}.log")
-    if f"{magic.DRC_MARK}|done" not in log:
-        raise magic.MagicError(f"DRC of {top} did not finish; see {workdir}/drc_{top}.log")
-    errors: dict[str, int] = {}
-    for line in log.splitlines():
-        if line.startswith(magic.DRC_MARK + "|") and line != f"{magic.DRC_MARK}|done":
-            _, count, why = line.split("|", 2)
-            errors[why] = errors.get(why, 0) + int(count)
-    return errors
+    return magic.drc_counts(log, top, workdir / f"drc_{top}.log")
 
 
 def magic_extract(gds: Path, top: str, workdir: Path, out: Path) -> Path:

@@ -17,14 +17,13 @@ Conventions of every bench:
 """
 from __future__ import annotations
 
-import hashlib
 import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import files, magic, tech
+from . import flow, magic, tech
 from .flow import BUILD
 from . import spice
 from .spice import CORNERS, Corner, SimError, header, measures
@@ -48,19 +47,14 @@ def kit_mag_dir() -> Path:
 def kit_cell_netlist(cell: str = KIT_CELL) -> Path:
     """Extract a kit cell from its .mag with every parasitic capacitance (C, no R) into
     build/kit/<cell>/; skipped when the netlist was extracted from the same .mag by the same
-    extraction code (a key of both beside it), never on file times alone."""
+    extraction code (flow.cached: a key of both, never file times)."""
     mag = kit_mag_dir() / f"{cell}.mag"
     if not mag.is_file():
         raise SimError(f"the kit has no {mag}")
     workdir = BUILD / "kit" / cell
     out = workdir / f"{cell}.pex.spice"
-    stamp = workdir / f"{cell}.pex.key"
-    key = hashlib.sha256(mag.read_bytes() + b"\0" + Path(magic.__file__).read_bytes()).hexdigest()
-    if out.is_file() and stamp.is_file() and stamp.read_text() == key:
-        return out
-    stamp.unlink(missing_ok=True)
-    magic.extract(cell, workdir, [kit_mag_dir()], out, parasitics=True)
-    files.write_atomic(stamp, key)
+    flow.cached("kit_pex", cell, flow._hash(mag), [out],
+                lambda: magic.extract(cell, workdir, [kit_mag_dir()], out, parasitics=True))
     return out
 
 

@@ -125,12 +125,21 @@ def mag_files(cell: str, search: list[Path]) -> list[Path]:
     return list(found.values())
 
 
-def drc(cell: str, workdir: Path, search: list[Path]) -> dict[str, int]:
-    """Full DRC (style drc(full), euclidean) of the whole cell, hierarchy included:
-    {rule message: number of error boxes}."""
+def run_on(cell: str, search: list[Path], body: str, workdir: Path, name: str,
+           outputs: tuple[Path, ...] = ()) -> str:
+    """Magic on one cell: every .mag it reads checked (mag_files), the outputs of an earlier run
+    removed, the cell loaded (load_tcl) before the Tcl ``body``, the load checked (check_load);
+    what Magic printed."""
     mag_files(cell, search)
-    script = f"""{_paths(search)}
-{load_tcl(cell)}drc euclidean on
+    for out in outputs:   # only what this run writes is read
+        out.unlink(missing_ok=True)
+    log = run(f"{_paths(search)}\n{load_tcl(cell)}{body}", workdir, name)
+    check_load(log, cell, workdir / f"{name}.log")
+    return log
+
+
+# full DRC of the selected cell, hierarchy included, each rule's error boxes printed (drc_counts)
+DRC_TCL = f"""drc euclidean on
 drc style drc(full)
 drc check
 drc catchup
@@ -139,10 +148,12 @@ foreach {{why boxes}} [drc listall why] {{
 }}
 puts "{DRC_MARK}|done"
 """
-    log = run(script, workdir, f"drc_{cell}")
-    check_load(log, cell, workdir / f"drc_{cell}.log")
+
+
+def drc_counts(log: str, cell: str, where: Path) -> dict[str, int]:
+    """{rule message: error boxes} that DRC_TCL printed; MagicError when it did not finish."""
     if f"{DRC_MARK}|done" not in log:
-        raise MagicError(f"DRC of {cell} did not finish; see {workdir}/drc_{cell}.log")
+        raise MagicError(f"DRC of {cell} did not finish; see {where}")
     errors: dict[str, int] = {}
     for line in log.splitlines():
         if line.startswith(DRC_MARK + "|") and line != f"{DRC_MARK}|done":
@@ -151,26 +162,22 @@ puts "{DRC_MARK}|done"
     return errors
 
 
+def drc(cell: str, workdir: Path, search: list[Path]) -> dict[str, int]:
+    """Full DRC (style drc(full), euclidean) of the whole cell, hierarchy included:
+    {rule message: number of error boxes}."""
+    log = run_on(cell, search, DRC_TCL, workdir, f"drc_{cell}")
+    return drc_counts(log, cell, workdir / f"drc_{cell}.log")
+
+
 def write_gds(cell: str, workdir: Path, search: list[Path], gds: Path) -> Path:
-    mag_files(cell, search)
-    gds.unlink(missing_ok=True)   # only what this run writes is read
-    script = f"""{_paths(search)}
-{load_tcl(cell)}gds library {cell}
-gds write {gds.resolve()}
-"""
-    check_load(run(script, workdir, f"gds_{cell}"), cell, workdir / f"gds_{cell}.log")
+    run_on(cell, search, f"gds library {cell}\ngds write {gds.resolve()}\n", workdir, f"gds_{cell}", (gds,))
     if not gds.is_file():
         raise MagicError(f"Magic wrote no GDS for {cell}")
     return gds
 
 
 def write_lef(cell: str, workdir: Path, search: list[Path], lef: Path) -> Path:
-    mag_files(cell, search)
-    lef.unlink(missing_ok=True)   # only what this run writes is read
-    script = f"""{_paths(search)}
-{load_tcl(cell)}lef write {lef.resolve()}
-"""
-    check_load(run(script, workdir, f"lef_{cell}"), cell, workdir / f"lef_{cell}.log")
+    run_on(cell, search, f"lef write {lef.resolve()}\n", workdir, f"lef_{cell}", (lef,))
     if not lef.is_file():
         raise MagicError(f"Magic wrote no LEF for {cell}")
     return lef
@@ -181,26 +188,20 @@ def extract(cell: str, workdir: Path, search: list[Path], out: Path, parasitics:
     """LVS netlist (parasitics False) or the netlist with every extracted capacitance
     (cthresh 0, set after ``ext2spice lvs``, which resets the thresholds). R is not extracted.
     Extraction files go to workdir; the netlist to ``out``."""
-    mag_files(cell, search)
     ext_dir = workdir / ("pex" if parasitics else "lvs")
     ext_dir.mkdir(parents=True, exist_ok=True)
     raw = ext_dir / f"{cell}.magic.spice"
-    raw.unlink(missing_ok=True)   # only what this run writes is read
     opts = "ext2spice cthresh 0\next2spice rthresh 0" if parasitics else ""
-    top = cell
     flat = ""
     if flatten:   # extresist and flat R+C want one level; the flat copy is never saved
-        top = f"{cell}_flat"
-        flat = f"flatten {top}\nload {top}\n"
-    script = f"""{_paths(search)}
-{load_tcl(cell)}{flat}extract path {ext_dir.resolve()}
+        flat = f"flatten {cell}_flat\nload {cell}_flat\n"
+    body = f"""{flat}extract path {ext_dir.resolve()}
 extract all
 ext2spice lvs
 {opts}
 ext2spice -p {ext_dir.resolve()} -o {raw.resolve()}
 """
-    name = f"ext_{'pex' if parasitics else 'lvs'}_{cell}"
-    check_load(run(script, workdir, name), cell, workdir / f"{name}.log")
+    run_on(cell, search, body, workdir, f"ext_{'pex' if parasitics else 'lvs'}_{cell}", (raw,))
     if not raw.is_file():
         raise MagicError(f"Magic extracted no netlist for {cell}")
     # Magic's own file stays beside the netlist; readers only ever see the finished one
