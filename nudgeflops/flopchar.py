@@ -5,16 +5,22 @@ loaded once and every table point is a transient with its sources changed by ``a
 setup search costs a transient a step instead of a model load a step (loading the kit's models
 takes about 8 s; a transient of twelve dff_1 copies under 1 s).
 
+- D histories (HISTORIES): before the edge that captures it, D changed while CLK was low, or
+  while CLK was high after the edge before. A latch open while CLK is high (dffsl_1's shadow)
+  holds the new D at the edge in the second and the old one in the first, and Q's edge is slower
+  after it; clock-to-Q, setup and hold are measured in both and each table holds the worse
+  (``worst``).
 - timing: one copy of the cell per output load (Q and ERR carry the same load); one transient
   per CLK slew, the D slew equal to it. It gives CLK->Q (rising_edge) delay and transition
-  tables, Q's internal power, the CLK and D pin capacitances, CLK's internal power, and for the
-  flagging flops the D->ERR (combinational, non-unate) and CLK->ERR (the edge that clears ERR)
-  tables. The events of a transient are listed in ``timing_events``.
-- constraints: one copy per (kind, D slew): setup and hold for D rising and falling. For each
+  tables (Q rising and falling in each history), Q's internal power, the CLK and D pin
+  capacitances, CLK's internal power, and for the flagging flops the D->ERR (combinational,
+  non-unate) and CLK->ERR (the edge that clears ERR) tables. The events of a transient are
+  listed in ``timing_events``.
+- constraints: one copy per (kind, history, D slew): setup and hold for D rising and falling. For each
   CLK slew, a coarse scan (every COARSE_STEP_PS over SCAN_PS; after the first CLK slew over the
   answer there +- RESCAN_PS, the whole range again if that does not bound it) finds the largest
   D-to-CLK time at which clock-to-Q is pushed out by more than PUSHOUT over its relaxed value
-  (or Q is wrong), then BISECT_ROUNDS bisections narrow it, and the value is interpolated
+  in the same history (or Q is wrong), then BISECT_ROUNDS bisections narrow it, and the value is interpolated
   linearly in clock-to-Q between the last failing and first passing time (flopbench's rule: the
   constraint is the last push-out, wherever it lies).
 - pulse: the narrowest high and low CLK pulse (50 %-50 %) after which Q still takes D with
@@ -44,6 +50,10 @@ LOAD_MIN_PF, LOAD_MAX_PF, N_LOADS = 0.0005, 0.16, 5              # geometric, as
 CANARY_ERR_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428)
 CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)                           # the kit's vio_3_3_1 indices
 CONSTRAINT_LOAD_PF = 0.005
+# The two histories a D may have before the edge that captures it: it changed while CLK was low,
+# or while CLK was high after the edge before (past that edge's hold). Clock-to-Q, setup and hold
+# are measured in both; each table holds the worse (worst()).
+HISTORIES = ("low", "high")
 SETTLE_PS = {"tt": 8000.0, "ss": 12000.0}  # after an edge: Q at the largest load moves 20-80 %
                                             # in 1.5 ns (tt), 2.8 ns (ss); a shadow flop clears ERR through Q
 PUSHOUT = 0.10              # the kit's violation_delay_degrade_pct
@@ -167,6 +177,12 @@ def timing_events(cell: spec.Cell, corner: spice.Corner, slew_ns: float, flag_at
     - the canary (ERR pulses on D while CLK is low): D changes inside the stated window before
       e4 (rising) and e5 (falling): ERR rises (D->ERR, rise only), is held while CLK is high
       and is cleared by the falling edge.
+    Q's edges (``q``: name, edge, Q's transition, history) are taken in both histories a D may
+    have before the edge that captures it (HISTORIES): it changed while CLK was low (e2, e3), or
+    while CLK was high, after the edge before (a flop whose ERR follows D then flags it as a late
+    arrival: e7 and e8 above; every other flop: D rises mid-high of its last edge and falls
+    mid-high of the next, and two more edges capture them). A latch that is open while CLK is high
+    (dffsl_1's shadow) holds the new D at the edge in the second history and the old in the first.
     """
     style = err_style(cell) if with_err else None
     r = ramp_ps(slew_ns)
@@ -178,6 +194,7 @@ def timing_events(cell: spec.Cell, corner: spice.Corner, slew_ns: float, flag_at
     vdd = corner.vdd
     d_edges = [(t[1] + 1.5 * H, 1, r), (t[2] + 1.5 * H, 0, r)]
     err = []          # (name, trigger time, ERR edge "rise"|"fall")
+    q = [("qr", t[2], "rise", "low"), ("qf", t[3], "fall", "low")]
     n_edges = 4
     if style and style["err_from_d"] == "high":
         a = r / 2 + S
@@ -190,10 +207,11 @@ def timing_events(cell: spec.Cell, corner: spice.Corner, slew_ns: float, flag_at
                 ("d_f_err_r", t[5] + a, "rise"), ("d_r_err_f", t[5] + b, "fall")]
         if style["err_clear"] == "rising":
             err += [("clr_1", t[7], "fall"), ("clr_2", t[8], "fall")]
-            n_edges = 9
         else:
             err += [("clr_1", t[6] + H, "fall"), ("clr_2", t[7] + H, "fall")]
-            n_edges = 8
+        # the late arrivals of e6's and e7's high phases are captured by e7 (Q falls) and e8
+        q += [("qf_h", t[7], "fall", "high"), ("qr_h", t[8], "rise", "high")]
+        n_edges = 9
     elif style and style["err_from_d"] == "low":
         # While CLK is low a D change only pulses ERR (until the delay line catches up): at a
         # large load that pulse is a runt, no arc. The arc is the flagged capture: D changes
@@ -207,10 +225,16 @@ def timing_events(cell: spec.Cell, corner: spice.Corner, slew_ns: float, flag_at
         n_edges = 6
     elif style:
         raise spec.SpecError(f"{cell.name}: liberty.err_from_d must be high or low")
+    if not any(h == "high" for *_x, h in q):
+        # D rises mid-high of the last edge so far (Q=0 there) and falls mid-high of the next
+        k = n_edges - 1
+        d_edges += [(t[k] + H / 2, 1, r), (t[k + 1] + H / 2, 0, r)]
+        q += [("qr_h", t[k + 1], "rise", "high"), ("qf_h", t[k + 2], "fall", "high")]
+        n_edges += 2
     stop = t[n_edges - 1] + H + r + S      # the last falling edge may clear ERR
     clk = _clock(t[:n_edges], [x + H for x in t[:n_edges]], r, vdd, stop)
     return {"flag_at": flag_at, "settle": S, "t": t, "H": H, "ramp": r, "stop": stop, "clk": clk,
-            "d": _pwl(d_edges, 0, vdd, stop), "d_edges": d_edges, "err": err}
+            "d": _pwl(d_edges, 0, vdd, stop), "d_edges": d_edges, "err": err, "q": q}
 
 
 def flag_arrivals(cell: spec.Cell, corner: spice.Corner) -> list[float]:
@@ -247,10 +271,9 @@ def _timing_transient(s: spice.Session, ev: dict, si: int, nl: int, mid: tuple, 
     s.tran(TIMING_STEP_PS, ev["stop"])
     meas = []
     for j in range(nl):
-        meas += _delay_meas(f"qr{j}", f"q_{j}", t[2], "rise", vdd, r)
-        meas += _delay_meas(f"qf{j}", f"q_{j}", t[3], "fall", vdd, r)
-        meas += [f"tran qhi{j} FIND v(q_{j}) AT={(t[2] + H - r) * 1e-12:.6g}",
-                 f"tran qlo{j} FIND v(q_{j}) AT={(t[3] + H - r) * 1e-12:.6g}"]
+        for name, at, edge, _history in ev["q"]:
+            meas += _delay_meas(f"{name}{j}", f"q_{j}", at, edge, vdd, r)
+            meas.append(f"tran lv_{name}{j} FIND v(q_{j}) AT={(at + H - r) * 1e-12:.6g}")   # Q's level after it
         # supply energy of the rising halves (e1 idle, e2 Q rises, e3 Q falls) and
         # e0's falling half (idle): FROM half a ramp before the edge, for H
         for name, start in (("e1", t[1] - r / 2), ("e2", t[2] - r / 2), ("e3", t[3] - r / 2),
@@ -329,6 +352,8 @@ def _timing_run(cell, netlist, corner, slews_ns, loads, deck, workdir, q_only=Fa
     keys_q = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
     for k in keys_q:
         out["tables"][f"Q:CLK:{k}"] = grid()
+    # Q's tables in each history (the Liberty's hold the worse of the two: worst())
+    out["q_history"] = {h: {k: grid() for k in keys_q} for h in HISTORIES}
     out["power"]["Q:rise"], out["power"]["Q:fall"] = grid(), grid()
     if style:
         for k in (keys_q if style["err_from_d"] == "high" else ("cell_rise", "rise_transition")):
@@ -352,17 +377,23 @@ def _timing_run(cell, netlist, corner, slews_ns, loads, deck, workdir, q_only=Fa
                 out.setdefault("flag_at_ps", []).append(ev["flag_at"])
             for j, c in enumerate(loads):
                 where = f"{cell.name} {corner.name} CLK slew {slew:g} ns, load {c:g} pF"
-                need = [f"dl_qr{j}", f"dl_qf{j}", f"tr_qr{j}", f"tr_qf{j}", f"qhi{j}", f"qlo{j}"]
-                missing = [k for k in need if k not in m]
-                if missing or m[f"qhi{j}"] < 0.9 * vdd or m[f"qlo{j}"] > 0.1 * vdd:
-                    raise FlopError(f"{where}: Q did not rise and fall as clocked ({missing or 'levels'}); "
-                                    f"see {workdir}")
+                for name, _at, edge, _h in ev["q"]:
+                    missing = [k for k in (f"dl_{name}{j}", f"tr_{name}{j}", f"lv_{name}{j}") if k not in m]
+                    level = m.get(f"lv_{name}{j}")
+                    if missing or (level < 0.9 * vdd if edge == "rise" else level > 0.1 * vdd):
+                        raise FlopError(f"{where}: Q did not {edge} as clocked at {name} ({missing or 'level'}); "
+                                        f"see {workdir}")
                 tb = out["tables"]
                 if si is not None:
-                    tb["Q:CLK:cell_rise"][si][j] = m[f"dl_qr{j}"] * 1e9
-                    tb["Q:CLK:cell_fall"][si][j] = m[f"dl_qf{j}"] * 1e9
-                    tb["Q:CLK:rise_transition"][si][j] = m[f"tr_qr{j}"] * 1e9
-                    tb["Q:CLK:fall_transition"][si][j] = m[f"tr_qf{j}"] * 1e9
+                    got = {h: {} for h in HISTORIES}
+                    for name, _at, edge, h in ev["q"]:
+                        got[h][f"cell_{edge}"] = m[f"dl_{name}{j}"] * 1e9
+                        got[h][f"{edge}_transition"] = m[f"tr_{name}{j}"] * 1e9
+                    for k in keys_q:
+                        for h in HISTORIES:
+                            out["q_history"][h][k][si][j] = got[h][k]
+                        tb[f"Q:CLK:{k}"][si][j] = worst([got[h][k] for h in HISTORIES])
+                    # Q's internal power: e2 and e3, the captures after a D change while CLK was low
                     e = {k: -m[f"{k}_{j}"] * vdd * 1e12 for k in ("e1", "e2", "e3", "f0")}   # pJ
                     half_cv2 = 0.5 * c * vdd ** 2
                     out["power"]["Q:rise"][si][j] = e["e2"] - e["e1"] - half_cv2
@@ -390,6 +421,14 @@ def _timing_run(cell, netlist, corner, slews_ns, loads, deck, workdir, q_only=Fa
     return out
 
 
+def worst(values: list[float]) -> float:
+    """The value a Liberty table holds over the D histories of one point: the largest (a delay,
+    a transition, a setup or a hold time: the larger is the one STA must assume)."""
+    if not values:
+        raise FlopError("no history measured at this point")
+    return max(values)
+
+
 # --- setup and hold ----------------------------------------------------------------------------
 KINDS = {  # kind: (D before the edge under test = the value edge 1 captured, Q's edge then)
     "setup_rise": (0, "rise"), "setup_fall": (1, "fall"),
@@ -397,15 +436,16 @@ KINDS = {  # kind: (D before the edge under test = the value edge 1 captured, Q'
 }
 
 
-def _constraint_copies(d_slews) -> list[tuple[str, int, float]]:
-    return [(k, di, sl) for k in KINDS for di, sl in enumerate(d_slews)]
+def _constraint_copies(d_slews) -> list[tuple[str, str, int, float]]:
+    return [(k, h, di, sl) for k in KINDS for h in HISTORIES for di, sl in enumerate(d_slews)]
 
 
 def _constraint_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner, d_slews) -> str:
-    lines = [_header(corner, netlist, f"{cell.name} setup and hold: one copy per kind and D slew") + TIMING_OPTIONS,
-             "Vdd vdd 0 {vdd}\n", "Vclk clk 0 PWL(0 0 1n 0)\n"]
-    for n, (kind, di, sl) in enumerate(_constraint_copies(d_slews)):
-        lines += [f"* copy {n}: {kind}, D slew {sl:g} ns\n", f"Vd{n} d{n} 0 PWL(0 0 1n 0)\n",
+    lines = [_header(corner, netlist, f"{cell.name} setup and hold: one copy per kind, D history and D slew")
+             + TIMING_OPTIONS, "Vdd vdd 0 {vdd}\n", "Vclk clk 0 PWL(0 0 1n 0)\n"]
+    for n, (kind, hist, di, sl) in enumerate(_constraint_copies(d_slews)):
+        lines += [f"* copy {n}: {kind}, D changed while CLK was {hist}, D slew {sl:g} ns\n",
+                  f"Vd{n} d{n} 0 PWL(0 0 1n 0)\n",
                   _x(netlist, cell.name, str(n), "vdd", "clk", f"d{n}"),
                   f"Cq{n} q_{n} 0 {CONSTRAINT_LOAD_PF:g}p\n"]
         if "ERR" in cell.pins:
@@ -414,20 +454,51 @@ def _constraint_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner, d_sle
     return "".join(lines)
 
 
-def _constraint_waves(kind: str, x: float | None, d_ramp: float, clk_ramp: float, vdd: float,
-                      d_ramp_max: float):
-    """Edge 1 (e1) captures v0; edge 2 (e2) must capture 1-v0. Setup: D changes x ps before
-    e2 (x None: RELAXED_PS). Hold: D changes RELAXED_PS before e2 and back x ps after it
-    (None: never). The clock is shared by every copy: its times depend on the slowest D."""
-    v0, _ = KINDS[kind]
+# The high history's D changes (the value edge 2 takes, in edge 1's high phase; a setup copy's return
+# to the old value while CLK is low) are fast edges: what they leave is a state, not a slew.
+HIGH_AFTER_PS = 1500.0      # after edge 1: past its hold (every hold found must be shorter: checked)
+HIGH_SETTLE_PS = 1000.0     # between that change and edge 1's falling edge (a latch takes it, ERR settles)
+RETURN_AFTER_PS = 300.0     # after the falling edge, a setup copy's D returns to the old value
+PRIOR_RAMP_PS = ramp_ps(0.1)
+
+
+def constraint_times(clk_ramp: float, d_ramp_max: float) -> dict:
+    """The moments (ps, 50 % points) of a constraint transient: e1 captures the old value v0, a
+    high-history D takes 1-v0 at ``high`` (CLK high), CLK falls at ``fall``, a high-history setup
+    copy's D returns to v0 at ``back``, the tested change comes near e2."""
     e1 = clk_ramp / 2 + 300.0
-    e2 = e1 + RELAXED_PS + 1000.0 + d_ramp_max
-    stop = e2 + clk_ramp + 3000.0    # Q has settled; a hold copy's D returning later does not matter
-    if kind.startswith("setup"):
-        edges = [(e2 - (RELAXED_PS if x is None else x), 1 - v0, d_ramp)]
+    high = e1 + HIGH_AFTER_PS
+    fall = high + PRIOR_RAMP_PS / 2 + HIGH_SETTLE_PS + clk_ramp / 2
+    back = fall + clk_ramp / 2 + RETURN_AFTER_PS + PRIOR_RAMP_PS / 2
+    e2 = back + PRIOR_RAMP_PS / 2 + 1000.0 + RELAXED_PS + d_ramp_max / 2
+    return {"e1": e1, "high": high, "fall": fall, "back": back, "e2": e2,
+            "stop": e2 + clk_ramp + 3000.0}   # Q has settled; a hold copy's D returning later does not matter
+
+
+def _constraint_waves(kind: str, hist: str, x: float | None, d_ramp: float, clk_ramp: float, vdd: float,
+                      d_ramp_max: float):
+    """Edge 1 (e1) captures v0; edge 2 (e2) must capture 1-v0. The D before e2 changed while CLK
+    was low (hist "low": D holds v0 through e1's high phase) or high (hist "high": D takes 1-v0 in
+    e1's high phase; a setup copy's D returns to v0 while CLK is low, before its tested change).
+    Setup: D changes to 1-v0 x ps before e2 (x None: RELAXED_PS; the high history's relaxed copy
+    keeps the 1-v0 it took in the high phase). Hold: D has 1-v0 (from RELAXED_PS before e2, or from
+    the high phase) and goes back to v0 x ps after e2 (None: never). The clock is shared by every
+    copy: its times depend on the slowest D."""
+    v0, _ = KINDS[kind]
+    tm = constraint_times(clk_ramp, d_ramp_max)
+    e2 = tm["e2"]
+    edges = []
+    if hist == "high":
+        edges.append((tm["high"], 1 - v0, PRIOR_RAMP_PS))
+        if kind.startswith("setup") and x is not None:
+            edges += [(tm["back"], v0, PRIOR_RAMP_PS), (e2 - x, 1 - v0, d_ramp)]
+    elif kind.startswith("setup"):
+        edges.append((e2 - (RELAXED_PS if x is None else x), 1 - v0, d_ramp))
     else:
-        edges = [(e2 - RELAXED_PS, 1 - v0, d_ramp)] + ([] if x is None else [(e2 + x, v0, d_ramp)])
-    return e1, e2, stop, _pwl(edges, v0, vdd, stop)
+        edges.append((e2 - RELAXED_PS, 1 - v0, d_ramp))
+    if kind.startswith("hold") and x is not None:
+        edges.append((e2 + x, v0, d_ramp))
+    return tm["e1"], tm["fall"], e2, tm["stop"], _pwl(edges, v0, vdd, tm["stop"])
 
 
 def constraints(cell: spec.Cell, netlist: Path, corner: spice.Corner, clk_slews=CONSTRAINT_SLEWS_NS,
@@ -436,7 +507,7 @@ def constraints(cell: spec.Cell, netlist: Path, corner: spice.Corner, clk_slews=
     deck = _constraint_deck(cell, netlist, corner, d_slews)
     plan = {"bench": "constraints", "cell": cell.name, "corner": corner.name, "clk": list(clk_slews),
             "d": list(d_slews), "scan": SCAN_PS, "coarse": COARSE_STEP_PS, "rounds": BISECT_ROUNDS, "rescan": RESCAN_PS,
-            "pushout": PUSHOUT, "relaxed": RELAXED_PS, "step": STEP_PS}
+            "pushout": PUSHOUT, "relaxed": RELAXED_PS, "step": STEP_PS, "histories": list(HISTORIES)}
     wd = workdir or WORK / corner.name / cell.name / "constraints"   # a run folder per bench
     return _cached(netlist, deck, plan, lambda: _constraint_run(cell, netlist, corner, list(clk_slews),
                                                                  list(d_slews), deck, wd))
@@ -445,8 +516,8 @@ def constraints(cell: spec.Cell, netlist: Path, corner: spice.Corner, clk_slews=
 def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) -> dict:
     vdd = corner.vdd
     copies = _constraint_copies(d_slews)
-    out = {k: [[0.0] * len(d_slews) for _ in clk_slews] for k in KINDS}
-    out["clk_slews"], out["d_slews"] = clk_slews, d_slews
+    grid = lambda: [[0.0] * len(d_slews) for _ in clk_slews]  # noqa: E731
+    by_hist = {h: {k: grid() for k in KINDS} for h in HISTORIES}
     with spice.Session(deck, workdir, f"constraints_{corner.name}") as s:
         for ci, cs in enumerate(clk_slews):
             cr = ramp_ps(cs)
@@ -454,20 +525,21 @@ def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) ->
             def run(xs: list[float | None]) -> list[float | None]:
                 """Clock-to-Q of each copy for its x, None where Q ended wrong or never moved."""
                 alters, meas, stop = [], [], 0.0
-                for n, ((kind, di, sl), x) in enumerate(zip(copies, xs)):
-                    e1, e2, stop, d = _constraint_waves(kind, x, ramp_ps(sl), cr, vdd, ramp_ps(max(d_slews)))
+                for n, ((kind, hist, di, sl), x) in enumerate(zip(copies, xs)):
+                    e1, fall, e2, stop, d = _constraint_waves(kind, hist, x, ramp_ps(sl), cr, vdd,
+                                                              ramp_ps(max(d_slews)))
                     alters.append(f"alter @vd{n}[pwl] = {spice.pwl_vector(d)}")
                     edge = KINDS[kind][1].upper()
                     meas += [f"tran tcq{n} TRIG AT={e2 * 1e-12:.6g} TARG v(q_{n}) VAL={vdd / 2:g} {edge}=1 "
                              f"TD={(e2 - cr / 2) * 1e-12:.6g}",
                              f"tran qend{n} FIND v(q_{n}) AT={(stop - 1) * 1e-12:.6g}"]
-                clk = _clock([e1, e2], [e1 + (e2 - e1) / 2], cr, vdd, stop)
+                clk = _clock([e1, e2], [fall], cr, vdd, stop)
                 alters.append(f"alter @vclk[pwl] = {spice.pwl_vector(clk)}")
                 s.cmd("\n".join(alters))
                 s.tran(STEP_PS, stop)
                 m = s.meas(meas)
                 res = []
-                for n, (kind, _di, _sl) in enumerate(copies):
+                for n, (kind, _h, _di, _sl) in enumerate(copies):
                     want_high = KINDS[kind][1] == "rise"
                     ok = f"tcq{n}" in m and f"qend{n}" in m and (m[f"qend{n}"] > vdd / 2) == want_high
                     res.append(m[f"tcq{n}"] * 1e12 if ok else None)
@@ -487,7 +559,7 @@ def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) ->
             scan, tcq = [], []
             if ci > 0:   # each copy's scan centred on its answer at the CLK slew before
                 scan = [-RESCAN_PS + COARSE_STEP_PS * i for i in range(int(2 * RESCAN_PS / COARSE_STEP_PS) + 1)]
-                centre = [out[kind][ci - 1][di] * 1000 for kind, di, _sl in copies]
+                centre = [by_hist[h][kind][ci - 1][di] * 1000 for kind, h, di, _sl in copies]
                 tcq = [run([c + o for c in centre]) for o in scan]
             if ci == 0 or not bounded(scan, tcq):   # the whole range (the answer moved further)
                 centre = [0.0] * len(copies)
@@ -498,11 +570,11 @@ def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) ->
                     x += COARSE_STEP_PS
                 tcq = [run([x] * len(copies)) for x in scan]
             lo, hi, t_lo, t_hi = [], [], [], []
-            for n, (kind, di, sl) in enumerate(copies):
+            for n, (kind, hist, di, sl) in enumerate(copies):
                 ok = [v[n] is not None and v[n] <= limit[n] for v in tcq]
                 if not ok[-1] or ok[0]:
                     span = (centre[n] + scan[0], centre[n] + scan[-1])
-                    raise FlopError(f"{cell.name} {corner.name} {kind} (CLK {cs:g} ns, D {sl:g} ns): no "
+                    raise FlopError(f"{cell.name} {corner.name} {kind}, {hist} history (CLK {cs:g} ns, D {sl:g} ns): no "
                                     f"boundary inside {span[0]:g}..{span[1]:g} ps; see {workdir}")
                 k = len(scan) - 1
                 while ok[k - 1]:
@@ -518,12 +590,20 @@ def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) ->
                         hi[n], t_hi[n] = mids[n], v
                     else:
                         lo[n], t_lo[n] = mids[n], v
-            for n, (kind, di, _sl) in enumerate(copies):
+            for n, (kind, hist, di, _sl) in enumerate(copies):
                 if t_lo[n] is None:
                     value = hi[n]
                 else:
                     value = lo[n] + (hi[n] - lo[n]) * (t_lo[n] - limit[n]) / (t_lo[n] - t_hi[n])
-                out[kind][ci][di] = value / 1000.0
+                by_hist[hist][kind][ci][di] = value / 1000.0
+    longest_hold_ps = max(v * 1000 for h in HISTORIES for k in KINDS if k.startswith("hold")
+                          for row in by_hist[h][k] for v in row)
+    if longest_hold_ps >= HIGH_AFTER_PS - PRIOR_RAMP_PS:
+        raise FlopError(f"{cell.name} {corner.name}: a hold of {longest_hold_ps:.0f} ps reaches the high history's "
+                        f"D change {HIGH_AFTER_PS:g} ps after edge 1 (that change would not be past edge 1's hold)")
+    out = {k: [[worst([by_hist[h][k][ci][di] for h in HISTORIES]) for di in range(len(d_slews))]
+               for ci in range(len(clk_slews))] for k in KINDS}
+    out["clk_slews"], out["d_slews"], out["by_history"] = clk_slews, d_slews, by_hist
     return out
 
 

@@ -31,6 +31,25 @@ def block_runs():
 
 
 @pytest.fixture(scope="session")
+def libs():
+    """The tt and ss Liberty texts, regenerated (cached decks make this quick after the first run)."""
+    from nudgeflops import liberty
+    return liberty.liberty_texts(["tt", "ss"])
+
+
+@pytest.fixture(scope="session")
+def lib_files(libs, tmp_path_factory):
+    """The regenerated Liberty texts as files (tests/test_liberty.py, tests/test_d_history.py)."""
+    from nudgeflops import liberty
+    folder = tmp_path_factory.mktemp("lib")
+    paths = {}
+    for c, text in libs.items():
+        paths[c] = folder / liberty.lib_path(c).name
+        paths[c].write_text(text)
+    return paths
+
+
+@pytest.fixture(scope="session")
 def cells():
     from nudgeflops import spec
     return spec.all_cells()

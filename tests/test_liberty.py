@@ -23,22 +23,6 @@ def off_grid(cell_name: str) -> tuple[float, float]:
     return liberty.off_grid(cell_name)
 
 
-@pytest.fixture(scope="session")
-def libs():
-    """The tt and ss Liberty texts, regenerated (cached decks make this quick after the first run)."""
-    return liberty.liberty_texts(CORNERS)
-
-
-@pytest.fixture(scope="session")
-def lib_files(libs, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lib")
-    paths = {}
-    for c, text in libs.items():
-        paths[c] = folder / liberty.lib_path(c).name
-        paths[c].write_text(text)
-    return paths
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", INVERTERS + FLOPS)
 def test_resim_off_grid(lib_files, cell, corner):
