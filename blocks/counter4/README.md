@@ -28,20 +28,20 @@ Files: `counter4.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk), `
 |---|---|
 | die / core area | 6400.0 um2 / 2927.81 um2 |
 | cell area (flops, logic, clock buffers) | 335.32 um2, of it flops 175.17 um2 |
-| cells by kind | 257 nudge_sc fill/decap, 4 nudge_sc flop, 40 nudge_sc tap, 124 nudge_sc tap (as 1-site filler), 3 sky130_fd_sc_hd clock buffer, 21 sky130_fd_sc_hd logic |
+| cells by kind | 260 nudge_sc fill/decap, 4 nudge_sc flop, 40 nudge_sc tap, 124 nudge_sc tap (as 1-site filler), 3 sky130_fd_sc_hd clock buffer, 21 sky130_fd_sc_hd logic |
 | cells that work | 4 x nudge_sc__dffsl_1, 1 x sky130_fd_sc_hd__a21bo_2, 1 x sky130_fd_sc_hd__a21oi_1, 2 x sky130_fd_sc_hd__and2b_1, 7 x sky130_fd_sc_hd__buf_2, 3 x sky130_fd_sc_hd__clkbuf_4, 1 x sky130_fd_sc_hd__mux2_2, 1 x sky130_fd_sc_hd__mux2_4, 1 x sky130_fd_sc_hd__nand3_1, 1 x sky130_fd_sc_hd__nand3b_1, 1 x sky130_fd_sc_hd__nand4_1, 3 x sky130_fd_sc_hd__nor2_1, 1 x sky130_fd_sc_hd__or4_1, 1 x sky130_fd_sc_hd__xnor2_1 |
-| routed wirelength | 529 um (met1 238, met2 224, met3 47, met4 19) |
-| detailed route: violations after each iteration | 8, 0 |
+| routed wirelength | 532 um (met1 232, met2 256, met3 30, met4 13) |
+| detailed route: violations after each iteration | 6, 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
-| setup slack tt / ss | 4.387 ns / 2.602 ns |
-| hold slack tt / ss | 0.514 ns / 1.008 ns |
-| power at tt (report_power): clock tree / flops / total | 18.80 / 29.78 / 52.63 uW |
+| setup slack tt / ss | 4.378 ns / 2.581 ns |
+| hold slack tt / ss | 0.628 ns / 1.144 ns |
+| power at tt (report_power): clock tree / flops / total | 18.80 / 29.79 / 52.63 uW |
 | FLAG | not measured yet: the flag proof in the routed counter is issue 22 (reports/unmet.md) |
 
 Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8.8 | 11.8 | 15.3 | 16.0 | 24.2 | 17.1 | 0.3 | 0.0 | 3.3 | 9.8 | 29.3 | 1.2 | 2.5 | 139.7 |
+| 6.5 | 9.3 | 10.9 | 11.9 | 18.6 | 16.1 | 0.3 | 0.0 | 2.7 | 8.7 | 23.4 | 0.9 | 2.2 | 111.3 |
 
 <!-- end of results -->

@@ -33,15 +33,15 @@ Files: `counter4_dff.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk
 | routed wirelength | 500 um (met1 189, met2 216, met3 66, met4 27) |
 | detailed route: violations after each iteration | 6, 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
-| setup slack tt / ss | 6.872 ns / 5.990 ns |
+| setup slack tt / ss | 6.872 ns / 5.989 ns |
 | hold slack tt / ss | 0.463 ns / 0.858 ns |
-| power at tt (report_power): clock tree / flops / total | 19.88 / 21.01 / 44.77 uW |
+| power at tt (report_power): clock tree / flops / total | 19.88 / 20.98 / 44.74 uW |
 | FLAG | no FLAG (no flagging flop) |
 
 Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8.8 | 12.2 | 15.5 | 17.1 | 20.0 | 18.6 | 0.3 | 0.2 | 3.2 | 10.6 | 29.4 | 1.1 | 2.9 | 139.9 |
+| 6.5 | 9.8 | 11.3 | 11.9 | 16.5 | 15.8 | 0.3 | 0.3 | 3.1 | 7.8 | 24.5 | 1.6 | 2.0 | 111.5 |
 
 <!-- end of results -->

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8.8 | 12.0 | 12.8 | 14.7 | 16.0 | 13.4 | 0.2 | 0.0 | 2.4 | 6.9 | 13.0 | 0.8 | 2.1 | 103.1 |
+| 6.5 | 10.0 | 10.9 | 11.7 | 16.3 | 16.3 | 0.3 | 0.4 | 2.0 | 7.2 | 15.8 | 1.5 | 2.9 | 101.7 |
 
 <!-- end of results -->
