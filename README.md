@@ -545,15 +545,28 @@ How each number is measured (the Liberty files' header says the same):
   pipe mode (`spice.Session`): the circuit is loaded once and every point is a transient with
   its sources changed by `alter` (a model load costs about 8 s, a transient of a dozen flops
   about 1 s):
+  - D histories (`flopchar.HISTORIES`, issue 44): before the edge that captures it, D changed
+    while CLK was low, or while CLK was high after the edge before (past that edge's hold). A
+    latch open while CLK is high remembers which: dffsl_1's shadow holds the new D at the edge in
+    the second history (a flagged late arrival) and the old one in the first, and Q's edge is
+    slower after the late arrival (tt, 0.12 ns CLK slew, 8.9 fF: fall 0.47 -> 0.56 ns, rise 0.60
+    -> 0.65 ns: tests/test_d_history.py's `clk_to_q_histories` on the layout of c207f24). Clock-to-Q, setup and hold are
+    measured in both histories for every flop, and each table holds the larger of the two
+    (`flopchar.worst`). Q's internal power is the first history's.
   - timing: one copy per load (Q and ERR carry the same load), a transient per CLK slew: 5x5
-    CLK->Q tables (rising_edge), Q's internal power (supply energy of the edge minus an idle
-    edge's minus C*V^2/2), CLK's internal power (an idle edge), CLK and D capacitance;
-    the ERR arcs (below).
+    CLK->Q tables (rising_edge; Q rises and falls after a D change in each history), Q's
+    internal power (supply energy of the edge minus an idle edge's minus C*V^2/2), CLK's internal
+    power (an idle edge), CLK and D capacitance; the ERR arcs (below).
   - constraints: 3x3 setup and hold for D rising and falling (CLK slew x D slew, Q loaded with
-    5 fF). The push-out rule: the constraint is the last D-to-CLK time at which clock-to-Q is
-    more than 10 % over its relaxed value (D 3 ns away) or Q is wrong; found by a 600 ps scan
-    (after the first CLK slew, around the answer there), five bisections and a linear
-    interpolation in clock-to-Q.
+    5 fF), in each history. The push-out rule: the constraint is the last D-to-CLK time at which
+    clock-to-Q is more than 10 % over its relaxed value in the same history (D 3 ns away, or
+    unchanged since the high phase) or Q is wrong; found by a 600 ps scan (after the first CLK
+    slew, around the answer there), five bisections and a linear interpolation in clock-to-Q.
+    Edge 1's high phase holds the second history's D change (1.5 ns after edge 1, a 0.1 ns edge;
+    every hold found must be shorter, or the characterization stops) and its settling; before
+    issue 44 the bench changed D 3 ns before edge 2, which with 1.5 ns D ramps fell on edge 1's
+    falling edge: the history was neither, and dffsl_1's hold for rising D read 169 ps at 1.5 ns
+    slews where the first history's is 656 ps.
   - pulse: min_pulse_width high and low (the narrowest 50 %-50 % CLK pulse after which clock-to-Q
     is within 10 % of a wide pulse's; no pulse is narrower than its ramp), and leakage in each
     (CLK, D, Q) state: a transient walks the states, then a `.op` per state with gmin 1e-15 and
@@ -584,13 +597,31 @@ How each number is measured (the Liberty files' header says the same):
   between regenerations, so `make` never gave the committed Liberty back. `magic.extract` now
   sorts each .subckt's capacitors (`magic.canonical_caps`); three regenerations since are equal.
 
-Checks (tests/test_liberty.py): one arc per cell (A->Y, or CLK->Q) re-simulated at an off-grid
-slew and load at tt and ss lies within 10 % of the bilinear interpolation; the same check fails
+Checks (tests/test_liberty.py): one arc per cell (A->Y, or CLK->Q in both D histories)
+re-simulated at an off-grid slew and load at tt and ss lies within 10 % of the bilinear
+interpolation; the same check fails
 on a copy with cell_rise halved (an inverter and a flop here, every cell in the damage suite);
 OpenSTA reads both files beside the kit's with no warning and lists every arc; the committed files
 equal a regeneration byte for byte; lib/nudge_sc.v's specify paths and checks equal the Liberty
 arcs cell by cell; the engine on the kit's dfxtp_1 is within 15 % of the kit's Liberty
 (reports/engine_vs_kit.md). No Liberty package is used: a small reader is in liberty.py.
+
+The D histories (tests/test_d_history.py, issue 44) are checked by decks the test writes itself,
+from the Liberty header's conventions alone (no code of flopchar.py or spice.py; ngspice -b and its
+.meas lines): every flop, tt and ss, Q rising and falling with D changed while CLK was low and at
+30 % and 70 % of the high phase after the edge before; each CLK->Q table lies within 10 % of the
+larger history at an off-grid point, within 5 % (delays) and 10 % (transitions) on a table point,
+where this bench and flopchar agreed within 2 % on the delays. At tt, setup and hold in both
+histories at (CLK, D slew) (0.5, 0.5) ns (all four kinds) and (1.5, 1.5) ns (hold): past the table
+value by a margin (4 % of the two ramps, at least 20 ps), and 400 ps further, every copy of both
+histories takes D with clock-to-Q within 10 % of its history's relaxed copy; short of it by the
+margin, a copy of one history does not. A copy with dffsl_1's CLK->Q tables from the low history
+alone, and one with its hold tables from the high history alone, each fail. The case
+(tests/fixtures/c-dffsl-late-clkq, from ../shared/cases) runs as it states itself, on its own
+netlist and with today's extraction in its place: the tt Liberty's cell_fall at its point lies within
+10 % of the late copy's clock-to-Q. A table's merge of the histories is the larger entry by entry
+(`flopchar.worst`, tried on unequal values in both orders, and each Liberty entry against the two
+histories the characterization kept).
 
 ## Timing
 

@@ -14,7 +14,7 @@ end. No release is cut while it holds a row.
 | parasitic R in the benches | extraction with R and C (extresist) for characterization and the compare report | C only for every bench (README, "How each check is done" 4) | README (How each check is done) |
 | the flag test sees every arrival | ERR right at every D arrival, not only at the arrivals the test simulates | the spec's grid (50 ps; dffcn_1 tt 40 ps), every limit of the rules and every edge of ERR and Q located to 5 ps (issue 42); an island of ERR (or a gap in it) narrower than the grid step between two arrivals of the same level is not seen: tests/test_flagbench.py keeps such a case (20 ps of ERR high at 1210-1230 ps, which the test passes) | README (How each check is done 11) |
 | no silent failure of a flagging flop | for every D arrival (2 ps steps at boundaries), Q right at the strobe or ERR high, at tt and ss, D and CLK slews and loads at the Liberty extremes | not checked; counterexamples seen: dfftd_1 ss falling D at -72 ps, dffcn_1 ss rising D at +140 ps, dffcn_1 tt 300 ps D slew at -130..-60 ps | issue 17 |
-| every Liberty entry checked by an independent bench | within 10 % of an independent bench at tt and ss | only CLK->Q / A->Y re-simulated by the same benches; 5 defect kinds found (smallest-point transitions 15-63 % high, dffsl_1 CLK->ERR fall_transition, dffsl_1 CLK->Q after a flagged late D 12-26 % slow, dffsl_1 hold, min_pulse_width for one D value) | issue 18 |
+| every Liberty entry checked by an independent bench | within 10 % of an independent bench at tt and ss | CLK->Q / A->Y re-simulated by the same benches; the flops' CLK->Q (every table, two points, tt and ss) and setup and hold (tt, two slew points) against tests/test_d_history.py's own decks in both D histories (issue 44); 3 defect kinds found and not mended (smallest-point transitions 15-63 % high, dffsl_1 CLK->ERR fall_transition, min_pulse_width for one D value); the CLK->Q after a flagged late D and dffsl_1's hold were mended by issue 44 | issue 18 |
 | every gate fails just past its limit | a case one step past each gate's limit (5 nm under a rule, 11 % high and low, ...) fails, one just inside passes | the blocks' sign-off gates have theirs (blocks/README.md: DRC 5 nm under m1.2 in both tools, LVS, spec 1 ps, slack 1 ps, limits, SPEF, router); the cells' checks: gross damage only (a spacing 50 nm under the rule, a delay halved) | issue 19 |
 | the blocks' figures checked by an independent bench | setup and hold slack and clock power of the routed counters (blocks/README.md) re-derived by a simulation of the extracted block that shares no code with OpenSTA, within 10 % | OpenSTA's figures only (the gates of their sign-off are checked one step past each limit) | issue 22 |
 | the flag proof in the routed counter | FLAG low for a relaxed clock, high in the predicted cycles for a squeezed one, gate level with SDF and transistor level on the extraction | not built | issue 22 |
@@ -22,5 +22,6 @@ end. No release is cut while it holds a row.
 | ss Liberty from the kit's reference models | ss figures from libs.tech/ngspice's models, which the kit's Liberty agrees with | combined/sky130.lib.spice at ss: dfxtp_1 clk-to-Q 8-18 % faster than the kit's Liberty, so our ss figures are optimistic by about that much | README (Liberty) |
 | phase 2: temperature and voltage corners | the flops' Liberty, flag windows and checks swept over temperature (-40 .. 100 C) and supply (1.60 .. 1.95 V), ff among them | tt (1.80 V, 25 C) and ss (1.60 V, 100 C) only | README (Phase 2) |
 | phase 2: more drives and cells | the flops at a stronger drive (_2, _4), a clock buffer of ours for CTS, and the cells the mission names later | every flop at _1 only; no clock buffer of ours, so CTS puts the kit's clkbuf_4 in every block (3 per counter; TritonCTS builds with buffers only, we have inverters) | README (Phase 2) |
+| one D history in the compare report and the sizing loop | flopbench.py (reports/compare_dfxtp_1.md, the cells' compare rows) and sizebench.py (the loop's clock-to-Q bound and setup check) measure clock-to-Q, setup and hold in both D histories (D changed while CLK was low, or high after the edge before), each against a reference in the same history, and report the worse, as the Liberty does since issue 44 | both change D at or near a falling edge, and their setup and hold references change D in the edge before's high phase while the swept copies change it while CLK is low: for dffsl_1 the reference is a flagged late arrival and the copies are not. dffsl_1 tt, 0.1 ns slews (10-90), 5 fF, tests/test_d_history.py's constraint deck: hold for rising D 120-140 ps in the low history (+13 % at 120 ps, +6 % at 140 ps) where the report states 98 ps; setup for falling D 20-40 ps in the high history (+46 % at 20 ps, +7 % at 40 ps) where it states 21 ps. The report's clock-to-Q (579 / 503 ps) is near the high history's (its D changes at the falling edge, and the shadow still takes it). Mending them changes the figures the sizing loop chose dffsl_1 and dff_1 by | README (Liberty) |
 | CI within 60 minutes on 2 cores, shown with margin | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, an otherwise idle machine, well under 60 min | 426 tests on this machine's two cores, nothing else running: 3709 s (61.8 min, over the limit) on 77a31bd, 3287 s (54.8 min) on bf91eff, the same tests; the landing CI reported 1933 s on 501d783 on its own machine (README, Timing) | README (Timing) |
 | faults live in tests, not in the package | every planted fault a patch that a test applies to a copy; no damage generator, fault switch or damage command in nudgeflops/ | nudgeflops/damage.py (spacing_cut, contact_removed, labels_swapped, inner_node_cut, _lef_pin_moved), liberty.halved, blockdamage.py (spacing_copy, swapped_netlist, sdc_with), pinaccess.with_obstructions and cut_to, sizing.evaluate's `edit=` hook, checks.simulate's `subckt=` and `prefix_cycles=`, `python -m nudgeflops damage` and NUDGE_ROUTE_DEBUG are in the package | issue 32 |

@@ -54,6 +54,17 @@ Beside the kit's dfxtp_1 (and the cell at its starting sizing, where the sizing 
 
 <!-- compare:end -->
 
+## Clock-to-Q after a late arrival
+
+The shadow latch is open while CLK is high, so at a rising edge it holds either the old D (D
+changed while CLK was low) or the new one (D changed while CLK was high: a late arrival, flagged).
+In the second case Q's edge is slower. tests/test_d_history.py's own bench on the layout of
+c207f24, CLK slew 0.12 ns, Q and ERR 8.9 fF: tt fall 465 -> 563 ps, rise 600 -> 654 ps; ss fall
+819 -> 1007 ps, rise 1004 -> 1114 ps. The Liberty's CLK->Q, setup and hold tables hold the worse of
+the two histories (issue 44; the Liberty header and README.md, "Liberty"). The compare rows above
+are flopbench.py's: its D changes at the falling edge, which the shadow still takes, and its setup
+and hold references change D while CLK is high; a row of reports/unmet.md says what that leaves.
+
 ## Sizing
 
 `sizing.yaml` is the sizing loop's choice: `python -m nudgeflops size nudge_sc__dffsl_1 --trials
