@@ -20,14 +20,18 @@ takes about 8 s; a transient of twelve dff_1 copies under 1 s).
   CLK slew, a coarse scan (every COARSE_STEP_PS over SCAN_PS; after the first CLK slew over the
   answer there +- RESCAN_PS, the whole range again if that does not bound it) finds the largest
   D-to-CLK time at which clock-to-Q is pushed out by more than PUSHOUT over its relaxed value
-  in the same history (or Q is wrong), then BISECT_ROUNDS bisections narrow it, and the value is interpolated
-  linearly in clock-to-Q between the last failing and first passing time (flopbench's rule: the
-  constraint is the last push-out, wherever it lies).
-- pulse: the narrowest high and low CLK pulse (50 %-50 %) after which Q still takes D with
-  clock-to-Q within PUSHOUT of a wide pulse's, by bisection (a pulse cannot be narrower than
-  its ramp: there the table gives the ramp); and leakage in every (CLK, D, Q) state, each held
-  LEAK_HOLD_PS and averaged over its last LEAK_AVG_PS with gmin 1e-15 (a transient that
-  walks the states never lands on a latch's halfway DC solution, as a bare .op may).
+  in the same history (or Q is wrong), then BISECT_ROUNDS bisections narrow it, and the value
+  is interpolated linearly in clock-to-Q between the last failing and first passing time
+  (flopbench's rule: the constraint is the last push-out, wherever it lies).
+- pulse: the narrowest high and low CLK pulse (50 %-50 %) after which Q still takes D, rising
+  and falling (PULSE_COPIES), with clock-to-Q within PUSHOUT of a wide pulse's, by bisection (a
+  pulse cannot be narrower than its ramp: there the table gives the ramp); and leakage in every
+  (CLK, D, Q) state: a transient walks the states (LEAK_WALK), each held LEAK_HOLD_PS, then one
+  .op with gmin 1e-15 a state starts from every node's voltage where the walk held it (a bare
+  .op may land a latch on its halfway DC solution). A state with CLK low is reached with D
+  changed while CLK was low, as in use (a flagging flop's ERR low there).
+- ERR's arcs: for each ERR edge the larger delay and the larger transition of its events (the
+  two D edges of the non-unate D->ERR arc, the two clearing edges), each taken on its own.
 
 Conventions are those of liberty.py: delays 50 %-50 %, transitions 20 %-80 %, an input ramp is
 linear from rail to rail over slew/0.6. Every bench's results are cached in build/char/cache by
@@ -181,8 +185,9 @@ def timing_events(cell: spec.Cell, corner: spice.Corner, slew_ns: float, flag_at
     have before the edge that captures it (HISTORIES): it changed while CLK was low (e2, e3), or
     while CLK was high, after the edge before (a flop whose ERR follows D then flags it as a late
     arrival: e7 and e8 above; every other flop: D rises mid-high of its last edge and falls
-    mid-high of the next, and two more edges capture them). A latch that is open while CLK is high
-    (dffsl_1's shadow) holds the new D at the edge in the second history and the old in the first.
+    mid-high of the next, each in the high phase of an edge after e3, and two more edges capture
+    them). A latch that is open while CLK is high (dffsl_1's shadow) holds the new D at the edge
+    in the second history and the old in the first.
     """
     style = err_style(cell) if with_err else None
     r = ramp_ps(slew_ns)
@@ -226,11 +231,14 @@ def timing_events(cell: spec.Cell, corner: spice.Corner, slew_ns: float, flag_at
     elif style:
         raise spec.SpecError(f"{cell.name}: liberty.err_from_d must be high or low")
     if not any(h == "high" for *_x, h in q):
-        # D rises mid-high of the last edge so far (Q=0 there) and falls mid-high of the next
-        k = n_edges - 1
+        # D rises mid-high of one more edge (it captures Q=0 again) and falls mid-high of the
+        # next. Not mid-high of the last edge so far: for dff_1 that was e3, whose high phase is
+        # the window of Q's falling internal power, and the D change in it took 1.4 fJ off that
+        # energy (ss, 0.5 fF: 11.7 fJ against 13.1 fJ without it; issue 45)
+        k = n_edges
         d_edges += [(t[k] + H / 2, 1, r), (t[k + 1] + H / 2, 0, r)]
         q += [("qr_h", t[k + 1], "rise", "high"), ("qf_h", t[k + 2], "fall", "high")]
-        n_edges += 2
+        n_edges += 3
     stop = t[n_edges - 1] + H + r + S      # the last falling edge may clear ERR
     clk = _clock(t[:n_edges], [x + H for x in t[:n_edges]], r, vdd, stop)
     return {"flag_at": flag_at, "settle": S, "t": t, "H": H, "ramp": r, "stop": stop, "clk": clk,
@@ -410,14 +418,16 @@ def _timing_run(cell, netlist, corner, slews_ns, loads, deck, workdir, q_only=Fa
                         raise FlopError(f"{where}: ERR did not switch as timing_events expects at {wrong}; "
                                         f"see {workdir}")
                     got = {name: (m[f"dl_{name}{j}"] * 1e9, m[f"tr_{name}{j}"] * 1e9) for name, _a, _e in ev["err"]}
-                    # non-unate D->ERR: the slower of the two D edges for each ERR edge
+                    # non-unate D->ERR: for each ERR edge the larger delay and the larger
+                    # transition of the two D edges, each on its own (the slower edge may be the
+                    # sharper one); the clearing edge: the larger of its two events, the same way
                     tb["ERR:D:cell_rise"][ei][j], tb["ERR:D:rise_transition"][ei][j] = \
-                        max(got["d_r_err_r"], got["d_f_err_r"])
+                        worse(got["d_r_err_r"], got["d_f_err_r"])
                     if style["err_from_d"] == "high":
                         tb["ERR:D:cell_fall"][ei][j], tb["ERR:D:fall_transition"][ei][j] = \
-                            max(got["d_r_err_f"], got["d_f_err_f"])
+                            worse(got["d_r_err_f"], got["d_f_err_f"])
                     tb["ERR:CLK:cell_fall"][ei][j], tb["ERR:CLK:fall_transition"][ei][j] = \
-                        max(got["clr_1"], got["clr_2"])
+                        worse(got["clr_1"], got["clr_2"])
     return out
 
 
@@ -427,6 +437,12 @@ def worst(values: list[float]) -> float:
     if not values:
         raise FlopError("no history measured at this point")
     return max(values)
+
+
+def worse(*events: tuple[float, float]) -> tuple[float, float]:
+    """(delay, transition) of several events of one arc: the larger delay and the larger
+    transition, each taken on its own."""
+    return worst([e[0] for e in events]), worst([e[1] for e in events])
 
 
 # --- setup and hold ----------------------------------------------------------------------------
@@ -610,7 +626,7 @@ def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) ->
 # --- minimum pulse width and leakage ----------------------------------------------------------
 def _pulse_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner) -> str:
     lines = [_header(corner, netlist, f"{cell.name} CLK pulse widths and leakage", gmin=True) + TIMING_OPTIONS]
-    for tag in ("hi", "lo", "lk"):
+    for tag in (*PULSE_COPIES, "lk"):
         lines += [f"Vdd_{tag} vdd_{tag} 0 {{vdd}}\n", f"Vclk_{tag} clk_{tag} 0 PWL(0 0 1n 0)\n",
                   f"Vd_{tag} d_{tag} 0 PWL(0 0 1n 0)\n",
                   _x(netlist, cell.name, tag, f"vdd_{tag}", f"clk_{tag}", f"d_{tag}"),
@@ -621,8 +637,12 @@ def _pulse_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner) -> str:
     return "".join(lines)
 
 
-LEAK_STATES = [  # (CLK, D, Q) reached in this order by the leakage walk; None: a step that repeats a state
-    (1, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1), None, None, (0, 0, 0)]
+LEAK_STATES = [  # (CLK, D, Q) reached in this order by the leakage walk; None: a step that repeats a state.
+    # A state with CLK low is reached as a flop is in it in use: D changed while CLK was low (a
+    # flagging flop's ERR low). One with CLK high and D != Q is a late arrival by its nature.
+    (1, 0, 0), (1, 1, 0), None, (0, 0, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), None, (0, 1, 1), (0, 0, 1)]
+LEAK_WALK = [("clk", 1), ("d", 1), ("d", 0), ("clk", 0), ("d", 1), ("clk", 1), ("d", 0), ("d", 1),
+             ("clk", 0), ("d", 0)]
 
 
 def pulses_and_leakage(cell: spec.Cell, netlist: Path, corner: spice.Corner, slews=CONSTRAINT_SLEWS_NS,
@@ -635,17 +655,26 @@ def pulses_and_leakage(cell: spec.Cell, netlist: Path, corner: spice.Corner, sle
     return _cached(netlist, deck, plan, lambda: _pulse_run(cell, netlist, corner, list(slews), deck, wd))
 
 
-def _pulse_waves(w: float, r: float, vdd: float):
-    """hi: e1 captures 0, D rises, e2 is a high pulse of width w. lo: e1 captures 0, D rises
-    while CLK is high, CLK falls w before e2 (a low pulse). Both must take 1 at e2."""
+# the pulse bench's copies: tag -> (pulse kind, the new D value Q must take at e2). A pulse must
+# serve D rising and falling: each table entry is the wider of the two (issue 45: dfftd_1's high
+# pulse at 0.01 ns needed more with D falling than the 165 ps D rising gave)
+PULSE_COPIES = {"hi": ("high", 1), "hf": ("high", 0), "lo": ("low", 1), "lf": ("low", 0)}
+
+
+def _pulse_waves(kind: str, new: int, w: float, r: float, vdd: float):
+    """e1 captures the old D (1 - new). high: D takes new while CLK is low, e2 is a high pulse
+    of width w. low: D takes new while CLK is high after e1, CLK falls w before e2 (a low
+    pulse). Q must take new at e2."""
     e1 = r / 2 + 300.0
     e2 = e1 + 2 * PULSE_MAX_PS + 2000.0 + 2 * r
     stop = e2 + PULSE_MAX_PS + 3000.0 + r
-    hi_clk = _clock([e1, e2], [e1 + PULSE_MAX_PS, e2 + w], r, vdd, stop)
-    hi_d = _pwl([(e1 + PULSE_MAX_PS + (e2 - e1 - PULSE_MAX_PS) / 2, 1, r)], 0, vdd, stop)
-    lo_clk = _clock([e1, e2], [e2 - w], r, vdd, stop)
-    lo_d = _pwl([(e1 + 1000.0 + r, 1, r)], 0, vdd, stop)
-    return e2, stop, hi_clk, hi_d, lo_clk, lo_d
+    if kind == "high":
+        clk = _clock([e1, e2], [e1 + PULSE_MAX_PS, e2 + w], r, vdd, stop)
+        d = _pwl([(e1 + PULSE_MAX_PS + (e2 - e1 - PULSE_MAX_PS) / 2, new, r)], 1 - new, vdd, stop)
+    else:
+        clk = _clock([e1, e2], [e2 - w], r, vdd, stop)
+        d = _pwl([(e1 + 1000.0 + r, new, r)], 1 - new, vdd, stop)
+    return e2, stop, clk, d
 
 
 def leakage_op(cell: spec.Cell, netlist: Path, corner: spice.Corner, workdir: Path,
@@ -687,9 +716,7 @@ def _pulse_run(cell, netlist, corner, slews, deck, workdir) -> dict:
         r = ramp_ps(0.1)
         clk_e, d_e, marks = [], [], []
         t0 = 1000.0
-        walk = [("clk", 1), ("d", 1), ("clk", 0), ("clk", 1), ("d", 0), ("clk", 0), ("d", 1), ("d", 0),
-                ("clk", 1), ("clk", 0)]
-        for k, (what, v) in enumerate(walk):
+        for k, (what, v) in enumerate(LEAK_WALK):
             at = t0 + k * LEAK_HOLD_PS
             (clk_e if what == "clk" else d_e).append((at, v, r))
             marks.append(at + LEAK_HOLD_PS)
@@ -709,36 +736,47 @@ def _pulse_run(cell, netlist, corner, slews, deck, workdir) -> dict:
         for slew in slews:
             r = ramp_ps(slew)
 
-            def run(w_hi: float, w_lo: float) -> tuple[bool, bool, tuple]:
-                e2, stop, hc, hd, lc, ld = _pulse_waves(w_hi, r, vdd)
-                _e2, _stop, hc2, hd2, lc2, ld2 = _pulse_waves(w_lo, r, vdd)
-                s.cmd(f"alter @vclk_hi[pwl] = {spice.pwl_vector(hc)}\nalter @vd_hi[pwl] = {spice.pwl_vector(hd)}\n"
-                      f"alter @vclk_lo[pwl] = {spice.pwl_vector(lc2)}\nalter @vd_lo[pwl] = {spice.pwl_vector(ld2)}")
-                s.tran(STEP_PS, max(stop, _stop))
-                mm = s.meas([f"tran t_{tag} TRIG AT={e2 * 1e-12:.6g} TARG v(q_{tag}) VAL={vdd / 2:g} RISE=1 "
-                             f"TD={(e2 - r / 2) * 1e-12:.6g}" for tag in ("hi", "lo")] +
-                            [f"tran e_{tag} FIND v(q_{tag}) AT={(max(stop, _stop) - 1) * 1e-12:.6g}" for tag in ("hi", "lo")])
-                return tuple((mm.get(f"t_{tag}", 0) * 1e12 if mm.get(f"e_{tag}", 0) > vdd / 2 and f"t_{tag}" in mm
-                              else None) for tag in ("hi", "lo"))
+            def run(w_hi: float, w_lo: float) -> dict[str, float | None]:
+                """Clock-to-Q (ps) of e2 in every copy, None where Q did not take D."""
+                alters, stop, e2 = [], 0.0, 0.0
+                for tag, (kind, new) in PULSE_COPIES.items():
+                    e2, end, clk, d = _pulse_waves(kind, new, w_hi if kind == "high" else w_lo, r, vdd)
+                    stop = max(stop, end)
+                    alters += [f"alter @vclk_{tag}[pwl] = {spice.pwl_vector(clk)}",
+                               f"alter @vd_{tag}[pwl] = {spice.pwl_vector(d)}"]
+                s.cmd("\n".join(alters))
+                s.tran(STEP_PS, stop)
+                mm = s.meas([f"tran t_{tag} TRIG AT={e2 * 1e-12:.6g} TARG v(q_{tag}) VAL={vdd / 2:g} "
+                             f"{'RISE' if new else 'FALL'}=1 TD={(e2 - r / 2) * 1e-12:.6g}"
+                             for tag, (_k, new) in PULSE_COPIES.items()] +
+                            [f"tran e_{tag} FIND v(q_{tag}) AT={(stop - 1) * 1e-12:.6g}" for tag in PULSE_COPIES])
+                return {tag: (mm[f"t_{tag}"] * 1e12 if f"t_{tag}" in mm and f"e_{tag}" in mm
+                              and (mm[f"e_{tag}"] > vdd / 2) == bool(new) else None)
+                        for tag, (_k, new) in PULSE_COPIES.items()}
 
             ref = run(PULSE_MAX_PS, PULSE_MAX_PS)
-            if None in ref:
+            if None in ref.values():
                 raise FlopError(f"{cell.name} {corner.name}: wide CLK pulses did not clock D in; see {workdir}")
-            limit = [v * (1 + PUSHOUT) for v in ref]
+            limit = {tag: v * (1 + PUSHOUT) for tag, v in ref.items()}
+            kinds = ("high", "low")
+
+            def passed(got: dict, kind: str) -> bool:   # both D values taken within the push-out
+                return all(got[tag] is not None and got[tag] <= limit[tag]
+                           for tag, (k, _n) in PULSE_COPIES.items() if k == kind)
             narrow = run(r, r)
-            lo = [r, r]
-            hi = [PULSE_MAX_PS, PULSE_MAX_PS]
-            done = [narrow[i] is not None and narrow[i] <= limit[i] for i in range(2)]
-            for _ in range(0 if all(done) else PULSE_ROUNDS):
-                mids = [(a + b) / 2 for a, b in zip(lo, hi)]
-                got = run(*mids)
-                for i in range(2):
-                    if got[i] is not None and got[i] <= limit[i]:
-                        hi[i] = mids[i]
+            lo = {k: r for k in kinds}
+            hi = {k: PULSE_MAX_PS for k in kinds}
+            done = {k: passed(narrow, k) for k in kinds}
+            for _ in range(0 if all(done.values()) else PULSE_ROUNDS):
+                mids = {k: (lo[k] + hi[k]) / 2 for k in kinds}
+                got = run(mids["high"], mids["low"])
+                for k in kinds:
+                    if passed(got, k):
+                        hi[k] = mids[k]
                     else:
-                        lo[i] = mids[i]
-            for i, key in enumerate(("high", "low")):
-                out[key].append((r if done[i] else hi[i]) / 1000.0)
+                        lo[k] = mids[k]
+            for k in kinds:
+                out[k].append((r if done[k] else hi[k]) / 1000.0)
     states = [(k, st) for k, st in enumerate(LEAK_STATES) if st is not None]
     out["leakage"] = leakage_op(cell, netlist, corner, workdir,
                                 [(st, {n: nodes_at[f"n{k}_{i}"] for i, n in enumerate(names) if f"n{k}_{i}" in nodes_at})

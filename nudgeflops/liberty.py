@@ -641,10 +641,14 @@ def _header(corner: spice.Corner) -> list[str]:
         " * internal power = an idle edge's supply energy. Setup and hold (3x3, CLK slew x D slew, Q",
         " * loaded with 5 fF): in each history, the last D-to-CLK time at which clock-to-Q is 10 % over",
         " * its relaxed value in that history or Q is wrong; the larger of the two. min_pulse_width: the",
-        " * narrowest 50%-50% CLK pulse after which clock-to-Q is within 10 % of a wide pulse's (a",
-        " * pulse cannot be narrower than its ramp). Leakage per (CLK, D, Q) state: .op with gmin",
-        " * 1e-15 from the node voltages a transient left there. ERR: D->ERR (non-unate) and the",
-        " * CLK edge that clears ERR, as each cell's spec.yaml states (liberty:).",
+        " * narrowest 50%-50% CLK pulse after which Q takes D, rising and falling, with clock-to-Q",
+        " * within 10 % of a wide pulse's (a pulse cannot be narrower than its ramp). The energies are",
+        " * taken over an edge's high phase, in which D does not change. Leakage per (CLK, D, Q) state:",
+        " * .op with gmin 1e-15 from the node voltages a transient left there; a state with CLK low is",
+        " * reached with D changed while CLK was low (a flagging flop's ERR low). ERR: D->ERR",
+        " * (non-unate) and the CLK edge that clears ERR, as each cell's spec.yaml states (liberty:);",
+        " * for each ERR edge the larger delay and the larger transition of its two events, each on",
+        " * its own.",
         " */",
     ]
     return lines

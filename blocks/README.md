@@ -82,9 +82,9 @@ A clock buffer of ours is a phase-2 cell (reports/unmet.md, "more drives and cel
 
 | block | flop | cell area um2 (flops, logic, clock) | flop area um2 | wirelength um | route iterations | setup slack tt / ss ns | hold slack tt / ss ns | clock tree uW | flops uW | total uW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| counter4 | nudge_sc__dffsl_1 | 335.32 (+46 %) | 175.17 (+119 %) | 532 (+16 %) | 6, 0 | 4.378 / 2.581 | 0.628 / 1.144 | 18.8 (-4 %) | 29.79 (+67 %) | 52.63 (+28 %) |
-| counter4_td | nudge_sc__dfftd_1 | 295.28 (+28 %) | 135.13 (+69 %) | 498 (+9 %) | 3, 0 | 1.496 / 0.059 | 0.534 / 0.944 | 19.76 (+1 %) | 24.23 (+36 %) | 52.8 (+29 %) |
-| counter4_dff | nudge_sc__dff_1 | 247.74 (+8 %) | 100.1 (+25 %) | 500 (+9 %) | 6, 0 | 6.872 / 5.989 | 0.463 / 0.858 | 19.88 (+2 %) | 20.98 (+18 %) | 44.74 (+9 %) |
+| counter4 | nudge_sc__dffsl_1 | 335.32 (+46 %) | 175.17 (+119 %) | 491 (+7 %) | 0 | 4.374 / 2.595 | 0.617 / 1.125 | 19 (-3 %) | 29.74 (+67 %) | 52.74 (+29 %) |
+| counter4_td | nudge_sc__dfftd_1 | 295.28 (+28 %) | 135.13 (+69 %) | 498 (+9 %) | 3, 0 | 1.495 / 0.059 | 0.534 / 0.944 | 19.76 (+1 %) | 24.23 (+36 %) | 52.8 (+29 %) |
+| counter4_dff | nudge_sc__dff_1 | 247.74 (+8 %) | 100.1 (+25 %) | 500 (+9 %) | 6, 0 | 6.872 / 5.989 | 0.463 / 0.858 | 19.88 (+2 %) | 21.01 (+18 %) | 44.77 (+9 %) |
 | counter4_kit | sky130_fd_sc_hd__dfxtp_1 | 230.22 | 80.08 | 458 | 12, 0 | 7.120 / 6.335 | 0.526 / 1.036 | 19.57 | 17.82 | 41.04 |
 
 Percentages against counter4_kit. Power at tt from OpenSTA's `report_power` on the routed netlist and SPEF: inputs at activity 0.1 (`set_power_activity -input -activity 0.1`), the clock at 100 MHz toggling twice a period; 'clock tree' is its Clock group (CTS's buffers and the clock net they drive), 'flops' its Sequential group (the flops' internal power, their CLK pins' included).

@@ -28,20 +28,20 @@ Files: `counter4.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk), `
 |---|---|
 | die / core area | 6400.0 um2 / 2927.81 um2 |
 | cell area (flops, logic, clock buffers) | 335.32 um2, of it flops 175.17 um2 |
-| cells by kind | 260 nudge_sc fill/decap, 4 nudge_sc flop, 40 nudge_sc tap, 124 nudge_sc tap (as 1-site filler), 3 sky130_fd_sc_hd clock buffer, 21 sky130_fd_sc_hd logic |
+| cells by kind | 257 nudge_sc fill/decap, 4 nudge_sc flop, 40 nudge_sc tap, 124 nudge_sc tap (as 1-site filler), 3 sky130_fd_sc_hd clock buffer, 21 sky130_fd_sc_hd logic |
 | cells that work | 4 x nudge_sc__dffsl_1, 1 x sky130_fd_sc_hd__a21bo_2, 1 x sky130_fd_sc_hd__a21oi_1, 2 x sky130_fd_sc_hd__and2b_1, 7 x sky130_fd_sc_hd__buf_2, 3 x sky130_fd_sc_hd__clkbuf_4, 1 x sky130_fd_sc_hd__mux2_2, 1 x sky130_fd_sc_hd__mux2_4, 1 x sky130_fd_sc_hd__nand3_1, 1 x sky130_fd_sc_hd__nand3b_1, 1 x sky130_fd_sc_hd__nand4_1, 3 x sky130_fd_sc_hd__nor2_1, 1 x sky130_fd_sc_hd__or4_1, 1 x sky130_fd_sc_hd__xnor2_1 |
-| routed wirelength | 532 um (met1 232, met2 256, met3 30, met4 13) |
-| detailed route: violations after each iteration | 6, 0 |
+| routed wirelength | 491 um (met1 213, met2 224, met3 40, met4 12) |
+| detailed route: violations after each iteration | 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
-| setup slack tt / ss | 4.378 ns / 2.581 ns |
-| hold slack tt / ss | 0.628 ns / 1.144 ns |
-| power at tt (report_power): clock tree / flops / total | 18.80 / 29.79 / 52.63 uW |
+| setup slack tt / ss | 4.374 ns / 2.595 ns |
+| hold slack tt / ss | 0.617 ns / 1.125 ns |
+| power at tt (report_power): clock tree / flops / total | 19.00 / 29.74 / 52.74 uW |
 | FLAG | not measured yet: the flag proof in the routed counter is issue 22 (reports/unmet.md) |
 
 Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6.5 | 9.3 | 10.9 | 11.9 | 18.6 | 16.1 | 0.3 | 0.0 | 2.7 | 8.7 | 23.4 | 0.9 | 2.2 | 111.3 |
+| 4.9 | 6.3 | 8.5 | 7.0 | 10.1 | 10.3 | 0.2 | 0.2 | 1.5 | 4.2 | 10.6 | 0.6 | 1.1 | 65.6 |
 
 <!-- end of results -->

@@ -35,13 +35,13 @@ Files: `counter4_dff.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
 | setup slack tt / ss | 6.872 ns / 5.989 ns |
 | hold slack tt / ss | 0.463 ns / 0.858 ns |
-| power at tt (report_power): clock tree / flops / total | 19.88 / 20.98 / 44.74 uW |
+| power at tt (report_power): clock tree / flops / total | 19.88 / 21.01 / 44.77 uW |
 | FLAG | no FLAG (no flagging flop) |
 
 Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6.5 | 9.8 | 11.3 | 11.9 | 16.5 | 15.8 | 0.3 | 0.3 | 3.1 | 7.8 | 24.5 | 1.6 | 2.0 | 111.5 |
+| 5.0 | 6.3 | 8.5 | 7.4 | 10.0 | 9.9 | 0.2 | 0.2 | 1.3 | 4.2 | 10.7 | 0.7 | 1.1 | 65.6 |
 
 <!-- end of results -->

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6.5 | 10.0 | 10.9 | 11.7 | 16.3 | 16.3 | 0.3 | 0.4 | 2.0 | 7.2 | 15.8 | 1.5 | 2.9 | 101.7 |
+| 4.7 | 6.4 | 8.5 | 7.5 | 11.0 | 9.8 | 0.2 | 0.0 | 1.2 | 3.6 | 6.5 | 0.6 | 1.1 | 61.4 |
 
 <!-- end of results -->

@@ -33,7 +33,7 @@ Files: `counter4_td.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk)
 | routed wirelength | 498 um (met1 250, met2 211, met3 9, met4 27) |
 | detailed route: violations after each iteration | 3, 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
-| setup slack tt / ss | 1.496 ns / 0.059 ns |
+| setup slack tt / ss | 1.495 ns / 0.059 ns |
 | hold slack tt / ss | 0.534 ns / 0.944 ns |
 | power at tt (report_power): clock tree / flops / total | 19.76 / 24.23 / 52.80 uW |
 | FLAG | not measured yet: the flag proof in the routed counter is issue 22 (reports/unmet.md) |
@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8.2 | 9.7 | 11.6 | 12.3 | 19.0 | 13.0 | 0.2 | 0.0 | 2.8 | 9.7 | 26.4 | 1.2 | 2.9 | 117.0 |
+| 4.9 | 6.1 | 8.5 | 7.2 | 11.4 | 10.1 | 0.2 | 0.0 | 1.4 | 4.0 | 10.6 | 0.6 | 1.0 | 66.1 |
 
 <!-- end of results -->
