@@ -11,73 +11,21 @@ section, supply and temperature; flopchar's table indices and liberty.off_grid g
 liberty's reader gives the tables). The case of the issue (tests/fixtures/c-dffsl-late-clkq, a copy
 of ../shared/cases/c-dffsl-late-clkq) is run as the case states it.
 """
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from indep import PDK_ROOT, header, instance, read_meas, run_folder, run_ngspice, subckt_ports
 from nudgeflops import flopchar, flow, liberty, spec, spice
 
 FLOPS = ["nudge_sc__dff_1", "nudge_sc__dffsl_1", "nudge_sc__dfftd_1", "nudge_sc__dffcn_1"]
 CASE = Path(__file__).parent / "fixtures" / "c-dffsl-late-clkq"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 RESIM_TOL = 0.10    # README, Liberty, Checks: an arc re-simulated off the grid lies within 10 % of the tables
 
 
-# --- an independent bench: ngspice -b on a deck written here -----------------------------------
-def run_folder(folder: Path) -> None:
-    """A run folder of its own, whose .spiceinit gives ngspice one thread (with its default two,
-    two runs a core spin-wait against each other: the project's rule is one thread a run)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-
-def run_ngspice(deck: str, folder: Path, name: str, required: str = r"\w+") -> dict[str, float]:
-    """Run one deck in batch mode in its own folder: every .meas value, by name. Each .meas whose
-    name matches ``required`` (all, unless told) must give a number; one that may find no crossing
-    (Q never switched: the copy is then judged wrong) is left out when it gives none."""
-    run_folder(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    p = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    if p.returncode != 0 or "Circuit:" not in p.stdout:
-        raise AssertionError(f"ngspice failed on {path}:\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}")
-    wanted = [w.lower() for w in re.findall(r"(?im)^\.meas\s+tran\s+(\w+)", deck)]
-    got = {}
-    for line in p.stdout.splitlines():
-        m = re.match(r"^(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", line.strip(), re.I)
-        if m and m.group(1).lower() in wanted:
-            got[m.group(1).lower()] = float(m.group(2))
-    missing = [w for w in wanted if w not in got and re.fullmatch(required, w)]
-    if missing:
-        raise AssertionError(f"{path}: no value for {missing}")
-    return got
-
-
-def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    m = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
-    assert m, f"{netlist}: no .subckt {cell}"
-    return m.group(1).split()
-
-
-def instance(tag: str, ports: list[str], cell: str, d: str, clk: str, load_pf: float) -> str:
-    nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "D": d, "CLK": clk,
-            "Q": f"q{tag}", "ERR": f"err{tag}"}
-    text = f"x{tag} {' '.join(nets[p] for p in ports)} {cell}\ncq{tag} q{tag} 0 {load_pf:g}p\n"
-    if "ERR" in ports:
-        text += f"cerr{tag} err{tag} 0 {load_pf:g}p\n"   # Q and ERR carry the same load (Liberty header)
-    return text
-
-
-def header(corner: str, netlist: Path, title: str) -> str:
-    c = spice.CORNERS[corner]
-    return (f"* {title}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {c.lib}\n"
-            f".include {netlist}\n.temp {c.temp_c:g}\n.option trtol=1\nvdd vdd 0 {c.vdd:g}\n")
-
-
+# --- clock-to-Q in both histories (the bench's common parts: tests/indep.py) ----------------------
 PERIOD_NS = 12.0            # long phases: Q settles at every load of the checks below, at ss too
 Q_STEP_PS = 10              # ngspice's step cap in the clock-to-Q decks
 HIGH_FRACTIONS = (0.3, 0.7)  # where in the high phase a high-history D changes
@@ -236,11 +184,10 @@ def case_deck_run(folder: Path, netlist: Path | None = None, case: Path = CASE) 
     p = subprocess.run(f'sed "s|PDK_ROOT|{PDK_ROOT}|" deck.sp > run.sp && ngspice -b run.sp', shell=True,
                        cwd=folder, capture_output=True, text=True, timeout=600)
     assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:] + p.stderr[-2000:]
-    got = {}
-    for name in ("err_l_before_edge", "err_x_before_edge", "clkq_fall_early", "clkq_fall_late"):
-        m = re.search(rf"(?m)^{name}\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", p.stdout, re.I)
-        assert m, f"the case deck gave no {name}:\n{p.stdout[-2000:]}"
-        got[name] = float(m.group(1))
+    names = ["err_l_before_edge", "err_x_before_edge", "clkq_fall_early", "clkq_fall_late"]
+    got = read_meas(p.stdout, names)
+    missing = [n for n in names if n not in got]
+    assert not missing, f"the case deck gave no {missing}:\n{p.stdout[-2000:]}"
     return got
 
 
@@ -409,9 +356,10 @@ def test_liberty_tables_are_the_worse_history(lib_files, cell, corner):
                 assert v == pytest.approx(want, rel=1e-6, abs=1e-9), (kind, ci, di)
 
 
-# --- setup and hold: the tables against the definition, both histories, tt -------------------------
-# (CLK slew, D slew) ns -> the kinds checked there (the issue's points; setup at the middle one)
-CONSTRAINT_POINTS = {(0.5, 0.5): tuple(CONSTRAINT_KINDS), (1.5, 1.5): ("hold_rise", "hold_fall")}
+# --- setup and hold: the tables against the definition, both histories, tt and ss ------------------
+# corner -> (CLK slew, D slew) ns -> the kinds checked there (issue 44's points at tt; issue 45 added ss)
+CONSTRAINT_POINTS = {"tt": {(0.5, 0.5): tuple(CONSTRAINT_KINDS), (1.5, 1.5): ("hold_rise", "hold_fall")},
+                     "ss": {(0.5, 0.5): tuple(CONSTRAINT_KINDS)}}
 BEYOND_PS = 400.0    # a second passing copy this far past the first: a push-out further out is seen
 
 
@@ -423,11 +371,11 @@ def margin_ps(clk_slew_ns: float, d_slew_ns: float) -> float:
     return max(20.0, 0.04 * (clk_slew_ns + d_slew_ns) / 0.6 * 1000)
 
 
-def constraint_offsets(lib_path: Path, cell: str) -> dict:
+def constraint_offsets(lib_path: Path, cell: str, corner: str = "tt") -> dict:
     """point -> {(kind, history): [table - margin, table + margin, table + margin + BEYOND_PS]} (ps)."""
     lib = liberty.parse_liberty(Path(lib_path).read_text())
     out = {}
-    for (cs, ds), kinds in CONSTRAINT_POINTS.items():
+    for (cs, ds), kinds in CONSTRAINT_POINTS[corner].items():
         m = margin_ps(cs, ds)
         for kind in kinds:
             i1, i2, vals = constraint_table(lib, cell, kind)
@@ -437,12 +385,13 @@ def constraint_offsets(lib_path: Path, cell: str) -> dict:
     return out
 
 
-def run_constraint_points(jobs: dict, folder: Path) -> dict:
-    """jobs: key -> (cell, point, offsets); each one deck, side by side over the cores."""
+def run_constraint_points(jobs: dict, folder: Path, corner: str = "tt") -> dict:
+    """jobs: key -> (cell, point, offsets); each one deck at the corner, side by side over the cores."""
     from concurrent.futures import ThreadPoolExecutor
     from nudgeflops import tech
     with ThreadPoolExecutor(max_workers=tech.cores()) as pool:
-        futs = {key: pool.submit(constraint_copies, cell, "tt", cs, ds, offs, folder / "_".join(map(str, key)))
+        futs = {key: pool.submit(constraint_copies, cell, corner, cs, ds, offs,
+                                  folder / "_".join(map(str, (corner, *key))))
                 for key, (cell, (cs, ds), offs) in jobs.items()}
         return {key: f.result() for key, f in futs.items()}
 
@@ -473,16 +422,21 @@ def constraint_problems(offsets: dict, sims: dict, cell: str) -> list[str]:
 
 @pytest.fixture(scope="module")
 def constraint_runs(lib_files, tmp_path_factory):
+    """corner -> (offsets, sims) of every flop at that corner's points."""
     folder = tmp_path_factory.mktemp("constraints")
-    offsets = {cell: constraint_offsets(lib_files["tt"], cell) for cell in FLOPS}
-    jobs = {(cell, *pt): (cell, pt, offs) for cell in FLOPS for pt, offs in offsets[cell].items()}
-    sims = run_constraint_points(jobs, folder)
-    return offsets, {cell: {pt: sims[(cell, *pt)] for pt in offsets[cell]} for cell in FLOPS}
+    out = {}
+    for corner in CONSTRAINT_POINTS:
+        offsets = {cell: constraint_offsets(lib_files[corner], cell, corner) for cell in FLOPS}
+        jobs = {(cell, *pt): (cell, pt, offs) for cell in FLOPS for pt, offs in offsets[cell].items()}
+        sims = run_constraint_points(jobs, folder, corner)
+        out[corner] = offsets, {cell: {pt: sims[(cell, *pt)] for pt in offsets[cell]} for cell in FLOPS}
+    return out
 
 
+@pytest.mark.parametrize("corner", list(CONSTRAINT_POINTS))
 @pytest.mark.parametrize("cell", FLOPS)
-def test_setup_and_hold_follow_their_definition(constraint_runs, cell):
-    offsets, sims = constraint_runs
+def test_setup_and_hold_follow_their_definition(constraint_runs, cell, corner):
+    offsets, sims = constraint_runs[corner]
     assert constraint_problems(offsets[cell], sims[cell], cell) == []
 
 
@@ -508,5 +462,5 @@ def test_a_hold_table_of_one_history_fails(lib_files, tmp_path):
                for pt, per in constraint_offsets(damaged, cell).items()}
     sims = run_constraint_points({(cell, *pt): (cell, pt, offs) for pt, offs in offsets.items()}, tmp_path)
     bad = constraint_problems(offsets, {pt: sims[(cell, *pt)] for pt in offsets}, cell)
-    for pt in CONSTRAINT_POINTS:
+    for pt in CONSTRAINT_POINTS["tt"]:
         assert any(f"hold_rise at {pt}, low history" in b for b in bad), (pt, bad)

@@ -556,7 +556,10 @@ How each number is measured (the Liberty files' header says the same):
   - timing: one copy per load (Q and ERR carry the same load), a transient per CLK slew: 5x5
     CLK->Q tables (rising_edge; Q rises and falls after a D change in each history), Q's
     internal power (supply energy of the edge minus an idle edge's minus C*V^2/2), CLK's internal
-    power (an idle edge), CLK and D capacitance; the ERR arcs (below).
+    power (an idle edge), CLK and D capacitance; the ERR arcs (below). An energy is taken over the
+    edge's high phase, and no other D change falls in it: before issue 45 dff_1's high-history D
+    changed in e3's high phase, and took 1.4 fJ off its Q falling internal power (ss, 0.5 fF:
+    11.7 fJ where the edge alone gives 13.1 fJ; tests/test_liberty_entries.py's bench).
   - constraints: 3x3 setup and hold for D rising and falling (CLK slew x D slew, Q loaded with
     5 fF), in each history. The push-out rule: the constraint is the last D-to-CLK time at which
     clock-to-Q is more than 10 % over its relaxed value in the same history (D 3 ns away, or
@@ -567,11 +570,17 @@ How each number is measured (the Liberty files' header says the same):
     issue 44 the bench changed D 3 ns before edge 2, which with 1.5 ns D ramps fell on edge 1's
     falling edge: the history was neither, and dffsl_1's hold for rising D read 169 ps at 1.5 ns
     slews where the first history's is 656 ps.
-  - pulse: min_pulse_width high and low (the narrowest 50 %-50 % CLK pulse after which clock-to-Q
-    is within 10 % of a wide pulse's; no pulse is narrower than its ramp), and leakage in each
+  - pulse: min_pulse_width high and low (the narrowest 50 %-50 % CLK pulse after which Q takes D,
+    rising and falling, with clock-to-Q within 10 % of a wide pulse's; no pulse is narrower than
+    its ramp; before issue 45 D rose only, and dfftd_1's high pulse at 0.01 ns read 165 ps where
+    D falling needs 215 ps, its low pulse 242 ps where it needs 305 ps, tt), and leakage in each
     (CLK, D, Q) state: a transient walks the states, then a `.op` per state with gmin 1e-15 and
     every node's settled voltage as its `.nodeset` (a bare `.op` may find a latch's halfway
-    solution).
+    solution). A state with CLK low is reached with D changed while CLK was low, as a flop is in
+    it in use (a flagging flop's ERR low); one with CLK high and D != Q is a late arrival by its
+    nature. Before issue 45 the walk reached dffsl_1's !CLK&D&!Q and !CLK&!D&Q through a flagged
+    late arrival, ERR high: 0.0201 nW where the state as in use draws 0.0251 nW (tt;
+    tests/test_liberty_entries.py's bench on the layout of c207f24, against the Liberty of 04cc8e2).
 - ERR (spec.yaml `liberty:` of each flagging flop states the function and the arcs):
   - dffsl_1: function `(IQ^IS)` with the shadow latch IS (enable CLK); D->ERR combinational
     non-unate (while CLK is high ERR = Q XOR D); CLK->ERR rising_edge, fall only (the next
@@ -583,6 +592,12 @@ How each number is measured (the Liberty files' header says the same):
     edge holds ERR), CLK->ERR falling_edge (clear). Its ERR tables stop at 0.65 ns of slew: a
     1.5 ns D ramp (2.5 ns rail to rail) is wider than the 469 ps window (tt) and is flagged at no
     arrival.
+  - Each ERR table holds, for its ERR edge, the larger delay and the larger transition of the
+    events that make it (the two D edges of the non-unate arc, the two clearing edges), each taken
+    on its own (`flopchar.worse`). Before issue 45 the transition was the one of the event with
+    the larger delay: dffsl_1's clearing fall_transition at tt (0.12 ns, 8.9 fF) read 0.126 ns
+    where the larger is 0.162 ns, dfftd_1's 0.081 ns where it is 0.096 ns (the same bench and
+    Liberty as above).
 - Every bench's result is cached in build/char/cache by the sha256 of netlist, deck, plan and
   bench source: an unchanged cell is not simulated again. Benches run side by side over the
   cores (the simulator slots cap ngspice runs at the core count); progress lines as they end.
@@ -598,8 +613,8 @@ How each number is measured (the Liberty files' header says the same):
   sorts each .subckt's capacitors (`magic.canonical_caps`); three regenerations since are equal.
 
 Checks (tests/test_liberty.py): one arc per cell (A->Y, or CLK->Q in both D histories)
-re-simulated at an off-grid slew and load at tt and ss lies within 10 % of the bilinear
-interpolation; the same check fails
+re-simulated at an off-grid slew and load at tt and ss, with the characterization's own benches,
+lies within 10 % of the bilinear interpolation; the same check fails
 on a copy with cell_rise halved (an inverter and a flop here, every cell in the damage suite);
 OpenSTA reads both files beside the kit's with no warning and lists every arc; the committed files
 equal a regeneration byte for byte; lib/nudge_sc.v's specify paths and checks equal the Liberty
@@ -621,7 +636,45 @@ alone, and one with its hold tables from the high history alone, each fail. The 
 netlist and with today's extraction in its place: the tt Liberty's cell_fall at its point lies within
 10 % of the late copy's clock-to-Q. A table's merge of the histories is the larger entry by entry
 (`flopchar.worst`, tried on unequal values in both orders, and each Liberty entry against the two
-histories the characterization kept).
+histories the characterization kept). Issue 45 added ss to the setup and hold check, at (0.5, 0.5) ns.
+
+Every entry type of every cell (tests/test_liberty_entries.py, issue 45) is compared, at tt and ss,
+with benches the test writes itself from the header's conventions (tests/indep.py runs them; no
+deck, measure or reader of liberty.py, flopchar.py or spice.py; the Liberty is read by the test's
+own reader of text spans):
+- Inverters: delays and transitions on a table point (5 %, 10 %) and off the grid (10 %), internal
+  power at two points (10 %), A's rise, fall and mean capacitance (5 %), Y's max_transition (the
+  largest slew and load, 10 %), leakage per state and cell_leakage_power (10 %), the function and
+  sense (Y's levels). conb_1: HI and LO under 10 MOhm, leakage under the header's floor where the
+  Liberty writes 0. tap_1 (no device): no leakage entry. The fills: leakage.
+- Flops: CLK's and D's capacitances (5 %), CLK's internal power and Q's at two loads (10 %), Q's
+  and ERR's max_transition, the ERR arcs (D->ERR for each ERR edge, the larger of the two D
+  edges; the clearing edge, the larger of two events), leakage per (CLK, D, Q) state (a transient
+  sets each state, then a `.op` from its node voltages, as the header states) and
+  cell_leakage_power; min_pulse_width at CLK slew 0.01 ns, high and low: 10 % (at least 20 ps)
+  past the table value Q takes D, rising and falling, within 10 % of a wide pulse's clock-to-Q,
+  and the same short of it, it does not for one of them (unless that is narrower than the ramp). CLK->Q, setup and hold: the D-history
+  checks above.
+- Not simulated: area, against the SIZE Magic writes into the cell's LEF (liberty.py takes the
+  layout's width times the row height); the limits that are table indices: each input's
+  max_transition and each output's max_capacitance equal their tables' largest index.
+Agreement on the cells as built (the layout of c207f24, the Liberty regenerated by issue 45,
+tt and ss, the largest difference of each kind): delays 5.0 % (clkinv_4 off the grid, tt; 0.1 %
+on a table point), transitions 6.9 % (dffcn_1's clearing edge, ss), capacitances 2.0 %, internal
+power 8.0 % (dffcn_1's Q rising at 0.5 fF, tt: flopchar's 100 ps step cap, a row of
+reports/unmet.md), max_transition 0.1 %, leakage 0.02 %, area exact.
+Planted faults, on copies of the regenerated Liberty: each entry of clkinv_1 and dffsl_1 (tt)
+moved just past its tolerance, high and low (by a twentieth of it), is named, and just inside it
+is not; every entry halved (each is named); every
+rise/fall pair whose two bench values differ by more than the two tolerances exchanged (one of the
+two is named; a pair closer than that stays within tolerance when exchanged); each max_transition
+written as the smallest transition; each limit written as the smallest index; a table cut, a
+number garbled, an entry removed; dff_1's min_pulse_width halved, and high and low exchanged;
+dffsl_1's setup for falling D halved. The Liberty as committed before issue 45 (04cc8e2) fails on
+dffsl_1's and dfftd_1's clearing fall_transition and dffsl_1's leakage state. The case
+(tests/fixtures/c-lib-entries, from ../shared/cases): every flop's CLK capacitance halved is named
+for each flop (rise, fall, mean); with setup and hold's rising and falling D exchanged, all four
+kinds of every flop are named at (0.5, 0.5) ns, tt.
 
 ## Timing
 
