@@ -355,15 +355,16 @@ SETTLE_NS = {"tt": 8.0, "ss": 12.0}
 
 
 def flop_events(cell: str, corner: str, slew: float) -> dict:
-    """CLK edges e_k (50 %) rise at T0 + 2kH, fall at T0 + (2k+1)H, H = 3 S. D's changes (50 %, ns):
-    e0 takes 0 (its falling edge idle), e1 idle (D = Q = 0), D rises while CLK is low, e2 takes 1
-    (Q rises), D falls while CLK is low, e3 takes 0 (Q falls). Then the ERR events spec.yaml's
-    liberty block states for the cell:
+    """CLK edges e_k (50 %) rise at T0 + 2kH, fall at T0 + (2k+1)H, H = 3 S. D's changes (50 %,
+    ns): e0 takes 0 (its falling edge idle), e1 idle (D = Q = 0), D rises while CLK is low, e2
+    takes 1 (Q rises), D falls while CLK is low, e3 takes 0 (Q falls). Then the ERR events
+    spec.yaml's liberty block states for the cell:
     - err_from_d high (ERR follows D while CLK is high): in e4's high phase (Q=0) D rises then
-      falls, S and 2 S after the edge (plus half a ramp: ERR rises then falls); D rises while CLK is low, e5 takes 1; in e5's high phase D
-      falls then rises (ERR rises then falls); D falls in e6's high phase (ERR rises) and stays:
-      cleared by e7 (err_clear rising, Q takes 0) or e6's falling edge; D rises in e7's high
-      phase (ERR rises): cleared by e8 or e7's falling edge.
+      falls, S and 2 S after the edge plus half a ramp (ERR rises then falls); D rises while CLK
+      is low, e5 takes 1; in e5's high phase D falls then rises (ERR rises then falls); D falls
+      in e6's high phase (ERR rises) and stays: cleared by e7 (err_clear rising, Q takes 0) or
+      e6's falling edge; D rises in e7's high phase (ERR rises): cleared by e8 or e7's falling
+      edge.
     - err_from_d low (the canary): D rises, then falls, at the middle of the flag window before
       e4 and e5 (spec.yaml, the corner's window_ps): ERR rises, the falling edge clears it."""
     c = spec.load(cell)
