@@ -85,14 +85,16 @@ def ramp_ns(slew_ns: float) -> float:
     return slew_ns / 0.6
 
 
-def pwl(changes: list[tuple[float, float]], v0: float, ramp: float, vdd: float) -> str:
+def pwl(changes: list[tuple], v0: float, ramp: float | None, vdd: float) -> str:
     """A logic source starting at v0 (0 or 1) that takes each (time ns of its 50 % point, new
-    value) in turn, each edge a linear ramp of `ramp` ns centred on that time."""
+    value[, ramp ns]) in turn, each edge a linear ramp (its own, or `ramp` ns) centred on that
+    time."""
     pts, v = [(0.0, v0)], v0
-    for t, new in sorted(changes):
+    for t, new, *own in sorted(changes):
         if new == v:
             continue
-        pts += [(t - ramp / 2, v), (t + ramp / 2, new)]
+        r = own[0] if own else ramp
+        pts += [(t - r / 2, v), (t + r / 2, new)]
         v = new
     return "pwl(" + " ".join(f"{t:.6g}n {u * vdd:g}" for t, u in pts) + ")"
 

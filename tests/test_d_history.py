@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from indep import PDK_ROOT, header, instance, read_meas, run_folder, run_ngspice, subckt_ports
+from indep import PDK_ROOT, header, instance, pwl, read_meas, run_folder, run_ngspice, subckt_ports
 from nudgeflops import flopchar, flow, liberty, spec, spice
 
 FLOPS = ["nudge_sc__dff_1", "nudge_sc__dffsl_1", "nudge_sc__dfftd_1", "nudge_sc__dffcn_1"]
@@ -49,8 +49,7 @@ def clk_to_q_histories(cell: str, corner: str, slew_ns: float, load_pf: float, f
     names = list(copies)
     for i, name in enumerate(names):
         up, down = e[1] + copies[name] * P, e[2] + copies[name] * P
-        deck.append(f"vd{i} d{i} 0 pwl(0 0 {up - dr / 2:.6g}n 0 {up + dr / 2:.6g}n {vdd:g} "
-                    f"{down - dr / 2:.6g}n {vdd:g} {down + dr / 2:.6g}n 0)\n")
+        deck.append(f"vd{i} d{i} 0 {pwl([(up, 1), (down, 0)], 0, dr, vdd)}\n")
         deck.append(instance(str(i), ports, cell, f"d{i}", "clk", load_pf))
     stop = e[3] + P / 2
     deck.append(f".tran 1p {stop:g}n 0 {Q_STEP_PS:g}p\n")
@@ -112,8 +111,7 @@ def constraint_copies(cell: str, corner: str, clk_slew_ns: float, d_slew_ns: flo
     stop = e2 + rc + 4.0
     deck = [header(corner, nl, f"{cell} setup and hold in both D histories, {corner}, CLK {clk_slew_ns} ns, "
                                f"D {d_slew_ns} ns"),
-            f"vclk clk 0 pwl(0 0 {e1 - rc / 2:.6g}n 0 {e1 + rc / 2:.6g}n {vdd:g} {fall - rc / 2:.6g}n {vdd:g} "
-            f"{fall + rc / 2:.6g}n 0 {e2 - rc / 2:.6g}n 0 {e2 + rc / 2:.6g}n {vdd:g})\n"]
+            f"vclk clk 0 {pwl([(e1, 1), (fall, 0), (e2, 1)], 0, rc, vdd)}\n"]
     index = []
     for (kind, hist), xs in offsets.items():
         edge, v0 = CONSTRAINT_KINDS[kind]
@@ -133,13 +131,9 @@ def constraint_copies(cell: str, corner: str, clk_slew_ns: float, d_slew_ns: flo
                     changes.append((e2 - 4.0, 1 - v0, rd))
                 if x is not None:
                     changes.append((e2 + x / 1000, v0, rd))
-            pts, v = [(0.0, v0 * vdd)], v0
-            for t, new, ramp in changes:
-                pts += [(t - ramp / 2, v * vdd), (t + ramp / 2, new * vdd)]
-                v = new
             i = len(index)
             index.append((kind, hist, x))
-            deck.append(f"vd{i} d{i} 0 pwl({' '.join(f'{t:.6g}n {u:g}' for t, u in pts)})\n")
+            deck.append(f"vd{i} d{i} 0 {pwl(changes, v0, None, vdd)}\n")
             deck.append(instance(str(i), ports, cell, f"d{i}", "clk", 0.005))
     deck.append(f".tran 1p {stop:.6g}n 0 {CONSTRAINT_STEP_PS:g}p\n")
     for i, (kind, _h, _x) in enumerate(index):
