@@ -684,6 +684,7 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 540 tests, commit 1c5c891 (issue 45: tests/test_liberty_entries.py, setup and hold at ss, the pulse bench with D falling too), the machine idle but for a 2-minute test run on its other cores | 2779 s (46.3 min), 540 passed |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 456 tests, commit 717034a (issue 44: the flops characterized in both D histories, tests/test_d_history.py), the machine otherwise idle | **4465 s (74.4 min), 456 passed: over the 60-minute limit here** |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 426 tests, commit bf91eff (issue 43's last code change), the machine otherwise idle | 3287 s (54.8 min), 426 passed |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 426 tests, commit 77a31bd (issue 43: tests/test_garbled_inputs.py, 109 s of it on 2 cores), the machine otherwise idle | **3709 s (61.8 min), 426 passed: over the 60-minute limit here** |
@@ -696,6 +697,8 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 | the same, 227 tests, commit 1c19bb4 (the four counters signed off in `make test`) | 1282 s (21.4 min) |
 | the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
 | its review, 496c89d, 202 tests | 1043 s (17.4 min) |
+
+Issue 45 ran on another machine than issue 44's runs (this checkout is new). On it CI took 2779 s on 1c5c891: the Liberty characterization 910 s (the setup of tests/test_d_history.py's first test; 1872 s on 717034a on the machine before), tests/test_liberty_entries.py 305 s (its benches 159 s, the case's setup and hold decks 45 s, the pulse decks 41 s), tests/test_d_history.py's own decks about 190 s with ss added. The pulse bench now simulates four copies a transient instead of two, and dff_1's and dffcn_1's timing benches one more edge. The landing CI of 04cc8e2 (issue 44) reported 3651 s on its machine: how far under 60 minutes a run lands depends on the machine (a row of reports/unmet.md).
 
 Issue 44 made CI longer. The Liberty characterization (the setup of tests/test_d_history.py's first test, which asks for the Liberty first now) took 1872 s on 2 cores on 717034a, against 1063 s before. The constraint bench simulates 24 copies a transient instead of 12, one per D history, and its transient is about 1.3 times as long. dff_1's and dffcn_1's timing benches have two more edges. On 6 cores the benches' summed time went from 3652 s to 4950 s, and the constraints from 2168 s to 3739 s. tests/test_d_history.py's own decks took about 4 minutes on 2 cores (the setup and hold decks 144 s, the clock-to-Q decks 83 s, the rest in its calls). That run took 4465 s, 14 minutes over the limit on this machine. No cut in the benches' cost was made in issue 44 (a row of reports/unmet.md). Issue 42's runs were not timed on an otherwise idle machine: the two below 77a31bd's ran beside other work. 77a31bd's run was the first on an idle machine since, and it took 3709 s; bf91eff's, which runs the same tests, took 3287 s on the same idle machine. So on this machine's two cores CI sits at its 60-minute limit, over it once and 5 minutes under it once, with no margin (a row of reports/unmet.md). The landing CI of 501d783 reported 1933 s; its machine is not this one. Its slowest stages on 2 cores: the Liberty characterization (test_liberty's first test, 1063 s), the four counters (405 s), the cells' checks (254 s), the damage suite (242 s), the sizing loop's tests (198 + 166 + 87 s). Where they spent more than before: the flag test (grid, limits and edge search) in test_cells, test_sizing and test_sizeloop, and tests/test_flag_window_case.py (the case's two decks and the flag test on its extractions, about 3 minutes on 2 cores).
 
