@@ -4,7 +4,7 @@
 // nudge_sc__clkinv_1: clock inverter, Y = !A
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__clkinv_1 (Y, A
+module nudge_sc__clkinv_1 (A, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -27,7 +27,7 @@ endmodule
 // nudge_sc__clkinv_2: clock inverter, Y = !A
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__clkinv_2 (Y, A
+module nudge_sc__clkinv_2 (A, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -50,7 +50,7 @@ endmodule
 // nudge_sc__clkinv_4: clock inverter, Y = !A
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__clkinv_4 (Y, A
+module nudge_sc__clkinv_4 (A, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -96,7 +96,7 @@ endmodule
 // nudge_sc__dff_1: rising-edge D flip-flop, Q <= D at the rising edge of CLK
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__dff_1 (Q, D, CLK
+module nudge_sc__dff_1 (D, CLK, Q
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -131,7 +131,7 @@ endmodule
 // cell's window at the corner simulated (spec.yaml).
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__dffcn_1 (Q, ERR, D, CLK
+module nudge_sc__dffcn_1 (D, CLK, Q, ERR
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -172,7 +172,7 @@ endmodule
 // the falling edge (a late arrival) leaves Q at the old value and raises ERR.
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__dffsl_1 (Q, ERR, D, CLK
+module nudge_sc__dffsl_1 (D, CLK, Q, ERR
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -211,7 +211,7 @@ endmodule
 // the changes too close to the edge to call.)
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__dfftd_1 (Q, ERR, D, CLK
+module nudge_sc__dfftd_1 (D, CLK, Q, ERR
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif

@@ -196,9 +196,13 @@ def check_cell(name: str) -> dict:
             f"drc_{kind}", name, _drc_key(placement), lambda: placement_drc(name, placement))
     if cell.has_devices:
         def run_lvs() -> dict:
-            r = lvs.run(paths["lvs_spice"], name, paths["sch_spice"], name, flow.cell_dir(name) / "lvs.out")
-            return {"match": r.match, "summary": r.summary}
-        result["lvs"], times["lvs"] = cached_json("lvs", name, flow._hash(paths["lvs_spice"], paths["sch_spice"]), run_lvs)
+            r = lvs.run(paths["lvs_spice"], name, paths["sch_spice"], name, flow.cell_dir(name) / "lvs.out",
+                        declared_ports=list(cell.pins))
+            return {"match": r.match, "summary": r.summary, "port_problems": r.port_problems}
+        # the key holds what decides the verdict: both netlists, the declared order, the check
+        lvs_key = flow._hash(paths["lvs_spice"], paths["sch_spice"], cell.folder / "spec.yaml",
+                             Path(lvs.__file__).read_text())
+        result["lvs"], times["lvs"] = cached_json("lvs", name, lvs_key, run_lvs)
     else:
         result["lvs"] = {"match": None, "summary": "no devices: ignored by netgen (ignore class), "
                                                    "joins proven by the DC test"}

@@ -170,7 +170,7 @@ def lvs_against_source(layout: lay_mod.Layout, source: spec.Cell) -> lvs.LvsResu
     work = run_folder(layout.name) / "lvs"
     net = magic.extract(layout.name, work, _search(layout), work / f"{layout.name}.spice", parasitics=False)
     sch = flow.built(source.name)["sch_spice"]
-    return lvs.run(net, layout.name, sch, source.name, work / "lvs.out")
+    return lvs.run(net, layout.name, sch, source.name, work / "lvs.out", declared_ports=list(source.pins))
 
 
 # --- the suite: every damage kind on every cell where it applies ----------------------------

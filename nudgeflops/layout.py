@@ -63,9 +63,26 @@ class Port:
     direction: str  # input, output, inout
 
 
-# Order of the power ports as the kit writes them; signal pins come first in the order given.
+# Use and layer of each supply port.
 POWER_PINS = {"VGND": ("ground", "metal1"), "VNB": ("ground", "pwell"),
               "VPB": ("power", "nwell"), "VPWR": ("power", "metal1")}
+
+# The layout's port numbers (Magic's `port N`, the order of every .subckt line Magic's ext2spice
+# writes for the cell) are the cell's declared order (spec.yaml `pins`) with the four supplies
+# moved first, in this order. The rails must be numbered below the bodies: where a tap joins a
+# body to its rail, Magic names the net (and the LEF pin) after the lower-numbered port, and a
+# tap must show VPWR and VGND pins. VGND before VPWR is the numbering the library's layouts have
+# carried since they were first generated (kept so that their extracted netlists keep one order).
+SUPPLIES_FIRST = ("VGND", "VPWR", "VPB", "VNB")
+
+
+class LayoutError(ValueError):
+    """A layout whose ports do not follow its cell's declared order."""
+
+
+def port_numbering(declared: list[str]) -> list[str]:
+    """The layout's port order for a cell whose declared port order is ``declared``."""
+    return [p for p in SUPPLIES_FIRST if p in declared] + [p for p in declared if p not in SUPPLIES_FIRST]
 
 
 @dataclass
@@ -77,6 +94,10 @@ class Layout:
     labels: list[tuple[str, str, Rect]] = field(default_factory=list)   # inner net names (no port)
     properties: dict[str, str] = field(default_factory=dict)
     meta: dict = field(default_factory=dict)   # generator notes (e.g. each net's vias), not drawn
+    # port_numbering() of the cell's declared pins, set by spec.Cell.layout(): mag_text numbers
+    # the ports by it, so the layout's netlists list them in that order whatever order the
+    # generator drew them in
+    port_order: list[str] | None = None
 
     @property
     def width(self) -> int:
@@ -170,9 +191,7 @@ class Layout:
             out.append("<< labels >>")
             for name, layer, r in self.labels:
                 out.append(f"rlabel {layer} {r.x1} {r.y1} {r.x2} {r.y2} 0 {name}")
-            numbers: dict[str, int] = {}
-            for p in self.ports:
-                numbers.setdefault(p.name, len(numbers) + 1)
+            numbers = self.port_numbers()
             for p in self.ports:
                 r = p.rect
                 out.append(f"flabel {p.layer} s {r.x1} {r.y1} {r.x2} {r.y2} 0 FreeSans 200 0 0 0 {p.name}")
@@ -183,6 +202,16 @@ class Layout:
             out += [f"string {k} {v}" for k, v in self.properties.items()]
         out.append("<< end >>")
         return "\n".join(out) + "\n"
+
+    def port_numbers(self) -> dict[str, int]:
+        """Magic's port number of each port name, from ``port_order``: a port the order does not
+        name, or a name of the order no port carries, is an error (not a number made up)."""
+        if self.port_order is None:
+            raise LayoutError(f"{self.name}: no port order (a layout is written through spec.Cell.layout)")
+        drawn = list(dict.fromkeys(p.name for p in self.ports))
+        if sorted(drawn) != sorted(self.port_order):
+            raise LayoutError(f"{self.name}: drawn ports {drawn} are not the declared {self.port_order}")
+        return {name: i + 1 for i, name in enumerate(self.port_order)}
 
     def write(self, folder: Path) -> Path:
         path = folder / f"{self.name}.mag"

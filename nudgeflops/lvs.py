@@ -1,16 +1,26 @@
-"""netgen LVS of a Magic extraction against the xschem netlist, with the kit's set-up."""
+"""netgen LVS of a Magic extraction against the xschem netlist, with the kit's set-up, and the
+check of each side's port order against the cell's declared order.
+
+netgen matches ports by name, so it calls two netlists equal whatever order their .subckt lines
+list the ports in. A SPICE instance of the cell (a block's netlist, a testbench) connects by
+position, so an exchange of two ports in the .subckt line changes what every such instance
+connects to: the cell's LVS also compares each .subckt line with the order the cell declares
+(spec.yaml `pins`; the layout's numbering is layout.port_numbering of it).
+"""
 from __future__ import annotations
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import tech
+from . import files, tech
+from .layout import port_numbering
 
 
 class LvsError(RuntimeError):
-    """netgen gave no verdict (it did not run, or stopped before comparing): never a mismatch."""
+    """No verdict (netgen did not run or stopped before comparing, or a .subckt line could not
+    be read): never a mismatch, never a match."""
 
 
 @dataclass
@@ -18,14 +28,59 @@ class LvsResult:
     match: bool
     summary: str
     report: Path
+    port_problems: list[str] = field(default_factory=list)
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """The ports of ``cell``'s .subckt line in ``netlist``, continuation lines ('+') joined. A
+    netlist with no such line or more than one, or a line with a parameter (name=value) among
+    its ports, raises LvsError."""
+    if not netlist.is_file():
+        raise LvsError(f"{netlist}: no such netlist")
+    lines = netlist.read_text(errors="replace").splitlines()
+    found: list[list[str]] = []
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
+            continue
+        ports = words[2:]
+        for more in lines[i + 1:]:
+            if not more.startswith("+"):
+                break
+            ports += more[1:].split()
+        found.append(ports)
+    if len(found) != 1:
+        raise LvsError(f"{netlist}: {len(found)} .subckt lines of {cell} (one is needed)")
+    bad = [p for p in found[0] if "=" in p]
+    if bad:
+        raise LvsError(f"{netlist}: .subckt {cell} holds parameters {bad} where ports are read")
+    return found[0]
+
+
+def port_order_problems(layout_spice: Path, layout_cell: str, schematic_spice: Path,
+                        schematic_cell: str, declared_ports: list[str]) -> list[str]:
+    """Each side whose .subckt line is not in its order: the schematic's is the declared order
+    itself, the layout's is port_numbering(declared)."""
+    problems = []
+    for side, path, cell, want in (("layout", layout_spice, layout_cell, port_numbering(declared_ports)),
+                                   ("schematic", schematic_spice, schematic_cell, list(declared_ports))):
+        got = subckt_ports(path, cell)
+        if got != want:
+            problems.append(f"{side} .subckt {cell} lists ports {' '.join(got)}; the declared order "
+                            f"gives {' '.join(want)}")
+    return problems
 
 
 def run(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str,
-        report: Path, setup: Path | None = None) -> LvsResult:
+        report: Path, *, declared_ports: list[str], setup: Path | None = None) -> LvsResult:
+    """Cell LVS: netgen's comparison (a unique match, equal pin lists, no property error, each
+    device compared alone: see SETUP) and each side's port order."""
     netgen = tech.require_tool("netgen")
-    setup = setup or setup_file(report.parent)
     report = report.resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
+    # a set-up of this run's own beside its report: runs that share a folder never read one
+    # another's half-written file
+    setup = setup or setup_file(report.parent, per_device=True, name=f"{report.stem}.setup.tcl")
     # netgen that stops before writing leaves an older report where this one goes: only what
     # this run writes is read
     for stale in (report, report.with_suffix(".log")):
@@ -46,7 +101,12 @@ def run(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
         and "do not match" not in final and "Property errors were found" not in text
     if "Property errors were found" in text:
         final += " Property errors were found."
-    return LvsResult(ok, final, report)
+    ports = port_order_problems(layout_spice, layout_cell, schematic_spice, schematic_cell, declared_ports)
+    with report.open("a") as f:   # the report says what decided the verdict
+        f.write("\nPort order (nudgeflops.lvs): " + ("; ".join(ports) if ports else "both sides as declared") + "\n")
+    if ports:
+        final += " Port order differs: " + "; ".join(ports) + "."
+    return LvsResult(ok and not ports, final, report, ports)
 
 
 SETUP = """# nudge_sc additions to the kit's netgen set-up, sourced after it.
@@ -64,9 +124,25 @@ foreach cell $cells2 {{
 }}
 """
 
+# Cell LVS only. The kit's set-up merges parallel devices and compares the summed W, so in a cell
+# of parallel fingers (clkinv_4: four nfets of 0.45 um) one finger 1.1 % wide is 0.3 % of the sum
+# and passes, and two fingers 10 % off in opposite senses pass together. Our schematics draw every
+# finger as a device and the generators draw each one, so a cell is compared device by device,
+# each with the kit's own tolerance (w 0.01, l 0.01). Blocks keep the kit's merging: the kit's
+# cells in them are compared as the kit compares them.
+PER_DEVICE = """# Cell LVS: every device compared alone (no parallel merging), each with the kit's tolerance.
+foreach dev $cells1 {{
+    if {{![regexp {{^nudge_sc__}} $dev]}} {{ property "-circuit1 $dev" parallel disable }}
+}}
+foreach dev $cells2 {{
+    if {{![regexp {{^nudge_sc__}} $dev]}} {{ property "-circuit2 $dev" parallel disable }}
+}}
+"""
 
-def setup_file(folder: Path) -> Path:
-    path = folder / "nudge_sc_setup.tcl"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(SETUP.format(kit=tech.netgen_setup()))
+
+def setup_file(folder: Path, per_device: bool = False, name: str | None = None) -> Path:
+    """The set-up: the kit's, our physical-only cells, and for a cell's own LVS (per_device)
+    every device compared alone. Written whole (atomically)."""
+    path = folder / (name or ("nudge_sc_cell_setup.tcl" if per_device else "nudge_sc_setup.tcl"))
+    files.write_atomic(path, SETUP.format(kit=tech.netgen_setup()) + (PER_DEVICE.format() if per_device else ""))
     return path

@@ -12,6 +12,7 @@ from pathlib import Path
 import yaml
 
 from . import cellgen, stick, xschem  # noqa: F401  (stick registers its generator)
+from .layout import port_numbering
 
 ROOT = Path(__file__).resolve().parent.parent
 # NUDGEFLOPS_CELLS points the tools at another cells folder (the tests' bad inputs use it)
@@ -145,7 +146,9 @@ class Cell:
             params["circuit"] = self.devices(widths)
         if "envelope" in accepts and self.sized:
             params["envelope"] = self.envelope()
-        return gen(self.name, **params)
+        lay = gen(self.name, **params)
+        lay.port_order = port_numbering(list(self.pins))
+        return lay
 
 
 GRID_UM = 0.005

@@ -146,11 +146,12 @@ def test_klayout_report_of_another_cell_or_without_a_group_is_an_error(built, tm
 def test_lvs_reads_only_its_own_report(built, tmp_path, cell, monkeypatch):
     paths = flow.cell_paths(cell)
     report = tmp_path / "lvs.out"
-    first = lvs.run(paths["lvs_spice"], cell, paths["sch_spice"], cell, report)
+    declared = list(spec.load(cell).pins)
+    first = lvs.run(paths["lvs_spice"], cell, paths["sch_spice"], cell, report, declared_ports=declared)
     assert first.match and "Circuits match uniquely" in report.read_text()   # the control
     silence(monkeypatch, "netgen")
     with pytest.raises(lvs.LvsError, match=cell):
-        lvs.run(paths["lvs_spice"], cell, paths["sch_spice"], cell, report)
+        lvs.run(paths["lvs_spice"], cell, paths["sch_spice"], cell, report, declared_ports=declared)
 
 
 @pytest.mark.parametrize("side", ["layout", "schematic"])
@@ -169,7 +170,8 @@ def test_lvs_of_a_removed_or_garbled_netlist_never_matches(built, tmp_path, side
             f.write_text(garbled)
         netlists = {**good, side: f}
         try:
-            r = lvs.run(netlists["layout"], cell, netlists["schematic"], cell, tmp_path / f"{name}.out")
+            r = lvs.run(netlists["layout"], cell, netlists["schematic"], cell, tmp_path / f"{name}.out",
+                        declared_ports=list(spec.load(cell).pins))
         except lvs.LvsError:
             continue
         assert not r.match, (name, r.summary)

@@ -1,7 +1,7 @@
 // nudge_sc__clkinv_1: clock inverter, Y = !A
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__clkinv_1 (Y, A
+module nudge_sc__clkinv_1 (A, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif

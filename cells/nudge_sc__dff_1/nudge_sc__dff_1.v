@@ -1,7 +1,7 @@
 // nudge_sc__dff_1: rising-edge D flip-flop, Q <= D at the rising edge of CLK
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__dff_1 (Q, D, CLK
+module nudge_sc__dff_1 (D, CLK, Q
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif

@@ -6,7 +6,7 @@
 // cell's window at the corner simulated (spec.yaml).
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__dffcn_1 (Q, ERR, D, CLK
+module nudge_sc__dffcn_1 (D, CLK, Q, ERR
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif

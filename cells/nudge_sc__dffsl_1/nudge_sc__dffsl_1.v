@@ -4,7 +4,7 @@
 // the falling edge (a late arrival) leaves Q at the old value and raises ERR.
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__dffsl_1 (Q, ERR, D, CLK
+module nudge_sc__dffsl_1 (D, CLK, Q, ERR
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif

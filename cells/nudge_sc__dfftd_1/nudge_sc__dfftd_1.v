@@ -6,7 +6,7 @@
 // the changes too close to the edge to call.)
 `timescale 1ns / 1ps
 `celldefine
-module nudge_sc__dfftd_1 (Q, ERR, D, CLK
+module nudge_sc__dfftd_1 (D, CLK, Q, ERR
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif

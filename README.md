@@ -372,10 +372,36 @@ machine.
 3. **LVS**: `netgen -batch lvs` of the Magic extraction (`ext2spice lvs`) against the netlist
    xschem writes in batch from `cells/<cell>/schematic/<cell>.sch` (kit symbols), with the kit's
    `sky130A_setup.tcl` sourced from our own set-up (written to build/). A match needs "Circuits
-   match uniquely", equal pin lists and **no property errors** (W and L compared). Our set-up adds:
+   match uniquely", equal pin lists, **no property errors** (W and L compared, the kit's tolerance
+   `{w 0.01} {l 0.01}`) and **both .subckt lines in the declared port order** (`nudgeflops/lvs.py`).
+   Our set-up adds:
    - `ignore class` for `nudge_sc__tap_*` (it has no devices; netgen reports "no elements" for it
      alone, and blocks are compared without it, as the kit's set-up does for its tap), and
-   - `property ... parallel enable` for `nudge_sc__fill_*`.
+   - `property ... parallel enable` for `nudge_sc__fill_*`;
+   - for a cell's own LVS only, `property ... parallel disable` on every device class: each device
+     is compared alone. The kit's merging compares the summed W of parallel devices, so one of
+     clkinv_4's four 0.45 um fingers 1.1 % wide is 0.3 % of the sum and passed (two fingers off in
+     opposite senses pass together); our schematics and generators draw every finger as a device.
+     Blocks keep the kit's merging (the kit's cells in them are compared as the kit compares them).
+
+   **Port order.** netgen pairs ports by name, so it matched a .subckt line with two ports
+   exchanged; every positional instance of the cell (a SPICE netlist of a block, a testbench)
+   would then connect them the other way. Each cell declares one order, `pins` in its spec.yaml.
+   The schematic's netlist and symbol and the Verilog module (`views.verilog_order_problem`; `make`
+   stops on a module that differs) follow it as written. The layout numbers its ports
+   (`layout.port_numbering`) in it with the four supplies moved first as VGND VPWR VPB VNB: Magic
+   names a net a tap joins to a rail after the lower-numbered port, so the rails must come before
+   the bodies; VGND before VPWR is the numbering the layouts have always carried. Every .subckt
+   line Magic writes for the cell lists its ports in that order. The LVS compares the layout's
+   .subckt line with that order and the schematic's with the declared one; a difference is a
+   mismatch, and a .subckt line it cannot find once (or holding parameters) is an error, not a
+   verdict. LEF and Liberty pins are named, not positional. The tap has no devices and no LVS;
+   its layout netlist lists only VPB and VNB (the tap joins them to the rails), and its numbering
+   is checked on its .mag. `tests/test_lvs_ports.py` runs the case `tests/fixtures/c-lvs-ports`
+   (every file, with its README's verdict) and, on every cell with devices, copies of its own
+   current netlists, both sides: each device's W and L times 1 +- 1.1 % must fail and times
+   1 +- 0.9 % pass (the tolerance read from the kit's set-up), and every pair of ports exchanged in
+   the .subckt line must fail, named on the side that was damaged.
 4. **Simulation**: extraction with C only (`extract all; ext2spice lvs; ext2spice cthresh 0;
    ext2spice rthresh 0`, thresholds set after `ext2spice lvs`, which resets them). **R is not
    extracted** in this release. ngspice 45 with `combined/sky130.lib.spice` at tt (1.80 V, 25 C)

@@ -15,7 +15,7 @@ end. No release is cut while it holds a row.
 | the flag test sees every arrival | ERR right at every D arrival, not only at the arrivals the test simulates | the spec's grid (50 ps; dffcn_1 tt 40 ps), every limit of the rules and every edge of ERR and Q located to 5 ps (issue 42); an island of ERR (or a gap in it) narrower than the grid step between two arrivals of the same level is not seen: tests/test_flagbench.py keeps such a case (20 ps of ERR high at 1210-1230 ps, which the test passes) | README (How each check is done 11) |
 | no silent failure of a flagging flop | for every D arrival (2 ps steps at boundaries), Q right at the strobe or ERR high, at tt and ss, D and CLK slews and loads at the Liberty extremes | not checked; counterexamples seen: dfftd_1 ss falling D at -72 ps, dffcn_1 ss rising D at +140 ps, dffcn_1 tt 300 ps D slew at -130..-60 ps | issue 17 |
 | every Liberty entry checked by an independent bench, over its table | each entry within its tolerance of an independent bench at tt and ss, at its table's corners as well as inside it | every entry type of every cell at tt and ss at one or two points (tests/test_liberty_entries.py and tests/test_d_history.py, decks of their own: issue 45), hold at (1.5, 1.5) ns at tt only; the Q transitions at the smallest table point (0.01 ns, 0.5 fF) read 15-63 % high (flopchar's 100 ps step cap; issue 18) and no check simulates that point; dffcn_1's Q rise power at 0.5 fF, tt, is 8 % over the bench (tolerance 10 %): the same step cap (the bench gives 26.6 fJ with a 97 ps cap, 25.5 fJ with 19.4 ps, the Liberty 27.5 fJ). Mended by issue 45: the ERR arcs' transitions (the larger, not the slower event's), min_pulse_width for D falling as well as rising, dff_1's Q falling power window, the CLK-low leakage states of the flagging flops | issue 18 |
-| every gate fails just past its limit | a case one step past each gate's limit (5 nm under a rule, 11 % high and low, ...) fails, one just inside passes | the blocks' sign-off gates have theirs (blocks/README.md: DRC 5 nm under m1.2 in both tools, LVS, spec 1 ps, slack 1 ps, limits, SPEF, router); the cells' checks: gross damage only (a spacing 50 nm under the rule, a delay halved) | issue 19 |
+| every gate fails just past its limit | a case one step past each gate's limit (5 nm under a rule, 11 % high and low, ...) fails, one just inside passes | the blocks' sign-off gates have theirs (blocks/README.md: DRC 5 nm under m1.2 in both tools, LVS, spec 1 ps, slack 1 ps, limits, SPEF, router); the cells' LVS since issue 46 (tests/test_lvs_ports.py: every device's W and L 1.1 % off fails and 0.9 % off passes, both senses, both sides; every pair of ports exchanged in either .subckt line fails); the cells' other checks: gross damage only (a spacing 50 nm under the rule, a delay halved) | issue 19 |
 | the blocks' figures checked by an independent bench | setup and hold slack and clock power of the routed counters (blocks/README.md) re-derived by a simulation of the extracted block that shares no code with OpenSTA, within 10 % | OpenSTA's figures only (the gates of their sign-off are checked one step past each limit) | issue 22 |
 | the flag proof in the routed counter | FLAG low for a relaxed clock, high in the predicted cycles for a squeezed one, gate level with SDF and transistor level on the extraction | not built | issue 22 |
 | the flag costs no timing | each flagging flop's clk-to-Q within 10 % of dff_1's, setup within 25 ps, at tt and ss | tt clk-to-Q rise/fall (reports/compare_dfxtp_1.md, `python -m nudgeflops compare` on db07f6b): dffsl_1 579/503 ps, dffcn_1 490/369 ps against dff_1 405/330 ps; dffcn_1 setup fall 806 ps against dff_1 50 ps | issue 23 |

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5.0 | 6.3 | 8.5 | 7.4 | 10.0 | 9.9 | 0.2 | 0.2 | 1.3 | 4.2 | 10.7 | 0.7 | 1.1 | 65.6 |
+| 4.3 | 5.7 | 7.1 | 6.2 | 8.1 | 8.1 | 0.2 | 0.1 | 1.2 | 4.1 | 10.2 | 0.7 | 1.0 | 57.2 |
 
 <!-- end of results -->

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.9 | 6.1 | 8.5 | 7.2 | 11.4 | 10.1 | 0.2 | 0.0 | 1.4 | 4.0 | 10.6 | 0.6 | 1.0 | 66.1 |
+| 4.3 | 5.7 | 7.2 | 6.2 | 9.2 | 8.2 | 0.2 | 0.0 | 1.4 | 3.8 | 10.1 | 0.6 | 1.0 | 58.2 |
 
 <!-- end of results -->
