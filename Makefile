@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all lib liberty check report compare pins test clean schematics xor timing blocks bench-size size
+.PHONY: all lib liberty check report compare pins test clean schematics xor timing blocks bench-size size damage-report
 
 all: lib liberty report compare pins
 
@@ -71,6 +71,11 @@ xor: lib
 
 timing: $(VENV)/stamp
 	$(PY) -m nudgeflops timing
+
+# reports/damage.md: the damage suite (tests/damage.py: damaged copies of every cell must fail
+# their checks); the tests run the same suite and compare the committed report with their run
+damage-report: lib
+	PYTHONPATH=. $(PY) tests/damage.py -j $(JOBS)
 
 # every check, the damaged copies included; results cached by content in build/
 test: $(VENV)/stamp

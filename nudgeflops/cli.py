@@ -21,8 +21,6 @@
   pins                  OpenROAD pin access of every cell on sky130hd tracks (a test placement of
                         each, R0 and MX, beside kit cells), each access point checked on the LEF;
                         writes reports/pin_access.md; non-zero exit if a signal pin has fewer than 3
-  damage                the damage suite (damaged copies must fail their checks); writes
-                        build/damage/damage.md and copies it to reports/damage.md
   evaluate CELL [--widths FILE] [--through STAGE]
                         one evaluation of a sizing candidate from its layout (nudgeflops/sizing.py):
                         DRC, pin access, extraction, one ngspice run, the flag test of a flagging
@@ -207,20 +205,6 @@ def cmd_sdc(args) -> int:
     return 0
 
 
-def cmd_damage(args) -> int:
-    """The damage suite; its report (build/damage/damage.md) is copied to reports/damage.md."""
-    from . import damage, files
-    rows = damage.run_suite(args.jobs)
-    files.write_if_changed(damage.REPORT, damage.REPORT_BUILT.read_text())
-    v = damage.verdict(rows)
-    for r in v["errors"]:
-        print(f"ERROR {r['cell']} {r['damage']} {r['detail']}: {r['error']}", file=sys.stderr)
-    for r in v["missed"]:
-        print(f"MISSED {r['cell']} {r['damage']} {r['detail']}: {r['checks']}", file=sys.stderr)
-    print(f"  wrote {damage.REPORT}: {len(rows)} cases, {len(v['errors'])} errors, {len(v['missed'])} missed")
-    return 1 if v["errors"] or v["missed"] else 0
-
-
 def cmd_pins(args) -> int:
     from . import pinaccess, spec
     result = pinaccess.run()
@@ -288,9 +272,9 @@ def main(argv: list[str] | None = None) -> int:
     for name, fn in (("build", cmd_build), ("check", cmd_check), ("xor", cmd_xor),
                      ("report", cmd_report), ("schematics", cmd_schematics), ("lib-check", cmd_lib_check),
                      ("timing", cmd_timing), ("compare", cmd_compare), ("compact", cmd_compact), ("window", cmd_window),
-                     ("block", cmd_block), ("sdc", cmd_sdc), ("block-report", cmd_block_report), ("damage", cmd_damage), ("pins", cmd_pins)):
+                     ("block", cmd_block), ("sdc", cmd_sdc), ("block-report", cmd_block_report), ("pins", cmd_pins)):
         p = sub.add_parser(name)
-        if name not in ("report", "lib-check", "timing", "compare", "damage", "pins", "block-report"):
+        if name not in ("report", "lib-check", "timing", "compare", "pins", "block-report"):
             p.add_argument("cells", nargs="*")
         if name == "window":
             p.add_argument("--start", action="store_true",

@@ -971,16 +971,6 @@ def off_grid(cell_name: str) -> tuple[float, float]:
     return slew, load
 
 
-def halved(text: str, cell: str) -> str:
-    """A copy of a Liberty text with the cell_rise table of the cell's first checked arc halved
-    (the damage the re-simulation check must catch)."""
-    start = text.index(f'cell ("{cell}")')
-    m = re.compile(r'cell_rise \("del_1_\d_\d"\) \{.*?values\((.*?)\);', re.S).search(text, start)
-    if spec.load(cell).kind == "flop":   # Q's arc (the CLK->ERR arcs come first in ERR's pin)
-        q = text.index('pin ("Q")', start)
-        m = re.compile(r'cell_rise \("del_1_\d_\d"\) \{.*?values\((.*?)\);', re.S).search(text, q)
-    half = re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group()) / 2:.10f}", m.group(1))
-    return text[:m.start(1)] + half + text[m.end(1):]
 
 
 def resim_check(lib_path: Path | str, cell: str, corner_name: str, slew_ns: float, load_pf: float,

@@ -14,7 +14,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import files, tech
+from . import files, magic, tech
 from .layout import port_numbering
 
 
@@ -31,40 +31,18 @@ class LvsResult:
     port_problems: list[str] = field(default_factory=list)
 
 
-def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    """The ports of ``cell``'s .subckt line in ``netlist``, continuation lines ('+') joined. A
-    netlist with no such line or more than one, or a line with a parameter (name=value) among
-    its ports, raises LvsError."""
-    if not netlist.is_file():
-        raise LvsError(f"{netlist}: no such netlist")
-    lines = netlist.read_text(errors="replace").splitlines()
-    found: list[list[str]] = []
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
-            continue
-        ports = words[2:]
-        for more in lines[i + 1:]:
-            if not more.startswith("+"):
-                break
-            ports += more[1:].split()
-        found.append(ports)
-    if len(found) != 1:
-        raise LvsError(f"{netlist}: {len(found)} .subckt lines of {cell} (one is needed)")
-    bad = [p for p in found[0] if "=" in p]
-    if bad:
-        raise LvsError(f"{netlist}: .subckt {cell} holds parameters {bad} where ports are read")
-    return found[0]
-
-
 def port_order_problems(layout_spice: Path, layout_cell: str, schematic_spice: Path,
                         schematic_cell: str, declared_ports: list[str]) -> list[str]:
-    """Each side whose .subckt line is not in its order: the schematic's is the declared order
-    itself, the layout's is port_numbering(declared)."""
+    """Each side whose .subckt line (magic.subckt_ports) is not in its order: the schematic's is
+    the declared order itself, the layout's is port_numbering(declared). A line that cannot be
+    read is LvsError."""
     problems = []
     for side, path, cell, want in (("layout", layout_spice, layout_cell, port_numbering(declared_ports)),
                                    ("schematic", schematic_spice, schematic_cell, list(declared_ports))):
-        got = subckt_ports(path, cell)
+        try:
+            got = magic.subckt_ports(path, cell)
+        except magic.MagicError as exc:
+            raise LvsError(str(exc)) from None
         if got != want:
             problems.append(f"{side} .subckt {cell} lists ports {' '.join(got)}; the declared order "
                             f"gives {' '.join(want)}")
@@ -74,7 +52,7 @@ def port_order_problems(layout_spice: Path, layout_cell: str, schematic_spice: P
 def run(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str,
         report: Path, *, declared_ports: list[str], setup: Path | None = None) -> LvsResult:
     """Cell LVS: netgen's comparison (a unique match, equal pin lists, no property error, each
-    device compared alone: see SETUP) and each side's port order."""
+    device compared alone: see PER_DEVICE) and each side's port order."""
     netgen = tech.require_tool("netgen")
     report = report.resolve()
     report.parent.mkdir(parents=True, exist_ok=True)

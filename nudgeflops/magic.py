@@ -238,12 +238,27 @@ def canonical_caps(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.M | re.I)
-
-
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    """Port order of a .subckt, read from its line (it depends on how the cell was read)."""
-    for name, ports in _SUBCKT.findall(netlist.read_text()):
-        if name == cell:
-            return ports.split()
-    raise MagicError(f"{netlist} has no .subckt {cell}")
+    """Port order of ``cell``'s .subckt line in ``netlist`` (it depends on how the cell was read),
+    continuation lines ('+') joined. A netlist with no such line or more than one, or a line with
+    a parameter (name=value) among its ports, raises MagicError: the order is never guessed."""
+    if not netlist.is_file():
+        raise MagicError(f"{netlist}: no such netlist")
+    lines = netlist.read_text(errors="replace").splitlines()
+    found: list[list[str]] = []
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
+            continue
+        ports = words[2:]
+        for more in lines[i + 1:]:
+            if not more.startswith("+"):
+                break
+            ports += more[1:].split()
+        found.append(ports)
+    if len(found) != 1:
+        raise MagicError(f"{netlist}: {len(found)} .subckt lines of {cell} (one is needed)")
+    bad = [p for p in found[0] if "=" in p]
+    if bad:
+        raise MagicError(f"{netlist}: .subckt {cell} holds parameters {bad} where ports are read")
+    return found[0]

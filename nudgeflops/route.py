@@ -335,9 +335,6 @@ class Router:
                                     for c in self.cutconf[i] if c in vias})
                     self.why = f"vias of {n} too close: {pairs[:3]}"
                 contested += close
-            if os.environ.get("NUDGE_ROUTE_TRACE") and iteration % 10 == 0:
-                print(f"    iteration {iteration}: {len(set(contested))} contested items, "
-                      f"nets {sorted({n for n in nets for i in used[n] if any(m != n for m in claims[i])})}")
             if not contested:
                 sol = self._solution(used, edges, conns, iteration)
                 try:
@@ -362,7 +359,6 @@ class Router:
             for i in set(contested):
                 hist[i] += HIST_STEP
             pres = min(pres * PRES_GROWTH, 1e4)
-            self.last = (used, edges, conns, iteration)
         # where the contest is worst: the gap between two columns that most contested pairs of
         # items straddle (or the column itself, for a pair in one column)
         owner: dict[int, set[str]] = {}
@@ -760,7 +756,6 @@ def bridge(shapes: dict[str, list[tuple[str, Rect]]], fixed: list[tuple[str, Rec
                             break
                     if not clash:
                         added.append((la, fill))
-                        if os.environ.get("NUDGE_FILL_DEBUG"): print("FILL", net, la, a, b, fill)
                         everything.append((la, fill, net))
                         break
                 else:

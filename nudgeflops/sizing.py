@@ -117,13 +117,10 @@ def _tapped(name: str, lay, tap, folder: Path) -> str:
 
 
 def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: bool = True,
-             through: str | None = None, edit=None) -> dict:
+             through: str | None = None) -> dict:
     """The figures of one candidate (see the module's docstring). ``widths``: every device's W
-    (um). ``through``: stop after that stage (its verdict and what came before). ``edit``: a
-    function given the candidate's Layout before it is written, its shapes part of the layout's
-    hash; if it has a ``lef`` method too, that is given the LEF text the pin check reads and
-    returns the one it reads instead (the pin gate's test cuts access points so), and nothing is
-    cached. ``cache`` False: evaluated afresh and not kept."""
+    (um). ``through``: stop after that stage (its verdict and what came before). ``cache``
+    False: evaluated afresh and not kept."""
     cell = _cell(name)
     if corner not in spice.CORNERS:
         raise spec.SpecError(f"unknown corner {corner!r}; choose from {sorted(spice.CORNERS)}")
@@ -155,8 +152,6 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
     except (RecipeError, ValueError) as exc:   # a geometry the generator cannot draw
         return _result(name, snapped, status="rejected", stage="generate", reason=str(exc),
                        seconds={"generate": time.perf_counter() - t0})
-    if edit is not None:
-        edit(lay)
     tap = spec.load(flow.TAP).layout()
     bound = float(cell.spec["sizing"]["setup_bound_ps"])
     h = hashlib.sha256(lay.mag_text().encode())
@@ -164,8 +159,6 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
                    json.dumps(cell.spec.get("flag"), sort_keys=True))).encode())
     key = h.hexdigest()[:20]
     kept = BUILD / name / "cache" / f"{key}.json"
-    if edit is not None and getattr(edit, "lef", None):
-        cache = False     # its LEF is no function of the layout alone: neither read nor kept
     if cache and kept.is_file():
         res = json.loads(kept.read_text())
         res["cached"] = True
@@ -215,8 +208,6 @@ def evaluate(name: str, widths: dict[str, float], corner: str = "tt", cache: boo
     try:
         lef = magic.write_lef(name, run / "lef", [mags], run / f"{name}.lef")
         lef_text = pin_lef(cell, lef.read_text())
-        if edit is not None and getattr(edit, "lef", None):
-            lef_text = edit.lef(lef_text)
         access = pinaccess.run(lef_text, [name], tag=f"sizing-{name}", reference=False,
                                progress=lambda *_: None, work=run / "pins")
     except (magic.MagicError, pinaccess.PinAccessError, tech.ToolHung) as exc:

@@ -308,8 +308,8 @@ def stick(name: str, lanes: list[str], inputs: list[str], outputs: list[str], wn
 
 
 CACHE = Path(__file__).resolve().parent.parent / "build" / "cache" / "stick"
-# the router's knobs (a routed layout depends on them); the simulator's, tracing and debugging
-# variables (NUDGE_SPICE_*, NUDGE_ROUTE_TRACE, ...) are no part of the key
+# the router's knobs (a routed layout depends on them); the simulator's variables (NUDGE_SPICE_*)
+# are no part of the key
 ROUTE_ENV = ("NUDGE_PRES_START", "NUDGE_PRES_GROWTH", "NUDGE_HIST_STEP", "NUDGE_ROUTE_PATIENCE",
              "NUDGE_ROUTE_ITER", "NUDGE_POLY_COST", "NUDGE_M1_COST")
 # the tracks P&R reaches a port on when the recipe names none: the lower three of the six met1
@@ -359,8 +359,6 @@ def _generate(name: str, lanes: list[str], inputs: list[str], outputs: list[str]
             return lay
         except _Contested as exc:
             last = exc
-            if os.environ.get("NUDGE_ROUTE_TRACE"):
-                print(f"  spread {spread} um: {str(exc)[:160]}")
     raise RecipeError(f"{name}: no legal routing even with every lane {SPREAD_LADDER_UM[-1]} um "
                       f"further apart; last: {last}")
 
@@ -696,14 +694,10 @@ class _Geometry:
                         raise
             shapes = sol.shapes
         except route.RouteError as exc:
-            if not (os.environ.get("NUDGE_ROUTE_DEBUG") and getattr(router, "last", None)):
-                xs = getattr(exc, "xs", None) or getattr(router, "contested_x", None)
-                if xs:
-                    raise _Contested(f"{self.name}: {exc}", xs) from None
-                raise RecipeError(f"{self.name}: {exc}") from None
-            print(f"NUDGE_ROUTE_DEBUG: drawing the contested routing: {exc}")
-            sol = router._solution(*router.last)
-            shapes = sol.shapes
+            xs = getattr(exc, "xs", None) or getattr(router, "contested_x", None)
+            if xs:
+                raise _Contested(f"{self.name}: {exc}", xs) from None
+            raise RecipeError(f"{self.name}: {exc}") from None
         layer_of = {"poly": "poly", "li": "locali", "m1": "metal1", "licon": "polycont", "mcon": "viali"}
         routed: dict[str, list[tuple[str, Rect]]] = {}
         for net, items in shapes.items():

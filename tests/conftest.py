@@ -17,7 +17,7 @@ def results():
 def damage_rows():
     """The damage suite, run once a session (every case side by side); the tests that judge a
     case read its row here instead of building and simulating the same damaged copy again."""
-    from nudgeflops import damage
+    import damage   # tests/damage.py: the suite's planted faults
     return damage.run_suite()
 
 

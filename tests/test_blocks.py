@@ -6,7 +6,8 @@ import subprocess
 
 import pytest
 
-from nudgeflops import blockdamage, blockreport, blocks, blockspec, spec, sta, tech
+import blockdamage   # tests/blockdamage.py: the just-past-limit copies
+from nudgeflops import blockreport, blocks, blockspec, spec, sta, tech
 
 BLOCKS = ["counter4", "counter4_dff", "counter4_kit", "counter4_td"]
 OUR_FLOPS = {"counter4": "nudge_sc__dffsl_1", "counter4_td": "nudge_sc__dfftd_1", "counter4_dff": "nudge_sc__dff_1",

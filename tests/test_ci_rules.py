@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from nudgeflops import damage, files, flow, spec, tech
+import damage
+from nudgeflops import files, flow, spec, tech
 
 ROOT = spec.ROOT
 CASES = Path(__file__).parent / "cases"

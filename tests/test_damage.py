@@ -1,7 +1,8 @@
 """The checks can fail: damaged copies built in build/damage/ from the sources."""
 import pytest
 
-from nudgeflops import damage, flow, spec
+import damage
+from nudgeflops import flow, spec
 
 CELL = "nudge_sc__clkinv_1"
 

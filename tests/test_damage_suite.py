@@ -1,6 +1,6 @@
 """Every damage kind, on every cell where it applies, is caught by the checks named for it. The
 suite writes build/damage/damage.md; the committed reports/damage.md must equal it."""
-from nudgeflops import damage
+import damage
 
 
 def test_every_damage_is_caught(damage_rows):
@@ -15,4 +15,4 @@ def test_every_damage_is_caught(damage_rows):
 def test_committed_report_is_current(damage_rows):
     built = damage.REPORT_BUILT.read_text()
     assert damage.REPORT.read_text() == built, \
-        "reports/damage.md differs from build/damage/damage.md: copy it (python -m nudgeflops damage)"
+        "reports/damage.md differs from build/damage/damage.md: copy it (make damage-report)"

@@ -5,7 +5,8 @@ import re
 
 import pytest
 
-from nudgeflops import damage, spec
+import damage
+from nudgeflops import spec
 
 FLAGGING = [c.name for c in spec.all_cells() if "flag" in c.spec]
 

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from nudgeflops import (blocks, blockspec, checks, damage, flagbench, flow, klayout_drc, lefcheck, lefread,
+import damage   # tests/damage.py
+from nudgeflops import (blocks, blockspec, checks, flagbench, flow, klayout_drc, lefcheck, lefread,
                         lvs, magic, pinaccess, spec, spice, tech, xschem)
 
 CASE = Path(__file__).parent / "fixtures" / "c-garbled"

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+import damage   # tests/damage.py: liberty_halved
 from nudgeflops import liberty, spec, spice
 
 INVERTERS = ["nudge_sc__clkinv_1", "nudge_sc__clkinv_2", "nudge_sc__clkinv_4"]
@@ -40,7 +41,7 @@ def test_resim_off_grid(lib_files, cell, corner):
 def test_resim_catches_halved_table(lib_files, tmp_path, cell):
     corner = "tt"
     damaged = tmp_path / "damaged.lib"
-    damaged.write_text(liberty.halved(lib_files[corner].read_text(), cell))
+    damaged.write_text(damage.liberty_halved(lib_files[corner].read_text(), cell))
     slew, load = off_grid(cell)
     r = liberty.resim_check(damaged, cell, corner, slew, load)
     arc = r["arcs"]["CLK->Q" if cell in FLOPS else "A->Y"]

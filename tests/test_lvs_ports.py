@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from nudgeflops import flow, layout, lvs, spec, tech, views
+from nudgeflops import flow, layout, lvs, magic, spec, tech, views
 
 CASE = Path(__file__).parent / "fixtures" / "c-lvs-ports"
 CASE_CELL = "nudge_sc__dff_1"
@@ -181,7 +181,7 @@ def test_damaged_copies_of_every_cell(built, tmp_path, cell):
                         jobs.append((cell, *((f, sides["schematic"]) if side == "layout" else (sides["layout"], f)),
                                      label, declared, tmp_path))
                         expect.append(verdict)
-        n_ports = len(lvs.subckt_ports(sides[side], cell))
+        n_ports = len(magic.subckt_ports(sides[side], cell))
         for a, b in itertools.combinations(range(n_ports), 2):
             label = f"{side}_ports_{a}_{b}"
             f = damaged(tmp_path / side / f"{label}.spice", f"ports {a} and {b} exchanged in the .subckt line",
@@ -199,20 +199,22 @@ def test_damaged_copies_of_every_cell(built, tmp_path, cell):
     assert expect.count(False) >= 2 * 3   # at least one device's W and L and one port pair a side
 
 
-# --- the .subckt reader ---------------------------------------------------------------------------------
+# --- the .subckt reader (magic.subckt_ports; the LVS turns its error into LvsError) ----------------
 def test_subckt_reader(tmp_path):
     f = tmp_path / "n.spice"
     f.write_text("* x\n.SUBCKT c A\n+ B  C\nX1 A B C m W=1 L=1\n.ends\n")
-    assert lvs.subckt_ports(f, "c") == ["A", "B", "C"]
+    assert magic.subckt_ports(f, "c") == ["A", "B", "C"]
     for name, text, match in (("none", "* nothing\n", "0 .subckt"),
                               ("twice", ".subckt c A B\n.ends\n.subckt c A B\n.ends\n", "2 .subckt"),
                               ("params", ".subckt c A B w=1\n.ends\n", "parameters")):
         g = tmp_path / f"{name}.spice"
         g.write_text(text)
+        with pytest.raises(magic.MagicError, match=match):
+            magic.subckt_ports(g, "c")
         with pytest.raises(lvs.LvsError, match=match):
-            lvs.subckt_ports(g, "c")
-    with pytest.raises(lvs.LvsError, match="no such"):
-        lvs.subckt_ports(tmp_path / "missing.spice", "c")
+            lvs.port_order_problems(g, "c", g, "c", ["A", "B"])
+    with pytest.raises(magic.MagicError, match="no such"):
+        magic.subckt_ports(tmp_path / "missing.spice", "c")
 
 
 def test_continuation_lines_are_read_in_the_lvs(built, tmp_path):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+import pin_cuts   # tests/pin_cuts.py
 from nudgeflops import pinaccess, spec, stick, tech
 
 CASES = Path(__file__).parent / "cases" / "pin_access"
@@ -72,10 +73,10 @@ def _pin_with_most(library):
 
 def test_pin_cut_to_two_access_points_fails_and_to_three_passes(library):
     cell, pin = _pin_with_most(library)
-    _text, three = pinaccess.cut_to(_lef(), cell, pin, 3, progress=lambda m: None)
+    _text, three = pin_cuts.cut_to(_lef(), cell, pin, 3, progress=lambda m: None)
     assert min(v["reached"] for v in three["cells"][cell][pin].values()) == 3
     assert three["pass"], three["failing"]
-    _text, two = pinaccess.cut_to(_lef(), cell, pin, 2, progress=lambda m: None)
+    _text, two = pin_cuts.cut_to(_lef(), cell, pin, 2, progress=lambda m: None)
     assert min(v["reached"] for v in two["cells"][cell][pin].values()) == 2
     assert not two["pass"]
     assert any(f.startswith(f"{cell}/{pin} ") and f.endswith(": 2 access points") for f in two["failing"]), two["failing"]

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+import pin_cuts   # tests/pin_cuts.py
 from nudgeflops import compare, flow, pinaccess, sizebench, sizing, spec, stick, views
 
 CASES = Path(__file__).parent / "cases"
@@ -223,33 +224,25 @@ def test_devices_tied_by_a_short_diffusion_keep_one_w(built):
 
 
 # --- the pin gate: CLK cut from 3 access points to 2 ------------------------------------------------
-class _LefCut:
-    """A candidate whose LEF is cut (pinaccess.cut_to): no width inside the envelope moves li1 or
-    met1 near a pin (the ports are straight li1 spines drawn at the envelope, the cell's met1
-    keeps out of their access tracks), so the pin gate's just-past case is the start with its
-    LEF cut to exactly 2 checked access points on one pin, and its just-inside case cut to 3."""
-
-    def __init__(self, text: str):
-        self.text = text
-
-    def __call__(self, lay):
-        pass
-
-    def lef(self, _lef_text: str) -> str:
-        return self.text
-
-
-def test_a_pin_cut_below_3_access_points_is_rejected_by_the_pin_check(starts):
+def test_a_pin_cut_below_3_access_points_is_rejected_by_the_pin_check(starts, monkeypatch):
     """ERR of dffsl_1 (6 access points; cutting CLK's 3 makes OpenROAD find others between the
-    tracks, so no cut leaves exactly 2 there) cut to 3: passes; to 2: rejected."""
+    tracks, so no cut leaves exactly 2 there) cut to 3: passes; to 2: rejected.
+
+    No width inside the envelope moves li1 or met1 near a pin (the ports are straight li1 spines
+    drawn at the envelope, the cell's met1 keeps out of their access tracks), so the pin gate's
+    just-past case is the start with its LEF cut (tests/pin_cuts.py) to exactly 2 checked access
+    points on one pin, and its just-inside case cut to 3. The cut LEF is handed to the pin check
+    by replacing sizing.pin_lef in this test; the candidate is evaluated afresh (cache=False),
+    since its LEF is no function of its layout."""
     name, pin = "nudge_sc__dffsl_1", "ERR"
     start = starts[name]
     assert min(start["pins"][pin].values()) > pinaccess.MIN_ACCESS
     run = Path(sizing.evaluate(name, sizing.start(name), through="pins", cache=False)["run"])   # its LEF
     text = sizing.pin_lef(spec.load(name), (run / f"{name}.lef").read_text())
     for count in (3, 2):
-        cut, _ = pinaccess.cut_to(text, name, pin, count, progress=lambda m: None)
-        res = sizing.evaluate(name, sizing.start(name), through="pins", edit=_LefCut(cut))
+        cut, _ = pin_cuts.cut_to(text, name, pin, count, progress=lambda m: None)
+        monkeypatch.setattr(sizing, "pin_lef", lambda _cell, _text, cut=cut: cut)
+        res = sizing.evaluate(name, sizing.start(name), through="pins", cache=False)
         assert min(res["pins"][pin].values()) == count
         if count == 3:
             assert res["status"] == "ok", res

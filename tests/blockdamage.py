@@ -1,5 +1,6 @@
-"""Just-past-limit copies of a routed block, for the sign-off gates' own tests: each gate must fail
-one step past its limit and pass just inside it.
+"""Deliberate test damage: just-past-limit copies of a routed block, for the sign-off gates' own
+tests (tests/test_blocks.py); each gate must fail one step past its limit and pass just inside it.
+The faults are planted in copies here, in tests/, never in the product.
 
 - ``spacing_copy``: the signoff GDS with one extra met1 rectangle (0.30 x 0.30 um, above the
   met1 minimum area) beside a routed met1 wire, at a chosen gap. At the rule (0.14 um, m1.2) both
@@ -12,7 +13,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import blocks, tech
+from nudgeflops import blocks, tech
 
 MET1 = (68, 20)
 RECT_UM = 0.30          # side of the rectangle: 0.09 um2 > met1's 0.083 um2 minimum area
@@ -95,7 +96,8 @@ def swapped_netlist(src: Path, dst: Path, masters: tuple[str, ...]) -> tuple[str
     for a, b, new in spans:
         text = text[:a] + new + text[b:]
     dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(text)
+    dst.write_text(f"// deliberate test damage (tests/blockdamage.py): D nets of {m1.group(2).strip()} and "
+                   f"{m2.group(2).strip()} swapped\n" + text)
     return m1.group(2).strip(), m2.group(2).strip()
 
 
@@ -108,5 +110,6 @@ def sdc_with(src: Path, dst: Path, period_ns: float | None = None, extra: list[s
             raise blocks.BlockError(f"{src}: {n} create_clock periods, expected one")
     text += "".join(f"{line}\n" for line in extra)
     dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(text)
+    what = ", ".join(([f"period {period_ns:g} ns"] if period_ns is not None else []) + list(extra)) or "unchanged"
+    dst.write_text(f"# deliberate test copy (tests/blockdamage.py): {what}\n" + text)
     return dst

@@ -1,5 +1,7 @@
-"""Damaged copies of cells, built from the sources into build/damage/, to prove that each check
-catches what it is there to catch. Nothing here is ever committed.
+"""Deliberate test damage: the damage suite's faults, planted in copies of the cells (never in the
+product, which holds no fault of its own: this module lives in tests/). Damaged copies are built
+from the sources into build/damage/, to prove that each check catches what it is there to catch.
+Nothing it writes is ever committed but reports/damage.md (`make damage-report`).
 
 Each damaged copy has its own run folder, build/damage/<damaged cell>/ (its .mag, the tapped
 placement, DRC, extraction, LVS and simulations), so the cases of the suite run side by side
@@ -10,9 +12,10 @@ an error of the suite, never a catch."""
 from __future__ import annotations
 
 import copy
+import re
 from pathlib import Path
 
-from . import files, flow, layout as lay_mod, lvs, magic, spec, tech
+from nudgeflops import files, flow, layout as lay_mod, lvs, magic, spec, tech
 
 DAMAGE = flow.BUILD / "damage"
 
@@ -158,7 +161,7 @@ def tapped_drc(layout: lay_mod.Layout) -> dict:
     folder = run_folder(layout.name)
     lay_mod.parent_mag(top, [(flow.TAP, 0, 0, False, tw), (layout.name, tw, 0, False, layout.width),
                              (flow.TAP, tw + layout.width, 0, False, tw)], folder / "mag")
-    from . import checks
+    from nudgeflops import checks
     errors, kl = checks.both_drc(top, folder / "drc", _search(layout))
     return {"magic": errors, "klayout": kl}
 
@@ -172,6 +175,18 @@ def lvs_against_source(layout: lay_mod.Layout, source: spec.Cell) -> lvs.LvsResu
     sch = flow.built(source.name)["sch_spice"]
     return lvs.run(net, layout.name, sch, source.name, work / "lvs.out", declared_ports=list(source.pins))
 
+
+
+def liberty_halved(text: str, cell: str) -> str:
+    """A copy of a Liberty text with the cell_rise table of the cell's first checked arc halved
+    (deliberate test damage: what the re-simulation check must catch)."""
+    start = text.index(f'cell ("{cell}")')
+    m = re.compile(r'cell_rise \("del_1_\d_\d"\) \{.*?values\((.*?)\);', re.S).search(text, start)
+    if spec.load(cell).kind == "flop":   # Q's arc (the CLK->ERR arcs come first in ERR's pin)
+        q = text.index('pin ("Q")', start)
+        m = re.compile(r'cell_rise \("del_1_\d_\d"\) \{.*?values\((.*?)\);', re.S).search(text, q)
+    half = re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group()) / 2:.10f}", m.group(1))
+    return text[:m.start(1)] + half + text[m.end(1):]
 
 # --- the suite: every damage kind on every cell where it applies ----------------------------
 SPACING_LAYERS = {"locali": "li.3", "metal1": "m1.2", "poly": "poly.2", "ndiff": "difftap.3", "pdiff": "difftap.3"}
@@ -187,7 +202,7 @@ def _sim_fails(cell: spec.Cell, bad: lay_mod.Layout) -> bool:
     """The cell's own simulation test (tt) on the damaged extraction: caught when the test runs
     and fails (a wrong vector, a DC figure past its limit). A simulator that cannot run, crashes
     or hangs raises: that is an error of the suite, not a catch."""
-    from . import checks
+    from nudgeflops import checks
     net, ext = extract_pex(bad)
     r = checks.simulate(cell, {"pex_spice": net, "ext": ext}, subckt=bad.name, corners=("tt",),
                         work=run_folder(bad.name) / "sim", prefix_cycles=PREFIX_CYCLES)
@@ -197,7 +212,7 @@ def _sim_fails(cell: spec.Cell, bad: lay_mod.Layout) -> bool:
 def _flag_fails(cell: spec.Cell, bad: lay_mod.Layout) -> bool:
     """The flag test (tt) on the damaged extraction: caught when the sweep runs and judges a
     wrong flag or a wrong Q. A simulator that cannot run raises (an error of the suite)."""
-    from . import checks
+    from nudgeflops import checks
     net, _ext = extract_pex(bad)
     r = checks.flag_sweep(cell, net, bad.name, "tt", run_folder(bad.name) / "flag")
     return not r["pass"]
@@ -235,7 +250,7 @@ def case(cell_name: str, kind: str, arg: str) -> dict:
             else:
                 row["checks"]["model test"] = _sim_fails(cell, bad)
         elif kind == "lef_pin":
-            from . import lefcheck
+            from nudgeflops import lefcheck
             paths = flow.built(cell_name)
             moved = _lef_pin_moved(paths["lef"].read_text(), cell_name, arg)
             bad_lef = files.write_atomic(run_folder(f"{cell_name}__lef_{arg}") / f"{cell_name}.lef", moved)
@@ -243,12 +258,12 @@ def case(cell_name: str, kind: str, arg: str) -> dict:
         elif kind == "liberty":
             # the committed tt Liberty with the cell's (first checked arc's) cell_rise halved:
             # the re-simulation at an off-grid point must find it more than 10 % off
-            from . import liberty
+            from nudgeflops import liberty
             if cell.kind not in ("logic", "flop"):
                 raise NotApplicable(f"{cell_name}: no timing arc")
             work = run_folder(f"{cell_name}__liberty_halved")
             bad_lib = files.write_atomic(work / f"{cell_name}.lib",
-                                         liberty.halved(liberty.lib_path("tt").read_text(), cell_name))
+                                         liberty_halved(liberty.lib_path("tt").read_text(), cell_name))
             slew, load = liberty.off_grid(cell_name)
             r = liberty.resim_check(bad_lib, cell_name, "tt", slew, load, workdir=work / "resim")
             row["checks"] = {"re-simulated arc": not r["passed"]}
@@ -339,7 +354,7 @@ def run_suite(jobs: int | None = None) -> list[dict]:
 
 def write_report(rows: list[dict], path: Path = REPORT_BUILT) -> Path:
     lines = ["# Damage suite", "",
-             "Damaged copies built from the sources in build/damage/ by `nudgeflops/damage.py` "
+             "Damaged copies built from the sources in build/damage/ by `tests/damage.py` "
              "(run by tests/test_damage_suite.py); each row names the checks that must catch the "
              "damage and whether they did. n/a: the damage has nothing to act on in that cell.", "",
              "| cell | damage | detail | caught by |", "|---|---|---|---|"]
@@ -352,3 +367,26 @@ def write_report(rows: list[dict], path: Path = REPORT_BUILT) -> Path:
             caught = f"n/a ({r.get('note', '')})"
         lines.append(f"| {r['cell']} | {r['damage']} | {r['detail']} | {caught} |")
     return files.write_atomic(path, "\n".join(lines) + "\n")
+
+
+def main() -> int:
+    """`make damage-report` (PYTHONPATH=. python tests/damage.py [-j N]): the suite; its report (build/damage/damage.md) is copied
+    to reports/damage.md. Non-zero when a case errs or is missed."""
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description=main.__doc__)
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel cases (default: cores)")
+    args = ap.parse_args()
+    rows = run_suite(args.jobs)
+    files.write_if_changed(REPORT, REPORT_BUILT.read_text())
+    v = verdict(rows)
+    for r in v["errors"]:
+        print(f"ERROR {r['cell']} {r['damage']} {r['detail']}: {r['error']}", file=sys.stderr)
+    for r in v["missed"]:
+        print(f"MISSED {r['cell']} {r['damage']} {r['detail']}: {r['checks']}", file=sys.stderr)
+    print(f"  wrote {REPORT}: {len(rows)} cases, {len(v['errors'])} errors, {len(v['missed'])} missed")
+    return 1 if v["errors"] or v["missed"] else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,6 +1,6 @@
 # Damage suite
 
-Damaged copies built from the sources in build/damage/ by `nudgeflops/damage.py` (run by tests/test_damage_suite.py); each row names the checks that must catch the damage and whether they did. n/a: the damage has nothing to act on in that cell.
+Damaged copies built from the sources in build/damage/ by `tests/damage.py` (run by tests/test_damage_suite.py); each row names the checks that must catch the damage and whether they did. n/a: the damage has nothing to act on in that cell.
 
 | cell | damage | detail | caught by |
 |---|---|---|---|

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.3 | 5.7 | 7.1 | 6.3 | 8.3 | 8.0 | 0.2 | 0.0 | 1.4 | 4.1 | 10.3 | 0.6 | 1.1 | 57.6 |
+| 4.1 | 5.3 | 6.6 | 6.2 | 8.0 | 7.7 | 0.2 | 0.0 | 1.2 | 3.3 | 9.9 | 0.6 | 1.0 | 54.2 |
 
 <!-- end of results -->

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.3 | 5.7 | 7.2 | 6.2 | 9.2 | 8.2 | 0.2 | 0.0 | 1.4 | 3.8 | 10.1 | 0.6 | 1.0 | 58.2 |
+| 4.1 | 5.4 | 6.6 | 6.0 | 8.8 | 7.7 | 0.2 | 0.0 | 1.2 | 3.2 | 9.9 | 0.6 | 1.0 | 54.8 |
 
 <!-- end of results -->
