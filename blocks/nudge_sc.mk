@@ -4,7 +4,9 @@
 # Every path is absolute, derived from the including file's location, so any clone works.
 # NUDGE_LIBRARY = kit (counter4_kit, the reference) leaves our library out: the kit's flop, tap,
 # fill and tie, as the platform sets them, and the same flow otherwise.
-NUDGE_ROOT      := $(abspath $(NUDGE_BLOCK_DIR)/../..)
+# The clone's root from this file's own place (not the block's): a block folder elsewhere (the
+# tests' copies under build/) that includes this file by its path finds the library the same.
+NUDGE_ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 NUDGE_CELLS     := nudge_sc__clkinv_1 nudge_sc__clkinv_2 nudge_sc__clkinv_4 nudge_sc__conb_1 \
                    nudge_sc__dff_1 nudge_sc__dffsl_1 nudge_sc__dfftd_1 nudge_sc__dffcn_1 \
                    nudge_sc__tap_1 nudge_sc__fill_4 nudge_sc__fill_8

@@ -92,8 +92,12 @@ def block_results(r: dict) -> list[str]:
              f"| hold slack tt / ss | {f['tt_hold_ns']} ns / {f['ss_hold_ns']} ns |",
              f"| power at tt (report_power): clock tree / flops / total | {f['tt_clock_uw']} / {f['tt_sequential_uw']} / "
              f"{f['tt_total_uw']} uW |",
-             f"| FLAG | {FLAG_STATUS if 'FLAG' in r['ports']['outputs'] else 'no FLAG (no flagging flop)'} |",
-             "",
+             f"| FLAG | {FLAG_STATUS if 'FLAG' in r['ports']['outputs'] else 'no FLAG (no flagging flop)'} |"]
+    if blockspec.required_cells(blockspec.load(r["block"])):
+        ours = ", ".join(f"{n} x {m}" for m, n in r["instances"].items() if m.startswith("nudge_sc__"))
+        missing = ", ".join(r["cells_missing"]) or "none"
+        lines.append(f"| cells of the library in the routed netlist (require_cells) | {ours}; missing: {missing} |")
+    lines += ["",
              f"Runtime of each step (s), NUM_CORES={r['cores']}, one block at a time on 2 cores:",
              "",
              "| " + " | ".join(list(blocks.ORFS_STEPS) + list(SIGNOFF_STEPS) + ["total"]) + " |",
@@ -118,7 +122,7 @@ def block_readme(block: str, r: dict) -> str:
 
 def side_by_side(runs: dict[str, dict]) -> list[str]:
     ref = figures(runs[REFERENCE])
-    order = [b for b in ("counter4", "counter4_td", "counter4_dff") if b in runs] + [REFERENCE]
+    order = [b for b in ("counter4", "counter4_td", "counter4_dff", "counter4_mix") if b in runs] + [REFERENCE]
 
     def rel(b: str, key: str) -> str:
         v, r0 = float(figures(runs[b])[key]), float(ref[key])
@@ -130,7 +134,7 @@ def side_by_side(runs: dict[str, dict]) -> list[str]:
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for b in order:
         f, r = figures(runs[b]), runs[b]
-        flop = next(m for m in r["masters"] if re.search(r"__(dff|dfxtp)", m))
+        flop = ", ".join(m for m in r["masters"] if re.search(r"__(dff|dfxtp)", m))
         lines.append(f"| {b} | {flop} | {rel(b, 'std_area_um2')} | {rel(b, 'flop_area_um2')} | {rel(b, 'wirelength_um')} | "
                      f"{f['iterations']} | {f['tt_setup_ns']} / {f['ss_setup_ns']} | {f['tt_hold_ns']} / {f['ss_hold_ns']} | "
                      f"{rel(b, 'tt_clock_uw')} | {rel(b, 'tt_sequential_uw')} | {rel(b, 'tt_total_uw')} |")

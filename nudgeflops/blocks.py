@@ -41,7 +41,7 @@ from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import blockspec, files, klayout_drc, lvs, magic, spec, sta, tech
+from . import blockspec, files, klayout_drc, lvs, magic, routed, spec, sta, tech
 
 ROOT = spec.ROOT
 BLOCKS = ROOT / "blocks"
@@ -81,8 +81,9 @@ def _sh(cmd: list[str], cwd: Path, log: Path, timeout_s: int = 3600) -> subproce
 
 
 # --- 1. ORFS --------------------------------------------------------------------------------
-def orfs(block: str, work: Path, cores: int) -> dict:
-    config = (BLOCKS / block / "config.mk").resolve()
+def orfs(block: str, work: Path, cores: int, config: Path | None = None) -> dict:
+    """ORFS's steps on the block's config.mk (or ``config``: a copy of the block folder elsewhere)."""
+    config = (config or BLOCKS / block / "config.mk").resolve()
     missing = [p for p in _additional_gds(config) if not p.is_file()]
     if missing:
         raise BlockError(f"{block}: cell GDS missing ({missing[0]}): run `make lib` first")
@@ -356,6 +357,9 @@ def run(block: str, cores: int | None = None, skip_flow: bool = False, key: str 
     res.update({k: ex[k] for k in ("die_um", "core_um", "die_area_um2", "core_area_um2", "cell_area_um2",
                                    "kinds", "masters", "ports")})
     _log(f"  {block}: die {ex['die_um']} um ({ex['die_area_um2']} um2), core {ex['core_um']}; cells: {ex['kinds']}")
+    res["instances"], res["cells_missing"] = cell_count(ex["verilog"], block, blockspec.required_cells(data))
+    if blockspec.required_cells(data):
+        _log(f"  {block}: cells of the library with no instance in the routed netlist: {res['cells_missing'] or 'none'}")
     final_gds = result_dir(work, block) / "6_final.gds"
     gds = so / f"{block}.gds"
     res["pins_copied"] = timed("pins", lambda: signoff_gds(final_gds, gds, block))
@@ -385,11 +389,19 @@ def run(block: str, cores: int | None = None, skip_flow: bool = False, key: str 
     res["seconds"]["total"] = round(time.perf_counter() - t_all, 1)
     res["pass"] = (route_clean(res["route_violations"]) and res["magic_drc"]["total"] == 0
                    and res["klayout_drc"]["total"] == 0 and result.match
-                   and all(r["pass"] for r in res["sta"].values()) and not res["spec_diffs"])
+                   and all(r["pass"] for r in res["sta"].values()) and not res["spec_diffs"]
+                   and not res["cells_missing"])
     res["key"] = key
     files.write_atomic(work / "results.json", json.dumps(res, indent=1))
     _log(f"{block}: {'PASS' if res['pass'] else 'FAIL'} in {res['seconds']['total']} s; {work / 'results.json'}")
     return res
+
+
+def cell_count(verilog: Path, block: str, required: list[str]) -> tuple[dict[str, int], list[str]]:
+    """Instances of each master in the routed netlist (write_verilog -include_pwr_gnd of
+    6_final.odb: the physical cells included), and the required cells that have none."""
+    counts = routed.masters(routed.read(verilog.read_text(), block))
+    return dict(sorted(counts.items())), [c for c in required if counts[c] == 0]
 
 
 def cell_spices() -> list[Path]:
@@ -419,7 +431,8 @@ def input_key(block: str) -> str:
     code = Path(__file__).parent
     # the block's folder but its README (written from the results)
     paths = sorted(p for p in (BLOCKS / block).iterdir() if p.name != "README.md") + [BLOCKS / "nudge_sc.mk"]
-    paths += [code / f for f in ("blocks.py", "blockspec.py", "sta.py", "klayout_drc.py", "lvs.py", "magic.py")]
+    paths += [code / f for f in ("blocks.py", "blockspec.py", "sta.py", "klayout_drc.py", "lvs.py", "magic.py",
+                                 "routed.py")]
     paths += sorted((ROOT / "lib").glob("nudge_sc*")) + _additional_gds((BLOCKS / block / "config.mk").resolve())
     paths += cell_spices()
     data = blockspec.load(block)

@@ -17,7 +17,7 @@ import yaml
 from . import spec, tech
 
 BLOCKS = spec.ROOT / "blocks"
-KEYS = {"block", "description", "clock", "io", "derates", "limits", "signoff", "power"}
+KEYS = {"block", "description", "clock", "io", "derates", "limits", "signoff", "power", "require_cells"}
 CLOCK_KEYS = {"port", "name", "period_ns", "propagated"}
 IO_KEYS = {"input_delay_ns", "output_delay_ns", "input_transition_ns", "output_load_pf"}
 DERATE_KEYS = {"early", "late"}
@@ -53,7 +53,8 @@ def load(block: str, folder: Path | None = None) -> dict:
     if not path.is_file():
         raise spec.SpecError(f"{path}: missing (every block states its sign-off spec)")
     data = yaml.safe_load(path.read_text())
-    _need(data, KEYS, "top level", path, optional={"description"})
+    _need(data, KEYS, "top level", path, optional={"description", "require_cells"})
+    required_cells(data, path)
     if data["block"] != block:
         raise spec.SpecError(f"{path}: block {data['block']!r} is not the folder's name {block!r}")
     _need(data["clock"], CLOCK_KEYS, "clock", path)
@@ -86,6 +87,21 @@ def load(block: str, folder: Path | None = None) -> dict:
     if not isinstance(act, (int, float)) or not 0 <= act <= 1:
         raise spec.SpecError(f"{path}: power.input_activity must be within 0..1")
     return data
+
+
+def required_cells(data: dict, path: Path | None = None) -> list[str]:
+    """The cells of ours the routed block must hold at least one instance of: `require_cells:
+    library` is every cell of the library (spec.all_cells()), a list names them; none if absent."""
+    want = data.get("require_cells")
+    known = [c.name for c in spec.all_cells()]
+    if want is None:
+        return []
+    if want == "library":
+        return known
+    if not isinstance(want, list) or not want or any(c not in known for c in want):
+        raise spec.SpecError(f"{path or data.get('block')}: require_cells: `library` or a list of the "
+                             f"library's cells ({', '.join(known)}), not {want!r}")
+    return list(want)
 
 
 def liberty_files(pair: dict) -> list[Path]:

@@ -315,7 +315,7 @@ def main(argv: list[str] | None = None) -> int:
         if isinstance(exc, tech.ToolHung) or exc.__class__.__name__ in ("BlockError", "StaError"):
             print(f"nudgeflops: {exc}", file=sys.stderr)
             return 1
-        if isinstance(exc, known) or exc.__class__.__name__ in ("RecipeError",):
+        if isinstance(exc, known) or exc.__class__.__name__ in ("RecipeError", "ViewError"):
             print(f"nudgeflops: {exc}", file=sys.stderr)
             return 2
         raise

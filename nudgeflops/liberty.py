@@ -923,9 +923,9 @@ def arcs_of(lib: Group, cell: str) -> list[tuple[str, str, str]]:
 def specify_arcs(block: str) -> list[tuple[str, str, str]]:
     """Paths and checks of a Verilog specify block, as (kind, related, pin)."""
     found = []
-    for m in re.finditer(r"\(\s*((?:posedge|negedge)\s+)?(\w+)\s*=>\s*\(?\s*(\w+)", block):
+    for m in re.finditer(r"\(\s*((?:posedge|negedge)\s+)?(\w+)\s*[-+]?=>\s*\(?\s*(\w+)", block):
         found.append(("path", f"{(m.group(1) or '').strip()} {m.group(2)}".strip(), m.group(3)))
-    for m in re.finditer(r"\$setuphold\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(\w+)", block):
+    for m in re.finditer(r"\$setuphold\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(?:(?:posedge|negedge)\s+)?(\w+)", block):
         found.append(("setuphold", f"{m.group(1)} {m.group(2)}", m.group(3)))
     for m in re.finditer(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)", block):
         found.append(("width", f"{m.group(1)} {m.group(2)}", m.group(2)))
@@ -1100,6 +1100,12 @@ def write_all(workers: int | None = None) -> list[Path]:
         else:
             print(f"  unchanged {path.relative_to(spec.ROOT)}")
         written.append(path)
+    # lib/nudge_sc.v's specify numbers are the tt Liberty's: written again from what was just written
+    from . import views
+    vpath = views.LIB / f"{views.LIB_NAME}.v"
+    changed = views.write_if_changed(vpath, views.verilog_text(spec.all_cells()))
+    print(f"  {'wrote' if changed else 'unchanged'} {vpath.relative_to(spec.ROOT)}")
+    written.append(vpath)
     r = engine_vs_kit("tt")
     ENGINE_VS_KIT.parent.mkdir(parents=True, exist_ok=True)
     ENGINE_VS_KIT.write_text(engine_vs_kit_markdown(r))
@@ -1113,9 +1119,10 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m nudgeflops.liberty", description=__doc__.split("\n")[0])
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores this process may use)")
     args = ap.parse_args(argv)
+    from . import views
     try:
         write_all(args.jobs)
-    except (tech.SetupError, spec.SpecError, spice.SimError, CharError) as exc:
+    except (tech.SetupError, spec.SpecError, spice.SimError, CharError, views.ViewError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     return 0

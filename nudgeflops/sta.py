@@ -8,7 +8,8 @@ them by hand (``openroad -no_init -exit rcx_tt.tcl``, ``sta -no_splash -exit sta
 run used is read back from what the tools themselves print: the RC rules file from OpenRCX's log
 (RCX-0435), the Liberty files from OpenSTA's own library list after linking, the constraints from
 the SDC OpenSTA writes from its state (write_sdc). A corner passes with setup and hold slack >= 0,
-no max slew, capacitance or fanout violation and every net annotated from the SPEF.
+no max slew, capacitance or fanout violation and every net annotated from the SPEF (a driver pin
+with no net, which OpenSTA lists among the unannotated, is listed apart: ``annotation``).
 """
 from __future__ import annotations
 
@@ -16,7 +17,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import blockspec, tech
+from . import blockspec, routed, tech
 
 MARK = "NUDGE_STA"
 
@@ -36,7 +37,7 @@ link_design {block}
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 foreach lib [get_libs *] {{ puts "{mark}|liberty|[get_property $lib filename]" }}
 puts "{mark}|setup_slack_ns|[worst_slack -max]"
 puts "{mark}|hold_slack_ns|[worst_slack -min]"
@@ -114,11 +115,17 @@ def parse(text: str) -> dict:
     for check, pin, _limit, value in _limit_rows(_section(text, "values"))[1]:
         if check not in res["worst"] or value > res["worst"][check][1]:
             res["worst"][check] = [pin, value]
-    un = re.search(r"Found (\d+) unannotated drivers", text)
-    part = re.search(r"Found (\d+) partially unannotated drivers", text)
-    if not un or not part:
-        raise StaError("OpenSTA printed no parasitic annotation report")
-    res["unannotated_drivers"] = int(un.group(1)) + int(part.group(1))
+    # report_parasitic_annotation -report_unannotated: each count, then the pins one a line
+    res["unannotated_pins"], res["partially_unannotated_pins"] = [], []
+    for key, pattern in (("unannotated_pins", r"Found (\d+) unannotated drivers\.\n((?: \S+\n)*)"),
+                         ("partially_unannotated_pins", r"Found (\d+) partially unannotated drivers\.\n((?: \S+\n)*)")):
+        m = re.search(pattern, text)
+        if not m:
+            raise StaError("OpenSTA printed no parasitic annotation report")
+        pins = m.group(2).split()
+        if len(pins) != int(m.group(1)):
+            raise StaError(f"OpenSTA counted {m.group(1)} for {key} and listed {len(pins)}")
+        res[key] = pins
     res["power_w"] = {}
     power = text[text.find("Power (Watts)"):] if "Power (Watts)" in text else ""
     num = r"(-?\d+\.\d+e[-+]\d+)"
@@ -181,9 +188,22 @@ def time_corner(block: str, corner: str, libs: list[Path], verilog: Path, sdc: P
     if not used_sdc.is_file():
         raise StaError(f"{block} {corner}: OpenSTA wrote no SDC; see {log}")
     res.update({"spef": str(spef), "log": str(log), "used_sdc": str(used_sdc), "sdc": str(sdc)})
+    annotation(res, routed.read(verilog.read_text(), block))
     res["over_limits"] = over_limits(res, limits)
     res["pass"] = verdict(res, limits)
     return res
+
+
+def annotation(res: dict, instances: list) -> None:
+    """OpenSTA counts a driver pin with no net among the unannotated ones (a tie cell's unused
+    output, the clock tree's dummy load's output): there is no net there to annotate. Such a pin,
+    written with no net in the netlist OpenSTA read, is listed apart (``open_driver_pins``); every
+    other unannotated pin, one of a name the netlist does not hold included, and every partially
+    annotated one counts (``unannotated_drivers``, which must be 0)."""
+    known = {p: routed.connected(instances, p) for p in res["unannotated_pins"]}
+    res["open_driver_pins"] = sorted(p for p, c in known.items() if c is False)
+    res["unannotated_drivers"] = (sum(1 for c in known.values() if c is not False)
+                                  + len(res["partially_unannotated_pins"]))
 
 
 LIMIT_OF = {"slew": "max_transition_ns", "capacitance": "max_capacitance_pf", "fanout": "max_fanout"}

@@ -114,15 +114,170 @@ def verilog_order_problem(cell: spec.Cell, text: str) -> str | None:
         f"{cell.verilog}: module ports {', '.join(got)}; declared order {', '.join(cell.pins)}"
 
 
-def verilog_text(cells: list[spec.Cell]) -> str:
+# --- the specify blocks: the Liberty's numbers --------------------------------------------------
+# Each delay and timing-check limit in lib/nudge_sc.v is a number of the tt Liberty, taken at
+# the middle point of its table, an index of the table, so no value is interpolated: a delay at
+# input slew 0.1224745 ns (the middle index_1 of every delay table, and the slew of the
+# Liberty's pin capacitances) and the middle index_2 of the cell's own load table; setup, hold
+# and the minimum pulse widths at 0.5 ns of CLK slew and of D slew (the middle of the 3-point
+# constraint tables). Single values (no min:typ:max triple): the library has no fast corner to
+# give a min, and ss stays in its Liberty for STA. README.md ("Liberty") states the same.
+SPECIFY_CORNER = "tt"
+DELAY_SLEW_NS = 0.1224745
+CONSTRAINT_SLEW_NS = 0.5
+SPECIFY_MARK = "// specify: lib/nudge_sc.v, from the tt Liberty (views.specify_lines)"
+_SENSE = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+
+
+def _number(v: float) -> str:
+    """The Liberty's number as written there (10 decimals), its trailing zeros dropped."""
+    text = f"{v:.10f}".rstrip("0")
+    text = text + "0" if text.endswith(".") else text
+    return "0.0" if float(text) == 0 else text
+
+
+def _middle(cell: str, tg, quantity: str, first_ns: float, what: str) -> float | None:
+    """A table of a timing group at (first_ns, the middle of index_2) or, for a constraint,
+    (first_ns, first_ns); None if the group has no such table. A table whose point is not one
+    of its indices is a ViewError: the README's stated point would no longer hold."""
+    from .liberty import _floats as _lib_floats   # the Liberty reader's own list of numbers
+    found = tg.find(quantity)
+    if not found:
+        return None
+    if len(found) != 1:
+        raise ViewError(f"{cell} {what}: {len(found)} {quantity} tables")
+    t = found[0]
+    i1 = _lib_floats(t.attrs["index_1"][0])
+    rows = [_lib_floats(r) for r in t.attrs["values"]]
+    if first_ns not in i1:
+        raise ViewError(f"{cell} {what} {quantity}: {first_ns} ns is not an index of {i1}")
+    i = i1.index(first_ns)
+    if "index_2" not in t.attrs:
+        if len(rows) != 1 or len(rows[0]) != len(i1):
+            raise ViewError(f"{cell} {what} {quantity}: {len(rows)} rows for {len(i1)} indices")
+        return rows[0][i]
+    i2 = _lib_floats(t.attrs["index_2"][0])
+    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise ViewError(f"{cell} {what} {quantity}: values are not {len(i1)}x{len(i2)}")
+    if quantity.endswith("_constraint"):
+        if first_ns not in i2:
+            raise ViewError(f"{cell} {what} {quantity}: {first_ns} ns is not an index of {i2}")
+        j = i2.index(first_ns)
+    else:
+        if len(i2) % 2 == 0:
+            raise ViewError(f"{cell} {what} {quantity}: {len(i2)} loads have no middle one")
+        j = len(i2) // 2
+    return rows[i][j]
+
+
+def specify_lines(cell_name: str, lib, module_text: str) -> list[str]:
+    """The specify block of one cell from its Liberty group (liberty.parse_liberty's): a path
+    per delay arc, (cell_rise, cell_fall), or the one delay an arc has (an ERR clearing edge
+    only falls); $setuphold per D edge; $width per CLK pulse. A timing type without a Verilog
+    counterpart here is a ViewError."""
+    found = lib.find("cell", cell_name)
+    if len(found) != 1:
+        raise ViewError(f"{len(found)} cells {cell_name} in the {SPECIFY_CORNER} Liberty")
+    cg = found[0]
+    ffs = cg.find("ff")
+    data_pin = ffs[0].attrs.get("next_state", "").strip('"') if ffs else ""
+    state = ffs[0].args[0] if ffs else None
+    paths, checks, constraints = [], [], {}
+    for pg in cg.find("pin"):
+        pin = pg.args[0]
+        for tg in pg.find("timing"):
+            kind = tg.attrs.get("timing_type", "combinational")
+            rel = tg.attrs["related_pin"].strip('"')
+            what = f"{rel}->{pin} {kind}"
+            if kind in ("combinational", "rising_edge", "falling_edge"):
+                rise = _middle(cell_name, tg, "cell_rise", DELAY_SLEW_NS, what)
+                fall = _middle(cell_name, tg, "cell_fall", DELAY_SLEW_NS, what)
+                if rise is None and fall is None:
+                    raise ViewError(f"{cell_name} {what}: no delay table")
+                if rise is not None and fall is not None:
+                    delay, note = f"({_number(rise)}, {_number(fall)})", "cell_rise, cell_fall"
+                else:
+                    only = "cell_rise" if fall is None else "cell_fall"
+                    delay = f"({_number(rise if fall is None else fall)})"
+                    note = f"{only} (the arc has no other: {pin} only {'rises' if fall is None else 'falls'} on it)"
+                if kind == "combinational":
+                    arrow = _SENSE.get(tg.attrs.get("timing_sense", "non_unate"))
+                    if arrow is None:
+                        raise ViewError(f"{cell_name} {what}: timing_sense {tg.attrs['timing_sense']}")
+                    head = f"({rel} {arrow} {pin})"
+                else:
+                    if not data_pin:
+                        raise ViewError(f"{cell_name} {what}: an edge arc in a cell with no ff next_state")
+                    edge = "posedge" if kind == "rising_edge" else "negedge"
+                    sign = "+" if pg.attrs.get("function", "").strip('"') == state else ""
+                    head = f"({edge} {rel} => ({pin} {sign}: {data_pin}))"
+                paths.append(f"        {head} = {delay};   // {note}")
+            elif kind in ("setup_rising", "hold_rising"):
+                for q in ("rise_constraint", "fall_constraint"):
+                    v = _middle(cell_name, tg, q, CONSTRAINT_SLEW_NS, what)
+                    if v is None:
+                        raise ViewError(f"{cell_name} {what}: no {q}")
+                    constraints[(rel, pin, q, kind.split("_")[0])] = v
+            elif kind == "min_pulse_width":
+                for edge, q, side in (("posedge", "rise_constraint", "high"), ("negedge", "fall_constraint", "low")):
+                    v = _middle(cell_name, tg, q, CONSTRAINT_SLEW_NS, what)
+                    if v is None:
+                        raise ViewError(f"{cell_name} {what}: no {q}")
+                    checks.append(f"        $width({edge} {pin}, {_number(v)}, 0, notifier);   "
+                                  f"// min_pulse_width {q}: {side} pulse")
+            else:
+                raise ViewError(f"{cell_name} {what}: timing_type {kind} has no Verilog counterpart here")
+    setuphold = []
+    for rel, pin in sorted({(k[0], k[1]) for k in constraints}):
+        for q, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+            if (rel, pin, q, "setup") not in constraints or (rel, pin, q, "hold") not in constraints:
+                raise ViewError(f"{cell_name} {rel}->{pin}: setup_rising and hold_rising must both be there")
+            setuphold.append(f"        $setuphold(posedge {rel}, {edge} {pin}, "
+                             f"{_number(constraints[(rel, pin, q, 'setup')])}, "
+                             f"{_number(constraints[(rel, pin, q, 'hold')])}, notifier);   "
+                             f"// setup, hold: {q} ({pin} {'rising' if edge == 'posedge' else 'falling'})")
+    checks = setuphold + checks
+    if checks and not re.search(r"(?m)^\s*reg\b[^;]*\bnotifier\b", module_text):
+        raise ViewError(f"{cell_name}: timing checks need `reg notifier;` in the module")
+    body = paths + checks or ["        // no timing arcs in the Liberty"]
+    return ["    specify"] + body + ["    endspecify"]
+
+
+def liberty_for_specify():
+    from . import liberty
+    path = liberty.lib_path(SPECIFY_CORNER)
+    if not path.is_file():
+        raise ViewError(f"{path} missing: the Verilog's specify numbers come from it (make liberty)")
+    return liberty.parse_liberty(path.read_text())
+
+
+def with_specify(cell: spec.Cell, text: str, lib) -> str:
+    """The cell's model with its marker line replaced by the specify block. The cell's own file
+    holds no specify block: every number in it is the Liberty's."""
+    if re.search(r"(?m)^\s*specify\b", text):
+        raise ViewError(f"{cell.verilog}: holds a specify block; its numbers come from the Liberty "
+                        f"(put the line `{SPECIFY_MARK}` in its place)")
+    marks = [ln for ln in text.splitlines() if ln.strip() == SPECIFY_MARK]
+    if len(marks) != 1:
+        raise ViewError(f"{cell.verilog}: {len(marks)} lines `{SPECIFY_MARK}` (one is needed)")
+    return text.replace(marks[0], "\n".join(specify_lines(cell.name, lib, text)))
+
+
+def verilog_text(cells: list[spec.Cell], lib=None) -> str:
+    """lib/nudge_sc.v: every cell's model with its specify block from ``lib`` (a parsed Liberty;
+    the committed tt one if None)."""
+    lib = lib if lib is not None else liberty_for_specify()
     out = [f"// {LIB_NAME}: Verilog models of the library, one module a cell (cells/<cell>/<cell>.v).",
-           "// Generated by `make`; edit the cell's own file.", ""]
+           "// Generated by `make`; edit the cell's own file. The specify blocks are the tt Liberty's",
+           f"// ({LIB_NAME}__tt_025C_1v80.lib) numbers at the middle point of each table: delays at",
+           f"// {DELAY_SLEW_NS} ns input slew and the middle load of the cell's table; setup, hold and",
+           f"// pulse widths at {CONSTRAINT_SLEW_NS} ns of CLK and D slew (README.md, Liberty).", ""]
     for cell in sorted(cells, key=lambda c: c.name):
         text = cell.verilog.read_text()
         problem = verilog_order_problem(cell, text)
         if problem:
             raise ViewError(problem)
-        out.append(text.rstrip())
+        out.append(with_specify(cell, text, lib).rstrip())
         out.append("")
     return "\n".join(out)
 

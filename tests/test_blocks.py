@@ -9,9 +9,12 @@ import pytest
 import blockdamage   # tests/blockdamage.py: the just-past-limit copies
 from nudgeflops import blockreport, blocks, blockspec, spec, sta, tech
 
-BLOCKS = ["counter4", "counter4_dff", "counter4_kit", "counter4_td"]
-OUR_FLOPS = {"counter4": "nudge_sc__dffsl_1", "counter4_td": "nudge_sc__dfftd_1", "counter4_dff": "nudge_sc__dff_1",
-             "counter4_kit": "sky130_fd_sc_hd__dfxtp_1"}
+BLOCKS = ["counter4", "counter4_dff", "counter4_kit", "counter4_mix", "counter4_td"]
+# each block's flops: master -> instances
+OUR_FLOPS = {"counter4": {"nudge_sc__dffsl_1": 4}, "counter4_td": {"nudge_sc__dfftd_1": 4},
+             "counter4_dff": {"nudge_sc__dff_1": 4}, "counter4_kit": {"sky130_fd_sc_hd__dfxtp_1": 4},
+             "counter4_mix": {"nudge_sc__dff_1": 1, "nudge_sc__dffsl_1": 1, "nudge_sc__dfftd_1": 1,
+                              "nudge_sc__dffcn_1": 1}}
 KIT_PHYSICAL = ("sky130_fd_sc_hd__tap", "sky130_fd_sc_hd__fill", "sky130_fd_sc_hd__decap", "sky130_fd_sc_hd__conb")
 
 
@@ -23,14 +26,14 @@ def _var(block, name):
 
 
 # --- the block folders ------------------------------------------------------------------------
-def test_the_four_counters_each_have_a_full_folder():
+def test_the_counters_each_have_a_full_folder():
     assert blocks.names() == BLOCKS
     for block in BLOCKS:
         folder = blocks.BLOCKS / block
         for f in (f"{block}.v", "config.mk", "constraint.sdc", "spec.yaml", "README.md"):
             assert (folder / f).is_file(), f"{block}: no {f}"
         assert f"module {block}" in (folder / f"{block}.v").read_text()
-        assert OUR_FLOPS[block] in (folder / f"{block}.v").read_text()
+        assert all(f in (folder / f"{block}.v").read_text() for f in OUR_FLOPS[block])
 
 
 def test_block_configs_point_into_this_clone():
@@ -67,7 +70,10 @@ def test_a_bad_block_spec_is_one_clear_error(tmp_path):
     for bad, says in ((good.replace("period_ns: 10.0", "period_ns: -1"), "clock.period_ns"),
                       (good.replace("max_fanout: 10", "max_fanot: 10"), "max_fanot"),
                       (good.replace("rules.openrcx.sky130A.max.calibre", "rules.openrcx.nokit.max.calibre"), "no RC rules"),
-                      (good.replace("  ss:\n", "  ff:\n"), "tt and ss")):
+                      (good.replace("  ss:\n", "  ff:\n"), "tt and ss"),
+                      (good + "require_cells: [nudge_sc__nokit_1]\n", "require_cells"),
+                      (good + "require_cells: every\n", "require_cells"),
+                      (good + "require_cells: []\n", "require_cells")):
         (folder / "spec.yaml").write_text(bad)
         with pytest.raises(spec.SpecError, match=says):
             blockspec.load("counter4", folder)
@@ -89,7 +95,7 @@ def test_block_signs_off(block_runs, block):
     assert r["spec_diffs"] == [], f"{block}: {r['spec_diffs']}"
     assert r["pass"]
     # its flops are the block's, and our blocks hold none of the kit's physical cells
-    assert r["masters"].get(OUR_FLOPS[block]) == 4
+    assert {m: r["masters"].get(m) for m in OUR_FLOPS[block]} == OUR_FLOPS[block]
     if block != "counter4_kit":
         assert not [m for m in r["masters"] if m.startswith(KIT_PHYSICAL)], r["masters"]
         assert r["masters"].get("nudge_sc__tap_1", 0) > 0 and r["masters"].get("nudge_sc__fill_8", 0) > 0
@@ -247,6 +253,131 @@ def test_limits_one_step_past_fail(block_runs, tmp_path):
                 assert {c for c, *_ in got["limit_table"]} == {check} and not sta.verdict(got, limits)
 
 
+# --- every cell of the library in a routed block (issue 48) --------------------------------------
+MIX = "counter4_mix"
+
+
+def _instances_by_text(verilog_text: str) -> dict[str, int]:
+    """Instances of each master in a routed netlist, read here with a pattern of the test's own
+    (a statement `master name (` at the start of a line), not with nudgeflops/routed.py."""
+    import re
+    from collections import Counter
+    return dict(Counter(re.findall(r"(?m)^ (\w+) (?:\\\S+ |\w+) ?\(", verilog_text)))
+
+
+def test_every_library_cell_has_an_instance_in_the_routed_mix_block(block_runs):
+    """counter4_mix's routed netlist (write_verilog -include_pwr_gnd of 6_final.odb) holds every
+    cell of the library; the sign-off's count (routed.py), OpenROAD's own list of the database's
+    instances (export) and this test's reading of the netlist agree."""
+    r = block_runs[MIX]
+    assert blockspec.required_cells(blockspec.load(MIX)) == [c.name for c in spec.all_cells()]
+    text = open(r["paths"]["pwr_verilog"]).read()
+    by_text = _instances_by_text(text)
+    assert by_text == r["instances"] == r["masters"], (by_text, r["instances"], r["masters"])
+    for cell in spec.all_cells():
+        assert by_text.get(cell.name, 0) >= 1, f"{MIX}: no {cell.name} in the routed netlist"
+    assert r["cells_missing"] == [] and r["pass"]
+    # the blocks without require_cells count nothing as missing
+    assert all(block_runs[b]["cells_missing"] == [] for b in BLOCKS if b != MIX)
+
+
+def _without(text: str, master: str, keep: int = 0) -> str:
+    """Deliberate test damage: the routed netlist with the instances of ``master`` removed (all but
+    ``keep`` of them)."""
+    import re
+    found = list(re.finditer(rf"(?ms)^ {re.escape(master)} \S+ \(.*?\);\n", text))
+    for m in reversed(found[keep:]):
+        text = text[:m.start()] + text[m.end():]
+    return "// deliberate test damage (tests/test_blocks.py): " + master + " removed\n" + text
+
+
+def test_each_cell_removed_from_the_routed_netlist_fails_the_count(block_runs, tmp_path):
+    """Every cell of the library, one at a time: a copy of the routed netlist without its
+    instances names exactly that cell; with one instance of a cell left (two or more placed), or
+    the netlist as routed, nothing is missing."""
+    from nudgeflops import routed
+    r = block_runs[MIX]
+    src = open(r["paths"]["pwr_verilog"]).read()
+    required = blockspec.required_cells(blockspec.load(MIX))
+    for cell in required:
+        path = tmp_path / f"no_{cell}.pwr.v"
+        path.write_text(_without(src, cell))
+        counts, missing = blocks.cell_count(path, MIX, required)
+        assert missing == [cell], (cell, missing)
+        assert counts.get(cell, 0) == 0
+    for cell, n in r["instances"].items():
+        if cell in required and n >= 2:
+            path = tmp_path / f"one_{cell}.pwr.v"
+            path.write_text(_without(src, cell, keep=1))
+            assert blocks.cell_count(path, MIX, required) == ({**r["instances"], cell: 1}, []), cell
+    garbled = tmp_path / "garbled.pwr.v"
+    garbled.write_text(src.replace(" nudge_sc__dffcn_1 bit3 (", " nudge_sc__dffcn_1 bit3 ((", 1))
+    with pytest.raises(routed.NetlistError):
+        blocks.cell_count(garbled, MIX, required)
+
+
+def test_the_block_with_one_instance_removed_from_its_verilog_fails_the_count(tmp_path):
+    """A copy of counter4_mix whose Verilog drives QN[1] with an assign instead of
+    nudge_sc__clkinv_2, placed and routed by ORFS like the block: the count names clkinv_2 and
+    only it."""
+    src = blocks.BLOCKS / MIX
+    folder = tmp_path / MIX
+    folder.mkdir()
+    for name in ("config.mk", "constraint.sdc", "spec.yaml"):
+        (folder / name).write_text((src / name).read_text())
+    cfg = folder / "config.mk"
+    include = "include $(NUDGE_BLOCK_DIR)/../nudge_sc.mk"
+    assert include in cfg.read_text()
+    cfg.write_text(cfg.read_text().replace(include, f"include {blocks.BLOCKS / 'nudge_sc.mk'}"))
+    design = (src / f"{MIX}.v").read_text()
+    inst = "    nudge_sc__clkinv_2 inv1 (.A(q[1]), .Y(QN[1]));\n"
+    assert inst in design
+    (folder / f"{MIX}.v").write_text("// deliberate test damage (tests/test_blocks.py): clkinv_2's instance "
+                                     "replaced by an assign\n" + design.replace(inst, "    assign QN[1] = ~q[1];\n"))
+    work = tmp_path / "work"
+    blocks.orfs(MIX, work, 2, config=cfg)
+    ex = blocks.export(work, MIX, work / "export")
+    counts, missing = blocks.cell_count(ex["verilog"], MIX, blockspec.required_cells(blockspec.load(MIX, folder)))
+    assert missing == ["nudge_sc__clkinv_2"], (missing, counts)
+    assert _instances_by_text(ex["verilog"].read_text()).get("nudge_sc__clkinv_2") is None
+
+
+def test_open_driver_pins_are_listed_apart_and_a_tie_net_cut_fails(block_runs, tmp_path):
+    """OpenSTA lists a driver pin with no net (conb_1's unused output, the clock tree's dummy load)
+    among its unannotated drivers: each such pin the sign-off lists apart has no net in the routed
+    netlist (read here with a pattern of the test's own). The tie net's section cut from the SPEF
+    counts, and fails the corner; a pin name the netlist does not hold counts too."""
+    import re
+    r = block_runs[MIX]
+    text = open(r["paths"]["verilog"]).read()
+    for corner in ("tt", "ss"):
+        s = r["sta"][corner]
+        assert s["unannotated_drivers"] == 0 and s["open_driver_pins"], s
+        for pin in s["open_driver_pins"]:
+            inst, _, port = pin.rpartition("/")
+            stmt = re.search(rf"(?ms)^ \w+ {re.escape(inst)} \((.*?)\);", text)
+            assert stmt and f".{port}(" not in stmt.group(1).replace(" ", ""), (pin, stmt and stmt.group(0))
+    conb = re.findall(r"(?m)^ nudge_sc__conb_1 (\w+) \(\.(HI|LO)\((\S+?)\)\);", text)
+    assert conb, "no tie cell in counter4_mix"
+    inst, port, net = conb[0]
+    spef_text = open(r["sta"]["tt"]["spef"]).read()
+    sections = re.split(r"(?m)^(?=\*D_NET )", spef_text)
+    ids = dict(re.findall(r"(?m)^(\*\d+) (\S+)$", spef_text.split("*PORTS")[0]))
+    net_id = next(k for k, v in ids.items() if v == net)
+    keep = [sec for sec in sections if not sec.startswith(f"*D_NET {net_id} ")]
+    assert len(keep) == len(sections) - 1
+    cut = tmp_path / "cut.spef"
+    cut.write_text("".join(keep))
+    res = _time(r, "tt", blocks.Path(r["paths"]["final_sdc"]), tmp_path, "tie_cut", spef=cut)
+    assert f"{inst}/{port}" in res["unannotated_pins"] and res["unannotated_drivers"] >= 1, res["unannotated_pins"]
+    assert not sta.verdict(res, blockspec.load(MIX)["limits"])
+    full = _time(r, "tt", blocks.Path(r["paths"]["final_sdc"]), tmp_path, "full")
+    assert full["unannotated_drivers"] == 0 and sta.verdict(full, blockspec.load(MIX)["limits"])
+    unknown = {"unannotated_pins": ["no_such_instance/Y"], "partially_unannotated_pins": []}
+    sta.annotation(unknown, [])
+    assert unknown["unannotated_drivers"] == 1 and unknown["open_driver_pins"] == []
+
+
 def test_a_net_missing_from_the_spef_fails(block_runs, tmp_path):
     r = block_runs["counter4"]
     text = open(r["sta"]["tt"]["spef"]).read()
@@ -314,6 +445,38 @@ def test_pin_copy_touches_the_top_cell_only(tmp_path):
     drawn = out.find_layer(69, 20)
     assert out.cell("top").shapes(drawn).size() == 1
     assert out.find_layer(67, 20) is None
+
+
+def test_routed_netlist_reader():
+    """routed.py on the forms OpenROAD writes (escaped names, a pin with no net, continued lines)
+    and on what it must refuse (a second module, a positional connection, an unclosed pin, a
+    statement cut at the end, an instance name twice)."""
+    from nudgeflops import routed
+    good = """module top (a, y);
+ input a;
+ output y;
+ wire \\n[0] ;
+ nudge_sc__clkinv_1 \\g[0].inv  (.A(a),
+    .Y(\\n[0] ));
+ nudge_sc__conb_1 tie (.HI(y),
+    .LO());
+ nudge_sc__tap_1 TAP_1 (.VGND(VSS), .VPWR(VDD));
+endmodule
+"""
+    xs = routed.read(good, "top")
+    assert routed.masters(xs) == {"nudge_sc__clkinv_1": 1, "nudge_sc__conb_1": 1, "nudge_sc__tap_1": 1}
+    assert routed.connected(xs, "g[0].inv/Y") is True and routed.connected(xs, "tie/HI") is True
+    assert routed.connected(xs, "tie/LO") is False and routed.connected(xs, "TAP_1/Y") is False
+    assert routed.connected(xs, "nope/Y") is None
+    for bad in (good + "module other (); endmodule\n",
+                good.replace(".HI(y),", "y,"),
+                good.replace(".LO());", ".LO(;"),
+                good.replace("endmodule", " nudge_sc__tap_1 TAP_2 (.VGND(VSS)"),
+                good.replace("TAP_1", "tie")):
+        with pytest.raises(routed.NetlistError):
+            routed.read(bad, "top")
+    with pytest.raises(routed.NetlistError):
+        routed.read(good, "other_top")
 
 
 def test_kinds():

@@ -57,10 +57,13 @@ def test_flag_vectors_agree_with_model(results, cell, corner):
 
 @pytest.mark.parametrize("cell", FLAGGING)
 def test_model_has_specify_and_setuphold(cell):
-    text = spec.load(cell).verilog.read_text()
-    block = re.search(r"(?s)specify(.*?)endspecify", text)
+    """The library's module (lib/nudge_sc.v, where the specify block is written from the Liberty)."""
+    text = (spec.ROOT / "lib" / "nudge_sc.v").read_text()
+    module = re.search(rf"(?s)module {cell} \(.*?endmodule", text).group(0)
+    block = re.search(r"(?s)specify(.*?)endspecify", module)
     assert block, f"{cell}: no specify block"
-    assert "$setuphold(posedge CLK, D" in block.group(1)
+    assert "$setuphold(posedge CLK, posedge D" in block.group(1)
+    assert "$setuphold(posedge CLK, negedge D" in block.group(1)
     assert re.search(r"\(posedge CLK => \(Q", block.group(1))
     assert "ERR" in block.group(1)
 

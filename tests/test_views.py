@@ -78,9 +78,43 @@ def test_devices_are_the_kits_and_nfet_width_rule():
 
 def test_verilog_models_compile_with_specify(tmp_path):
     from nudgeflops import verilog
+    lib_v = (views.LIB / "nudge_sc.v").read_text()
     for cell in spec.all_cells():
-        assert "specify" in cell.verilog.read_text(), cell.name
+        assert views.SPECIFY_MARK in cell.verilog.read_text(), cell.name
+        module = re.search(rf"(?s)module {cell.name} \(.*?endmodule", lib_v).group(0)
+        assert re.search(r"(?m)^\s*specify$", module) and "endspecify" in module, cell.name
     verilog.compile_check([views.LIB / "nudge_sc.v"], tmp_path)
+
+
+def test_specify_writer_refuses_what_it_cannot_follow():
+    """A cell file with a specify block of its own, or without (or with two) marker lines; a
+    Liberty whose table lost the stated point; an arc type with no Verilog check here."""
+    cell = spec.load("nudge_sc__dff_1")
+    text = cell.verilog.read_text()
+    lib = views.liberty_for_specify()
+    assert "specify" in "\n".join(views.specify_lines(cell.name, lib, text))
+    for bad in (text.replace(views.SPECIFY_MARK, "specify\n    endspecify"),
+                text.replace(views.SPECIFY_MARK, ""),
+                text.replace(views.SPECIFY_MARK, views.SPECIFY_MARK + "\n    " + views.SPECIFY_MARK)):
+        with pytest.raises(views.ViewError):
+            views.with_specify(cell, bad, lib)
+    from nudgeflops import liberty
+    lib_text = liberty.lib_path("tt").read_text()
+    moved = liberty.parse_liberty(lib_text.replace("0.1224745000", "0.1224746000"))
+    with pytest.raises(views.ViewError, match="not an index"):
+        views.specify_lines(cell.name, moved, text)
+    moved = liberty.parse_liberty(lib_text.replace('"0.0100000000, 0.5000000000, 1.5000000000"',
+                                                   '"0.0100000000, 0.5100000000, 1.5000000000"'))
+    with pytest.raises(views.ViewError, match="not an index"):
+        views.specify_lines(cell.name, moved, text)
+    other = liberty.parse_liberty(lib_text.replace('timing_type : "hold_rising"', 'timing_type : "recovery_rising"'))
+    with pytest.raises(views.ViewError, match="no Verilog counterpart"):
+        views.specify_lines(cell.name, other, text)
+    no_hold = liberty.parse_liberty(lib_text.replace('timing_type : "hold_rising"', 'timing_type : "setup_rising"'))
+    with pytest.raises(views.ViewError):
+        views.specify_lines(cell.name, no_hold, text)
+    with pytest.raises(views.ViewError, match="notifier"):
+        views.specify_lines(cell.name, lib, text.replace("reg notifier;", ""))
 
 
 @pytest.mark.parametrize("cell", spec.all_cells(), ids=lambda c: c.name)

@@ -15,8 +15,6 @@ module nudge_sc__clkinv_1 (A, Y
     supply0 VGND, VNB;
 `endif
     not (Y, A);
-    specify
-        (A => Y) = (0.0, 0.0);
-    endspecify
+    // specify: lib/nudge_sc.v, from the tt Liberty (views.specify_lines)
 endmodule
 `endcelldefine

@@ -15,8 +15,6 @@ module nudge_sc__conb_1 (HI, LO
 `endif
     assign HI = 1'b1;
     assign LO = 1'b0;
-    specify
-        // no timing arcs: the outputs are constant / the cell has no logic
-    endspecify
+    // specify: lib/nudge_sc.v, from the tt Liberty (views.specify_lines)
 endmodule
 `endcelldefine

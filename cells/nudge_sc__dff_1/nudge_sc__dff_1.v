@@ -19,11 +19,6 @@ module nudge_sc__dff_1 (D, CLK, Q
     always @(posedge CLK) q <= D;
     always @(notifier) q <= 1'bx;   // a setup or hold violation leaves Q unknown
     buf (Q, q);
-    specify
-        (posedge CLK => (Q +: D)) = (0.0, 0.0);
-        $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
-        $width(posedge CLK, 0.0, 0, notifier);
-        $width(negedge CLK, 0.0, 0, notifier);
-    endspecify
+    // specify: lib/nudge_sc.v, from the tt Liberty (views.specify_lines)
 endmodule
 `endcelldefine

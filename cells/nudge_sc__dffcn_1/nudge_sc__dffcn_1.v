@@ -30,13 +30,6 @@ module nudge_sc__dffcn_1 (D, CLK, Q, ERR
     always @(notifier) q <= 1'bx;
     buf (Q, q);
     xor (ERR, main_m, canary_m);
-    specify
-        (posedge CLK => (Q +: D)) = (0.0, 0.0);
-        (negedge CLK => (ERR +: D)) = (0.0, 0.0);
-        (D => ERR) = (0.0, 0.0);
-        $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
-        $width(posedge CLK, 0.0, 0, notifier);
-        $width(negedge CLK, 0.0, 0, notifier);
-    endspecify
+    // specify: lib/nudge_sc.v, from the tt Liberty (views.specify_lines)
 endmodule
 `endcelldefine

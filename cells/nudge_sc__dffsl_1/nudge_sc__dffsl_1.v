@@ -24,13 +24,6 @@ module nudge_sc__dffsl_1 (D, CLK, Q, ERR
     always @(notifier) q <= 1'bx;
     buf (Q, q);
     xor (ERR, q, shadow);
-    specify
-        (posedge CLK => (Q +: D)) = (0.0, 0.0);
-        (posedge CLK => (ERR +: D)) = (0.0, 0.0);
-        (D => ERR) = (0.0, 0.0);
-        $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
-        $width(posedge CLK, 0.0, 0, notifier);
-        $width(negedge CLK, 0.0, 0, notifier);
-    endspecify
+    // specify: lib/nudge_sc.v, from the tt Liberty (views.specify_lines)
 endmodule
 `endcelldefine

@@ -12,8 +12,6 @@ module nudge_sc__fill_8 (
     supply1 VPWR, VPB;
     supply0 VGND, VNB;
 `endif
-    specify
-        // no timing arcs: the outputs are constant / the cell has no logic
-    endspecify
+    // specify: lib/nudge_sc.v, from the tt Liberty (views.specify_lines)
 endmodule
 `endcelldefine

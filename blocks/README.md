@@ -9,13 +9,17 @@ flop.
 | [counter4](counter4/README.md) | 4 x `nudge_sc__dffsl_1` (shadow latch) | ERR ORed | ours |
 | [counter4_td](counter4_td/README.md) | 4 x `nudge_sc__dfftd_1` (transition detector) | ERR ORed | ours |
 | [counter4_dff](counter4_dff/README.md) | 4 x `nudge_sc__dff_1` (baseline) | none | ours |
+| [counter4_mix](counter4_mix/README.md) | one each: `nudge_sc__dff_1`, `_dffsl_1`, `_dfftd_1`, `_dffcn_1`; q[2:0] inverted onto QN by `clkinv_1`, `_2`, `_4`; a constant ID tied by `conb_1` | 3 ERR ORed | ours: every cell of the library (require_cells) |
 | [counter4_kit](counter4_kit/README.md) | 4 x `sky130_fd_sc_hd__dfxtp_1` | none | the kit's: the reference |
 
 Each folder holds the Verilog, `config.mk` (ORFS), `spec.yaml` (the sign-off spec: clock period,
 input and output delays, input transition and output load, derates, limits, corner-RC pairs,
 power activity), `constraint.sdc` (written from the spec by `python -m nudgeflops sdc`) and a
 README with its results (`python -m nudgeflops block-report`).
-The canary flop's block is issue 20 (reports/unmet.md).
+counter4_mix holds every cell of the library: its spec.yaml says `require_cells: library`, and
+its sign-off counts the instances of each master in the routed netlist (`write_verilog
+-include_pwr_gnd` of 6_final.odb, read by `nudgeflops/routed.py`); a cell with none fails the
+block. A counter on canary flops alone (with the flag proof) is issue 20 (reports/unmet.md).
 
 ## The flow (`nudgeflops/blocks.py`, `sta.py`, `blockspec.py`)
 
@@ -61,8 +65,17 @@ cell that made counter4_td's FLAG miss the ss budget by 0.45 ns); the detailed r
 platform's tap, fill and tie are used.
 
 Clock tree: TritonCTS builds with buffers only (`clock_tree_synthesis -buf_list`), and our library
-has clock inverters only, so CTS puts the kit's `clkbuf_4` in every block alike (3 per counter).
-A clock buffer of ours is a phase-2 cell (reports/unmet.md, "more drives and cells").
+has clock inverters only, so CTS puts the kit's `clkbuf_4` in every block alike (3 per counter);
+in counter4_mix it also adds one `nudge_sc__clkinv_1` as a dummy load (`clkload0`, its output
+unconnected) to balance the tree. A clock buffer of ours is a phase-2 cell (reports/unmet.md,
+"more drives and cells").
+
+Ties: a constant in a block's Verilog becomes `nudge_sc__conb_1` through the flow
+(`TIEHI_CELL_AND_PORT`/`TIELO_CELL_AND_PORT`, yosys's hilomap, one cell a constant, one of its two
+outputs used). OpenSTA lists a driver pin with no net (the unused conb output, the dummy load's
+output) among its unannotated drivers; there is no net there to annotate. sta.py lists such a pin
+apart, a pin the routed netlist writes with no net (`nudgeflops/routed.py`), and every other
+unannotated driver still fails the corner (the gate's cases below).
 
 ## Gates, each with its case one step past the limit (tests/test_blocks.py)
 
@@ -73,7 +86,8 @@ A clock buffer of ours is a phase-2 cell (reports/unmet.md, "more drives and cel
 | spec | an SDC whose period is 1 ps over or under the spec's; one input or output delay, load, derate or limit off; a port without its delay; tt and ss RC/Liberty swapped | the run's SDCs and logs |
 | setup / hold slack | a clock uncertainty 1 ps more than the slack (tt and ss) | 1 ps less |
 | limits | max transition or capacitance 0.0001 under the block's largest, max fanout one under | one step over / at it |
-| parasitics | a SPEF with one net's section removed | the full SPEF |
+| parasitics | a SPEF with one net's section removed; in counter4_mix, the tie net's (conb_1's used output) | the full SPEF (conb_1's unused output and the dummy load's, no net, listed apart) |
+| cells (require_cells) | counter4_mix's routed netlist without the instances of one cell, each of the 11 in turn; the block through ORFS with clkinv_2's instance replaced by `assign QN[1] = ~q[1]` in its Verilog: clkinv_2 named | the routed netlist; one instance of a placed pair left |
 | router | 1 violation after the last iteration, or an item in its report; a log without its end is an error | 0 |
 
 ## Results
@@ -85,6 +99,7 @@ A clock buffer of ours is a phase-2 cell (reports/unmet.md, "more drives and cel
 | counter4 | nudge_sc__dffsl_1 | 335.32 (+46 %) | 175.17 (+119 %) | 491 (+7 %) | 0 | 4.374 / 2.595 | 0.617 / 1.125 | 19 (-3 %) | 29.74 (+67 %) | 52.74 (+29 %) |
 | counter4_td | nudge_sc__dfftd_1 | 295.28 (+28 %) | 135.13 (+69 %) | 498 (+9 %) | 3, 0 | 1.495 / 0.059 | 0.534 / 0.944 | 19.76 (+1 %) | 24.23 (+36 %) | 52.8 (+29 %) |
 | counter4_dff | nudge_sc__dff_1 | 247.74 (+8 %) | 100.1 (+25 %) | 500 (+9 %) | 6, 0 | 6.872 / 5.989 | 0.463 / 0.858 | 19.88 (+2 %) | 21.01 (+18 %) | 44.77 (+9 %) |
+| counter4_mix | nudge_sc__dff_1, nudge_sc__dffcn_1, nudge_sc__dffsl_1, nudge_sc__dfftd_1 | 361.6 (+57 %) | 167.66 (+109 %) | 639 (+40 %) | 10, 1, 0 | 1.483 / 0.192 | 0.496 / 0.895 | 21.13 (+8 %) | 26.66 (+50 %) | 56.44 (+38 %) |
 | counter4_kit | sky130_fd_sc_hd__dfxtp_1 | 230.22 | 80.08 | 458 | 12, 0 | 7.120 / 6.335 | 0.526 / 1.036 | 19.57 | 17.82 | 41.04 |
 
 Percentages against counter4_kit. Power at tt from OpenSTA's `report_power` on the routed netlist and SPEF: inputs at activity 0.1 (`set_power_activity -input -activity 0.1`), the clock at 100 MHz toggling twice a period; 'clock tree' is its Clock group (CTS's buffers and the clock net they drive), 'flops' its Sequential group (the flops' internal power, their CLK pins' included).
@@ -96,8 +111,8 @@ Percentages against counter4_kit. Power at tt from OpenSTA's `report_power` on t
 sky130hd's `tapcell -distance 14` (snapped to 13.8 um, 30 sites) puts a tap every 27.6 um in
 each row, alternate rows offset by 13.8 um: the longest free run between two taps of a row is
 27.14 um (59 sites). dffcn_1 was 64 sites (29.44 um) and had nowhere to go; with its pins at the
-cell's ends it is now 52 sites (23.92 um) and fits that run (the counter on it placed and routed
-clean by hand). No block uses it yet (issue 20: counter4_cn).
+cell's ends it is now 52 sites (23.92 um) and fits that run. counter4_mix places, routes and signs
+it off in every `make test` (issue 48); a counter on it alone is issue 20 (counter4_cn).
 
 Before the pins were made for a router (issue 13), counter4 kept 9 violations after 20 iterations
 (8 met1 spacings at the four ERR pins of dffsl_1, whose via pad landed 0.135 um from a met1

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.1 | 5.3 | 6.6 | 6.2 | 8.0 | 7.7 | 0.2 | 0.0 | 1.2 | 3.3 | 9.9 | 0.6 | 1.0 | 54.2 |
+| 4.1 | 5.6 | 6.9 | 6.3 | 9.0 | 8.4 | 0.2 | 0.1 | 1.6 | 4.4 | 10.4 | 0.9 | 1.1 | 59.4 |
 
 <!-- end of results -->

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.1 | 5.3 | 6.6 | 6.1 | 7.7 | 7.6 | 0.2 | 0.2 | 1.2 | 3.3 | 9.6 | 0.6 | 1.0 | 53.7 |
+| 4.1 | 5.9 | 7.0 | 6.4 | 8.3 | 8.5 | 0.2 | 0.0 | 1.4 | 4.0 | 10.8 | 1.0 | 1.1 | 59.1 |
 
 <!-- end of results -->

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.1 | 5.3 | 6.6 | 6.1 | 8.0 | 7.7 | 0.2 | 0.0 | 1.0 | 3.2 | 5.9 | 0.6 | 1.0 | 49.8 |
+| 4.6 | 6.0 | 7.4 | 6.5 | 9.5 | 8.5 | 0.2 | 0.0 | 1.2 | 3.8 | 6.6 | 0.8 | 1.1 | 56.4 |
 
 <!-- end of results -->

@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.1 | 5.4 | 6.6 | 6.0 | 8.8 | 7.7 | 0.2 | 0.0 | 1.2 | 3.2 | 9.9 | 0.6 | 1.0 | 54.8 |
+| 3.8 | 5.5 | 7.1 | 6.3 | 9.5 | 8.1 | 0.2 | 0.0 | 1.3 | 3.8 | 10.1 | 0.9 | 1.1 | 58.0 |
 
 <!-- end of results -->

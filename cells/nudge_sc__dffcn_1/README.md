@@ -60,4 +60,4 @@ The lane order changed so that the pins sit at the cell's ends: ERR and D's pin 
 |---|---|---|
 | size | 64 sites (29.44 um, 80.08 um2) | 52 sites (23.92 um, 65.06 um2) |
 
-Before, ERR had no access point and D one; the cell was wider than the 27.14 um (59 sites) a sky130hd row leaves between two taps. It now fits there (no block uses it yet: issue 20). CLK pin capacitance rose (tt rise 1.55 -> 1.78 fF), the cost of a reachable CLK pin.
+Before, ERR had no access point and D one; the cell was wider than the 27.14 um (59 sites) a sky130hd row leaves between two taps. It now fits there: blocks/counter4_mix places, routes and signs off one (issue 48); a counter on canary flops alone is issue 20. CLK pin capacitance rose (tt rise 1.55 -> 1.78 fF), the cost of a reachable CLK pin.
