@@ -93,7 +93,7 @@ def write_report() -> Path:
     lines = ["# The library's flops beside sky130_fd_sc_hd__dfxtp_1", "",
              "Written by `make` (`python -m nudgeflops compare`). Every cell, dfxtp_1 included, is "
              "extracted by the same Magic flow with C (ext2spice cthresh 0, no R) and measured by the "
-             "same benches (nudgeflops/flopbench.py) with ngspice 45 and combined/sky130.lib.spice: "
+             "same benches (nudgeflops/flopbench.py) with ngspice 45 and combined/sky130.lib.spice (cut to the cells' devices by nudgeflops/kitmodels.py): "
              "CLK slew 100 ps (10-90%), Q load 5 fF. Clock-to-Q: 50% CLK to 50% Q. Setup and hold: the "
              "D-to-CLK time at which clock-to-Q grows by 10%. CLK cap: charge drawn from the CLK source "
              "over its ramp / VDD, D held. Energy: from VPWR per cycle at a 2 ns period, averaged over "

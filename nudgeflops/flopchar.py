@@ -807,8 +807,11 @@ def run_all(names: list[str], corner_names: list[str], netlists: dict[str, Path]
             quiet: bool = False) -> dict:
     """(cell, corner) -> {timing, constraints, pulse}; the benches side by side over the cores,
     cached ones read without starting a simulator."""
-    jobs = [(b, n, c, str(netlists[n])) for c in corner_names for n in names
-            for b in ("constraints", "timing", "pulse")]
+    # the longest benches first (constraints took 300-880 s a deck on 8 cores, timing 16-240 s,
+    # pulse 16-100 s), so that on few cores no long bench starts last while the others idle;
+    # the results are keyed by (cell, corner, bench), so the order changes no number
+    jobs = [(b, n, c, str(netlists[n])) for b in ("constraints", "timing", "pulse")
+            for c in corner_names for n in names]
     from .flow import record_time
     out: dict = {}
     seconds: dict[str, float] = {}

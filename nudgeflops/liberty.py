@@ -3,8 +3,9 @@
     python -m nudgeflops.liberty [--jobs N]     writes lib/nudge_sc__tt_025C_1v80.lib and
                                                 lib/nudge_sc__ss_100C_1v60.lib
 
-How the numbers are measured (ngspice 45, the kit's combined/sky130.lib.spice, on the Magic
-extraction with C and without R, ``build/cells/<cell>/<cell>.pex.spice``):
+How the numbers are measured (ngspice 45, the kit's combined/sky130.lib.spice as
+nudgeflops/kitmodels.py cuts it to the cells' devices, on the Magic extraction with C and
+without R, ``build/cells/<cell>/<cell>.pex.spice``):
 
 - Conventions follow the kit's sky130_fd_sc_hd Liberty: delays between the 50% points of input
   and output; transitions are the 20%-80% time, written unscaled (slew_derate_from_library 1.0);
@@ -622,7 +623,9 @@ def _header(corner: spice.Corner) -> list[str]:
         " * (python -m nudgeflops.liberty); do not edit by hand.",
         " *",
         f" * Corner {corner.name}: {corner.vdd:.2f} V, {corner.temp_c:g} C, ngspice 45 with the model library",
-        f" * $PDK_ROOT/{tech.PDK}/libs.tech/combined/sky130.lib.spice, section \"{corner.lib}\".",
+        f" * $PDK_ROOT/{tech.PDK}/libs.tech/combined/sky130.lib.spice, section \"{corner.lib}\", cut by",
+        " * nudgeflops/kitmodels.py to its .param and .option statements and the .subckt of each device",
+        " * the cells use (the same numbers: tests/test_kitmodels.py).",
         " * Netlists: Magic extraction with C (no R) of each cell's layout.",
         " * Delays 50%-50%; transitions 20%-80%, unscaled (slew_derate_from_library 1.0); the input",
         " * is a linear rail-to-rail ramp lasting slew/0.6 (the kit's driver waveform \"ramp\").",
@@ -1060,7 +1063,7 @@ def engine_vs_kit_markdown(r: dict) -> str:
          "",
          f"Written by `make liberty` (liberty.engine_vs_kit). The kit's dfxtp_1, extracted by the same Magic flow",
          "as our cells (C, no R), characterized by nudgeflops/flopchar.py's timing bench at "
-         f"{r['corner']} (ngspice 45, combined/sky130.lib.spice), beside the kit's own "
+         f"{r['corner']} (ngspice 45, combined/sky130.lib.spice cut by nudgeflops/kitmodels.py), beside the kit's own "
          f"`{r['kit_lib']}` interpolated bilinearly at our table points. This validates the engine",
          f"(benches, thresholds, measurements), not our cells. Limit: within {ENGINE_TOL:.0%} everywhere.",
          "",

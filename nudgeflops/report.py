@@ -90,7 +90,8 @@ def table(cell: spec.Cell, result: dict) -> str:
              f"| KLayout sky130A_mr.drc (feol, beol, offgrid), between taps / array | {d_t['klayout']} / {d_a['klayout']} |",
              f"| netgen LVS | {result['lvs']['summary']} |",
              f"| verdict | {'PASS' if result['pass'] else 'FAIL'} |", "",
-             "Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice; "
+             "Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice (cut to the "
+             "cells' devices by nudgeflops/kitmodels.py); "
              "tt = 1.80 V 25 C, ss = 1.60 V 100 C.", "",
              "| test | limit | tt | ss |", "|---|---|---|---|"]
     lines += _test_rows(cell, result["sim"])

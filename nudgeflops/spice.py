@@ -1,7 +1,8 @@
 """ngspice 45 benches on extracted netlists, and their measurements.
 
 Every deck is written beside its results so it can be rerun by hand with ``ngspice -b deck.sp``.
-Models: the kit's combined/sky130.lib.spice (it sets ``.option scale=1.0u`` itself).
+Models: the kit's combined/sky130.lib.spice (it sets ``.option scale=1.0u`` itself), cut to the
+cells' devices (tech.spice_models(), nudgeflops/kitmodels.py: build/models/sky130.lib.spice).
 """
 from __future__ import annotations
 

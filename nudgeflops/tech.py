@@ -113,8 +113,11 @@ def klayout_deck() -> Path:
 
 
 def spice_models() -> Path:
-    """combined/sky130.lib.spice loads several times faster than libs.tech/ngspice's."""
-    return kit("libs.tech", "combined", "sky130.lib.spice")
+    """The model library every bench loads: the kit's combined/sky130.lib.spice (it loads
+    several times faster than libs.tech/ngspice's), its sections cut down to this library's
+    devices (nudgeflops/kitmodels.py says what is kept and why)."""
+    from . import kitmodels
+    return kitmodels.path()
 
 
 def hd_gds() -> Path:

@@ -75,6 +75,8 @@ def instance(tag: str, ports: list[str], cell: str, d: str, clk: str, load_pf: f
 
 
 def header(corner: str, netlist: Path, title: str) -> str:
+    """The kit's whole model file, not the product's cut of it (nudgeflops/kitmodels.py): each
+    entry these benches check is then also a check of the cut against the whole library."""
     c = spice.CORNERS[corner]
     return (f"* {title}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {c.lib}\n"
             f".include {netlist}\n.temp {c.temp_c:g}\n.option trtol=1\nvdd vdd 0 {c.vdd:g}\n")

@@ -1,7 +1,7 @@
 # The characterization engine on the kit's sky130_fd_sc_hd__dfxtp_1
 
 Written by `make liberty` (liberty.engine_vs_kit). The kit's dfxtp_1, extracted by the same Magic flow
-as our cells (C, no R), characterized by nudgeflops/flopchar.py's timing bench at tt (ngspice 45, combined/sky130.lib.spice), beside the kit's own `sky130_fd_sc_hd__tt_025C_1v80.lib` interpolated bilinearly at our table points. This validates the engine
+as our cells (C, no R), characterized by nudgeflops/flopchar.py's timing bench at tt (ngspice 45, combined/sky130.lib.spice cut by nudgeflops/kitmodels.py), beside the kit's own `sky130_fd_sc_hd__tt_025C_1v80.lib` interpolated bilinearly at our table points. This validates the engine
 (benches, thresholds, measurements), not our cells. Limit: within 15% everywhere.
 
 Largest difference: 12.0% (within 15%).

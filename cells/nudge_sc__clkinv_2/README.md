@@ -15,7 +15,7 @@ clock inverter, 2 fingers of nfet 0.45 um / pfet 0.9 um
 | netgen LVS | Circuits match uniquely. |
 | verdict | PASS |
 
-Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice; tt = 1.80 V 25 C, ss = 1.60 V 100 C.
+Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice (cut to the cells' devices by nudgeflops/kitmodels.py); tt = 1.80 V 25 C, ss = 1.60 V 100 C.
 
 | test | limit | tt | ss |
 |---|---|---|---|

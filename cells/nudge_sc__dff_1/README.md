@@ -15,7 +15,7 @@ Baseline master-slave D flip-flop, rising edge: CLK buffered locally (ckb = !CLK
 | netgen LVS | Circuits match uniquely. |
 | verdict | PASS |
 
-Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice; tt = 1.80 V 25 C, ss = 1.60 V 100 C.
+Extracted with C (ext2spice cthresh 0, no R); ngspice 45, combined/sky130.lib.spice (cut to the cells' devices by nudgeflops/kitmodels.py); tt = 1.80 V 25 C, ss = 1.60 V 100 C.
 
 | test | limit | tt | ss |
 |---|---|---|---|
