@@ -800,10 +800,12 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 612 tests, commit a6c4416 (the review of issues 47 and 48: README, unmet.md and one test's pattern changed since 1454593), the machine otherwise idle | **3890 s (64.8 min), 612 passed: over the 60-minute limit here** |
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 612 tests, commit 1454593 (issue 48: counter4_mix, its cell count and the ORFS run of its copy), the machine otherwise idle | 3398 s (56.6 min), 612 passed |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 627 tests, commit eea8830 (the model library cut to the cells' devices, tests/test_kitmodels.py), the machine otherwise idle | **6562 s (109.4 min), 627 passed: over the 60-minute limit on this machine** |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 612 tests, commit e9d440c (issues 47 and 48), for its first 45 minutes beside a `make` on the other 6 cores and then beside a local pytest; stopped at 3790 s while still in the Liberty characterization | not a measure of CI: stopped |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 612 tests, commit a6c4416 of the session cut off at its hand-in (not in this history: that session's work came back uncommitted and is e9d440c), the machine otherwise idle | **3890 s (64.8 min), 612 passed: over the 60-minute limit there** |
+| the same tests, commit 1454593 of that session (not in this history), the machine otherwise idle | 3398 s (56.6 min), 612 passed |
 | the same commit on cores 2,3 (`taskset -c 2,3`), its first 21 minutes beside the run of 8c166cd below | 3842 s (64.0 min), 612 passed: over the limit, and not a measure of CI alone |
-| `.ci/run` on 2 cores (`taskset -c 0,1`), 604 tests, commit 8c166cd (issue 47: tests/test_verilog_delays.py), beside a local pytest on 6 cores for 17 minutes and the run above for its last 21 | 3535 s (58.9 min), 604 passed |
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 604 tests, commit 8c166cd of that session (not in this history; issue 47: tests/test_verilog_delays.py), beside a local pytest on 6 cores for 17 minutes and the run above for its last 21 | 3535 s (58.9 min), 604 passed |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 581 tests, commit 0d11d77 (the review of issue 46) | 2574 s (42.9 min), 581 passed |
 | the same, 581 tests, commit 97afc1d (issue 46: tests/test_lvs_ports.py) | 2834 s (47.2 min), 581 passed |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 540 tests, commit 1c5c891 (issue 45: tests/test_liberty_entries.py, setup and hold at ss, the pulse bench with D falling too), the machine idle but for a 2-minute test run on its other cores | 2779 s (46.3 min), 540 passed |
@@ -820,7 +822,20 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 | the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
 | its review, 496c89d, 202 tests | 1043 s (17.4 min) |
 
-Issues 47 and 48 ran in a new checkout (build/ empty at the start). The idle run of 1454593 took 3398 s, 3.4 minutes under the limit. Its slowest stages were the Liberty characterization, 1105 s (the setup of tests/test_d_history.py's first test), and the five blocks, 328 s. counter4_mix is one of the five; the ORFS run of its copy with clkinv_2's instance removed took 43 s more. tests/test_verilog_delays.py took about 17 s on 8 cores. a6c4416 runs the same tests, and its run on the same idle machine took 3890 s, 4.8 minutes over. Every stage was slower in it: the Liberty characterization 1175 s against 1105 s, the sizing loop's Ctrl-C test 161 s against 104 s, the sizing evaluation against the compare report 127 s against 82 s. So on this machine two idle runs of the same tests came 8 minutes apart, one under the limit and one over it, and no change was made to cut them (a row of reports/unmet.md). 0d11d77's run (issue 46's session, without those two issues' tests) took 2574 s. This record does not say whether that was the same machine, and that run's stages were not kept, so the rest of the difference is not split here.
+Issues 47 and 48 ran in a new checkout (build/ empty at the start), in two sessions on two machines. On
+the first, the idle run of 1454593 took 3398 s, 3.4 minutes under the limit: the Liberty
+characterization 1105 s (the setup of tests/test_d_history.py's first test) and the five blocks
+328 s; the ORFS run of counter4_mix's copy with clkinv_2's instance removed 43 s more. a6c4416 ran
+the same tests on the same idle machine in 3890 s, every stage slower (the characterization 1175 s,
+the sizing loop's Ctrl-C test 161 s against 104 s). 0d11d77 took 2574 s in issue 46's session
+and 1848 s in its landing CI (`issues stops`).
+
+The second session's machine is slower: `ngspice -b` of a deck that only loads `.lib
+combined/sky130.lib.spice tt` took 9.4 s of CPU there (FACTS.md measured 2.4 s on another
+machine), and the Liberty characterization of eea8830's CI took 2079 s on its 2 cores against
+1105 s. ngspice parsed the whole model library before every run, 8-10 s of CPU each on that
+machine while most decks run in well under a second, so eea8830 loads it cut to the cells' devices
+(Liberty, above: the same numbers to the last digit). No clean before-and-after run on one machine was made: e9d440c's run here shared the machine with a `make` on its other cores and was stopped. eea8830's idle run took 6562 s, 627 passed, over the limit on this machine, with every stage about twice as slow as on the machine before: the characterization 2079 s against 1105 s, the five blocks (the setup of test_block_signs_off[counter4]) 575 s against 328 s. What it takes on the landing machine is not known here (a row of reports/unmet.md).
 
 Issue 45 ran on another machine than issue 44's runs (this checkout is new). On it CI took 2779 s on 1c5c891: the Liberty characterization 910 s (the setup of tests/test_d_history.py's first test; 1872 s on 717034a on the machine before), tests/test_liberty_entries.py 305 s (its benches 159 s, the case's setup and hold decks 45 s, the pulse decks 41 s), tests/test_d_history.py's own decks about 190 s with ss added. The pulse bench now simulates four copies a transient instead of two, and dff_1's and dffcn_1's timing benches one more edge. The landing CI of 04cc8e2 (issue 44) reported 3651 s on its machine: how far under 60 minutes a run lands depends on the machine (a row of reports/unmet.md).
 
