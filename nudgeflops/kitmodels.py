@@ -27,9 +27,10 @@ import re
 import tempfile
 from pathlib import Path
 
-from . import tech
+from . import spice, tech
 
-SECTIONS = ("tt", "ss")        # spice.CORNERS' .lib sections (tests/test_kitmodels.py holds them equal)
+# the .lib sections the corners load, in spice.CORNERS' order (derived, not listed again)
+SECTIONS = tuple(dict.fromkeys(c.lib for c in spice.CORNERS.values()))
 DEVICES = (tech.NFET, tech.PFET, tech.NFET_NARROW)
 KEEP_TOP = re.compile(r"^\.(param|options?|func)\b", re.IGNORECASE)
 OUT_DIR = Path(__file__).resolve().parent.parent / "build" / "models"
@@ -50,11 +51,11 @@ def _section_lines(text: str, section: str, where: Path) -> list[str]:
     raise tech.SetupError(f"{where}: section {section} has no .endl")
 
 
-def _expanded(lines: list[str], folder: Path, depth: int = 0) -> list[tuple[str, Path]]:
-    """The section with every .include replaced by the file's lines, each line with its file."""
+def _expanded(lines: list[str], folder: Path, depth: int = 0) -> list[str]:
+    """The section with every .include replaced by the included file's lines."""
     if depth > 20:
         raise tech.SetupError(f"{folder}: .include nested deeper than 20")
-    out: list[tuple[str, Path]] = []
+    out: list[str] = []
     for ln in lines:
         m = re.match(r"\s*\.inc(?:lude)?\s+\"?([^\"\s]+)\"?", ln, re.I)
         if m:
@@ -65,7 +66,7 @@ def _expanded(lines: list[str], folder: Path, depth: int = 0) -> list[tuple[str,
         elif re.match(r"\s*\.lib\s", ln, re.I):
             raise tech.SetupError(f"{folder}: a .lib inside a section is not handled: {ln.strip()}")
         else:
-            out.append((ln, folder))
+            out.append(ln)
     return out
 
 
@@ -82,13 +83,12 @@ def section_text(section: str, path: Path | None = None) -> str:
     keep_block = False
     i = 0
     while i < len(flat):
-        ln = flat[i][0]
-        s = ln.strip()
+        s = flat[i].strip()
         # a statement: this line and its continuation lines (comment lines between them included)
         j = i + 1
         while j < len(flat) and _continues(flat, j):
             j += 1
-        stmt = [flat[k][0] for k in range(i, j)]
+        stmt = flat[i:j]
         low = s.lower()
         if low.startswith(".subckt"):
             name = s.split()[1] if len(s.split()) > 1 else ""
@@ -121,13 +121,13 @@ def section_text(section: str, path: Path | None = None) -> str:
     return "\n".join([f".lib {section}"] + kept + [f".endl {section}"]) + "\n"
 
 
-def _continues(flat: list[tuple[str, Path]], j: int) -> bool:
+def _continues(flat: list[str], j: int) -> bool:
     """Line j belongs to the statement before it: a `+` line, or a comment or blank line
     followed (past more of them) by a `+` line."""
     k = j
-    while k < len(flat) and (not flat[k][0].strip() or flat[k][0].strip().startswith("*")):
+    while k < len(flat) and (not flat[k].strip() or flat[k].strip().startswith("*")):
         k += 1
-    return k < len(flat) and flat[k][0].strip().startswith("+")
+    return k < len(flat) and flat[k].strip().startswith("+")
 
 
 def text(path: Path | None = None) -> str:
