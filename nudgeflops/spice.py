@@ -369,8 +369,16 @@ class Session:
     def cmd(self, text: str) -> str:
         """Send one or more commands; the text ngspice printed until they were done."""
         self._log.write(f"### {text}\n")
-        self.proc.stdin.write(f"{text}\necho {self.SENTINEL[:-4]}$nfdone\n".encode())
-        self.proc.stdin.flush()
+        try:
+            self.proc.stdin.write(f"{text}\necho {self.SENTINEL[:-4]}$nfdone\n".encode())
+            self.proc.stdin.flush()
+        except OSError as e:
+            # a simulator that has already ended closes its end of the pipe: whether that shows
+            # here (EPIPE) or as the end of its output below depends on timing alone, and both
+            # are the same fault of the run
+            self._log.write(self._buf.decode(errors="replace"))
+            self.close()
+            raise SimError(f"ngspice ended before it read its commands ({e.strerror}); see {self.log_path}") from e
         deadline = time.monotonic() + self.timeout_s
         fd = self.proc.stdout.fileno()
         while True:
@@ -427,6 +435,11 @@ class Session:
             except (OSError, subprocess.TimeoutExpired):
                 self.proc.kill()
                 self.proc.wait()
+        for pipe in (self.proc.stdin, self.proc.stdout):
+            try:
+                pipe.close()   # bytes left unsent to an ended simulator are dropped, not raised later
+            except OSError:
+                pass
         if self._slot is not None:
             self._slot.__exit__(None, None, None)
             self._slot = None

@@ -4,9 +4,12 @@ the case's own inputs and on the library's current files; then every gate with i
 garbled, and every tool that exits 0 and writes nothing beside an earlier run's output
 (tests/cases/fake_silent): the run is an error, never a verdict read from the older file.
 """
+import fcntl
 import os
 import re
 import shutil
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -375,6 +378,48 @@ def test_silent_ngspice_is_an_error_beside_an_earlier_run(built, tmp_path, monke
     with pytest.raises(spice.SimError):
         flagbench.run_test(flow.cell_paths("nudge_sc__dffsl_1")["pex_spice"], "nudge_sc__dffsl_1",
                            spice.CORNERS["tt"], tmp_path / "flag", spec.load("nudge_sc__dffsl_1").spec["flag"])
+
+
+EARLY_EXIT = Path(__file__).parent / "cases" / "fake_early_exit"
+
+
+@pytest.mark.parametrize("fake", ["closed_stdin", "reads_one_byte"])
+def test_a_simulator_that_ends_before_reading_is_an_error_in_either_order(built, tmp_path, monkeypatch, fake):
+    """A simulator that ends early shows either as a closed pipe when the session writes to it or
+    as the end of its output, by timing alone; the CI of 70fdfa7 met the first with the silent
+    ngspice as a BrokenPipeError. Each fake fixes one order, so both run on every machine."""
+    monkeypatch.setenv("PATH", f"{EARLY_EXIT / fake}:{os.environ['PATH']}")
+    assert tech.require_tool("ngspice").startswith(str(EARLY_EXIT / fake))
+    if fake == "closed_stdin":
+        # the order is fixed here, not left to timing: each simulator start returns only once
+        # the fake has closed its input, so the session's first write meets a closed pipe
+        mark = tmp_path / "closed"
+        monkeypatch.setenv("NUDGE_FAKE_CLOSED", str(mark))
+        popen = subprocess.Popen
+
+        def popen_then_wait(*a, **k):
+            mark.unlink(missing_ok=True)
+            proc = popen(*a, **k)
+            for _ in range(500):
+                if mark.exists():
+                    return proc
+                time.sleep(0.01)
+            raise AssertionError("the fake simulator never closed its input")
+
+        monkeypatch.setattr(spice.subprocess, "Popen", popen_then_wait)
+    # one simulator slot of the test's own, so that a slot the failed session kept shows below
+    monkeypatch.setattr(spice, "SLOTS", 1)
+    monkeypatch.setattr(spice, "LOCKS", tmp_path / "locks")
+    with pytest.raises(spice.SimError, match="ngspice ended"):
+        spice.Session("* empty\n.end\n", tmp_path / "session", "early")
+    with pytest.raises(spice.SimError, match="ngspice ended"):
+        flagbench.run_test(flow.cell_paths("nudge_sc__dffsl_1")["pex_spice"], "nudge_sc__dffsl_1",
+                           spice.CORNERS["tt"], tmp_path / "flag", spec.load("nudge_sc__dffsl_1").spec["flag"])
+    # the failed sessions gave their slot back: the lock file is free (a kept one would make the
+    # next simulator of this process wait for ever)
+    with open(tmp_path / "locks" / "spice_0.lock", "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        fcntl.flock(f, fcntl.LOCK_UN)
 
 
 def test_silent_tools_in_block_sign_off_are_errors_beside_earlier_outputs(tmp_path, monkeypatch):

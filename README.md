@@ -554,7 +554,12 @@ machine.
    with a device line cut; each committed Liberty cut before a cell, cut in a statement, with a
    brace lost or an attribute garbled; and magic, KLayout, netgen, xschem, ngspice and OpenROAD each replaced
    by a program that exits 0 and writes nothing (`tests/cases/fake_silent/`), beside the real
-   outputs of an earlier run, in the cells' checks, the blocks' sign-off steps and a damage case.
+   outputs of an earlier run, in the cells' checks, the blocks' sign-off steps and a damage case;
+   and a ngspice that ends before it reads its commands, in both orders the end can show in (its
+   input closed when the first command is written, or its output ended after it:
+   `tests/cases/fake_early_exit/`), an error of the interactive session and of the flag test.
+   The landing CI of 70fdfa7 failed on the first order, met by timing with the silent ngspice:
+   the session let the pipe's BrokenPipeError out instead of an error of the run.
 
 Every stage is cached under build/cache by the hash of its inputs and of the code that writes its
 scripts; an unchanged cell is not re-run. Cells are built and checked in parallel over the cores.
@@ -821,6 +826,12 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 | the same, 227 tests, commit 1c19bb4 (the four counters signed off in `make test`) | 1282 s (21.4 min) |
 | the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
 | its review, 496c89d, 202 tests | 1043 s (17.4 min) |
+
+The landing CI of 70fdfa7 (issues 47 and 48) failed after 5398 s on its machine, 626 passed and
+1 failed: tests/test_garbled_inputs.py's silent ngspice met the session's write as a closed pipe
+(above, "Checks"). Its pytest took 5338 s, the Liberty characterization 1486 s of it (2079 s on
+the machine of eea8830's run below) and the five blocks 503 s: over the 60-minute limit on that
+machine too (a row of reports/unmet.md).
 
 Issues 47 and 48 ran in a new checkout (build/ empty at the start), in two sessions on two machines. On
 the first, the idle run of 1454593 took 3398 s, 3.4 minutes under the limit: the Liberty

@@ -13,3 +13,10 @@ either as an error of the candidate, with the message and the log, and goes on.
 `fake_silent/<tool>/<tool>` (magic, netgen, klayout, xschem, ngspice, openroad): a tool that exits 0
 and writes nothing. tests/test_garbled_inputs.py puts one on PATH beside the real outputs of an
 earlier run and shows the check is an error, never a verdict read from the older file (issue 43).
+
+`fake_early_exit/closed_stdin/ngspice` and `fake_early_exit/reads_one_byte/ngspice`: a simulator that
+ends before it reads its commands, in the two orders the end can be seen in: its input already
+closed when the first command is written (EPIPE), or its output ended after the command went into
+the pipe. tests/test_garbled_inputs.py shows that both are a SimError of the run (an interactive
+session, and the flag test on it), never a BrokenPipeError out of the library. The CI of 70fdfa7
+failed on the first order, met by chance with fake_silent.
