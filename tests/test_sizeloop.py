@@ -269,6 +269,12 @@ def test_ctrl_c_loses_no_finished_trial_and_the_rerun_resumes_and_repeats(tmp_pa
         time.sleep(0.2)
         polls += 1
     assert proc.poll() is None and list(cache.glob("*.json")), "no trial finished before the loop ended"
+    # a worker keeps its trial's file before it hands the result back; a Ctrl-C in between (a few
+    # ms) finds no trial finished by the loop's account, and the history below would be empty by
+    # timing alone. Two seconds later the first trial is finished in both, and the batch's other
+    # evaluations (tens of seconds each) are still running when the Ctrl-C comes.
+    time.sleep(2)
+    assert proc.poll() is None, "the loop ended before the Ctrl-C"
     os.killpg(proc.pid, signal.SIGINT)     # Ctrl-C in a terminal: the whole foreground group
     text, _ = proc.communicate(timeout=600)
     assert proc.returncode == 130, text
