@@ -805,6 +805,7 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 629 tests, commit a0e96ae (the landing CI's failure mended: tests/cases/fake_early_exit; the sizing loop's Ctrl-C test 2 s after the first kept trial), the machine otherwise idle | **7554 s (125.9 min), 629 passed: over the 60-minute limit on this machine** (the Liberty characterization 3333 s of it) |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 627 tests, commit eea8830 (the model library cut to the cells' devices, tests/test_kitmodels.py), the machine otherwise idle | **6562 s (109.4 min), 627 passed: over the 60-minute limit on this machine** |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 612 tests, commit e9d440c (issues 47 and 48), for its first 45 minutes beside a `make` on the other 6 cores and then beside a local pytest; stopped at 3790 s while still in the Liberty characterization | not a measure of CI: stopped |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 612 tests, commit a6c4416 of the session cut off at its hand-in (not in this history: that session's work came back uncommitted and is e9d440c), the machine otherwise idle | **3890 s (64.8 min), 612 passed: over the 60-minute limit there** |
@@ -831,7 +832,10 @@ The landing CI of 70fdfa7 (issues 47 and 48) failed after 5398 s on its machine,
 1 failed: tests/test_garbled_inputs.py's silent ngspice met the session's write as a closed pipe
 (above, "Checks"). Its pytest took 5338 s, the Liberty characterization 1486 s of it (2079 s on
 the machine of eea8830's run below) and the five blocks 503 s: over the 60-minute limit on that
-machine too (a row of reports/unmet.md).
+machine too (a row of reports/unmet.md). The mended a0e96ae ran green here, idle, in 7554 s, 629
+passed: the Liberty characterization took 3333 s of it, against 2079 s for the same benches on
+eea8830 the day before on a machine of the same kind (flopchar.py, spice.py's batch runs and the
+model cut are unchanged between the two); the five blocks 671 s against 575 s.
 
 Issues 47 and 48 ran in a new checkout (build/ empty at the start), in two sessions on two machines. On
 the first, the idle run of 1454593 took 3398 s, 3.4 minutes under the limit: the Liberty
