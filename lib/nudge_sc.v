@@ -119,8 +119,8 @@ module nudge_sc__dff_1 (D, CLK, Q
     buf (Q, q);
     specify
         (posedge CLK => (Q +: D)) = (0.473386, 0.3731291);   // cell_rise, cell_fall
-        $setuphold(posedge CLK, posedge D, 0.01252456, 0.2137096, notifier);   // setup, hold: rise_constraint (D rising)
-        $setuphold(posedge CLK, negedge D, 0.1884254, -0.1102522, notifier);   // setup, hold: fall_constraint (D falling)
+        $setuphold(posedge CLK, posedge D, 0.01272333, 0.2137674, notifier);   // setup, hold: rise_constraint (D rising)
+        $setuphold(posedge CLK, negedge D, 0.1883479, -0.1201831, notifier);   // setup, hold: fall_constraint (D falling)
         $width(posedge CLK, 0.8333333, 0, notifier);   // min_pulse_width rise_constraint: high pulse
         $width(negedge CLK, 0.8333333, 0, notifier);   // min_pulse_width fall_constraint: low pulse
     endspecify
@@ -163,8 +163,8 @@ module nudge_sc__dffcn_1 (D, CLK, Q, ERR
         (D => ERR) = (0.4649002);   // cell_rise (the arc has no other: ERR only rises on it)
         (negedge CLK => (ERR : D)) = (0.8297362);   // cell_fall (the arc has no other: ERR only falls on it)
         (posedge CLK => (Q +: D)) = (0.5577751, 0.4115862);   // cell_rise, cell_fall
-        $setuphold(posedge CLK, posedge D, 0.03221336, 0.1454121, notifier);   // setup, hold: rise_constraint (D rising)
-        $setuphold(posedge CLK, negedge D, 0.7991374, -0.1125, notifier);   // setup, hold: fall_constraint (D falling)
+        $setuphold(posedge CLK, posedge D, 0.03088103, 0.1420472, notifier);   // setup, hold: rise_constraint (D rising)
+        $setuphold(posedge CLK, negedge D, 0.8024071, -0.1190191, notifier);   // setup, hold: fall_constraint (D falling)
         $width(posedge CLK, 0.8333333, 0, notifier);   // min_pulse_width rise_constraint: high pulse
         $width(negedge CLK, 0.8333333, 0, notifier);   // min_pulse_width fall_constraint: low pulse
     endspecify
@@ -201,8 +201,8 @@ module nudge_sc__dffsl_1 (D, CLK, Q, ERR
         (D => ERR) = (0.416621, 0.3112093);   // cell_rise, cell_fall
         (posedge CLK => (ERR : D)) = (0.8723656);   // cell_fall (the arc has no other: ERR only falls on it)
         (posedge CLK => (Q +: D)) = (0.6555328, 0.5601158);   // cell_rise, cell_fall
-        $setuphold(posedge CLK, posedge D, -0.02255801, 0.3324184, notifier);   // setup, hold: rise_constraint (D rising)
-        $setuphold(posedge CLK, negedge D, 0.1585924, -0.1125, notifier);   // setup, hold: fall_constraint (D falling)
+        $setuphold(posedge CLK, posedge D, -0.02788246, 0.3220168, notifier);   // setup, hold: rise_constraint (D rising)
+        $setuphold(posedge CLK, negedge D, 0.1580655, -0.115625, notifier);   // setup, hold: fall_constraint (D falling)
         $width(posedge CLK, 0.8333333, 0, notifier);   // min_pulse_width rise_constraint: high pulse
         $width(negedge CLK, 0.8333333, 0, notifier);   // min_pulse_width fall_constraint: low pulse
     endspecify
@@ -243,8 +243,8 @@ module nudge_sc__dfftd_1 (D, CLK, Q, ERR
         (D => ERR) = (0.2619522, 0.2836142);   // cell_rise, cell_fall
         (negedge CLK => (ERR : D)) = (0.5549449);   // cell_fall (the arc has no other: ERR only falls on it)
         (posedge CLK => (Q +: D)) = (0.4556472, 0.4111186);   // cell_rise, cell_fall
-        $setuphold(posedge CLK, posedge D, 0.07626312, 0.2249206, notifier);   // setup, hold: rise_constraint (D rising)
-        $setuphold(posedge CLK, negedge D, 0.2247943, -0.1325635, notifier);   // setup, hold: fall_constraint (D falling)
+        $setuphold(posedge CLK, posedge D, 0.07518154, 0.2339514, notifier);   // setup, hold: rise_constraint (D rising)
+        $setuphold(posedge CLK, negedge D, 0.2236207, -0.1332656, notifier);   // setup, hold: fall_constraint (D falling)
         $width(posedge CLK, 0.8333333, 0, notifier);   // min_pulse_width rise_constraint: high pulse
         $width(negedge CLK, 0.8333333, 0, notifier);   // min_pulse_width fall_constraint: low pulse
     endspecify

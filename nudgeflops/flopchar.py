@@ -16,13 +16,16 @@ takes about 8 s; a transient of twelve dff_1 copies under 1 s).
   capacitances, CLK's internal power, and for the flagging flops the D->ERR (combinational,
   non-unate) and CLK->ERR (the edge that clears ERR) tables. The events of a transient are
   listed in ``timing_events``.
-- constraints: one copy per (kind, history, D slew): setup and hold for D rising and falling. For each
-  CLK slew, a coarse scan (every COARSE_STEP_PS over SCAN_PS; after the first CLK slew over the
-  answer there +- RESCAN_PS, the whole range again if that does not bound it) finds the largest
-  D-to-CLK time at which clock-to-Q is pushed out by more than PUSHOUT over its relaxed value
-  in the same history (or Q is wrong), then BISECT_ROUNDS bisections narrow it, and the value
-  is interpolated linearly in clock-to-Q between the last failing and first passing time
-  (flopbench's rule: the constraint is the last push-out, wherever it lies).
+- constraints: a deck and a job per copy (kind, history, D slew): setup and hold for D rising and
+  falling. At each CLK slew the copy's search (last_failure) finds the largest D-to-CLK time in
+  SCAN_PS at which clock-to-Q is pushed out by more than PUSHOUT over its relaxed value in the
+  same history (or Q is wrong), wherever it lies: it walks down by COARSE_STEP_PS where
+  clock-to-Q is quiet and by FINE_STEP_PS where it is active (ACTIVE_PUSHOUT or more), and walks
+  again by FINE_STEP_PS every coarse stretch that ends on an active or failing time; then
+  BISECT_ROUNDS bisections, and the value is interpolated linearly in clock-to-Q between the
+  last failing and first passing time (flopbench's rule: the constraint is the last push-out).
+  A canary's falling D has two push-out regions, its own setup and, a few hundred ps above it,
+  its delayed copy kicking the master (issue 56: a 600 ps scan stepped over the upper one).
 - pulse: the narrowest high and low CLK pulse (50 %-50 %) after which Q still takes D, rising
   and falling (PULSE_COPIES), with clock-to-Q within PUSHOUT of a wide pulse's, by bisection (a
   pulse cannot be narrower than its ramp: there the table gives the ramp); and leakage in every
@@ -62,10 +65,12 @@ SETTLE_PS = {"tt": 8000.0, "ss": 12000.0}  # after an edge: Q at the largest loa
                                             # in 1.5 ns (tt), 2.8 ns (ss); a shadow flop clears ERR through Q
 PUSHOUT = 0.10              # the kit's violation_delay_degrade_pct
 RELAXED_PS = 3000.0         # D this far from the edge is the unconstrained reference
-SCAN_PS = (-1200.0, 2400.0)
-COARSE_STEP_PS = 600.0
-BISECT_ROUNDS = 5           # 600 ps / 2^5 = 19 ps, then interpolated in clock-to-Q
-RESCAN_PS = 600.0           # after the first CLK slew, the scan covers the answer found +- this
+SCAN_PS = (-1200.0, 2400.0)  # D-to-CLK times searched (ps): a setup's D edge before the edge, a hold's after it
+COARSE_STEP_PS = 200.0      # the search's step where clock-to-Q is quiet (last_failure)
+FINE_STEP_PS = 25.0         # where it is active, and over a stretch a coarse step crossed into activity
+ACTIVE_PUSHOUT = 0.02       # clock-to-Q this far over relaxed is active: twice the scatter the step
+                            # control leaves between copies whose D edge cannot matter (about 1 %)
+BISECT_ROUNDS = 3           # 25 ps / 2^3 = 3 ps, then interpolated in clock-to-Q
 PULSE_MAX_PS = 4000.0
 PULSE_ROUNDS = 10
 LEAK_HOLD_PS = 20000.0
@@ -456,16 +461,16 @@ def _constraint_copies(d_slews) -> list[tuple[str, str, int, float]]:
     return [(k, h, di, sl) for k in KINDS for h in HISTORIES for di, sl in enumerate(d_slews)]
 
 
-def _constraint_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner, d_slews) -> str:
-    lines = [_header(corner, netlist, f"{cell.name} setup and hold: one copy per kind, D history and D slew")
-             + TIMING_OPTIONS, "Vdd vdd 0 {vdd}\n", "Vclk clk 0 PWL(0 0 1n 0)\n"]
-    for n, (kind, hist, di, sl) in enumerate(_constraint_copies(d_slews)):
-        lines += [f"* copy {n}: {kind}, D changed while CLK was {hist}, D slew {sl:g} ns\n",
-                  f"Vd{n} d{n} 0 PWL(0 0 1n 0)\n",
-                  _x(netlist, cell.name, str(n), "vdd", "clk", f"d{n}"),
-                  f"Cq{n} q_{n} 0 {CONSTRAINT_LOAD_PF:g}p\n"]
-        if "ERR" in cell.pins:
-            lines.append(f"Cerr{n} err_{n} 0 {CONSTRAINT_LOAD_PF:g}p\n")
+def _constraint_deck(cell: spec.Cell, netlist: Path, corner: spice.Corner, copy: tuple) -> str:
+    """A deck of one copy, for one (kind, history, D slew): each copy's search runs only the
+    transients it needs (in a deck of every copy, each transient simulates them all, and the
+    copies whose boundary lies high would wait, simulated, for those whose boundary lies low)."""
+    kind, hist, _di, sl = copy
+    lines = [_header(corner, netlist, f"{cell.name} {kind}: D changed while CLK was {hist}, D slew {sl:g} ns")
+             + TIMING_OPTIONS, "Vdd vdd 0 {vdd}\n", "Vclk clk 0 PWL(0 0 1n 0)\n", "Vd0 d0 0 PWL(0 0 1n 0)\n",
+             _x(netlist, cell.name, "0", "vdd", "clk", "d0"), f"Cq0 q_0 0 {CONSTRAINT_LOAD_PF:g}p\n"]
+    if "ERR" in cell.pins:
+        lines.append(f"Cerr0 err_0 0 {CONSTRAINT_LOAD_PF:g}p\n")
     lines.append(".end\n")
     return "".join(lines)
 
@@ -517,101 +522,135 @@ def _constraint_waves(kind: str, hist: str, x: float | None, d_ramp: float, clk_
     return tm["e1"], tm["fall"], e2, tm["stop"], _pwl(edges, v0, vdd, tm["stop"])
 
 
-def constraints(cell: spec.Cell, netlist: Path, corner: spice.Corner, clk_slews=CONSTRAINT_SLEWS_NS,
-                d_slews=CONSTRAINT_SLEWS_NS, workdir: Path | None = None) -> dict:
-    """kind -> [clk slew][d slew] (ns): setup and hold for D rising and falling."""
-    deck = _constraint_deck(cell, netlist, corner, d_slews)
-    plan = {"bench": "constraints", "cell": cell.name, "corner": corner.name, "clk": list(clk_slews),
-            "d": list(d_slews), "scan": SCAN_PS, "coarse": COARSE_STEP_PS, "rounds": BISECT_ROUNDS, "rescan": RESCAN_PS,
-            "pushout": PUSHOUT, "relaxed": RELAXED_PS, "step": STEP_PS, "histories": list(HISTORIES)}
-    wd = workdir or WORK / corner.name / cell.name / "constraints"   # a run folder per bench
-    return _cached(netlist, deck, plan, lambda: _constraint_run(cell, netlist, corner, list(clk_slews),
-                                                                 list(d_slews), deck, wd))
+def last_failure(sample, limit_ps: float, active_ps: float, top: float = SCAN_PS[1], bottom: float = SCAN_PS[0],
+                 coarse: float = COARSE_STEP_PS, fine: float = FINE_STEP_PS) -> tuple[float, float | None, float, float]:
+    """The largest D-to-CLK time x (ps) in bottom..top at which the copy fails, to the fine step:
+    (x, its clock-to-Q or None, x + fine, its clock-to-Q), the second time passing.
+
+    ``sample(x)`` is the copy's clock-to-Q (ps) with the tested D edge at x, None where Q ended
+    wrong. It fails above ``limit_ps`` (or None); it is active from ``active_ps`` (clock-to-Q
+    pushed out by ACTIVE_PUSHOUT, or failing). The search walks down from ``top``: by the
+    coarse step where clock-to-Q is quiet, by the fine step where it is active; where a coarse
+    step lands on an active or failing time, the stretch it stepped over is walked again by the
+    fine step from its top, so a failure inside it is found first. Top must pass.
+
+    A push-out region is found when it lies inside an active stretch at least one coarse step
+    wide (the region with its tail: clock-to-Q rises over some 200 ps towards the region on the
+    side the walk comes from, in every scan of the canary, tests/fixtures/c-dffcn-setup); one
+    narrower than a coarse step with no such tail can lie between two coarse points unseen."""
+    seen: dict[float, float | None] = {}
+
+    def at(x: float) -> float | None:
+        if x not in seen:
+            seen[x] = sample(x)
+        return seen[x]
+
+    def fails(v) -> bool:
+        return v is None or v > limit_ps
+
+    def active(v) -> bool:
+        return v is None or v >= active_ps
+
+    x, v = top, at(top)
+    if fails(v):
+        raise FlopError(f"the largest D-to-CLK time searched ({top:g} ps) fails already (clock-to-Q {v})")
+    while True:
+        step = fine if active(v) else coarse
+        nx = max(x - step, bottom)
+        if nx >= x:
+            raise FlopError(f"no failure from {top:g} down to {bottom:g} ps")
+        nv = at(nx)
+        if x - nx > fine + 1e-9 and (fails(nv) or active(nv)):
+            y = x - fine          # walk the stretch stepped over, from its top
+            while y > nx + 1e-9:
+                if fails(at(y)):
+                    return y, seen[y], y + fine, seen[y + fine]
+                y -= fine
+            if fails(nv):
+                return nx, nv, y + fine, seen[y + fine]
+        elif fails(nv):
+            return nx, nv, x, v
+        x, v = nx, nv
 
 
-def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) -> dict:
+def _constraint_copy_run(cell, netlist, corner, clk_slews, copy, deck, workdir) -> dict:
+    """One copy's boundary at each CLK slew (ns), and every sample its search took."""
     vdd = corner.vdd
-    copies = _constraint_copies(d_slews)
-    grid = lambda: [[0.0] * len(d_slews) for _ in clk_slews]  # noqa: E731
-    by_hist = {h: {k: grid() for k in KINDS} for h in HISTORIES}
-    with spice.Session(deck, workdir, f"constraints_{corner.name}") as s:
-        for ci, cs in enumerate(clk_slews):
+    kind, hist, _di, sl = copy
+    d_ramp = ramp_ps(sl)
+    out = {"values": [], "samples": [], "relaxed_ps": []}
+    with spice.Session(deck, workdir, f"{kind}_{hist}_{sl:g}_{corner.name}") as s:
+        for cs in clk_slews:
             cr = ramp_ps(cs)
 
-            def run(xs: list[float | None]) -> list[float | None]:
-                """Clock-to-Q of each copy for its x, None where Q ended wrong or never moved."""
-                alters, meas, stop = [], [], 0.0
-                for n, ((kind, hist, di, sl), x) in enumerate(zip(copies, xs)):
-                    e1, fall, e2, stop, d = _constraint_waves(kind, hist, x, ramp_ps(sl), cr, vdd,
-                                                              ramp_ps(max(d_slews)))
-                    alters.append(f"alter @vd{n}[pwl] = {spice.pwl_vector(d)}")
-                    edge = KINDS[kind][1].upper()
-                    meas += [f"tran tcq{n} TRIG AT={e2 * 1e-12:.6g} TARG v(q_{n}) VAL={vdd / 2:g} {edge}=1 "
-                             f"TD={(e2 - cr / 2) * 1e-12:.6g}",
-                             f"tran qend{n} FIND v(q_{n}) AT={(stop - 1) * 1e-12:.6g}"]
-                clk = _clock([e1, e2], [fall], cr, vdd, stop)
-                alters.append(f"alter @vclk[pwl] = {spice.pwl_vector(clk)}")
-                s.cmd("\n".join(alters))
+            def run(x: float | None) -> float | None:
+                """Clock-to-Q (ps) with the tested D edge at x, None where Q ended wrong or never moved."""
+                e1, fall, e2, stop, d = _constraint_waves(kind, hist, x, d_ramp, cr, vdd, d_ramp)
+                edge = KINDS[kind][1].upper()
+                s.cmd(f"alter @vd0[pwl] = {spice.pwl_vector(d)}\n"
+                      f"alter @vclk[pwl] = {spice.pwl_vector(_clock([e1, e2], [fall], cr, vdd, stop))}")
                 s.tran(STEP_PS, stop)
-                m = s.meas(meas)
-                res = []
-                for n, (kind, _h, _di, _sl) in enumerate(copies):
-                    want_high = KINDS[kind][1] == "rise"
-                    ok = f"tcq{n}" in m and f"qend{n}" in m and (m[f"qend{n}"] > vdd / 2) == want_high
-                    res.append(m[f"tcq{n}"] * 1e12 if ok else None)
-                return res
+                m = s.meas([f"tran tcq TRIG AT={e2 * 1e-12:.6g} TARG v(q_0) VAL={vdd / 2:g} {edge}=1 "
+                            f"TD={(e2 - cr / 2) * 1e-12:.6g}",
+                            f"tran qend FIND v(q_0) AT={(stop - 1) * 1e-12:.6g}"])
+                ok = "tcq" in m and "qend" in m and (m["qend"] > vdd / 2) == (KINDS[kind][1] == "rise")
+                return m["tcq"] * 1e12 if ok else None
 
-            ref = run([None] * len(copies))
-            if any(v is None for v in ref):
-                raise FlopError(f"{cell.name} {corner.name}: a relaxed copy did not capture (CLK slew {cs:g} ns); "
-                                f"see {workdir}")
-            limit = [v * (1 + PUSHOUT) for v in ref]
-            def bounded(scan, tcq) -> bool:
-                """Every copy fails at the scan's start and passes at its end."""
-                return all(tcq[0][n] is None or tcq[0][n] > limit[n] for n in range(len(copies))) and \
-                    all(tcq[-1][n] is not None and tcq[-1][n] <= limit[n] for n in range(len(copies)))
+            ref = run(None)
+            if ref is None:
+                raise FlopError(f"{cell.name} {corner.name} {kind}, {hist} history: the relaxed copy did not "
+                                f"capture (CLK slew {cs:g} ns, D {sl:g} ns); see {workdir}")
+            limit = ref * (1 + PUSHOUT)
+            samples: dict[float, float | None] = {}
 
-            centre = [0.0] * len(copies)
-            scan, tcq = [], []
-            if ci > 0:   # each copy's scan centred on its answer at the CLK slew before
-                scan = [-RESCAN_PS + COARSE_STEP_PS * i for i in range(int(2 * RESCAN_PS / COARSE_STEP_PS) + 1)]
-                centre = [by_hist[h][kind][ci - 1][di] * 1000 for kind, h, di, _sl in copies]
-                tcq = [run([c + o for c in centre]) for o in scan]
-            if ci == 0 or not bounded(scan, tcq):   # the whole range (the answer moved further)
-                centre = [0.0] * len(copies)
-                scan = []
-                x = SCAN_PS[0]
-                while x <= SCAN_PS[1] + 1e-9:
-                    scan.append(x)
-                    x += COARSE_STEP_PS
-                tcq = [run([x] * len(copies)) for x in scan]
-            lo, hi, t_lo, t_hi = [], [], [], []
-            for n, (kind, hist, di, sl) in enumerate(copies):
-                ok = [v[n] is not None and v[n] <= limit[n] for v in tcq]
-                if not ok[-1] or ok[0]:
-                    span = (centre[n] + scan[0], centre[n] + scan[-1])
-                    raise FlopError(f"{cell.name} {corner.name} {kind}, {hist} history (CLK {cs:g} ns, D {sl:g} ns): no "
-                                    f"boundary inside {span[0]:g}..{span[1]:g} ps; see {workdir}")
-                k = len(scan) - 1
-                while ok[k - 1]:
-                    k -= 1
-                base = centre[n]
-                lo.append(base + scan[k - 1]), hi.append(base + scan[k])
-                t_lo.append(tcq[k - 1][n]), t_hi.append(tcq[k][n])
+            def sample(x: float) -> float | None:
+                samples[x] = run(x)
+                return samples[x]
+            try:
+                lo, t_lo, hi, t_hi = last_failure(sample, limit, ref * (1 + ACTIVE_PUSHOUT))
+            except FlopError as e:
+                raise FlopError(f"{cell.name} {corner.name} {kind}, {hist} history (CLK {cs:g} ns, D {sl:g} ns): "
+                                f"{e}; see {workdir}") from None
             for _ in range(BISECT_ROUNDS):
-                mids = [(a + b) / 2 for a, b in zip(lo, hi)]
-                got = run(mids)
-                for n, v in enumerate(got):
-                    if v is not None and v <= limit[n]:
-                        hi[n], t_hi[n] = mids[n], v
-                    else:
-                        lo[n], t_lo[n] = mids[n], v
-            for n, (kind, hist, di, _sl) in enumerate(copies):
-                if t_lo[n] is None:
-                    value = hi[n]
+                mid = (lo + hi) / 2
+                got = sample(mid)
+                if got is not None and got <= limit:
+                    hi, t_hi = mid, got
                 else:
-                    value = lo[n] + (hi[n] - lo[n]) * (t_lo[n] - limit[n]) / (t_lo[n] - t_hi[n])
-                by_hist[hist][kind][ci][di] = value / 1000.0
+                    lo, t_lo = mid, got
+            value = hi if t_lo is None else lo + (hi - lo) * (t_lo - limit) / (t_lo - t_hi)
+            out["values"].append(value / 1000.0)
+            out["relaxed_ps"].append(ref)
+            out["samples"].append(sorted(samples.items()))
+    return out
+
+
+def constraint_copy(cell: spec.Cell, netlist: Path, corner: spice.Corner, copy: tuple,
+                    clk_slews=CONSTRAINT_SLEWS_NS, workdir: Path | None = None) -> dict:
+    """One (kind, history, D slew) copy's setup or hold at each CLK slew (ns), cached."""
+    kind, hist, _di, sl = copy
+    deck = _constraint_deck(cell, netlist, corner, copy)
+    plan = {"bench": "constraint", "cell": cell.name, "corner": corner.name, "clk": list(clk_slews),
+            "copy": [kind, hist, sl], "scan": SCAN_PS, "coarse": COARSE_STEP_PS, "fine": FINE_STEP_PS,
+            "active": ACTIVE_PUSHOUT, "rounds": BISECT_ROUNDS, "pushout": PUSHOUT, "relaxed": RELAXED_PS,
+            "step": STEP_PS}
+    wd = workdir or WORK / corner.name / cell.name / "constraints" / f"{kind}_{hist}_{sl:g}"   # a run folder each
+    return _cached(netlist, deck, plan, lambda: _constraint_copy_run(cell, netlist, corner, list(clk_slews), copy,
+                                                                      deck, wd))
+
+
+def constraints(cell: spec.Cell, netlist: Path, corner: spice.Corner, clk_slews=CONSTRAINT_SLEWS_NS,
+                d_slews=CONSTRAINT_SLEWS_NS, workdir: Path | None = None) -> dict:
+    """kind -> [clk slew][d slew] (ns): setup and hold for D rising and falling, the worse
+    history of each point (``by_history``: each history's own), from every copy's search."""
+    grid = lambda: [[0.0] * len(d_slews) for _ in clk_slews]  # noqa: E731
+    by_hist = {h: {k: grid() for k in KINDS} for h in HISTORIES}
+    for copy in _constraint_copies(d_slews):
+        kind, hist, di, sl = copy
+        wd = None if workdir is None else workdir / f"{kind}_{hist}_{sl:g}"
+        got = constraint_copy(cell, netlist, corner, copy, clk_slews, wd)["values"]
+        for ci in range(len(clk_slews)):
+            by_hist[hist][kind][ci][di] = got[ci]
     longest_hold_ps = max(v * 1000 for h in HISTORIES for k in KINDS if k.startswith("hold")
                           for row in by_hist[h][k] for v in row)
     if longest_hold_ps >= HIGH_AFTER_PS - PRIOR_RAMP_PS:
@@ -619,7 +658,7 @@ def _constraint_run(cell, netlist, corner, clk_slews, d_slews, deck, workdir) ->
                         f"D change {HIGH_AFTER_PS:g} ps after edge 1 (that change would not be past edge 1's hold)")
     out = {k: [[worst([by_hist[h][k][ci][di] for h in HISTORIES]) for di in range(len(d_slews))]
                for ci in range(len(clk_slews))] for k in KINDS}
-    out["clk_slews"], out["d_slews"], out["by_history"] = clk_slews, d_slews, by_hist
+    out["clk_slews"], out["d_slews"], out["by_history"] = list(clk_slews), list(d_slews), by_hist
     return out
 
 
@@ -794,35 +833,45 @@ def characterize_flop(cell: spec.Cell, netlist: Path, corner_name: str) -> dict:
 
 def _job(args):
     import time
-    bench, name, corner_name, nl = args
+    bench, name, corner_name, nl, copy = args
     cell = spec.load(name)
     corner = spice.CORNERS[corner_name]
-    fn = {"timing": timing, "constraints": constraints, "pulse": pulses_and_leakage}[bench]
     t0 = time.perf_counter()
-    result = fn(cell, Path(nl), corner)
+    if bench == "constraint":
+        result = constraint_copy(cell, Path(nl), corner, tuple(copy))
+    else:
+        result = {"timing": timing, "pulse": pulses_and_leakage}[bench](cell, Path(nl), corner)
     return result, time.perf_counter() - t0
 
 
 def run_all(names: list[str], corner_names: list[str], netlists: dict[str, Path], workers: int | None = None,
             quiet: bool = False) -> dict:
     """(cell, corner) -> {timing, constraints, pulse}; the benches side by side over the cores,
-    cached ones read without starting a simulator."""
-    # the longest benches first (constraints took 300-880 s a deck on 8 cores, timing 16-240 s,
-    # pulse 16-100 s), so that on few cores no long bench starts last while the others idle;
-    # the results are keyed by (cell, corner, bench), so the order changes no number
-    jobs = [(b, n, c, str(netlists[n])) for b in ("constraints", "timing", "pulse")
-            for c in corner_names for n in names]
+    cached ones read without starting a simulator. Setup and hold run a job per copy (kind,
+    history, D slew), gathered by constraints() from their caches."""
+    # the longest benches first (timing 16-240 s on 8 cores, pulse 16-100 s; a constraint copy's
+    # search tens of seconds), so that on few cores no long bench starts last while the others
+    # idle; the results are keyed by (cell, corner, bench), so the order changes no number
+    jobs = [(b, n, c, str(netlists[n]), None) for b in ("timing", "pulse") for c in corner_names for n in names]
+    jobs += [("constraint", n, c, str(netlists[n]), copy) for c in corner_names for n in names
+             for copy in _constraint_copies(CONSTRAINT_SLEWS_NS)]
     from .flow import record_time
     out: dict = {}
     seconds: dict[str, float] = {}
     with ProcessPoolExecutor(max_workers=workers or tech.cores()) as pool:
         futures = {pool.submit(_job, j): j for j in jobs}
         for k, fut in enumerate(as_completed(futures), 1):
-            b, n, c, _ = futures[fut]
-            out.setdefault((n, c), {})[b], secs = fut.result()
+            b, n, c, _nl, copy = futures[fut]
+            result, secs = fut.result()
+            if b != "constraint":
+                out.setdefault((n, c), {})[b] = result
             seconds[n] = seconds.get(n, 0.0) + secs
             if not quiet:
-                print(f"  [{k}/{len(jobs)}] {c} {n} {b} ({secs:.0f} s)", flush=True)
+                what = b if copy is None else f"{copy[0]} {copy[1]} D {copy[3]:g} ns"
+                print(f"  [{k}/{len(jobs)}] {c} {n} {what} ({secs:.0f} s)", flush=True)
+    for n in names:   # every copy is cached now: read back, no simulator started
+        for c in corner_names:
+            out[(n, c)]["constraints"] = constraints(spec.load(n), Path(netlists[n]), spice.CORNERS[c])
     for n, secs in seconds.items():
         if secs > 1.0:   # simulated, not read from the cache
             record_time(n, "liberty", secs)

@@ -621,8 +621,29 @@ How each number is measured (the Liberty files' header says the same):
   - constraints: 3x3 setup and hold for D rising and falling (CLK slew x D slew, Q loaded with
     5 fF), in each history. The push-out rule: the constraint is the last D-to-CLK time at which
     clock-to-Q is more than 10 % over its relaxed value in the same history (D 3 ns away, or
-    unchanged since the high phase) or Q is wrong; found by a 600 ps scan (after the first CLK
-    slew, around the answer there), five bisections and a linear interpolation in clock-to-Q.
+    unchanged since the high phase) or Q is wrong, wherever that time lies. Each copy (kind,
+    history, D slew) is a deck and a job of its own, and at each CLK slew its search
+    (`flopchar.last_failure`) walks down from 2.4 ns before the edge (after it, for a hold) to
+    -1.2 ns: every 200 ps while clock-to-Q is within 2 % of relaxed, every 25 ps where it is
+    more, and where a 200 ps step lands on a time pushed out by 2 % or more (or failing) the
+    stretch it stepped over is walked again every 25 ps from its top; the first failing time
+    and the passing one 25 ps above it are narrowed by three bisections and a linear
+    interpolation in clock-to-Q. Before issue 56 the search stepped 600 ps and, after the first
+    CLK slew, looked only 600 ps either side of the answer there: nudge_sc__dffcn_1's falling D
+    has a second push-out region above its own setup (the canary's delayed copy switching just
+    before the edge kicks the master), 300 ps wide at tt with 0.01/0.5 ns slews, and the old
+    search stepped over it: the regenerated tables (`make liberty` on the commit that closes
+    issue 56, against 419ecc2's) move dffcn_1's falling-D setup at four of nine points at tt
+    (0.345 -> 1.018 ns at CLK 0.01 / D 0.5 ns, 0.577 -> 1.076 at 0.5 / 1.5, -0.083 -> 0.431 at
+    1.5 / 0.01, 0.469 -> 0.930 at 1.5 / 1.5) and three at ss (at CLK 1.5 ns: -0.218 -> 0.778,
+    0.037 -> 1.024, 0.450 -> 1.417), dffsl_1's hold for falling D at ss, 0.01 / 0.01 ns, from
+    0.000 to 0.316 ns (test_d_history's bench: clock-to-Q +10.7 % at 300 ps, +9.5 % at 320 ps,
+    low history) and its hold for rising D at tt, 0.01 / 1.5 ns, from 0.907 to 0.947 ns; no other
+    entry by more than 30 ps (tests/fixtures/c-dffcn-setup; tests/test_constraint_search.py). What the search can
+    still miss: a region narrower than 200 ps with no stretch above or around it where
+    clock-to-Q is 2 % or more over relaxed, lying between two 200 ps points (every region the
+    25 ps scans of dffcn_1 and dffsl_1 showed has a rising stretch of 150 ps or more above it;
+    reports/unmet.md).
     Edge 1's high phase holds the second history's D change (1.5 ns after edge 1, a 0.1 ns edge;
     every hold found must be shorter, or the characterization stops) and its settling; before
     issue 44 the bench changed D 3 ns before edge 2, which with 1.5 ns D ramps fell on edge 1's
@@ -695,6 +716,20 @@ netlist and with today's extraction in its place: the tt Liberty's cell_fall at 
 10 % of the late copy's clock-to-Q. A table's merge of the histories is the larger entry by entry
 (`flopchar.worst`, tried on unequal values in both orders, and each Liberty entry against the two
 histories the characterization kept). Issue 45 added ss to the setup and hold check, at (0.5, 0.5) ns.
+
+A setup or hold lies wherever its last push-out lies (tests/test_constraint_search.py, issue 56).
+The search (`flopchar.last_failure`) on made-up clock-to-Q curves finds a region's upper end at
+every 5 ps offset of its 200 ps grid (regions of 310 and 40 ps with a 300 ps tail), and the upper
+of two regions, in both orders of depth, at every 20 ps offset; it is an error when its largest time already fails, when nothing fails, or
+when a sample cannot be taken; a 40 ps region with no tail is missed at some offsets (the listed
+miss in reports/unmet.md). The case (tests/fixtures/c-dffcn-setup, from ../shared/cases) runs as
+it states itself and with today's extraction in its place: every D time it shows pushed out by
+more than 10 % lies at or below the tt Liberty's falling-D setup at (0.01, 0.5) ns, and a copy
+of the Liberty holding 0.345 ns there (419ecc2's) fails, naming D 0.8 ns. At the issue's three
+points (tt (0.01, 0.5), tt (1.5, 0.01), ss (1.5, 0.01) ns) test_d_history's bench, in decks of
+eight D times, scans every 25 ps from the falling-D setup (plus the margin) up 600 ps, both
+histories: every time keeps clock-to-Q within 10 % of relaxed; with 419ecc2's value at one point
+(the others regenerated) the scan fails there and only there.
 
 Every entry type of every cell (tests/test_liberty_entries.py, issue 45) is compared, at tt and ss,
 with benches the test writes itself from the header's conventions (tests/indep.py runs them; no

@@ -96,10 +96,10 @@ unannotated driver still fails the corner (the gate's cases below).
 
 | block | flop | cell area um2 (flops, logic, clock) | flop area um2 | wirelength um | route iterations | setup slack tt / ss ns | hold slack tt / ss ns | clock tree uW | flops uW | total uW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| counter4 | nudge_sc__dffsl_1 | 335.32 (+46 %) | 175.17 (+119 %) | 491 (+7 %) | 0 | 4.374 / 2.595 | 0.617 / 1.125 | 19 (-3 %) | 29.74 (+67 %) | 52.74 (+29 %) |
-| counter4_td | nudge_sc__dfftd_1 | 295.28 (+28 %) | 135.13 (+69 %) | 498 (+9 %) | 3, 0 | 1.495 / 0.059 | 0.534 / 0.944 | 19.76 (+1 %) | 24.23 (+36 %) | 52.8 (+29 %) |
-| counter4_dff | nudge_sc__dff_1 | 247.74 (+8 %) | 100.1 (+25 %) | 500 (+9 %) | 6, 0 | 6.872 / 5.989 | 0.463 / 0.858 | 19.88 (+2 %) | 21.01 (+18 %) | 44.77 (+9 %) |
-| counter4_mix | nudge_sc__dff_1, nudge_sc__dffcn_1, nudge_sc__dffsl_1, nudge_sc__dfftd_1 | 361.6 (+57 %) | 167.66 (+109 %) | 639 (+40 %) | 10, 1, 0 | 1.483 / 0.192 | 0.496 / 0.895 | 21.13 (+8 %) | 26.66 (+50 %) | 56.44 (+38 %) |
+| counter4 | nudge_sc__dffsl_1 | 335.32 (+46 %) | 175.17 (+119 %) | 491 (+7 %) | 0 | 4.374 / 2.595 | 0.615 / 1.125 | 19 (-3 %) | 29.74 (+67 %) | 52.74 (+29 %) |
+| counter4_td | nudge_sc__dfftd_1 | 295.28 (+28 %) | 135.13 (+69 %) | 498 (+9 %) | 3, 0 | 1.495 / 0.059 | 0.536 / 0.945 | 19.76 (+1 %) | 24.23 (+36 %) | 52.8 (+29 %) |
+| counter4_dff | nudge_sc__dff_1 | 247.74 (+8 %) | 100.1 (+25 %) | 500 (+9 %) | 6, 0 | 6.872 / 5.989 | 0.466 / 0.859 | 19.88 (+2 %) | 21.01 (+18 %) | 44.77 (+9 %) |
+| counter4_mix | nudge_sc__dff_1, nudge_sc__dffcn_1, nudge_sc__dffsl_1, nudge_sc__dfftd_1 | 361.6 (+57 %) | 167.66 (+109 %) | 639 (+40 %) | 10, 1, 0 | 1.483 / 0.192 | 0.498 / 0.862 | 21.13 (+8 %) | 26.66 (+50 %) | 56.44 (+38 %) |
 | counter4_kit | sky130_fd_sc_hd__dfxtp_1 | 230.22 | 80.08 | 458 | 12, 0 | 7.120 / 6.335 | 0.526 / 1.036 | 19.57 | 17.82 | 41.04 |
 
 Percentages against counter4_kit. Power at tt from OpenSTA's `report_power` on the routed netlist and SPEF: inputs at activity 0.1 (`set_power_activity -input -activity 0.1`), the clock at 100 MHz toggling twice a period; 'clock tree' is its Clock group (CTS's buffers and the clock net they drive), 'flops' its Sequential group (the flops' internal power, their CLK pins' included).

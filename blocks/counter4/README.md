@@ -34,7 +34,7 @@ Files: `counter4.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk), `
 | detailed route: violations after each iteration | 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
 | setup slack tt / ss | 4.374 ns / 2.595 ns |
-| hold slack tt / ss | 0.617 ns / 1.125 ns |
+| hold slack tt / ss | 0.615 ns / 1.125 ns |
 | power at tt (report_power): clock tree / flops / total | 19.00 / 29.74 / 52.74 uW |
 | FLAG | not measured yet: the flag proof in the routed counter is issue 22 (reports/unmet.md) |
 
@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.1 | 5.6 | 6.9 | 6.3 | 9.0 | 8.4 | 0.2 | 0.1 | 1.6 | 4.4 | 10.4 | 0.9 | 1.1 | 59.4 |
+| 8.4 | 9.9 | 12.6 | 13.6 | 16.7 | 14.7 | 0.3 | 0.2 | 2.6 | 7.9 | 14.6 | 1.4 | 1.7 | 104.8 |
 
 <!-- end of results -->

@@ -34,7 +34,7 @@ Files: `counter4_dff.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk
 | detailed route: violations after each iteration | 6, 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
 | setup slack tt / ss | 6.872 ns / 5.989 ns |
-| hold slack tt / ss | 0.463 ns / 0.858 ns |
+| hold slack tt / ss | 0.466 ns / 0.859 ns |
 | power at tt (report_power): clock tree / flops / total | 19.88 / 21.01 / 44.77 uW |
 | FLAG | no FLAG (no flagging flop) |
 
@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.1 | 5.9 | 7.0 | 6.4 | 8.3 | 8.5 | 0.2 | 0.0 | 1.4 | 4.0 | 10.8 | 1.0 | 1.1 | 59.1 |
+| 5.9 | 9.0 | 11.8 | 11.1 | 14.8 | 15.6 | 0.3 | 0.0 | 2.7 | 7.3 | 18.4 | 1.8 | 1.9 | 100.9 |
 
 <!-- end of results -->

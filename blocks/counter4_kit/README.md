@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.6 | 6.0 | 7.4 | 6.5 | 9.5 | 8.5 | 0.2 | 0.0 | 1.2 | 3.8 | 6.6 | 0.8 | 1.1 | 56.4 |
+| 7.7 | 10.7 | 13.7 | 14.4 | 17.6 | 15.5 | 0.2 | 0.0 | 2.3 | 8.8 | 11.6 | 1.8 | 1.9 | 106.5 |
 
 <!-- end of results -->

@@ -34,7 +34,7 @@ Files: `counter4_mix.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk
 | detailed route: violations after each iteration | 10, 1, 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
 | setup slack tt / ss | 1.483 ns / 0.192 ns |
-| hold slack tt / ss | 0.496 ns / 0.895 ns |
+| hold slack tt / ss | 0.498 ns / 0.862 ns |
 | power at tt (report_power): clock tree / flops / total | 21.13 / 26.66 / 56.44 uW |
 | FLAG | not measured yet: the flag proof in the routed counter is issue 22 (reports/unmet.md) |
 | cells of the library in the routed netlist (require_cells) | 2 x nudge_sc__clkinv_1, 1 x nudge_sc__clkinv_2, 1 x nudge_sc__clkinv_4, 2 x nudge_sc__conb_1, 1 x nudge_sc__dff_1, 1 x nudge_sc__dffcn_1, 1 x nudge_sc__dffsl_1, 1 x nudge_sc__dfftd_1, 42 x nudge_sc__fill_4, 213 x nudge_sc__fill_8, 169 x nudge_sc__tap_1; missing: none |
@@ -43,6 +43,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.6 | 6.1 | 7.2 | 6.9 | 11.4 | 8.8 | 0.2 | 0.0 | 1.6 | 3.7 | 10.7 | 0.6 | 1.1 | 62.9 |
+| 7.1 | 10.6 | 13.2 | 12.6 | 22.0 | 13.8 | 0.3 | 0.0 | 3.0 | 7.3 | 18.3 | 1.9 | 1.8 | 112.2 |
 
 <!-- end of results -->

@@ -34,7 +34,7 @@ Files: `counter4_td.v` (the design), `config.mk` (ORFS; includes ../nudge_sc.mk)
 | detailed route: violations after each iteration | 3, 0 |
 | Magic DRC / KLayout DRC / LVS | 0 / 0 / unique match |
 | setup slack tt / ss | 1.495 ns / 0.059 ns |
-| hold slack tt / ss | 0.534 ns / 0.944 ns |
+| hold slack tt / ss | 0.536 ns / 0.945 ns |
 | power at tt (report_power): clock tree / flops / total | 19.76 / 24.23 / 52.80 uW |
 | FLAG | not measured yet: the flag proof in the routed counter is issue 22 (reports/unmet.md) |
 
@@ -42,6 +42,6 @@ Runtime of each step (s), NUM_CORES=2, one block at a time on 2 cores:
 
 | synth | floorplan | place | cts | route | finish | export | pins | magic_drc | klayout_drc | extract | lvs | sta | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.8 | 5.5 | 7.1 | 6.3 | 9.5 | 8.1 | 0.2 | 0.0 | 1.3 | 3.8 | 10.1 | 0.9 | 1.1 | 58.0 |
+| 7.0 | 10.1 | 12.3 | 12.0 | 17.1 | 14.7 | 0.2 | 0.0 | 2.1 | 7.5 | 18.3 | 1.9 | 2.0 | 105.3 |
 
 <!-- end of results -->
