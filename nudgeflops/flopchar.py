@@ -535,8 +535,8 @@ def last_failure(sample, limit_ps: float, active_ps: float, top: float = SCAN_PS
     fine step from its top, so a failure inside it is found first. Top must pass.
 
     A push-out region is found when it lies inside an active stretch at least one coarse step
-    wide (the region with its tail: clock-to-Q rises over some 200 ps towards the region on the
-    side the walk comes from, in every scan of the canary, tests/fixtures/c-dffcn-setup); one
+    wide (the region with its tail: clock-to-Q rises from 2 % to 10 % over 150-300 ps towards the
+    region on the side the walk comes from, in every 25 ps scan of dffcn_1 and dffsl_1); one
     narrower than a coarse step with no such tail can lie between two coarse points unseen."""
     seen: dict[float, float | None] = {}
 

@@ -840,6 +840,7 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 645 tests, commit 5908abf (issue 56: a constraint deck and job per copy, the search that walks down every 200 / 25 ps, tests/test_constraint_search.py), the machine otherwise idle | **4827 s (80.5 min), 645 passed: over the 60-minute limit on this machine** (the Liberty characterization 1315 s of it, the blocks 554 s, the new 25 ps scan 208 s) |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 629 tests, commit a0e96ae (the landing CI's failure mended: tests/cases/fake_early_exit; the sizing loop's Ctrl-C test 2 s after the first kept trial), the machine otherwise idle | **7554 s (125.9 min), 629 passed: over the 60-minute limit on this machine** (the Liberty characterization 3333 s of it) |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 627 tests, commit eea8830 (the model library cut to the cells' devices, tests/test_kitmodels.py), the machine otherwise idle | **6562 s (109.4 min), 627 passed: over the 60-minute limit on this machine** |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 612 tests, commit e9d440c (issues 47 and 48), for its first 45 minutes beside a `make` on the other 6 cores and then beside a local pytest; stopped at 3790 s while still in the Liberty characterization | not a measure of CI: stopped |
@@ -862,6 +863,8 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 | the same, 227 tests, commit 1c19bb4 (the four counters signed off in `make test`) | 1282 s (21.4 min) |
 | the predecessor, commit e1f384b (pins for a router, 202 tests) | 1080 s (18.0 min) |
 | its review, 496c89d, 202 tests | 1043 s (17.4 min) |
+
+Issue 56's 5908abf ran green here, idle, in 4827 s, 645 passed: the Liberty characterization took 1315 s of it, against 3333 s for a0e96ae's and 2303 s for 419ecc2's on machines of the same kind (a constraint transient of one copy costs about 0.2 s at tt, one of the 24-copy deck 13 s: the copies that found their boundary no longer wait, simulated, for the others), and tests/test_constraint_search.py's scan 208 s.
 
 The landing CI of 70fdfa7 (issues 47 and 48) failed after 5398 s on its machine, 626 passed and
 1 failed: tests/test_garbled_inputs.py's silent ngspice met the session's write as a closed pipe
