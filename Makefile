@@ -77,9 +77,23 @@ timing: $(VENV)/stamp
 damage-report: lib
 	PYTHONPATH=. $(PY) tests/damage.py -j $(JOBS)
 
-# every check, the damaged copies included; results cached by content in build/
+# every check, the damaged copies included; results cached by content in build/. The Liberty
+# characterization, the longest stage, starts first, beside the tests and niced under them, with
+# simulator slots of its own: it runs on what the tests leave idle (one of two cores through
+# most of the blocks' and the cells' stages). The tests that need the Liberty run last
+# (tests/conftest.py); the first of them waits for it (a lock in build/char) and reads its
+# caches. A characterization that fails fails the run, whatever the tests said.
+BG_CHAR_LOG := build/char/background.log
 test: $(VENV)/stamp
-	$(PY) -m pytest --durations=20 tests
+	@mkdir -p build/char
+	@NUDGE_SPICE_LOCKS=$(CURDIR)/build/char/background-slots nice -n 19 \
+	  $(PY) -m nudgeflops.liberty --characterize-only > $(BG_CHAR_LOG) 2>&1 & bg=$$!; \
+	trap 'kill $$bg 2>/dev/null; exit 130' INT TERM; \
+	echo "the Liberty characterization runs beside the tests (pid $$bg, $(BG_CHAR_LOG))"; \
+	$(PY) -m pytest --durations=20 tests; rc=$$?; \
+	if ! wait $$bg; then echo "FAILED: the Liberty characterization beside the tests ($(BG_CHAR_LOG)):"; \
+	  tail -n 30 $(BG_CHAR_LOG); rc=1; fi; \
+	tail -n 1 $(BG_CHAR_LOG); exit $$rc
 
 clean:
 	rm -rf build

@@ -162,6 +162,15 @@ def generate_all(jobs: int | None = None) -> None:
 
 
 def build_all(names: list[str] | None = None, jobs: int | None = None) -> dict[str, dict[str, Path]]:
+    """Every cell's .mag generated, then each cell's views built, a cell a worker. Two processes
+    building in one build/ take turns (a lock in build/cells): the second finds the first's
+    views cached instead of writing the same run folders beside it (`make test` builds the cells
+    for its background characterization while the tests start)."""
+    with files.locked(BUILD / "cells" / "build_all"):
+        return _build_all(names, jobs)
+
+
+def _build_all(names: list[str] | None, jobs: int | None) -> dict[str, dict[str, Path]]:
     names = names or [c.name for c in spec.all_cells()]
     generate_all(jobs)
     results = {}

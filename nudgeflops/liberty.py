@@ -2,6 +2,8 @@
 
     python -m nudgeflops.liberty [--jobs N]     writes lib/nudge_sc__tt_025C_1v80.lib and
                                                 lib/nudge_sc__ss_100C_1v60.lib
+    python -m nudgeflops.liberty --characterize-only
+                                                runs the same benches into build/char/cache only
 
 How the numbers are measured (ngspice 45, the kit's combined/sky130.lib.spice as
 nudgeflops/kitmodels.py cuts it to the cells' devices, on the Magic extraction with C and
@@ -322,7 +324,18 @@ def _netlist(name: str) -> Path:
 
 def characterize(corner_names: list[str], names: list[str] | None = None, workers: int | None = None,
                  quiet: bool = False) -> dict[str, dict[str, CellData]]:
-    """corner -> cell -> CellData, for the supported cells (all of them by default)."""
+    """corner -> cell -> CellData, for the supported cells (all of them by default).
+
+    Two characterizations of one checkout run one after the other (a lock in build/char): the
+    second reads the decks the first cached instead of simulating them again beside it. `make
+    test` starts one (``--characterize-only``) beside the tests, and the first test that asks for
+    the Liberty waits here until it is done."""
+    with files.locked(CHAR / "characterize"):
+        return _characterize(corner_names, names, workers, quiet)
+
+
+def _characterize(corner_names: list[str], names: list[str] | None, workers: int | None,
+                  quiet: bool) -> dict[str, dict[str, CellData]]:
     every = [c for c in spec.all_cells() if supported(c) and (names is None or c.name in names)]
     flops = [c for c in every if c.kind == "flop"]
     cells = [c for c in every if c.kind != "flop"]
@@ -1124,9 +1137,18 @@ def write_all(workers: int | None = None) -> list[Path]:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m nudgeflops.liberty", description=__doc__.split("\n")[0])
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores this process may use)")
+    ap.add_argument("--characterize-only", action="store_true",
+                    help="run (or read from build/char/cache) every corner's benches and write no file of lib/ "
+                         "(`make test` runs it beside the tests)")
     args = ap.parse_args(argv)
     from . import views
     try:
+        if args.characterize_only:
+            t0 = time.perf_counter()
+            flow.build_all(jobs=args.jobs)   # every cell (the tests build them all too: one of the two waits)
+            characterize(sorted(spice.CORNERS), workers=args.jobs)
+            print(f"characterized {', '.join(sorted(spice.CORNERS))} in {time.perf_counter() - t0:.0f} s")
+            return 0
         write_all(args.jobs)
     except (tech.SetupError, spec.SpecError, spice.SimError, CharError, views.ViewError) as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -55,6 +55,20 @@ def cells():
     return spec.all_cells()
 
 
+# The files whose tests ask for the regenerated Liberty run last, in their own order: `make test`
+# characterizes the library beside the tests that come first (Makefile), on the cores they leave
+# idle, and the first of these waits for it. A whole file moves, so that its module fixtures are
+# set up once.
+LIBERTY_FIXTURES = ("libs", "lib_files")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    late = {item.module.__name__ for item in items
+            if any(f in getattr(item, "fixturenames", ()) for f in LIBERTY_FIXTURES)}
+    items[:] = ([i for i in items if i.module.__name__ not in late]
+                + [i for i in items if i.module.__name__ in late])
+
+
 def pytest_report_header(config):
     tools = ", ".join(f"{t}={'yes' if shutil.which(t) else 'MISSING'}"
                       for t in ("magic", "netgen", "ngspice", "klayout", "xschem", "iverilog"))

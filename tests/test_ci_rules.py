@@ -175,6 +175,175 @@ def test_ci_prints_the_unmet_list_at_its_end():
     assert re.search(r"(?m)^trap print_unmet EXIT$", text)
 
 
+# --- CI's time gate (issue 57: CI ends within 60 minutes on two cores, issue 1) ---------------------
+def _gate(*args):
+    return subprocess.run(["bash", str(ROOT / ".ci" / "within_limit"), *map(str, args)], capture_output=True,
+                          text=True, timeout=60, stdin=subprocess.DEVNULL)
+
+
+@pytest.mark.parametrize("start_s, end_s, limit_s, rc", [
+    (1766000000, 1766003600, 3600, 0),    # at the limit: passes
+    (1766000000, 1766003599, 3600, 0),    # a second inside
+    (1766000000, 1766003601, 3600, 1),    # a second past: fails
+    (1766000000, 1766000000, 0, 0),
+    (1766000000, 1766000001, 0, 1),
+])
+def test_the_time_gate_passes_up_to_its_limit_and_fails_a_second_past_it(start_s, end_s, limit_s, rc):
+    proc = _gate(start_s, end_s, limit_s)
+    assert proc.returncode == rc, (proc.stdout, proc.stderr)
+    if rc:
+        assert f"FAILED: CI took {end_s - start_s} s, over its limit of {limit_s} s" in proc.stdout
+
+
+@pytest.mark.parametrize("args", [
+    (), ("1766000000",), ("1766000000", "1766000001"), ("1766000000", "1766000001", "3600", "1"),
+    ("", "1766000001", "3600"), ("1766000000", "", "3600"), ("1766000000", "1766000001", ""),
+    ("1766000000", "17660000O1", "3600"), ("1766000000", "1766000001.5", "3600"),
+    ("1766000000", "1766000001", "-3600"), ("1766000000", "1766000001", "60m"),
+    ("1766000001", "1766000000", "3600"),   # an end before the start
+])
+def test_the_time_gate_fails_on_a_time_it_cannot_read(args):
+    """A missing or garbled time, or an end before the start, is exit 2: never a pass."""
+    proc = _gate(*args)
+    assert proc.returncode == 2, (args, proc.stdout, proc.stderr)
+    assert "within its limit" not in proc.stdout
+
+
+def test_ci_gates_its_own_wall_clock_at_the_limit_of_issue_1():
+    """.ci/run starts its clock before it installs anything and its last command is the gate, with
+    the limit README states (60 minutes)."""
+    text = (ROOT / ".ci" / "run").read_text()
+    readme = (ROOT / "README.md").read_text()
+    minutes = re.search(r"the limit is (\d+) minutes", readme)
+    assert minutes, "README no longer states CI's limit"
+    limit = re.search(r"(?m)^CI_LIMIT_S=(\d+)$", text)
+    assert limit and int(limit.group(1)) == 60 * int(minutes.group(1)) == 3600
+    commands = [ln for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith("#")]
+    assert commands[-1] == 'bash .ci/within_limit "$start" "$(date +%s)" "$CI_LIMIT_S"'
+    at = lambda pattern: re.search(pattern, text).start()   # noqa: E731 (a command line, not a comment)
+    assert at(r"(?m)^start=\$\(date \+%s\)$") < at(r"(?m)^\s*\$sudo apt-get update") < at(r"(?m)^make test$")
+
+
+def _ci_copy(tmp_path: Path, limit_s: int | None) -> subprocess.CompletedProcess:
+    """Runs a copy of .ci/run in a tree of its own whose `make test` only waits 2 s; limit_s
+    replaces its limit (a deliberate test patch of the copy)."""
+    tree = tmp_path / "tree"
+    (tree / ".ci").mkdir(parents=True)
+    (tree / "reports").mkdir()
+    text = (ROOT / ".ci" / "run").read_text()
+    if limit_s is not None:
+        text = ("# DELIBERATE TEST BUG (tests/test_ci_rules.py): the limit of this copy is "
+                f"{limit_s} s\n" + re.sub(r"(?m)^CI_LIMIT_S=\d+$", f"CI_LIMIT_S={limit_s}", text))
+    (tree / ".ci" / "run").write_text(text)
+    (tree / ".ci" / "within_limit").write_text((ROOT / ".ci" / "within_limit").read_text())
+    (tree / "reports" / "unmet.md").write_text("# Not yet met (a copy for the gate's test)\n")
+    (tree / "Makefile").write_text("test:\n\tsleep 2\n")
+    git = ["git", "-c", "user.name=ci-gate", "-c", "user.email=ci-gate@localhost", "-c", "init.defaultBranch=main"]
+    for args in (["init", "-q"], ["add", "-A"], ["commit", "-q", "-m", "copy"]):
+        subprocess.run(git + args, cwd=tree, check=True, capture_output=True, timeout=60)
+    return subprocess.run(["bash", ".ci/run"], cwd=tree, capture_output=True, text=True, timeout=120,
+                          stdin=subprocess.DEVNULL)
+
+
+def test_a_ci_run_past_its_limit_fails_and_one_inside_it_passes(tmp_path):
+    """The same copy of .ci/run (its `make test` waits 2 s): with a limit of 1 s it fails on the
+    gate (and still prints the unmet list), with the real limit it passes."""
+    over = _ci_copy(tmp_path / "over", 1)
+    assert over.returncode == 1, (over.stdout, over.stderr)
+    assert "over its limit of 1 s" in over.stdout and "Not yet met" in over.stdout
+    inside = _ci_copy(tmp_path / "inside", None)
+    assert inside.returncode == 0, (inside.stdout, inside.stderr)
+    assert "within its limit of 3600 s" in inside.stdout
+
+
+# --- `make test`: the characterization beside the tests (issue 57) -------------------------------
+FAKE_PY = """#!/usr/bin/env bash
+# a stand-in for the venv's python: the characterization exits CHAR_RC, pytest PYTEST_RC
+case "$*" in
+  *"nudgeflops.liberty --characterize-only"*) sleep 1; echo "characterized (stand-in)"; exit $CHAR_RC ;;
+  *"-m pytest"*) echo "pytest (stand-in)"; exit $PYTEST_RC ;;
+  *) echo "unexpected: $*" >&2; exit 9 ;;
+esac
+"""
+
+
+def _make_test(tmp_path: Path, char_rc: int, pytest_rc: int) -> subprocess.CompletedProcess:
+    """`make test` of a copy of the Makefile whose python is a stand-in (PY=...)."""
+    tree = tmp_path / f"c{char_rc}_p{pytest_rc}"
+    (tree / ".venv").mkdir(parents=True)
+    (tree / "Makefile").write_text((ROOT / "Makefile").read_text())
+    (tree / "requirements.txt").write_text("")
+    os.utime(tree / "requirements.txt", (1, 1))
+    (tree / ".venv" / "stamp").write_text("")
+    fake = tree / "fakepy"
+    fake.write_text(FAKE_PY)
+    fake.chmod(0o755)
+    return subprocess.run(["make", "--no-print-directory", "test", f"PY={fake}"], cwd=tree, capture_output=True,
+                          text=True, timeout=120, stdin=subprocess.DEVNULL,
+                          env=dict(os.environ, CHAR_RC=str(char_rc), PYTEST_RC=str(pytest_rc)))
+
+
+@pytest.mark.parametrize("char_rc, pytest_rc", [(0, 0), (1, 0), (0, 1), (1, 1)])
+def test_make_test_fails_when_the_characterization_beside_it_fails(tmp_path, char_rc, pytest_rc):
+    """The characterization `make test` starts beside pytest is waited for: either failing fails the
+    run, and the run passes only when both pass."""
+    proc = _make_test(tmp_path, char_rc, pytest_rc)
+    assert (proc.returncode == 0) == (char_rc == 0 and pytest_rc == 0), (proc.stdout, proc.stderr)
+    assert ("FAILED: the Liberty characterization" in proc.stdout) == bool(char_rc)
+    assert "pytest (stand-in)" in proc.stdout
+
+
+def _in_turn(what: str, build: str, out: str, tag: int) -> None:
+    """A process's characterization or cell build (``what``), its work replaced by 1.5 s of waiting
+    (a fresh process under spawn)."""
+    import time
+    from nudgeflops import flow, liberty
+
+    def work(*_args):
+        t0 = time.time()
+        time.sleep(1.5)
+        Path(out, f"{tag}.json").write_text(json.dumps([t0, time.time()]))
+        return {}
+    if what == "characterize":
+        liberty.CHAR = Path(build) / "char"
+        liberty._characterize = work
+        liberty.characterize(["tt"])
+    else:
+        flow.BUILD = Path(build)
+        flow._build_all = work
+        flow.build_all(["nudge_sc__tap_1"])
+
+
+@pytest.mark.parametrize("what", ["characterize", "build_all"])
+def test_two_characterizations_or_builds_of_one_checkout_take_turns(tmp_path, what):
+    """The characterization beside the tests (and the cell build before it) and a test's own one never
+    run at the same time: the second waits for the first, and then reads what it cached."""
+    ctx = multiprocessing.get_context("spawn")
+    procs = [ctx.Process(target=_in_turn, args=(what, str(tmp_path / "build"), str(tmp_path), k)) for k in range(2)]
+    for p in procs:
+        p.start()
+    for p in procs:
+        p.join(120)
+        assert p.exitcode == 0
+    (a0, a1), (b0, b1) = sorted(json.loads((tmp_path / f"{k}.json").read_text()) for k in range(2))
+    assert a1 <= b0, f"the two {what} runs overlapped"
+
+
+def test_the_tests_that_need_the_liberty_run_last():
+    """Every file with a test that asks for the regenerated Liberty comes after every file without
+    one (conftest.py orders them): the characterization beside the tests has the others' idle cores."""
+    proc = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "tests", "-p", "no:cacheprovider"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300, env=dict(os.environ, NUDGE_NO_TIMING="1"))
+    assert proc.returncode == 0, proc.stdout[-2000:]
+    order = []
+    for line in proc.stdout.splitlines():
+        if "::" in line and line.split("::")[0] not in order:
+            order.append(line.split("::")[0])
+    late = ["tests/test_constraint_search.py", "tests/test_d_history.py", "tests/test_liberty.py",
+            "tests/test_liberty_entries.py"]
+    assert order[-len(late):] == late and len(order) > len(late), order
+
+
 # --- a wrong kit name --------------------------------------------------------------------------------
 def _cli(args, **env):
     return subprocess.run([sys.executable, "-m", "nudgeflops", *args], cwd=ROOT, capture_output=True,
