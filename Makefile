@@ -78,15 +78,15 @@ damage-report: lib
 	PYTHONPATH=. $(PY) tests/damage.py -j $(JOBS)
 
 # every check, the damaged copies included; results cached by content in build/. The Liberty
-# characterization, the longest stage, starts first, beside the tests and niced under them, with
-# simulator slots of its own: it runs on what the tests leave idle (one of two cores through
-# most of the blocks' and the cells' stages). The tests that need the Liberty run last
+# characterization, the longest stage, starts first, beside the tests and under them (SCHED_IDLE:
+# it runs only on a core the tests leave idle, one of two through most of the blocks' and pin
+# access's stages), with simulator slots of its own. The tests that need the Liberty run last
 # (tests/conftest.py); the first of them waits for it (a lock in build/char) and reads its
 # caches. A characterization that fails fails the run, whatever the tests said.
 BG_CHAR_LOG := build/char/background.log
 test: $(VENV)/stamp
 	@mkdir -p build/char
-	@NUDGE_SPICE_LOCKS=$(CURDIR)/build/char/background-slots nice -n 19 \
+	@NUDGE_SPICE_LOCKS=$(CURDIR)/build/char/background-slots chrt --idle 0 \
 	  $(PY) -m nudgeflops.liberty --characterize-only > $(BG_CHAR_LOG) 2>&1 & bg=$$!; \
 	trap 'kill $$bg 2>/dev/null; exit 130' INT TERM; \
 	echo "the Liberty characterization runs beside the tests (pid $$bg, $(BG_CHAR_LOG))"; \

@@ -3,15 +3,16 @@ folder of its own, and its .meas values read back (tests/test_d_history.py,
 tests/test_liberty_entries.py).
 
 Nothing here comes from the characterization (nudgeflops/liberty.py, flopchar.py, spice.py's
-decks and readers): the decks follow the conventions the Liberty header states, and spice.CORNERS
-gives only each corner's model section, supply and temperature.
+decks and readers): the decks follow the conventions the Liberty header states, spice.CORNERS
+gives only each corner's model section, supply and temperature, and kitmodels.path() the model
+file (the kit's, cut to the library's devices; see header).
 """
 import os
 import re
 import subprocess
 from pathlib import Path
 
-from nudgeflops import spice
+from nudgeflops import kitmodels, spice
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 NUMBER = r"[-+]?\d[\d.]*(?:e[-+]?\d+)?"
@@ -75,10 +76,15 @@ def instance(tag: str, ports: list[str], cell: str, d: str, clk: str, load_pf: f
 
 
 def header(corner: str, netlist: Path, title: str) -> str:
-    """The kit's whole model file, not the product's cut of it (nudgeflops/kitmodels.py): each
-    entry these benches check is then also a check of the cut against the whole library."""
+    """The kit's combined/sky130.lib.spice as nudgeflops/kitmodels.py cuts it to the library's
+    devices (lines of the kit's files, none edited). ngspice parses the kit's whole file in about
+    5 s of CPU a deck at tt, and these benches run over 150 decks a CI run: that parse was a
+    fifth of the tests' CPU (issue 57). tests/test_kitmodels.py compares the two files on every
+    cell's extraction, inputs toggled, at tt and ss: the same numbers to the last digit ngspice
+    writes. (While these benches loaded the kit's whole file, each entry they checked was a check
+    of the cut as well; that check is now test_kitmodels's alone.)"""
     c = spice.CORNERS[corner]
-    return (f"* {title}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {c.lib}\n"
+    return (f"* {title}\n.lib {kitmodels.path()} {c.lib}\n"
             f".include {netlist}\n.temp {c.temp_c:g}\n.option trtol=1\nvdd vdd 0 {c.vdd:g}\n")
 
 

@@ -380,14 +380,20 @@ def constraint_offsets(lib_path: Path, cell: str, corner: str = "tt") -> dict:
 
 
 def run_constraint_points(jobs: dict, folder: Path, corner: str = "tt") -> dict:
-    """jobs: key -> (cell, point, offsets); each one deck at the corner, side by side over the cores."""
+    """jobs: key -> (cell, point, offsets); a deck for each (kind, history) of each job at the
+    corner, side by side over the cores, gathered by job. (One deck a job held 32 copies, each D
+    edge at a time of its own, and ngspice stepped all of them through every edge: about 35 s of
+    CPU a deck against under 3 s for each of its eight (kind, history) decks; issue 57.)"""
     from concurrent.futures import ThreadPoolExecutor
     from nudgeflops import tech
     with ThreadPoolExecutor(max_workers=tech.cores()) as pool:
-        futs = {key: pool.submit(constraint_copies, cell, corner, cs, ds, offs,
-                                  folder / "_".join(map(str, (corner, *key))))
-                for key, (cell, (cs, ds), offs) in jobs.items()}
-        return {key: f.result() for key, f in futs.items()}
+        futs = {(key, kh): pool.submit(constraint_copies, cell, corner, cs, ds, {kh: xs},
+                                       folder / "_".join(map(str, (corner, *key, *kh))))
+                for key, (cell, (cs, ds), offs) in jobs.items() for kh, xs in offs.items()}
+        out: dict = {key: {} for key in jobs}
+        for (key, kh), f in futs.items():
+            out[key].update(f.result())
+        return out
 
 
 def constraint_problems(offsets: dict, sims: dict, cell: str) -> list[str]:

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from nudgeflops import kitmodels, spice, tech
+from nudgeflops import flow, kitmodels, spec, spice, tech
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -127,6 +127,68 @@ def test_cut_simulates_as_the_kit(section, tmp_path):
         assert len(rows) > 30 and any(abs(v) > 1e-6 for r in rows for v in r[1:])   # a real curve
 
 
+def _cells_deck(lib: Path, section: str, out: str) -> str:
+    """One copy of every cell with devices, on its extraction (C): its inputs toggled one after the
+    other (a 100 ps edge every 0.5 ns, each input at its own times), each output loaded with 5 fF;
+    every output and the supply current written with full precision. The devices and widths are
+    the library's own, every one of them (the independent benches of tests/ run on the cut)."""
+    vdd = {"tt": 1.8, "ss": 1.6}[section]
+    lines = [f"* kitmodels test, every cell: {section}\n.lib {lib} {section}\n"
+             f".temp {25 if section == 'tt' else 100}\n.option numdgt=12\nVdd vdd 0 {vdd}\n"]
+    outs, t_ns = [], 0.2
+    for cell in spec.all_cells():
+        if not cell.has_devices:
+            continue
+        nl = flow.built(cell.name)["pex_spice"]
+        lines.append(f".include {nl}\n")
+        ports = re.search(rf"(?im)^\.subckt\s+{cell.name}\s+(.*)$", re.sub(r"\n\+", " ", nl.read_text())).group(1).split()
+        nets = []
+        for p in ports:
+            if p in ("VPWR", "VPB"):
+                nets.append("vdd")
+            elif p in ("VGND", "VNB"):
+                nets.append("0")
+            else:
+                net = f"{cell.name}_{p}".lower()
+                nets.append(net)
+                if cell.pins.get(p) == "input":
+                    pts = [(0, 0)]
+                    for k in range(3):     # up and down three times, its edges at times of its own
+                        a = t_ns + k * 1.5
+                        pts += [(a, 0), (a + 0.1, vdd), (a + 0.75, vdd), (a + 0.85, 0)]
+                    t_ns += 0.5
+                    lines.append(f"V{net} {net} 0 PWL(" + " ".join(f"{t:g}n {v:g}" for t, v in pts) + ")\n")
+                else:
+                    lines.append(f"C{net} {net} 0 5f\n")
+                    outs.append(net)
+        lines.append(f"X{cell.name} {' '.join(nets)} {cell.name}\n")
+    stop = t_ns + 5.0
+    lines.append(f".control\ntran 2p {stop:g}n 0 10p\nwrdata {out}_cells.txt i(Vdd) "
+                 + " ".join(f"v({o})" for o in outs) + "\n.endc\n.end\n")
+    return "".join(lines), outs
+
+
+@pytest.mark.parametrize("section", ["tt", "ss"])
+def test_every_cell_simulates_on_the_cut_as_on_the_kit(section, tmp_path):
+    """Every cell of the library, with its inputs toggled, prints the same numbers on the cut as on
+    the kit's whole file, to the last digit ngspice writes: the tests' independent benches
+    (tests/indep.py) load the cut, so that a run does not parse the kit's whole file (about 5 s of
+    CPU each, over 150 decks a run: issue 57)."""
+    flow.build_all()
+    outs = {}
+    for which, lib in (("kit", KIT_LIB), ("cut", kitmodels.path())):
+        deck, nets = _cells_deck(lib, section, which)
+        p = _run(tmp_path, which, deck)
+        assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:] + p.stderr[-2000:]
+        outs[which] = (tmp_path / f"{which}_cells.txt").read_text()
+    assert outs["kit"].strip(), f"{section}: the kit's run wrote nothing"
+    assert outs["cut"] == outs["kit"], f"{section}: the cut's numbers differ from the kit's on the cells"
+    rows = [list(map(float, ln.split())) for ln in outs["kit"].splitlines() if ln.strip()]
+    assert len(nets) >= 10 and len(rows) > 100
+    swings = [max(r[2 * k + 3] for r in rows) - min(r[2 * k + 3] for r in rows) for k in range(len(nets))]
+    assert sum(s > 0.5 for s in swings) >= len(nets) // 2, swings   # the outputs switch: a real run
+
+
 def test_a_changed_parameter_is_seen(tmp_path):
     """The comparison above sees a copy of the cut whose nfet_01v8 threshold is 5 mV higher (one
     .param of section tt, which nfet_01v8's delvto reads)."""
@@ -142,6 +204,12 @@ def test_a_changed_parameter_is_seen(tmp_path):
         assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:]
         outs[which] = (tmp_path / f"{which}_dc.txt").read_text()
     assert outs["bad"] != outs["kit"]
+    flow.build_all()   # and the every-cell comparison sees it too
+    for which, lib in (("kit", KIT_LIB), ("bad", bad)):
+        p = _run(tmp_path, which, _cells_deck(lib, "tt", which)[0])
+        assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:]
+        outs[which] = (tmp_path / f"{which}_cells.txt").read_text()
+    assert outs["kit"].strip() and outs["bad"] != outs["kit"]
 
 
 def test_a_device_the_cut_lacks_fails(tmp_path):

@@ -23,13 +23,28 @@ make test     # every check (pytest): DRC, LVS, simulation, pin access, XOR agai
               # and the loop itself (interrupted, resumed, repeated; the committed sizings measured)
 ```
 
+`make test` starts the Liberty characterization (`python -m nudgeflops.liberty
+--characterize-only`: every cell built, then every bench of both corners into build/char/cache,
+no file of lib/ written) in the background under the tests (`chrt --idle 0`: it gets a core only
+when the tests leave one idle), with simulator slots of its own, and runs pytest beside it. The characterization is the longest stage, and the tests before it use one of
+the two cores for much of their time (ORFS, Magic, netgen and many single simulations run one
+process at a time): on those idle cores it costs little wall time. pytest runs the files whose
+tests ask for the regenerated Liberty last (tests/conftest.py); the first of them waits for the
+background run (`liberty.characterize` holds a lock in build/char, as `flow.build_all` does in
+build/cells) and then reads its caches. The numbers do not depend on this: each bench is one
+single-threaded ngspice on its own deck, cached by its content. A failed characterization fails
+`make test` whatever pytest says (its log: build/char/background.log).
+
 `make size CELL=<flop> [TRIALS=200] [SEED=1]` runs the sizing loop (below) and writes the chosen
 `cells/<flop>/sizing.yaml`, which `make` then builds.
 
 `.ci/run` (what CI runs on a fresh clone) installs everything it uses itself: the Debian
-packages it calls (`make`, `git`, `python3-venv`, with `apt-get install -y` when one is missing),
+packages it calls (`make`, `git`, `python3-venv`, `time`, `util-linux` for `chrt`, with `apt-get install -y` when one is missing),
 then the venv from the pinned requirements.txt (pip with no cache), runs `make test`, fails if the
-tests left the tree changed (`git status`), and ends by printing `reports/unmet.md`. It needs
+tests left the tree changed (`git status`) or if the whole run, from before the installs to its
+end, took longer than its limit of 3600 s (`.ci/within_limit`, issue 57; tests/test_ci_rules.py
+runs the gate at its limit and a second past it, on garbled times, and on a copy of `.ci/run`),
+and ends by printing `reports/unmet.md`. It needs
 nothing from HOME: it passes with an empty one (xschem gets a HOME of its own in each run folder).
 The machine needs what `../shared/FACTS.md` lists: magic, netgen, ngspice, klayout, xschem,
 iverilog, OpenSTA (`sta`) and OpenROAD (`openroad`, for pin access, the blocks and OpenRCX) on
