@@ -853,8 +853,30 @@ What CI costs, measured on a fresh clone with an empty HOME as CI runs it:
 `d=$(mktemp -d) && git clone . $d && cd $d && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
 (two cores; the limit is 60 minutes there). Every figure is a wall time.
 
+Since issue 57 `.ci/run` fails a run that took longer than 3600 s from its start (before the
+installs) to its end (`.ci/within_limit`, its last step), so a run over the limit is red. What
+issue 57 changed to bring the run under it, with no check dropped:
+
+- **The characterization beside the tests.** `make test` runs it in the background at SCHED_IDLE
+  (above, under `make test`); the files whose tests need the Liberty run last. The blocks' ORFS
+  and sign-off, pin access's OpenROAD runs and many single simulations keep one of the two cores
+  busy, and the characterization takes the other. On 94ad1a5 the characterization took 1302 s
+  of a 4633 s run as a stage of its own; on 032298a the first test that needs the Liberty waited
+  714 s for it (it ended 2788 s into the run, beside 35 minutes of the other tests).
+- **The independent benches load the cut model file** (tests/indep.py): ngspice parsed the kit's
+  whole combined/sky130.lib.spice in about 5.5 s of CPU a deck (the transient of an 8-copy deck
+  of tests/test_constraint_search.py's scan took 5 s more), and those benches ran about 150 decks
+  a run, most of them after the characterization. tests/test_kitmodels.py compares the cut with
+  the kit's file on every cell's extraction (new), at tt and ss, as well as on its own device decks.
+- **test_d_history's setup and hold decks per (kind, history).** A deck of 32 copies, each D edge
+  at its own time, took 20 s on one core (dffsl_1, tt, (0.5, 0.5) ns); its eight decks of four
+  copies 5 s on two cores, with the same verdicts and clock-to-Q within 0.5 % of the big deck's.
+
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 673 tests, commit 032298a (issue 57: the characterization beside the tests at SCHED_IDLE, the benches on the cut models, test_d_history's decks per (kind, history), the time gate), the machine otherwise idle | **3395 s (56.6 min), 673 passed, "within its limit of 3600 s"**: the characterization ended 2788 s into the run (the wait for it 714 s), the stage after it about 600 s |
+| `.ci/run` on 2 cores (`taskset -c 2,3`), 671 tests, commit 89470c4 (issue 57's first step: the characterization beside the tests, niced, and the time gate), beside a run of 94ad1a5 on cores 0,1 for all but its last 2 minutes | 3797 s (63.3 min), 671 passed, failed by its own time gate ("over its limit of 3600 s"); not a measure of CI alone |
+| pytest of 94ad1a5 with `--durations=0` (its Makefile edited for that, so the tree check failed it), cores 0,1, beside the run above | 4462 s of pytest, 645 passed: the per-test costs issue 57 worked from (the characterization 1417 s, the blocks 645 s, tests/test_liberty_entries.py 522 s, tests/test_d_history.py 358 s) |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 645 tests, commit 5908abf (issue 56: a constraint deck and job per copy, the search that walks down every 200 / 25 ps, tests/test_constraint_search.py), the machine otherwise idle | **4827 s (80.5 min), 645 passed: over the 60-minute limit on this machine** (the Liberty characterization 1315 s of it, the blocks 554 s, the new 25 ps scan 208 s) |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 629 tests, commit a0e96ae (the landing CI's failure mended: tests/cases/fake_early_exit; the sizing loop's Ctrl-C test 2 s after the first kept trial), the machine otherwise idle | **7554 s (125.9 min), 629 passed: over the 60-minute limit on this machine** (the Liberty characterization 3333 s of it) |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 627 tests, commit eea8830 (the model library cut to the cells' devices, tests/test_kitmodels.py), the machine otherwise idle | **6562 s (109.4 min), 627 passed: over the 60-minute limit on this machine** |
