@@ -138,32 +138,53 @@ def run_on(cell: str, search: list[Path], body: str, workdir: Path, name: str,
     return log
 
 
+# The style every Magic DRC of the library runs: drc(full) (issue 1: "Magic DRC (full style)";
+# README, How each check is done 1). The kit's sky130A.tech states nwell.4 (every nwell holds a
+# metal-connected N+ tap) and the latch-up rules LU.2 and LU.3 under `variants (full)` only, and
+# Magic 8.3 starts in drc(fast); a style line left out, misspelt (Magic prints that the style is
+# unknown, keeps the one it had and goes on) or naming another style checks fewer rules and
+# still prints a clean count. So the script prints the style Magic holds before `drc check` and
+# after `drc catchup`, and drc_counts refuses any run whose two lines are not this style.
+DRC_STYLE = "drc(full)"
 # full DRC of the selected cell, hierarchy included, each rule's error boxes printed (drc_counts)
 DRC_TCL = f"""drc euclidean on
-drc style drc(full)
+drc style {DRC_STYLE}
+puts "{DRC_MARK}|style|[drc list style]"
 drc check
 drc catchup
+puts "{DRC_MARK}|style|[drc list style]"
 foreach {{why boxes}} [drc listall why] {{
     puts "{DRC_MARK}|[llength $boxes]|$why"
 }}
 puts "{DRC_MARK}|done"
 """
+_DRC_COUNT = re.compile(rf"{DRC_MARK}\|(\d+)\|(.+)")
 
 
 def drc_counts(log: str, cell: str, where: Path) -> dict[str, int]:
-    """{rule message: error boxes} that DRC_TCL printed; MagicError when it did not finish."""
-    if f"{DRC_MARK}|done" not in log:
+    """{rule message: error boxes} that DRC_TCL printed. MagicError when the run did not finish,
+    when Magic held another style than DRC_STYLE before the check or after it (or either line is
+    missing), or on a line of DRC_TCL's that does not parse."""
+    marks = [ln for ln in log.splitlines() if ln.startswith(DRC_MARK + "|")]
+    if f"{DRC_MARK}|done" not in marks:
         raise MagicError(f"DRC of {cell} did not finish; see {where}")
+    styles = [ln.split("|", 2)[2] for ln in marks if ln.startswith(f"{DRC_MARK}|style|")]
+    if styles != [DRC_STYLE, DRC_STYLE]:
+        raise MagicError(f"DRC of {cell} ran in style {styles or 'unknown (none printed)'}, "
+                         f"not {DRC_STYLE} before and after the check; see {where}")
     errors: dict[str, int] = {}
-    for line in log.splitlines():
-        if line.startswith(DRC_MARK + "|") and line != f"{DRC_MARK}|done":
-            _, count, why = line.split("|", 2)
-            errors[why] = errors.get(why, 0) + int(count)
+    for line in marks:
+        if line == f"{DRC_MARK}|done" or line.startswith(f"{DRC_MARK}|style|"):
+            continue
+        m = _DRC_COUNT.fullmatch(line)
+        if not m:
+            raise MagicError(f"DRC of {cell}: a line that does not parse: {line!r}; see {where}")
+        errors[m.group(2)] = errors.get(m.group(2), 0) + int(m.group(1))
     return errors
 
 
 def drc(cell: str, workdir: Path, search: list[Path]) -> dict[str, int]:
-    """Full DRC (style drc(full), euclidean) of the whole cell, hierarchy included:
+    """Full DRC (style DRC_STYLE, euclidean) of the whole cell, hierarchy included:
     {rule message: number of error boxes}."""
     log = run_on(cell, search, DRC_TCL, workdir, f"drc_{cell}")
     return drc_counts(log, cell, workdir / f"drc_{cell}.log")

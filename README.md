@@ -385,6 +385,18 @@ machine.
    onto the shared VPWR rail and shifted by one site, the cell beside a copy of itself and beside
    every other library cell and the kit's `inv_1` and `dfxtp_1`, with a tap every 12 um
    (LU.2/LU.3 want a tap within 15 um).
+   The style is checked, not assumed (issue 58): Magic 8.3 starts in `drc(fast)`, and a style
+   line left out, misspelt (Magic keeps the style it had and goes on) or naming another style
+   still gave a clean count, since every placement the library checks is clean in both styles. The
+   driver (`magic.DRC_TCL`, shared by the cells' placements, the sizing loop and the blocks) prints
+   `drc list style` before `drc check` and after `drc catchup`, and a run whose two lines are not
+   both `drc(full)` is an error. `tests/test_drc_full.py` runs the case `tests/fixtures/c-drc-full`
+   (a copy of ../shared/cases/c-drc-full: clkinv_1 alone, no tap) through both drivers and must
+   get its counts (nwell.4 1, LU.3 2, LU.2 2: rules the kit's sky130A.tech states under
+   `variants (full)` only, read from the file); every cell in one row 10 um apart must report
+   only full-only rules and one nwell.4 box per cell with an nwell and no N+ tap; copies of the
+   script set to `drc(fast)`, `drc(routing)`, a misspelt style, no style line, or the style set
+   only after the check (deliberate test bugs) must each be an error in both drivers.
 2. **KLayout**: `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc` with
    `-rd feol=1 -rd beol=1 -rd offgrid=1`, absolute paths, on Magic's GDS of (a) and (b).
 3. **LVS**: `netgen -batch lvs` of the Magic extraction (`ext2spice lvs`) against the netlist
