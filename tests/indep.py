@@ -77,9 +77,10 @@ def instance(tag: str, ports: list[str], cell: str, d: str, clk: str, load_pf: f
 
 def header(corner: str, netlist: Path, title: str) -> str:
     """The kit's combined/sky130.lib.spice as nudgeflops/kitmodels.py cuts it to the library's
-    devices (lines of the kit's files, none edited). ngspice parses the kit's whole file in about
-    5 s of CPU a deck at tt, and these benches run over 150 decks a CI run: that parse was a
-    fifth of the tests' CPU (issue 57). tests/test_kitmodels.py compares the two files on every
+    devices (lines of the kit's files, none edited). ngspice parsed the kit's whole file in 5.55 s
+    ("Netlist loading time", `.option acct`, a 2-copy deck at tt, issue 57) against a 0.49 s
+    transient, and 150 decks of these benches loaded it in one CI run (89470c4); the share of the
+    tests' CPU was not measured. tests/test_kitmodels.py compares the two files on every
     cell's extraction, inputs toggled, at tt and ss: the same numbers to the last digit ngspice
     writes. (While these benches loaded the kit's whole file, each entry they checked was a check
     of the cut as well; that check is now test_kitmodels's alone.)"""

@@ -382,8 +382,9 @@ def constraint_offsets(lib_path: Path, cell: str, corner: str = "tt") -> dict:
 def run_constraint_points(jobs: dict, folder: Path, corner: str = "tt") -> dict:
     """jobs: key -> (cell, point, offsets); a deck for each (kind, history) of each job at the
     corner, side by side over the cores, gathered by job. (One deck a job held 32 copies, each D
-    edge at a time of its own, and ngspice stepped all of them through every edge: about 35 s of
-    CPU a deck against under 3 s for each of its eight (kind, history) decks; issue 57.)"""
+    edge at a time of its own, and ngspice stepped all of them through every edge. Timed for
+    issue 57 on dffsl_1, tt, (0.5, 0.5): 20.0 s of wall time for the 32-copy deck on one core,
+    5.1 s for its eight (kind, history) decks on two.)"""
     from concurrent.futures import ThreadPoolExecutor
     from nudgeflops import tech
     with ThreadPoolExecutor(max_workers=tech.cores()) as pool:

@@ -124,9 +124,10 @@ def test_klayout_deck_on_a_garbled_gds_is_an_error(built, tmp_path, cell):
         klayout_drc.run(tmp_path / "none.gds", cell, tmp_path / "none.lyrdb")
 
 
-def test_klayout_report_of_another_cell_or_without_a_group_is_an_error(built, tmp_path):
-    """The report of a clean cell (the tapped placement of clkinv_1, written by `make check`) read
-    as it is, for another top cell, and with each group's rules taken out (copies in tmp_path)."""
+def test_klayout_report_of_another_cell_or_without_a_group_is_an_error(results, tmp_path):
+    """The report of a clean cell (the tapped placement of clkinv_1, written by the cells' checks:
+    the session's `results`, so that the report is there whichever file runs first) read as it
+    is, for another top cell, and with each group's rules taken out (copies in tmp_path)."""
     top = flow.placement_tapped("nudge_sc__clkinv_1").stem
     report = tmp_path / f"{top}.lyrdb"
     shutil.copy(flow.cell_dir("nudge_sc__clkinv_1") / "drc" / f"{top}.lyrdb", report)

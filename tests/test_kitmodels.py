@@ -18,6 +18,7 @@ from pathlib import Path
 
 import pytest
 
+from indep import subckt_ports
 from nudgeflops import flow, kitmodels, spec, spice, tech
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -127,11 +128,12 @@ def test_cut_simulates_as_the_kit(section, tmp_path):
         assert len(rows) > 30 and any(abs(v) > 1e-6 for r in rows for v in r[1:])   # a real curve
 
 
-def _cells_deck(lib: Path, section: str, out: str) -> str:
+def _cells_deck(lib: Path, section: str, out: str) -> tuple[str, list[str]]:
     """One copy of every cell with devices, on its extraction (C): its inputs toggled one after the
     other (a 100 ps edge every 0.5 ns, each input at its own times), each output loaded with 5 fF;
     every output and the supply current written with full precision. The devices and widths are
-    the library's own, every one of them (the independent benches of tests/ run on the cut)."""
+    the library's own, every one of them (the independent benches of tests/ run on the cut).
+    Returns the deck and its output nets, in the order written."""
     vdd = {"tt": 1.8, "ss": 1.6}[section]
     lines = [f"* kitmodels test, every cell: {section}\n.lib {lib} {section}\n"
              f".temp {25 if section == 'tt' else 100}\n.option numdgt=12\nVdd vdd 0 {vdd}\n"]
@@ -141,7 +143,7 @@ def _cells_deck(lib: Path, section: str, out: str) -> str:
             continue
         nl = flow.built(cell.name)["pex_spice"]
         lines.append(f".include {nl}\n")
-        ports = re.search(rf"(?im)^\.subckt\s+{cell.name}\s+(.*)$", re.sub(r"\n\+", " ", nl.read_text())).group(1).split()
+        ports = subckt_ports(nl, cell.name)
         nets = []
         for p in ports:
             if p in ("VPWR", "VPB"):
@@ -168,28 +170,45 @@ def _cells_deck(lib: Path, section: str, out: str) -> str:
     return "".join(lines), outs
 
 
+@pytest.fixture(scope="module")
+def kit_cells(tmp_path_factory):
+    """section -> (what the every-cell deck wrote on the kit's whole file, its output nets): run
+    once a module, since two tests compare against tt's."""
+    flow.build_all()
+    found: dict[str, tuple[str, list[str]]] = {}
+
+    def get(section: str) -> tuple[str, list[str]]:
+        if section not in found:
+            folder = tmp_path_factory.mktemp(f"kit_cells_{section}")
+            deck, nets = _cells_deck(KIT_LIB, section, "kit")
+            p = _run(folder, "kit", deck)
+            assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:] + p.stderr[-2000:]
+            found[section] = ((folder / "kit_cells.txt").read_text(), nets)
+        return found[section]
+    return get
+
+
 @pytest.mark.parametrize("section", ["tt", "ss"])
-def test_every_cell_simulates_on_the_cut_as_on_the_kit(section, tmp_path):
+def test_every_cell_simulates_on_the_cut_as_on_the_kit(section, kit_cells, tmp_path):
     """Every cell of the library, with its inputs toggled, prints the same numbers on the cut as on
     the kit's whole file, to the last digit ngspice writes: the tests' independent benches
-    (tests/indep.py) load the cut, so that a run does not parse the kit's whole file (about 5 s of
-    CPU each, over 150 decks a run: issue 57)."""
-    flow.build_all()
-    outs = {}
-    for which, lib in (("kit", KIT_LIB), ("cut", kitmodels.path())):
-        deck, nets = _cells_deck(lib, section, which)
-        p = _run(tmp_path, which, deck)
-        assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:] + p.stderr[-2000:]
-        outs[which] = (tmp_path / f"{which}_cells.txt").read_text()
-    assert outs["kit"].strip(), f"{section}: the kit's run wrote nothing"
-    assert outs["cut"] == outs["kit"], f"{section}: the cut's numbers differ from the kit's on the cells"
-    rows = [list(map(float, ln.split())) for ln in outs["kit"].splitlines() if ln.strip()]
+    (tests/indep.py) load the cut, so that a run does not parse the kit's whole file (5.55 s a
+    deck at tt, over 150 decks a run: issue 57)."""
+    kit, nets = kit_cells(section)
+    deck, cut_nets = _cells_deck(kitmodels.path(), section, "cut")
+    p = _run(tmp_path, "cut", deck)
+    assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:] + p.stderr[-2000:]
+    cut = (tmp_path / "cut_cells.txt").read_text()
+    assert cut_nets == nets
+    assert kit.strip(), f"{section}: the kit's run wrote nothing"
+    assert cut == kit, f"{section}: the cut's numbers differ from the kit's on the cells"
+    rows = [list(map(float, ln.split())) for ln in kit.splitlines() if ln.strip()]
     assert len(nets) >= 10 and len(rows) > 100
     swings = [max(r[2 * k + 3] for r in rows) - min(r[2 * k + 3] for r in rows) for k in range(len(nets))]
     assert sum(s > 0.5 for s in swings) >= len(nets) // 2, swings   # the outputs switch: a real run
 
 
-def test_a_changed_parameter_is_seen(tmp_path):
+def test_a_changed_parameter_is_seen(kit_cells, tmp_path):
     """The comparison above sees a copy of the cut whose nfet_01v8 threshold is 5 mV higher (one
     .param of section tt, which nfet_01v8's delvto reads)."""
     text = kitmodels.path().read_text()
@@ -204,12 +223,11 @@ def test_a_changed_parameter_is_seen(tmp_path):
         assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:]
         outs[which] = (tmp_path / f"{which}_dc.txt").read_text()
     assert outs["bad"] != outs["kit"]
-    flow.build_all()   # and the every-cell comparison sees it too
-    for which, lib in (("kit", KIT_LIB), ("bad", bad)):
-        p = _run(tmp_path, which, _cells_deck(lib, "tt", which)[0])
-        assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:]
-        outs[which] = (tmp_path / f"{which}_cells.txt").read_text()
-    assert outs["kit"].strip() and outs["bad"] != outs["kit"]
+    # and the every-cell comparison sees it too
+    p = _run(tmp_path, "bad", _cells_deck(bad, "tt", "bad")[0])
+    assert p.returncode == 0 and "Circuit:" in p.stdout, p.stdout[-2000:]
+    kit = kit_cells("tt")[0]
+    assert kit.strip() and (tmp_path / "bad_cells.txt").read_text() != kit
 
 
 def test_a_device_the_cut_lacks_fails(tmp_path):
