@@ -886,6 +886,7 @@ issue 57 changed to bring the run under it, with no check dropped:
 
 | whole run, fresh clone, empty HOME | measured |
 |---|---|
+| `.ci/run` on 2 cores (`taskset -c 0,1`), 693 tests, commit e2d38eb (issue 58: tests/test_drc_full.py, 12.9 s of the run; issue 57's review), the machine otherwise idle | **2898 s (48.3 min), 693 passed, "within its limit of 3600 s"**: the characterization ended about 2363 s into the run (its log: "characterized ss, tt in 2333 s"); 60ac7a9 (032298a with docs) took 3487 s on this machine in the session before, so two runs of nearly the same tests here have differed by about 10 minutes |
 | `.ci/run` on 2 cores (`taskset -c 0,1`), 673 tests, commit 032298a (issue 57: the characterization beside the tests at SCHED_IDLE, the benches on the cut models, test_d_history's decks per (kind, history), the time gate), the machine otherwise idle | **3395 s (56.6 min), 673 passed, "within its limit of 3600 s"**: the characterization ended 2788 s into the run (the wait for it 714 s), the stage after it about 600 s |
 | `.ci/run` on 2 cores (`taskset -c 2,3`), 671 tests, commit 89470c4 (issue 57's first step: the characterization beside the tests, niced, and the time gate), beside a run of 94ad1a5 on cores 0,1 for all but its last 2 minutes | 3797 s (63.3 min), 671 passed, failed by its own time gate ("over its limit of 3600 s"); not a measure of CI alone |
 | pytest of 94ad1a5 with `--durations=0` (its Makefile edited for that, so the tree check failed it), cores 0,1, beside the run above | 4462 s of pytest, 645 passed: the per-test costs issue 57 worked from (the characterization 1417 s, the blocks 645 s, tests/test_liberty_entries.py 522 s, tests/test_d_history.py 358 s) |

@@ -22,6 +22,6 @@ end. No release is cut while it holds a row.
 | phase 2: temperature and voltage corners | the flops' Liberty, flag windows and checks swept over temperature (-40 .. 100 C) and supply (1.60 .. 1.95 V), ff among them | tt (1.80 V, 25 C) and ss (1.60 V, 100 C) only | README (Phase 2) |
 | phase 2: more drives and cells | the flops at a stronger drive (_2, _4), a clock buffer of ours for CTS, and the cells the mission names later | every flop at _1 only; no clock buffer of ours, so CTS puts the kit's clkbuf_4 in every block (3 per counter; TritonCTS builds with buffers only, we have inverters) | README (Phase 2) |
 | one D history in the compare report and the sizing loop | flopbench.py (reports/compare_dfxtp_1.md, the cells' compare rows) and sizebench.py (the loop's clock-to-Q bound and setup check) measure clock-to-Q, setup and hold in both D histories (D changed while CLK was low, or high after the edge before), each against a reference in the same history, and report the worse, as the Liberty does since issue 44 | both change D at or near a falling edge, and their setup and hold references change D in the edge before's high phase while the swept copies change it while CLK is low: for dffsl_1 the reference is a flagged late arrival and the copies are not. dffsl_1 tt, 0.1 ns slews (10-90), 5 fF, tests/test_d_history.py's constraint deck: hold for rising D 120-140 ps in the low history (+13 % at 120 ps, +6 % at 140 ps) where the report states 98 ps; setup for falling D 20-40 ps in the high history (+46 % at 20 ps, +7 % at 40 ps) where it states 21 ps. The report's clock-to-Q (579 / 503 ps) is near the high history's (its D changes at the falling edge, and the shadow still takes it). Mending them changes the figures the sizing loop chose dffsl_1 and dff_1 by | README (Liberty) |
-| CI within 60 minutes on 2 cores, shown with margin | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, an otherwise idle machine, well under 60 min | 673 tests on 032298a (issue 57: the characterization beside the tests, the independent benches on the cut models), the machine otherwise idle: 3395 s (56.6 min), 673 passed, 205 s under the limit, a thin margin on this machine (a run over 3600 s now fails: `.ci/within_limit`); the characterization and the other tests share the two cores at full use for its first 47 minutes, so a faster run needs less simulation, not more overlap (README, Timing); 645 tests on 5908abf (issue 56), the machine otherwise idle: 4827 s (80.5 min, over the limit), 645 passed, the Liberty characterization 1315 s of it; the landing CI of 70fdfa7 on its machine: 5398 s (90.0 min, over the limit), 626 passed and 1 failed (a closed pipe to a silent ngspice, mended since; README, Timing); 629 tests on a0e96ae (that mend), the machine otherwise idle: 7554 s (125.9 min, over the limit), 629 passed, the Liberty characterization 3333 s of it; 627 tests on eea8830, the machine otherwise idle: 6562 s (109.4 min, over the limit), 627 passed, on a machine where loading the kit's whole model library took 9.4 s of CPU a run (2.4 s in FACTS.md) and the Liberty characterization 2079 s (1105 s on the machine before); eea8830 cuts the model library to the cells' devices (README, Liberty); 612 tests on the machine before, idle: 3890 s (64.8 min, over the limit) and 3398 s (56.6 min), the same tests, on commits of the session cut off at its hand-in (not in this history; issues 47 and 48; README, Timing); 581 tests: 2574 s on 0d11d77 (issue 46); 540 tests: 2779 s (46.3 min) on 1c5c891 on the machine issue 45 ran on (README, Timing); the landing CI of 04cc8e2 reported 3651 s (60.9 min, over the limit) on its machine; 456 tests on the machine before, two cores, nothing else running: 4465 s (74.4 min, over the limit) on 717034a, after issue 44 characterized the flops in both D histories (the Liberty 1872 s of it, 1063 s before); 426 tests: 3709 s (61.8 min, over the limit) on 77a31bd, 3287 s (54.8 min) on bf91eff, the same tests; the landing CI reported 1933 s on 501d783 on its own machine (README, Timing) | README (Timing) |
+| CI within 60 minutes on 2 cores, shown with margin | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, an otherwise idle machine, well under 60 min | 693 tests on e2d38eb (issue 58), the machine otherwise idle: 2898 s (48.3 min), 693 passed, 702 s under the limit; 60ac7a9 (the same tests as 032298a) in the session before: 3487 s, 113 s under it, so the margin between runs here is not steady; 673 tests on 032298a (issue 57: the characterization beside the tests, the independent benches on the cut models), the machine otherwise idle: 3395 s (56.6 min), 673 passed, 205 s under the limit, a thin margin on this machine (a run over 3600 s now fails: `.ci/within_limit`); the characterization and the other tests share the two cores at full use for its first 47 minutes, so a faster run needs less simulation, not more overlap (README, Timing); 645 tests on 5908abf (issue 56), the machine otherwise idle: 4827 s (80.5 min, over the limit), 645 passed, the Liberty characterization 1315 s of it; the landing CI of 70fdfa7 on its machine: 5398 s (90.0 min, over the limit), 626 passed and 1 failed (a closed pipe to a silent ngspice, mended since; README, Timing); 629 tests on a0e96ae (that mend), the machine otherwise idle: 7554 s (125.9 min, over the limit), 629 passed, the Liberty characterization 3333 s of it; 627 tests on eea8830, the machine otherwise idle: 6562 s (109.4 min, over the limit), 627 passed, on a machine where loading the kit's whole model library took 9.4 s of CPU a run (2.4 s in FACTS.md) and the Liberty characterization 2079 s (1105 s on the machine before); eea8830 cuts the model library to the cells' devices (README, Liberty); 612 tests on the machine before, idle: 3890 s (64.8 min, over the limit) and 3398 s (56.6 min), the same tests, on commits of the session cut off at its hand-in (not in this history; issues 47 and 48; README, Timing); 581 tests: 2574 s on 0d11d77 (issue 46); 540 tests: 2779 s (46.3 min) on 1c5c891 on the machine issue 45 ran on (README, Timing); the landing CI of 04cc8e2 reported 3651 s (60.9 min, over the limit) on its machine; 456 tests on the machine before, two cores, nothing else running: 4465 s (74.4 min, over the limit) on 717034a, after issue 44 characterized the flops in both D histories (the Liberty 1872 s of it, 1063 s before); 426 tests: 3709 s (61.8 min, over the limit) on 77a31bd, 3287 s (54.8 min) on bf91eff, the same tests; the landing CI reported 1933 s on 501d783 on its own machine (README, Timing) | README (Timing) |
 | faults live in tests, not in the package | every planted fault a patch that a test applies to a copy; no damage generator, fault switch or damage command in nudgeflops/ | the damage generators, liberty.halved, blockdamage, pinaccess.with_obstructions and cut_to, sizing.evaluate's `edit=` hook, `python -m nudgeflops damage` and the router's debug switches (NUDGE_ROUTE_DEBUG, NUDGE_ROUTE_TRACE, NUDGE_FILL_DEBUG) are gone from the package (tests/damage.py, tests/blockdamage.py, tests/pin_cuts.py); checks.simulate's `subckt=` (the name of the netlist's .subckt) and `prefix_cycles=` (an early stop of the same stimulus) plant no fault but are used only by the damage suite (and prefix_cycles by one garbled-input test) | issue 32 |
 | a setup or hold inside a push-out region narrower than a coarse step of the search | each Liberty constraint the last D-to-CLK time at which clock-to-Q is pushed out by 10 % or Q is wrong, wherever it lies | `flopchar.last_failure` steps 200 ps where clock-to-Q is within 2 % of relaxed: a region narrower than a coarse step with no stretch of 2 % or more beside it can lie between two coarse points unseen (tests/test_constraint_search.py shows one on a made-up curve; none seen in the 25 ps scans of dffcn_1 at tt with CLK 0.01 and 1.5 ns, and dffsl_1 at tt with CLK 0.01 ns, every copy). flopbench.py (reports/compare_dfxtp_1.md, the cells' compare rows, the sizing loop's reference) still sweeps every 100 ps over -400..700 ps in its first round and can step over such a region too | issue 56 |
