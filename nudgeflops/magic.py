@@ -168,18 +168,21 @@ def drc_counts(log: str, cell: str, where: Path) -> dict[str, int]:
     marks = [ln for ln in log.splitlines() if ln.startswith(DRC_MARK + "|")]
     if f"{DRC_MARK}|done" not in marks:
         raise MagicError(f"DRC of {cell} did not finish; see {where}")
-    styles = [ln.split("|", 2)[2] for ln in marks if ln.startswith(f"{DRC_MARK}|style|")]
-    if styles != [DRC_STYLE, DRC_STYLE]:
-        raise MagicError(f"DRC of {cell} ran in style {styles or 'unknown (none printed)'}, "
-                         f"not {DRC_STYLE} before and after the check; see {where}")
+    styles: list[str] = []
     errors: dict[str, int] = {}
     for line in marks:
-        if line == f"{DRC_MARK}|done" or line.startswith(f"{DRC_MARK}|style|"):
+        if line == f"{DRC_MARK}|done":
+            continue
+        if line.startswith(f"{DRC_MARK}|style|"):
+            styles.append(line.split("|", 2)[2])
             continue
         m = _DRC_COUNT.fullmatch(line)
         if not m:
             raise MagicError(f"DRC of {cell}: a line that does not parse: {line!r}; see {where}")
         errors[m.group(2)] = errors.get(m.group(2), 0) + int(m.group(1))
+    if styles != [DRC_STYLE, DRC_STYLE]:
+        raise MagicError(f"DRC of {cell} ran in style {styles or 'unknown (none printed)'}, "
+                         f"not {DRC_STYLE} before and after the check; see {where}")
     return errors
 
 

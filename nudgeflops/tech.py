@@ -219,13 +219,19 @@ def deck_rules() -> dict[str, float]:
 
 
 @functools.lru_cache(maxsize=None)
-def magic_drc_statements() -> list[tuple[str, str, int, str, str]]:
-    """(keyword, layers, value_nm, message, rule) for each rule-tagged Magic DRC statement."""
+def magic_drc_section() -> str:
+    """The drc section of Magic's sky130A.tech, continuation lines joined (a backslash at a line's
+    end joins the next)."""
     text = kit("libs.tech", "magic", f"{PDK}.tech").read_text().replace("\\\n", " ")
     start = text.index("\ndrc\n")
-    body = text[start:text.index("\nend", start + 4)]
+    return text[start:text.index("\nend", start + 4)]
+
+
+@functools.lru_cache(maxsize=None)
+def magic_drc_statements() -> list[tuple[str, str, int, str, str]]:
+    """(keyword, layers, value_nm, message, rule) for each rule-tagged Magic DRC statement."""
     statements: list[str] = []
-    for line in body.splitlines():
+    for line in magic_drc_section().splitlines():
         line = line.strip()
         if not line or line.startswith("#"):
             continue

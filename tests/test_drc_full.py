@@ -22,6 +22,7 @@ drc(fast) as in drc(full), so a copy whose driver said drc(fast) passed all of .
 """
 from __future__ import annotations
 
+import functools
 import re
 import shutil
 from pathlib import Path
@@ -32,21 +33,21 @@ from nudgeflops import blocks, flow, magic, spec, tech
 
 CASE = Path(__file__).parent / "fixtures" / "c-drc-full"
 CASE_CELL = "nudge_sc__clkinv_1"
+NWELL4 = "All nwells must contain metal-connected N+ taps (nwell.4)"
 # the case README's counts (Magic 8.3, the kit's sky130A.magicrc, drc(full), on the cell alone)
-CASE_COUNTS = {"All nwells must contain metal-connected N+ taps (nwell.4)": 1,
+CASE_COUNTS = {NWELL4: 1,
                "P-diff distance to N-tap must be < 15.0um (LU.3)": 2,
                "N-diff distance to P-tap must be < 15.0um (LU.2)": 2}
 ROOT = Path(__file__).resolve().parents[1]
 _TAG = re.compile(r'\(([^()"]+)\)"')
 
 
+@functools.lru_cache(maxsize=None)
 def kit_rule_variants() -> dict[str, set[str]]:
     """{rule tag: the DRC styles of the kit's sky130A.tech whose statements name it}, read from
-    the file's drc section: each statement belongs to the `variants` line above it (`*` is every
-    style of the section)."""
-    text = Path(tech.kit("libs.tech", "magic", f"{tech.PDK}.tech")).read_text().replace("\\\n", " ")
-    start = text.index("\ndrc\n")
-    body = text[start:text.index("\nend", start + 4)]
+    the file's drc section (tech.magic_drc_section): each statement belongs to the `variants` line
+    above it (`*` is every style of the section)."""
+    body = tech.magic_drc_section()
     styles: list[str] = []
     current: set[str] = set()
     found: dict[str, set[str]] = {}
@@ -109,7 +110,7 @@ def built():
     return flow.build_all()
 
 
-def test_every_cell_alone_reports_only_full_style_rules(built, tmp_path):
+def test_every_cell_untapped_reports_only_full_style_rules(built, tmp_path):
     """Every cell as `make` builds it, in one row, 10 um apart (no two share an nwell; one Magic
     run): every rule reported is full-only in the kit's file, and the nwell.4 boxes are as many
     as the cells with an nwell and no N+ tap (a fast run reports none of these)."""
@@ -127,7 +128,7 @@ def test_every_cell_alone_reports_only_full_style_rules(built, tmp_path):
     spread = layout.parent_mag("spread_alone", placements, tmp_path)
     found = magic.drc(spread.stem, tmp_path / "run", [tmp_path, flow.MAG])
     assert {tag(m) for m in found} <= full_only_rules(), found
-    assert found.get(next(m for m in CASE_COUNTS if tag(m) == "nwell.4")) == untapped, found
+    assert found.get(NWELL4) == untapped, found
 
 
 # --- the driver's script with its style faulted: deliberate test bugs -------------------------
